@@ -3,9 +3,11 @@
 import concurrent.futures
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -130,11 +132,22 @@ def progress(text):
     print(f"# {text}", file=sys.stderr, flush=True)
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulator runs that it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def bench_main(main, name):
-    """Run a bench's main and turn a BenchError into a message and exit status 1."""
+    """Run a bench's main, turn a BenchError into a message and exit status 1, and report the bench's CPU
+    time, simulations included, however it ends."""
+    started = time.monotonic()
     try:
         main()
     except BenchError as error:
         progress(f"{name} failed: {error}")
         raise SystemExit(1) from None
+    finally:
+        progress(f"{name} bench: {cpu_seconds():.0f} s of CPU with its simulations, "
+                 f"{time.monotonic() - started:.0f} s of wall time")
     raise SystemExit(0)

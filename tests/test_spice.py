@@ -51,3 +51,20 @@ def test_report_refuses_a_value_that_is_not_a_number(capsys):
     assert capsys.readouterr().out == "phase_error_ps = 4.5\n"
     with pytest.raises(BenchError):
         spice.report("phase_error_ps", float("nan"))
+
+
+def test_bench_main_reports_cpu_and_fails_on_a_bench_error(capsys):
+    def failing():
+        raise BenchError("no figure")
+
+    with pytest.raises(SystemExit) as stopped:
+        spice.bench_main(failing, "demo")
+    assert stopped.value.code == 1
+    error = capsys.readouterr().err
+    assert "demo failed: no figure" in error
+    assert "demo bench:" in error and "s of CPU" in error
+
+    with pytest.raises(SystemExit) as stopped:
+        spice.bench_main(lambda: None, "demo")
+    assert stopped.value.code == 0
+    assert "demo bench:" in capsys.readouterr().err

@@ -1,6 +1,5 @@
 """Detector and charge pump bench."""
 
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -289,12 +288,6 @@ def currents(corner, folder):
     return up[:, middle].copy(), down[:, middle].copy()
 
 
-def cpu_seconds():
-    """CPU time of this process and of the simulator runs it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     corner = from_environment()
     folder = corner.folder
@@ -332,7 +325,6 @@ def main():
     widths = overlaps(time[aligned], table[aligned, 4], table[aligned, 5], 0.5 * corner.vdd, after=start)
     spice.report("reset_ps", widths.mean() * 1e12)
     spice.report("power_mw", measure.average_power(time, table[:, 6], corner.vdd, start, stop) * 1e3)
-    spice.progress(f"cp at {corner.name}: {cpu_seconds():.0f} CPU seconds")
 
 
 if __name__ == "__main__":
