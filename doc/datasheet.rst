@@ -42,7 +42,7 @@ Run 1, settling
    The loop from a 200 ps phase step for 0.6 us, the divider late at tt and ff and early at ss, so that both signs are run and each corner costs one run. The oscillator, the divider and the retime flop are one behavioural block, fitted to the oscillator bench at that corner, which integrates the oscillator's phase from ``vctrl`` and emits ``div_r`` from it with the commanded modulus. The DTC, detectors, pump, filter and output buffer are transistors. A step governor (``bench/models/step_governor.va``, compiled with OpenVAF) bounds the time step to 2 ps while the DTC's stages, the detector's reset or a ``div_r`` edge are under way and to 20 ps between them, because a longer step across a fast edge stops ngspice with a time step too small. The phase error is the worst of the last 10 reference cycles at the PFD inputs. The block counts its own phase, so the count check rests on run 2.
 
 Run 2, transistors
-   One run of 11 reference cycles on transistors alone, started 10 ps late of run 1's lock point. Halfway through the ten judged cycles the reference edges move 20 ps later, so that the divider is then as far early. Every band switch node of the oscillator starts at 0.54 VDD, near its running level, because from 0 V the nodes of the off capacitors took about 5 ns to settle and the ring ran fast until then. One short prelude on transistors then measures the oscillator's frequency and moves the start of ``vctrl`` and the R-C1 node once, so that the oscillator runs at 6.45 GHz from the first cycle. Run 2 gives the count check, the supply power over the judged cycles, and the sign check of the correction. Each cycle's pump charge is C1 dv(zero) + C2 dv(vctrl), averaged over six oscillator periods. The balance point is fitted from the judged cycles, and every cycle more than 2 ps from it must carry charge of the sign that reduces its error (project row correction_sign).
+   One run of 11 reference cycles on transistors alone, started from the preset control voltage with the divider 10 ps late of the pump's balance point, which the loop bench reads from the charge curve of the PFD and pump at the preset trim before either run. Nothing in run 2 comes from run 1, so the two runs go side by side, and the loop bench's wall time is run 1's. Halfway through the ten judged cycles the reference edges move 20 ps later, so that the divider is then as far early. Every band switch node of the oscillator starts at 0.54 VDD, near its running level, because from 0 V the nodes of the off capacitors took about 5 ns to settle and the ring ran fast until then. One short prelude on transistors then measures the oscillator's frequency and moves the start of ``vctrl`` and the R-C1 node once, so that the oscillator runs at 6.45 GHz from the first cycle. Run 2 gives the count check, the supply power over the judged cycles, and the sign check of the correction. Each cycle's pump charge is C1 dv(zero) + C2 dv(vctrl), averaged over six oscillator periods. The balance point is fitted from the judged cycles, and every cycle more than 2 ps from it must carry charge of the sign that reduces its error (project row correction_sign).
 
 Both runs start the pump's reference and the detector's reset bias at their operating points at the corner, found by an operating point of the pump and detector, as they are when the loop is preset. From the supply ramp alone the pump's reference starts through its 5 Mohm start-up resistor, and for about 200 ns the pump gives only a fraction of its charge.
 

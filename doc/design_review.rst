@@ -196,7 +196,7 @@ The first closed loop (three corners, two-run form) was read again as a design r
    * - L4
      - Run 2 was shorter than the R-C1 time constant and read the R-C1 node 1 ns after each edge, while charge still moved from C2 into C1, so its sign check read the wrong quantity.
      - Serious
-     - Each cycle's pump charge is C1 dv(zero) + C2 dv(vctrl), judged against run 2's own balance point from starts well beyond the static offset. To keep CI within its CPU budget, run 2 is one run a corner that starts 10 ps late of the lock point and moves the reference 20 ps later halfway through the judged cycles, instead of two runs, and the settling run takes one step a corner (divider late at tt and ff, early at ss).
+     - Each cycle's pump charge is C1 dv(zero) + C2 dv(vctrl), judged against run 2's own balance point from starts well beyond the static offset. To keep CI within its CPU budget, run 2 is one run a corner that starts 10 ps late of the pump's balance point (from the charge curve at the preset trim) and moves the reference 20 ps later halfway through the judged cycles, instead of two runs, and the settling run takes one step a corner (divider late at tt and ff, early at ss).
      - The loop bench's project row correction_sign (``loop.correction_errors`` at 0) at every corner. A 300 ns run at tt found 0 of 11 judged cycles wrong, and run 2 alone at ss 0 of 10, where the old reading gave 4 of 19 on the same waveforms. In the runs of commit 6e7b9db at tt and ss run 2 drifted late by 2 to 4 ps a cycle, so only late cycles were judged, because the oscillator's band switch nodes started far from their running level. They now start near it, and in the loop bench runs of commit 93dbf4e run 2 judged all ten cycles at tt, ss and ff, five late and five early of the balance point (+4 to +21 ps and -4 to -15 ps from it), with none wrong.
    * - L5
      - The header is tuned against vdd while C1, C2 and the force ladder returned to vss, so supply ripple pushed the ring by about \|Kvco\|.

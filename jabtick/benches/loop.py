@@ -5,7 +5,6 @@ import dataclasses
 import math
 import os
 import re
-import resource
 import shutil
 import time as clock
 from pathlib import Path
@@ -83,7 +82,7 @@ SETTLING_LENGTH = 600e-9
 # signs are run and each corner costs one run.
 STEP_SIGNS = {"tt": 1, "ss": -1, "ff": 1}
 
-# Run 2 starts this far late of the settled lock point, well beyond the static phase offset, and
+# Run 2 starts this far late of the pump's balance point, well beyond the static phase offset, and
 # halfway through the judged cycles the reference edges move twice as far later, so that the divider
 # is as far early. It judges the correction of every cycle farther than the threshold from the
 # balance point of its cycles.
@@ -598,19 +597,19 @@ def report_lock(name, figures, phase=True):
     spice.report("count_errors", figures["count_errors"])
 
 
-def transistor_start(corner, folder, form, settings, settled, minutes):
+def transistor_start(corner, folder, form, settings, first, minutes):
     """Start voltages that put the transistor oscillator at the target from the first cycle, and the
     first divider edge from that start.
 
     The transistor oscillator in the loop runs a little off its stand-in, which was fitted to the
     oscillator bench with a lighter load, and the supply ramp kicks vctrl through the header's
-    gate. One prelude from run 1's filter voltages measures the oscillator. When it is off the target,
+    gate. One prelude from the first filter voltages measures the oscillator. When it is off the target,
     the R-C1 node moves by the frequency error over the gain, and vctrl starts below it by the kick,
     so that the two meet once the supply is up. The first divider edge then moves by the change of
     period over the edges before it.
     """
     target = N_F * REFERENCE
-    start = dict(settled)
+    start = dict(first)
     found = prelude(corner, prepare(corner.folder, Path(folder) / "start", settings, form), form,
                     {"vctrl_start": start["vctrl"], "zero_start": start["zero"], **stand_in_parameters(settings)},
                     minutes)
@@ -672,24 +671,28 @@ def settling(corner, folder, form, settings, steps, stop, minutes):
     return runs, lock_point, settled
 
 
-def in_lock(corner, folder, form, settings, lock_point, settled, capacitors, minutes):
-    """Run 2: the transistor loop from either side of the lock point, with its count, power and correction.
+def in_lock(corner, folder, form, settings, pump_balance, capacitors, minutes):
+    """Run 2: the transistor loop from either side of the pump's balance point, with its count, power and
+    correction.
 
-    One run starts late of the lock point, and the reference moves later halfway through the judged
-    cycles, so that the divider is early for the rest. The count of oscillator periods in each divider
-    period is the only one on transistors, because run 1 takes its moduli from the stand-in's own
-    counter. The phase error rests on run 1.
+    The run starts at the preset control voltage, moved by one prelude to the target frequency, with the
+    divider late of the pump's balance point at the PFD inputs, and the reference moves later halfway
+    through the judged cycles, so that the divider is early for the rest. Nothing in it comes from run 1,
+    so the two runs go side by side. The count of oscillator periods in each divider period is the only
+    one on transistors, because run 1 takes its moduli from the stand-in's own counter. The phase error
+    rests on run 1. Returns the runs and the balance point of the judged cycles.
     """
     started = clock.monotonic()
-    spice.progress(f"run 2, transistors: {CYCLES} cycles, half from {NUDGE * 1e12:.0f} ps late of the lock point "
-                   f"and half from {NUDGE * 1e12:.0f} ps early")
-    start, divider = transistor_start(corner, folder, form, settings, settled, minutes)
+    spice.progress(f"run 2, transistors: {CYCLES} cycles, half from {NUDGE * 1e12:.0f} ps late of the pump's "
+                   f"balance point and half from {NUDGE * 1e12:.0f} ps early")
+    preset_start = {"vctrl": settings["vctrl"], "zero": settings["vctrl"]}
+    start, divider = transistor_start(corner, folder, form, settings, preset_start, minutes)
     # Judge every cycle from the second divider edge on. With the biases and switch nodes started at
     # their running levels, four extra cycles ahead of the judged ones gave -0.031 to -0.036 fC per ps
     # of error from the balance point at tt, ss and ff, as the judged cycles did (runs of 2026-12-21).
     length = 2.5e-9 + (CYCLES + 1.5) / REFERENCE
     shift = {"reference_pulses": 1 + CYCLES // 2, "reference_shift": 2 * NUDGE}
-    runs, _ = run_steps(corner, folder, form, settings, {"nudged": lock_point + NUDGE}, start, length, minutes,
+    runs, _ = run_steps(corner, folder, form, settings, {"nudged": pump_balance + NUDGE}, start, length, minutes,
                         divider, shift)
     waves, seconds, steps_taken = runs["nudged"]
     spice.progress(f"run 2: {steps_taken} steps, {seconds:.0f} s of CPU")
@@ -706,14 +709,29 @@ def in_lock(corner, folder, form, settings, lock_point, settled, capacitors, min
     # judge the cycles on both sides against their balance point
     balance = balance_point(errors, charges)
     wrong, judged = corrections(errors, charges, balance)
-    spice.progress(f"run 2: balance point {balance * 1e12:+.2f} ps (run 1 lock point {lock_point * 1e12:+.2f} ps), "
+    spice.progress(f"run 2: balance point {balance * 1e12:+.2f} ps (pump {pump_balance * 1e12:+.2f} ps), "
                    f"{wrong} of {judged} judged cycles corrected the wrong way")
     spice.report("correction_errors", wrong)
-    return runs
+    return runs, balance
 
 
-def model_blocks(corner, folder, leaves, settings, measured):
-    """The figures that the step model reads at the preset, as model.Blocks.
+def pump_curve(corner, folder, settings):
+    """The pump's charge per reference cycle at PUMP_OFFSETS, on the PFD and pump at the preset trim with
+    the pump's output at the preset vctrl, and the offset at which it crosses zero."""
+    from jabtick.benches import cp
+
+    level = settings["vctrl"] / corner.vdd
+    spice.progress(f"pump charge at trim {settings['trim']} and {level:.3f} vdd")
+    charges = np.asarray(cp.charge_curve(corner, Path(folder) / "charge", settings["trim"], PUMP_OFFSETS,
+                                         level=level), float)
+    balance = cp.balance_point(PUMP_OFFSETS, charges)
+    spice.progress(f"pump balance point {balance * 1e12:+.2f} ps at the PFD inputs")
+    return charges, balance
+
+
+def model_blocks(corner, folder, leaves, settings, measured, charges):
+    """The figures that the step model reads at the preset, as model.Blocks, with the pump's charge curve
+    at the preset trim.
 
     Only the preset band, the preset trim and the DTC table enter a step with the LMS off, so the
     other bands' rows repeat the preset band's curve, the other trims' currents follow the nominal
@@ -724,15 +742,12 @@ def model_blocks(corner, folder, leaves, settings, measured):
 
     resistor, c1, c2 = filter_values(leaves, corner.rscale, corner.cscale)
     trim = settings["trim"]
-    level = settings["vctrl"] / corner.vdd
-    spice.progress(f"model blocks: pump charge at trim {trim} and {level:.3f} vdd")
-    charges = np.asarray(cp.charge_curve(corner, Path(folder) / "charge", trim, PUMP_OFFSETS, level=level), float)
     up, down = cp.currents(corner, Path(folder) / "current")
     current = (up[trim] + down[trim]) / 2
     fractions, hz = measured["curve"]
     return model.Blocks(
         corner=corner.name, vdd=corner.vdd, r_filter=resistor, c1=c1, c2=c2, dtc_delays=measured["dtc_delays"],
-        pump_currents=current * TRIM_RATIO ** (np.arange(8) - trim), pump_tables={trim: (PUMP_OFFSETS.copy(), charges)},
+        pump_currents=current * TRIM_RATIO ** (np.arange(8) - trim), pump_tables={trim: (PUMP_OFFSETS.copy(), np.asarray(charges, float))},
         band_fractions=fractions, band_hz=np.tile(hz, (64, 1)), curves={settings["band"]: (fractions, hz)},
         bbpd_offset=0.0, bbpd_code=settings["os"], bbpd_step=0.0, reference_hz=REFERENCE)
 
@@ -773,62 +788,60 @@ def compare(blocks, settings, runs, vdd, steps, folder):
         (Path(folder) / key / "step_comparison.csv").write_text("cycle,transistor_s,model_s\n" + rows + "\n")
 
 
-def report_cpu(started):
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    spice.progress(f"loop bench: {total:.0f} s of CPU with its simulations, {clock.monotonic() - started:.0f} s of wall time")
-
-
 def main():
-    started = clock.monotonic()
     corner = corners.from_environment()
     folder = corner.folder
     leaves = corner.netlist.read_text()
     stop = float(os.environ.get("JABTICK_LOOP_NS", SETTLING_LENGTH * 1e9)) * 1e-9
     whole = os.environ.get("JABTICK_LOOP_WHOLE", "") == "1"
     minutes = 90
-    try:
-        # measure the preset at this corner
-        settings, measured = preset(corner, folder)
-        spice.progress("loop preset: " + ", ".join(f"{key} {value:.4g}" for key, value in settings.items()))
-        if stop < 100e-9:
-            timing_run(corner, folder, transistor_form(leaves), settings, stop, minutes)
-            return 0
-
-        # Run the whole transistor loop from the step instead of the two runs, outside sign-off.
-        if whole:
-            runs, _ = run_steps(corner, folder / "whole", transistor_form(leaves), settings, {"divider_late": STEP},
-                                {"vctrl": settings["vctrl"], "zero": settings["vctrl"]}, stop, minutes * 3)
-            waves, seconds, steps_taken = runs["divider_late"]
-            spice.progress(f"whole transistor loop: {steps_taken} steps, {seconds:.0f} s of CPU")
-            report_lock("whole transistor loop", lock_figures(waves["time"], waves, corner.vdd))
-            blocks = model_blocks(corner, folder / "model", leaves, settings, measured)
-            compare(blocks, settings, runs, corner.vdd, {"divider_late": STEP}, folder / "whole")
-            return 0
-
-        # run 1: settle from the 200 ps step with the joined oscillator and divider stand-in
-        stand_ins = chosen_stand_ins(os.environ.get("JABTICK_STAND_INS", ""))
-        spice.progress("run 1, settling: the joined oscillator and divider stand-in"
-                       + "".join(f", {name}" for name in stand_ins))
-        steps = settling_steps(corner.name)
-        settled_runs, lock_point, settled = settling(corner, folder / "settling", settling_form(leaves, stand_ins),
-                                                     settings, steps, stop, minutes)
-
-        # run 2: transistors alone, from either side of the lock point
-        capacitors = filter_values(leaves, corner.rscale, corner.cscale)[1:]
-        in_lock(corner, folder / "transistors", transistor_form(leaves), settings, lock_point, settled, capacitors,
-                minutes)
-
-        # the model from the same step, against run 1
-        try:
-            blocks = model_blocks(corner, folder / "model", leaves, settings, measured)
-            compare(blocks, settings, settled_runs, corner.vdd, steps, folder / "settling")
-        except BenchError as missing:
-            # The lock rows stand on their own, so a step model that can't be built leaves agreement unmeasured.
-            spice.progress(f"no step_error_pct: {missing}")
+    # measure the preset at this corner
+    settings, measured = preset(corner, folder)
+    spice.progress("loop preset: " + ", ".join(f"{key} {value:.4g}" for key, value in settings.items()))
+    if stop < 100e-9:
+        timing_run(corner, folder, transistor_form(leaves), settings, stop, minutes)
         return 0
-    finally:
-        report_cpu(started)
+
+    # Run the whole transistor loop from the step instead of the two runs, outside sign-off.
+    if whole:
+        runs, _ = run_steps(corner, folder / "whole", transistor_form(leaves), settings, {"divider_late": STEP},
+                            {"vctrl": settings["vctrl"], "zero": settings["vctrl"]}, stop, minutes * 3)
+        waves, seconds, steps_taken = runs["divider_late"]
+        spice.progress(f"whole transistor loop: {steps_taken} steps, {seconds:.0f} s of CPU")
+        report_lock("whole transistor loop", lock_figures(waves["time"], waves, corner.vdd))
+        charges, _ = pump_curve(corner, folder / "model", settings)
+        blocks = model_blocks(corner, folder / "model", leaves, settings, measured, charges)
+        compare(blocks, settings, runs, corner.vdd, {"divider_late": STEP}, folder / "whole")
+        return 0
+
+    # measure the pump's charge curve, which places run 2 and enters the step model
+    charges, pump_balance = pump_curve(corner, folder / "model", settings)
+
+    # Run 1 settles from the 200 ps step with the joined oscillator and divider stand-in, and run 2 runs
+    # the transistors alone from either side of the pump's balance point, side by side.
+    stand_ins = chosen_stand_ins(os.environ.get("JABTICK_STAND_INS", ""))
+    spice.progress("run 1, settling: the joined oscillator and divider stand-in"
+                   + "".join(f", {name}" for name in stand_ins))
+    steps = settling_steps(corner.name)
+    capacitors = filter_values(leaves, corner.rscale, corner.cscale)[1:]
+    logic_library(folder, settings)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settled = pool.submit(settling, corner, folder / "settling", settling_form(leaves, stand_ins), settings,
+                              steps, stop, minutes)
+        locked = pool.submit(in_lock, corner, folder / "transistors", transistor_form(leaves), settings,
+                             pump_balance, capacitors, minutes)
+        settled_runs, lock_point, _ = settled.result()
+        _, balance = locked.result()
+    spice.progress(f"run 1 lock point {lock_point * 1e12:+.2f} ps, run 2 balance point {balance * 1e12:+.2f} ps")
+
+    # the model from the same step, against run 1
+    try:
+        blocks = model_blocks(corner, folder / "model", leaves, settings, measured, charges)
+        compare(blocks, settings, settled_runs, corner.vdd, steps, folder / "settling")
+    except BenchError as missing:
+        # The lock rows stand on their own, so a step model that can't be built leaves agreement unmeasured.
+        spice.progress(f"no step_error_pct: {missing}")
+    return 0
 
 
 if __name__ == "__main__":
