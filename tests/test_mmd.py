@@ -135,7 +135,6 @@ def test_evaluate_synthetic_run():
     assert figures["setup"] == pytest.approx(0.4 * PERIOD, abs=PERIOD / 20)
     assert figures["hold"] == pytest.approx(0.6 * PERIOD, abs=PERIOD / 20)
     assert figures["p_delay"] == pytest.approx((20e-12, 20e-12), abs=PERIOD / 20)
-    assert "power" not in figures
 
 
 def test_evaluate_finds_a_swallowed_period():
@@ -152,9 +151,10 @@ def test_evaluate_finds_an_extra_edge():
     assert figures["errors"] == 1
 
 
-def test_evaluate_measures_power_in_its_run():
-    figures = mmd.evaluate(synthetic_run(planned_run()), 0.7, 6.5e9, 10e-12)
+def test_evaluate_measures_power_in_its_run_alone():
+    figures = mmd.evaluate(synthetic_run(planned_run()), 0.7, 7.5e9, 10e-12)
     assert figures["power"] == pytest.approx(0.7e-3, rel=1e-3)
+    assert "power" not in mmd.evaluate(synthetic_run(planned_run(60e-12)), 0.7, 7.5e9, 60e-12)
 
 
 def test_evaluate_refuses_a_run_without_the_plan():
@@ -177,9 +177,10 @@ def test_evaluate_refuses_a_short_run():
 
 # run plan
 
-def test_plan_covers_every_modulus_at_each_frequency():
-    counted = [modulus for delay in mmd.DELAYS for modulus in mmd.sequence(delay)]
-    assert len(list(mmd.runs())) == len(mmd.FREQUENCIES) * len(mmd.DELAYS)
+def test_plan_covers_every_modulus_at_the_top_frequency_with_both_timings():
+    # The static latches make 7.5 GHz the worst case of every judged figure, so it runs alone.
+    assert sorted(mmd.runs()) == [(7.5e9, 10e-12), (7.5e9, 60e-12)]
+    counted = [modulus for _, delay in mmd.runs() for modulus in mmd.sequence(delay)]
     for modulus in range(16, 32):
         assert counted.count(modulus) >= 2
 

@@ -9,13 +9,19 @@ from jabtick import corner as corners
 from jabtick import measure, spice
 from jabtick.corner import BenchError
 
-FREQUENCIES = (6.5e9, 7.5e9)
+# Run at the top frequency alone. Every latch in jt_div23 and jt_retime is static, with a clocked keeper on
+# each storage node, so nothing decays over a longer period, and the bench clock keeps its 15 ps edges at
+# any frequency. The setup margins and the high and low times shrink with the period, and the hold margins
+# and p's delay after div_r are fixed delays. At tt, ss and ff the 6.5 GHz runs read the same hold within
+# 0.1 ps, 20.5 to 20.7 ps more setup and 164 ps more high and low time, with no count error (mmd bench, CI
+# run of commit 362c5eb, 2026-12-21).
+FREQUENCIES = (7.5e9,)
 DELAYS = (60e-12, 10e-12)
 LEAD = (16, 16, 16)
 SWEEPS = {10e-12: (16, 17, 18, 19, 22), 60e-12: (27, 28, 29, 30, 31)}
 TOGGLES = {10e-12: ((20, 21, 4), (25, 26, 2)), 60e-12: ((23, 24, 4), (25, 26, 2))}
 HOLD = 2
-POWER_CASE = (6.5e9, 10e-12, 25)
+POWER_CASE = (7.5e9, 10e-12, 25)
 SKIP = 1
 COLUMNS = ("ck", "div", "div_r", "p0", "p1", "p2", "p3", "idd")
 
