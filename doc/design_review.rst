@@ -216,7 +216,7 @@ The first closed loop (three corners, two-run form) was read again as a design r
    * - L8
      - CI took about an hour on 8 cores, and run 1 resolved every oscillator cycle of its stand-in (about 300,000 steps a corner).
      - Serious
-     - CI prints its CPU total. Run 1's stand-in joins the oscillator and dividers and emits ``div_r`` edges from the integrated frequency, the vco bench reads five control voltages in one transient, and the DTC sweep steps the code every reference period in one transient.
+     - CI prints its CPU total. Run 1's stand-in joins the oscillator and dividers and emits ``div_r`` edges from the integrated frequency, the vco bench reads its control voltages in one transient a band, and the DTC sweep steps the code every reference period in one transient.
      - The CPU total printed by ``.ci/run``, and each bench's CPU time on its standard error.
 
 Changes from the logic bench and the model

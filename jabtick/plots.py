@@ -10,10 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from jabtick.benches.vco import FRACTIONS  # noqa: E402
 from jabtick.corner import BenchError  # noqa: E402
 
 BAND_LINE = re.compile(r"^# band +(\d+): ((?:\s*[0-9.]+)+) GHz$", re.M)
-FRACTIONS = (0.3, 0.4, 0.5, 0.6, 0.7)
 
 
 def read_tuning(log):

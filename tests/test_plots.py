@@ -9,14 +9,16 @@ from jabtick.corner import BenchError
 
 def test_tuning_table_from_a_bench_log(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("# vco bench\n# band  0:  7.100  7.000  6.900  6.800  6.700 GHz\n"
-                   "# band  1:  6.900  6.800  6.700  6.600  6.500 GHz\nlow_ghz = 6.5\n")
+    log.write_text("# vco bench\n# band  0:  7.100  6.900  6.700 GHz\n"
+                   "# band  1:  6.900  6.700  6.500 GHz\n# gain band  1:  6.900  6.800  6.700  6.600  6.500 GHz\n"
+                   "low_ghz = 6.5\n")
     table = plots.read_tuning(log)
-    assert table.shape == (2, 5)
-    assert table[1, 4] == pytest.approx(6.5) and table[0, 0] == pytest.approx(7.1)
+    assert table.shape == (2, 3)
+    assert table[1, 2] == pytest.approx(6.5) and table[0, 0] == pytest.approx(7.1)
 
 
-@pytest.mark.parametrize("text", ["", "# band  1:  6.9 6.8 6.7 6.6 6.5 GHz\n", "# band  0:  6.9 6.8 GHz\n"])
+@pytest.mark.parametrize("text", ["", "# band  1:  6.9 6.7 6.5 GHz\n", "# band  0:  6.9 6.8 GHz\n",
+                                  "# band  0:  6.9 6.8 6.7 6.6 6.5 GHz\n"])
 def test_tuning_table_refuses_a_gap_or_a_short_row(tmp_path, text):
     log = tmp_path / "command.log"
     log.write_text(text)

@@ -158,6 +158,14 @@ def test_guess_periods_interpolates_between_measured_bands():
     assert plans[0].slow == vco.FIRST_GUESS[0]
 
 
+def test_guess_periods_keeps_a_seeded_plan():
+    plans = [vco.Plan(band, [0.3], [0.7], [3e-9], 10) for band in (16, 17)]
+    plans[0].seed(0.2e-9, 0.15e-9)
+    vco.guess_periods(plans, {0: (0.1e-9, 0.08e-9), 63: (0.4e-9, 0.3e-9)})
+    assert (plans[0].slow, plans[0].fast) == (0.2e-9, 0.15e-9)
+    assert plans[1].slow == pytest.approx(0.1e-9 + 17 / 63 * 0.3e-9)
+
+
 class FakeCorner:
     name, vdd = "tt", 0.7
 
@@ -178,6 +186,8 @@ def test_sweep_keeps_the_column_order_it_was_given(monkeypatch):
     assert table[1] == pytest.approx([8e9 - 2.1e9, 8e9 - 1.4e9, 8e9 - 1.75e9])
     assert [plan.band for plan in calls] == [3, 7]
     assert np.all(np.diff(calls[0].controls) > 0)
+    vco.sweep_with_power(FakeCorner(), "/nonexistent", bands=[3, 7], fractions=[0.5], periods={7: (2e-10, 1e-10)})
+    assert [(plan.slow, plan.fast) for plan in calls[2:] if plan.seeded] == [(2e-10, 1e-10)]
 
 
 def test_pushing_against_either_reference(monkeypatch):
@@ -187,7 +197,9 @@ def test_pushing_against_either_reference(monkeypatch):
     push = vco.pushing(FakeCorner(), "/nonexistent", 40, 0.5)
     assert push["vss"] == pytest.approx(6e9)
     assert push["vdd"] == pytest.approx(1e9)
-    assert calls[0].band == 40
+    assert calls[0].band == 40 and not calls[0].seeded
+    vco.pushing(FakeCorner(), "/nonexistent", 40, 0.5, periods=(0.17e-9, 0.14e-9))
+    assert (calls[1].slow, calls[1].fast, calls[1].seeded) == (0.17e-9, 0.14e-9, True)
 
 
 # Filter rail
@@ -288,6 +300,67 @@ def test_power_at_the_point_nearest_6p5_ghz():
     powers = np.arange(TABLE.size, dtype=float).reshape(TABLE.shape) * 1e-3
     # 6.5 GHz sits exactly in band 2 at 0.6 VDD
     assert vco.nearest_power(TABLE, powers) == pytest.approx(powers[2, 3])
+
+
+# Gain band from the coarse sweep
+
+def linear_band(band, fraction, shift=0):
+    # 6.45 GHz is held nearest 0.5 VDD by band 44 - shift, at 0.475 VDD
+    return 14e9 - 0.15e9 * (band + shift) - 2e9 * fraction
+
+
+def fake_gain_sweep(calls, shift=0, seeds=None):
+    def sweep_with_power(corner, folder, bands, fractions, periods):
+        calls.append(list(bands))
+        if seeds is not None:
+            seeds.update(periods)
+        table = np.array([[linear_band(band, fraction, shift) for fraction in fractions] for band in bands])
+        return table, table * 1e-12
+    return sweep_with_power
+
+
+def coarse_table(misled=None, shift=0):
+    """The sweep's table, whose middle level puts band misled at 6.45 GHz as a bowed curve can."""
+    table = np.array([[linear_band(band, fraction, shift) for fraction in vco.FRACTIONS] for band in range(64)])
+    if misled is not None:
+        table[misled, 1] = 6.45e9
+    return table
+
+
+@pytest.mark.parametrize("misled, runs", [(None, [[43, 44, 45]]), (41, [[40, 41, 42], [43], [44], [45]]),
+                                          (46, [[45, 46, 47], [44], [43]])])
+def test_gain_band_walks_to_the_band_nearest_half_vdd(monkeypatch, misled, runs):
+    calls = []
+    monkeypatch.setattr(vco, "sweep_with_power", fake_gain_sweep(calls))
+    band, point, bands, rows, powers = vco.gain_band(FakeCorner(), "/nonexistent", coarse_table(misled))
+    assert (band, point) == (44, pytest.approx(0.475))
+    assert calls == runs
+    assert bands == sorted(code for run in runs for code in run)
+    assert rows[bands.index(44)] == pytest.approx([linear_band(44, value) for value in vco.GAIN_FRACTIONS])
+    assert powers.shape == rows.shape == (len(bands), len(vco.GAIN_FRACTIONS))
+
+
+def test_gain_band_starts_each_run_from_the_sweep(monkeypatch):
+    seeds = {}
+    monkeypatch.setattr(vco, "sweep_with_power", fake_gain_sweep([], seeds=seeds))
+    table = coarse_table()
+    vco.gain_band(FakeCorner(), "/nonexistent", table)
+    assert sorted(seeds) == [43, 44, 45]
+    assert seeds[44] == pytest.approx((1 / linear_band(44, 0.7), 1 / linear_band(44, 0.3)))
+
+
+def test_gain_band_stops_at_the_end_band(monkeypatch):
+    calls = []
+    monkeypatch.setattr(vco, "sweep_with_power", fake_gain_sweep(calls, shift=-20))
+    band, point, *_ = vco.gain_band(FakeCorner(), "/nonexistent", coarse_table(shift=-20))
+    assert (band, point) == (63, pytest.approx(0.55))
+    assert calls == [[62, 63]]
+
+
+def test_gain_band_fails_when_no_band_holds_the_target(monkeypatch):
+    monkeypatch.setattr(vco, "sweep_with_power", fake_gain_sweep([]))
+    with pytest.raises(BenchError):
+        vco.gain_band(FakeCorner(), "/nonexistent", coarse_table(shift=-100))
 
 
 # Missing and garbled tables

@@ -10,7 +10,12 @@ from jabtick import measure, spice
 from jabtick.corner import BenchError, from_environment
 
 BANDS = 64
-FRACTIONS = (0.3, 0.4, 0.5, 0.6, 0.7)
+# The band limits, overlap and tuning come from the end levels, so the sweep runs three levels, and only the
+# bands around the gain point run the five that the gains need. Against the five-level sweep this moved the
+# table by at most 0.07% and the gains by at most 0.7% at tt, ss and ff, and took 36%, 36% and 21% less
+# ngspice CPU (vco bench, runs of 2026-12-21).
+FRACTIONS = (0.3, 0.5, 0.7)
+GAIN_FRACTIONS = (0.3, 0.4, 0.5, 0.6, 0.7)
 PERIODS = 3
 SETTLE_EDGES = 2
 START = 0.3e-9
@@ -234,6 +239,11 @@ class Plan:
         self.fast = self.slow / 1.2
         self.extra = [0.0] * len(self.controls)
         self.step = None
+        self.seeded = False
+
+    def seed(self, slow, fast):
+        """Take the slowest and fastest period from an earlier run of the band."""
+        self.slow, self.fast, self.seeded = float(slow), float(fast), True
 
     def lengths(self):
         # The first edge of a level may come a whole period after its start
@@ -250,7 +260,7 @@ def guess_periods(plans, known):
     """Set each plan's period guess by linear interpolation in band code between the measured bands."""
     codes = sorted(known)
     for plan in plans:
-        if plan.band in known or not codes:
+        if plan.band in known or plan.seeded or not codes:
             continue
         plan.slow = float(np.interp(plan.band, codes, [known[code][0] for code in codes]))
         plan.fast = float(np.interp(plan.band, codes, [known[code][1] for code in codes]))
@@ -328,10 +338,11 @@ def read_plan(plan, run_folder):
     return frequencies, powers
 
 
-def sweep_with_power(corner, folder, bands=range(BANDS), fractions=FRACTIONS):
+def sweep_with_power(corner, folder, bands=range(BANDS), fractions=FRACTIONS, periods=None):
     """Frequency and power tables of each band at each control fraction, one run per band.
 
-    Each run steps the control voltage through the fractions in rising order.
+    Each run steps the control voltage through the fractions in rising order. periods may give some bands'
+    slowest and fastest periods from an earlier run.
     """
     bands, fractions = list(bands), [float(value) for value in fractions]
     if not bands or not fractions:
@@ -340,6 +351,9 @@ def sweep_with_power(corner, folder, bands=range(BANDS), fractions=FRACTIONS):
     controls = [level * corner.vdd for level in levels]
     settles = [START] + [SETTLE] * (len(levels) - 1)
     plans = [Plan(band, controls, [corner.vdd] * len(levels), settles, PERIODS) for band in bands]
+    for plan in plans:
+        if periods and plan.band in periods:
+            plan.seed(*periods[plan.band])
     results = run_plans(corner, folder, plans)
     columns = [levels.index(value) for value in fractions]
     table = np.array([frequencies[columns] for frequencies, _ in results])
@@ -352,17 +366,21 @@ def sweep(corner, folder, bands=range(BANDS), fractions=FRACTIONS):
     return sweep_with_power(corner, folder, bands, fractions)[0]
 
 
-def pushing(corner, folder, band, fraction, delta=PUSH_DELTA):
+def pushing(corner, folder, band, fraction, delta=PUSH_DELTA, periods=None):
     """Frequency change (Hz/V) of one band for a change of vdd, with vctrl held to vss and carried with vdd.
 
     One run holds the control at fraction x vdd while the supply steps to vdd - delta and vdd + delta,
-    then moves the control with the supply through the same steps.
+    then moves the control with the supply through the same steps. periods may give the slowest and
+    fastest period to expect.
     """
     vdd, control = corner.vdd, fraction * corner.vdd
     controls = [control, control, control - delta, control + delta]
     supplies = [vdd - delta, vdd + delta, vdd - delta, vdd + delta]
     settles = [START + PUSH_SETTLE] + [PUSH_SETTLE] * 3
-    (frequencies, _), = run_plans(corner, folder, [Plan(band, controls, supplies, settles, PUSH_PERIODS)])
+    plan = Plan(band, controls, supplies, settles, PUSH_PERIODS)
+    if periods:
+        plan.seed(*periods)
+    (frequencies, _), = run_plans(corner, folder, [plan])
     return {"vss": float((frequencies[1] - frequencies[0]) / (2 * delta)),
             "vdd": float((frequencies[3] - frequencies[2]) / (2 * delta))}
 
@@ -431,6 +449,36 @@ def preset(corner, folder, target_hz, table=None, fractions=FRACTIONS, step=0.02
             "curve": (fine, fine_table[row])}
 
 
+def gain_band(corner, folder, table, fractions=FRACTIONS, target=GAIN_TARGET):
+    """Band and control fraction that hold target nearest 0.5 VDD, from the bands around the sweep's choice
+    run at GAIN_FRACTIONS, with those bands' codes, frequencies and powers.
+
+    The hold point falls with the band code, so a choice inside the bands run is final, and a choice at
+    either end of them brings in the next band out.
+    """
+    table, fractions = check_table(table, fractions)
+    first, _ = choose_band(table, fractions, target)
+    bands = sorted({max(first - 1, 0), first, min(first + 1, table.shape[0] - 1)})
+    rows, powers = {}, {}
+    while True:
+        # Start each run from the band's periods in the sweep, which holds both end levels
+        missing = [band for band in bands if band not in rows]
+        if missing:
+            periods = {band: (1 / table[band].min(), 1 / table[band].max()) for band in missing}
+            found, found_powers = sweep_with_power(corner, Path(folder) / f"round{len(rows)}", missing,
+                                                   GAIN_FRACTIONS, periods)
+            rows.update(zip(missing, found))
+            powers.update(zip(missing, found_powers))
+        chosen = np.array([rows[band] for band in bands])
+        row, point = choose_band(chosen, GAIN_FRACTIONS, target)
+        if row == 0 and bands[0] > 0:
+            bands.insert(0, bands[0] - 1)
+        elif row == len(bands) - 1 and bands[-1] < table.shape[0] - 1:
+            bands.append(bands[-1] + 1)
+        else:
+            return bands[row], point, bands, chosen, np.array([powers[band] for band in bands])
+
+
 def main():
     started = time.time()
     corner = from_environment()
@@ -449,18 +497,24 @@ def main():
     spice.report("tuning_min_pct", float(tuning_pct(table, fractions).min()))
 
     # Report gain where the loop locks
-    band, point = choose_band(table, fractions, GAIN_TARGET)
+    band, point, bands, rows, row_powers = gain_band(corner, folder / "gain", table)
+    for code, row in zip(bands, rows):
+        spice.progress(f"gain band {code:2d}: " + " ".join(f"{value / 1e9:6.3f}" for value in row) + " GHz")
     spice.progress(f"gain band {band}, 6.45 GHz at {point:.3f} VDD")
+    gain_row = rows[bands.index(band)]
     for at, name in ((0.4, "kvco_04_ghz_v"), (0.5, "kvco_05_ghz_v"), (0.6, "kvco_06_ghz_v")):
-        spice.report(name, local_gain(fractions, table[band], corner.vdd, at) / 1e9)
-    spice.report("power_mw", nearest_power(table, powers) * 1e3)
+        spice.report(name, local_gain(GAIN_FRACTIONS, gain_row, corner.vdd, at) / 1e9)
+    # Take power at the point nearest 6.5 GHz among every level run
+    points = np.concatenate([table.ravel(), rows.ravel()])[None, :]
+    point_powers = np.concatenate([powers.ravel(), row_powers.ravel()])[None, :]
+    spice.report("power_mw", nearest_power(points, point_powers) * 1e3)
 
     # Supply pushing at the lock point, for either control reference
     # The filter's capacitors set which reference the loop gives vctrl above its bandwidth.
     if not FILTER.is_file():
         raise BenchError(f"{FILTER} does not exist")
     rail = filter_rail(FILTER.read_text())
-    push = pushing(corner, folder / "pushing", band, point)
+    push = pushing(corner, folder / "pushing", band, point, periods=(1 / gain_row.min(), 1 / gain_row.max()))
     for reference in ("vss", "vdd"):
         spice.progress(f"pushing with vctrl held to {reference}: {push[reference] / 1e9:+.3f} MHz/mV")
         spice.report(f"pushing_{reference}_mhz_per_mv", abs(push[reference]) / 1e9)
