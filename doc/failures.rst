@@ -291,3 +291,6 @@ Run 2 under the step governor ran away from its start
 
 DTC gain left wandering under the bit-weight fault
    In the landing run of commit 571c38e the DTC bit-weight fault made the model bench fail at ss instead of raising its line: the LMS gain at word 52429 of N = 25 still moved by more than 1/32 LSB from one run of 32,768 cycles to the next after 2,000,000 cycles (gain 19.56 against a period of 19.57 LSB), and the model raised an error. A model that gives no figure is not a failing figure, so the fault counted as missed there. Cause: with one bit weighing 8 fF short, the error that the LMS reads depends on the code, and the gain dithers about the period instead of standing still. The logic runs on with such a gain, so the line it leaves is the loop's line. Fix: a word whose gain still moves at the cap is recorded where its gain stands, and the spur row judges its line like any other. The count of such words is printed as ``model.unsettled_words`` and held at 0 by the project row ``lms_settles``, so a gain that doesn't settle still fails CI without a fault. With the fault applied, the model bench at ss then read -26.97 dBc (``signoff sim`` of 2026-12-21 on a patched copy).
+
+Settling run stopped at the falling edge of ref_d under a middle step
+   To save steps in run 1 of the loop bench, the step governor was given a middle bound for the falling edges of the DTC chain, chosen by the level of ``ref``, because those edges move no lock figure. With the window on ``nd`` also at the middle bound, 150 ns probes stopped with a time step too small at 5 ps at tt (15.9 ns) and ff (4.1 ns), at 4 ps at ff (4.1 ns), and at 3 ps at ff (72.0 ns), each time 0.4 to 0.6 ns after ``ref`` fell, where the DTC's output stage drives the falling edge of ``ref_d``. Cause: as in the first governor trials, Newton diverges on a step longer than 2 ps across that fast edge. Fix: the window on ``nd`` keeps the fine step on both edges, and only ``x0``, ``na``, ``nb`` and ``nc`` while ``ref`` is low, and the window of each falling ``div_r`` edge, take the 5 ps middle step. The loop bench then ran clean at tt, ss and ff, and run 1 took 105,067, 147,054 and 86,614 steps against 117,201, 166,041 and 95,373 (``signoff sim`` of 2026-12-21 against the clean-clone CI run of commit 362c5eb). The lock figures moved from 3.76, 11.44 and 3.41 ps to 3.57, 11.43 and 3.39 ps, and the lock points from -1.81, +4.38 and -2.10 ps to -1.92, +4.39 and -2.08 ps. At tt two of the five codes of the fractional cycle now give ``ref_d`` edges 0.25 ps later and 0.29 ps earlier than with 2 ps on the falling chain, which sets the worst cycle. The logic changes the code while the falling chain is under way, so the middle step likely changes how the newly switched capacitors settle. This was not checked further.

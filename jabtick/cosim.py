@@ -164,18 +164,24 @@ def subcircuits(text):
 
 
 def join_vco_mmd(loop):
-    """The loop netlist with its oscillator, divider and retime flop replaced by the one jt_vco_mmd stand-in.
+    """The loop netlist with its oscillator, divider and retime flop replaced by the one jt_vco_mmd stand-in,
+    and without the output buffer.
 
     The nets are taken by port position, vctrl and ck from jt_vco, p0 to p3 from jt_mmd and div_r from
     jt_retime, so the rest of the loop netlist may change freely.
     """
     lines = loop.splitlines()
-    chosen = {}
+    chosen, idle = {}, set()
     for first, last, words in instances(loop):
         if words[-1] in ("jt_vco", "jt_mmd", "jt_retime"):
             if words[-1] in chosen:
                 raise BenchError(f"the loop holds two instances of {words[-1]}")
             chosen[words[-1]] = (first, last, words[1:-1])
+
+        # The stand-in holds ck low, so the output buffer would only idle. It takes no part in the
+        # phase, and its 8 FinFETs were 3% of the device evaluations of every step.
+        if words[-1] == "jt_outbuf":
+            idle |= set(range(first, last + 1))
     missing = [name for name in ("jt_vco", "jt_mmd", "jt_retime") if name not in chosen]
     if missing:
         raise BenchError(f"the loop holds no {', '.join(missing)}")
@@ -187,7 +193,7 @@ def join_vco_mmd(loop):
     nets = [vco[0], *mmd[1:5], retime[2], vco[7], vco[8], vco[9]]
 
     # drop the three blocks and place the stand-in where the oscillator was
-    dropped = {line for first, last, _ in chosen.values() for line in range(first, last + 1)}
+    dropped = idle | {line for first, last, _ in chosen.values() for line in range(first, last + 1)}
     joined = []
     for index, line in enumerate(lines):
         if index == chosen["jt_vco"][0]:

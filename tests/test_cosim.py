@@ -124,9 +124,16 @@ xretime div ck div_r vdd vss jt_retime
 def test_join_vco_mmd_takes_the_nets_by_port():
     joined = cosim.join_vco_mmd(LOOP)
     assert "xvco_mmd vctrl p0 p1 p2 p3 div_r ck vdd vss jt_vco_mmd" in joined
-    for gone in ("xvco ", "xmmd ", "xretime ", "band5", "+ ck"):
+    for gone in ("xvco ", "xmmd ", "xretime ", "band5", "+ ck", "xoutbuf", "jt_outbuf"):
         assert gone not in joined
-    assert "xdtc ref ref_d vdd vss jt_dtc" in joined and "xoutbuf ck clk_out" in joined
+    assert "xdtc ref ref_d vdd vss jt_dtc" in joined and ".ends jt_loop" in joined
+
+
+def test_join_vco_mmd_leaves_out_only_the_output_buffer():
+    joined = cosim.join_vco_mmd(LOOP.replace("xoutbuf ck clk_out vdd vss jt_outbuf\n",
+                                             "xoutbuf ck clk_out\n+ vdd vss jt_outbuf\n"))
+    assert "xoutbuf" not in joined and "+ vdd vss jt_outbuf" not in joined
+    assert cosim.join_vco_mmd(LOOP.replace("xoutbuf ck clk_out vdd vss jt_outbuf\n", "")) == joined
 
 
 def test_join_vco_mmd_refuses_a_loop_it_cannot_read():

@@ -384,6 +384,60 @@ def test_governor_bounds_the_step_in_its_windows(tmp_path):
     assert steps[quiet].max() > 40e-12
 
 
+RELAXED_DECK = """* step governor with the middle bound
+.param vdd=0.7
+vlead s1 0 pwl(0 0.7 2n 0.7 2.01n 0)
+vchain s2 0 pwl(0 0 0.5n 0 1.5n 0.7 2.5n 0.7 3.5n 0)
+vflag flag 0 pwl(0 0 4n 0 4.01n 0.7 4.3n 0.7 4.31n 0.26 4.7n 0.26 4.71n 0)
+vquiet quiet 0 0
+rload s2 0 1meg
+ngovernor s1 s2 quiet quiet quiet quiet quiet flag step_governor_model
+.model step_governor_model step_governor supply=0.7 fine=2p middle=5p coarse=50p share1=0.4 share2=0.4 relaxed2=1
+.tran 1p 5.5n 0 50p
+.control
+pre_osdi step_governor.osdi
+run
+wrdata steps.txt v(s2) v(flag)
+.endc
+.end
+"""
+
+
+def test_governor_relaxes_the_falling_chain_and_a_low_flag(tmp_path):
+    loop.spice.compile_governor(tmp_path)
+    loop.spice.run(RELAXED_DECK, tmp_path, "governor", minutes=2)
+    time = loop.spice.read_table(tmp_path / "steps.txt", 2)[:, 0]
+    steps = np.diff(time)
+
+    # the chain's window is fine while the lead is high and middle once it is low
+    def longest(begin, end):
+        inside = (time[1:] > begin) & (time[:-1] < end)
+        assert np.count_nonzero(inside) > 10
+        return steps[inside].max()
+
+    assert longest(0.95e-9, 1.05e-9) < 2.01e-12
+    assert 4.9e-12 < longest(2.95e-9, 3.05e-9) < 5.01e-12
+    assert longest(4.05e-9, 4.25e-9) < 2.01e-12
+    assert 4.9e-12 < longest(4.35e-9, 4.65e-9) < 5.01e-12
+    assert longest(2.2e-9, 2.9e-9) > 40e-12 and longest(4.8e-9, 5.4e-9) > 40e-12
+
+
+def test_governor_lines_relax_only_the_dtc_chain():
+    lines = loop.governor_lines(2e-12, 5e-12)
+    assert "fine=2e-12 middle=5e-12 coarse={max_step}" in lines
+    assert lines.split("\n")[1].split()[1] == "ref"
+    relaxed = {int(word[7:-2]) for word in lines.split() if word.startswith("relaxed")}
+    assert {loop.GOVERNED[index - 1][0] for index in relaxed} == \
+        {"xloop.xdtc.x0", "xloop.xdtc.na", "xloop.xdtc.nb", "xloop.xdtc.nc"}
+    assert all(word.endswith("=1") for word in lines.split() if word.startswith("relaxed"))
+
+
+def test_governor_lines_need_ref_first(monkeypatch):
+    monkeypatch.setattr(loop, "GOVERNED", loop.GOVERNED[1:] + loop.GOVERNED[:1])
+    with pytest.raises(BenchError):
+        loop.governor_lines(2e-12, 5e-12)
+
+
 def test_decks_shift_the_reference_only_when_asked_and_govern_only_the_settling_run(tmp_path):
     corner = loop.corners.Corner(name="tt", process="tt", vdd=0.7, temp=25, rscale=1, cscale=1, cwire=0.15e-15,
                                  vtsigma=0.01, folder=tmp_path, header=tmp_path / "header.spice",
@@ -397,7 +451,8 @@ def test_decks_shift_the_reference_only_when_asked_and_govern_only_the_settling_
     shifted = loop.deck(corner, loop.transistor_form(netlist), {"reference_pulses": 15, "reference_shift": 20e-12})
     assert "reference_pulses=15 " in shifted and "reference_shift=2e-11 " in shifted
     governed = loop.deck(corner, loop.settling_form(netlist), {"reference_delay": 1e-9})
-    assert "pre_osdi step_governor.osdi" in governed and "fine=2e-12" in governed
+    assert "pre_osdi step_governor.osdi" in governed and "fine=2e-12 middle=5e-12" in governed
+    assert "xoutbuf" not in governed and "xoutbuf" in plain
     assert "max_step=2e-11" in governed and "xloop.xvco.sw" not in governed
 
 

@@ -5,7 +5,7 @@
 * phase. A run with it steps at divider and reference edges rather than at every oscillator edge.
 .subckt jt_vco_mmd vctrl p0 p1 p2 p3 div_r ck vdd vss f0={vco_f0} kvco={vco_kvco} v0={vco_v0}
 
-* hold ck low, so the output buffer stays quiet
+* tie ck low, as nothing in the settling run reads it
 rck ck vss 1k
 
 * integrate the phase deviation from f0, in cycles
@@ -51,8 +51,9 @@ bfallen fallen vss v={started()*0.5*(1+tanh((phase()-fall_at())/0.03))}
 
 * flag each div_r edge for the loop's step governor
 * The flag rises half a cycle before each edge and falls 1.2 cycles after a rising edge, once the
-* detectors have reset, and 0.7 cycles after a falling one.
-bnear near vss v={v(vdd,vss)*max(u(phase()-rise_at()+0.5)*u(rise_at()+1.2-phase()), u(phase()-fall_at()+0.5)*u(fall_at()+0.7-phase()))}
+* detectors have reset, and 0.7 cycles after a falling one. It stands at vdd around a rising edge,
+* which asks for the fine step, and at 3/8 vdd around a falling edge, which asks for the middle step.
+bnear near vss v={v(vdd,vss)*max(u(phase()-rise_at()+0.5)*u(rise_at()+1.2-phase()), 0.375*u(phase()-fall_at()+0.5)*u(fall_at()+0.7-phase()))}
 rnear near vss 1meg
 
 * drive div_r, high from the rise target to the fall target

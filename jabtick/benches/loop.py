@@ -56,16 +56,30 @@ FINEST_STEP = 1e-12
 # step limit of its own. Its transistor blocks fail with a time step too small once ngspice takes a
 # step of 5 ps or more across a fast edge, such as the DTC's output inverter: Newton diverges, and
 # ngspice starts every shorter retry from the diverged iterate, so the step shrinks to nothing.
-# The step governor bounds the step to the transistor runs' 2 ps from just before each edge of the
-# DTC chain, the detector's reset and div_r until the detectors and pump have answered it, and
-# lets the step grow to 20 ps between them.
+# The step governor bounds the step to the transistor runs' 2 ps from just before each rising edge of
+# the DTC chain, each edge of ref_d, the detector's reset and each rising div_r edge until the
+# detectors and pump have answered it, to a middle step across the other falling edges, and lets
+# the step grow to 20 ps between them.
 SETTLING_STEP = TRANSISTOR_STEP
 SETTLING_COARSE = 20e-12
 SETTLING_SHUNT = TRANSISTOR_SHUNT
 
-# nets the governor senses, each with the share of vdd that opens its window
-GOVERNED = (("ref", 0.4), ("xloop.xdtc.x0", 0.4), ("xloop.xdtc.na", 0.4), ("xloop.xdtc.nb", 0.4),
-            ("xloop.xdtc.nc", 0.4), ("xloop.xpfd.rstd", 0.3), ("xloop.xdtc.nd", 0.1))
+# Only the rising edges of ref_d and div_r make phase, so the falling edges of the DTC's first stages
+# and of div_r need only a step that Newton survives. The governor bounds them to this middle step.
+# The falling edge of ref_d must keep the fine step: with nd's window also at the middle step, 150 ns
+# probes stopped with a time step too small at that edge at tt and ff with 5 ps, at ff with 4 ps, and
+# at ff 72 ns in with 3 ps (2026-12-21). With it kept, run 1 took 105,067, 147,054 and 86,614 steps
+# at tt, ss and ff against 117,201, 166,041 and 95,373, and its lock figures moved by -0.19, -0.01
+# and -0.02 ps (loop bench, signoff sim of 2026-12-21, against the clean-clone CI run of 362c5eb).
+SETTLING_MIDDLE = 5e-12
+
+# Nets the governor senses, each with the share of vdd that opens its window and whether its window
+# asks only for the middle step while ref is low. ref comes first, as the governor reads the
+# direction of the chain's edges from it. The chain's rising edges ended at least 0.17 ns before ref
+# fell in a 150 ns probe at ss.
+GOVERNED = (("ref", 0.4, False), ("xloop.xdtc.x0", 0.4, True), ("xloop.xdtc.na", 0.4, True),
+            ("xloop.xdtc.nb", 0.4, True), ("xloop.xdtc.nc", 0.4, True), ("xloop.xpfd.rstd", 0.3, False),
+            ("xloop.xdtc.nd", 0.1, False))
 GOVERNED_FLAG = "xloop.xvco_mmd.near"
 
 # The governor also holds the fine step through the supply ramp and the release of reset. At ff a
@@ -142,6 +156,7 @@ class Form:
     stand_ins: tuple = ()
     joined: bool = False
     fine_step: float | None = None
+    middle_step: float | None = None
 
 
 def transistor_form(leaves):
@@ -156,7 +171,7 @@ def settling_form(leaves, stand_ins=()):
     loop = cosim.join_vco_mmd(loop_netlist())
     check_governed(netlist, loop)
     return Form(netlist, loop, SETTLING_SAVED, SETTLING_COARSE, SETTLING_SHUNT, tuple(stand_ins), True,
-                SETTLING_STEP)
+                SETTLING_STEP, SETTLING_MIDDLE)
 
 
 def check_governed(netlist, loop):
@@ -166,7 +181,7 @@ def check_governed(netlist, loop):
     nodes = {name: set(ports) | {word for words in elements if not words[0].startswith(".")
                                  for word in words[1:] if "=" not in word}
              for name, (ports, elements) in cosim.subcircuits(netlist).items()}
-    for net in [net for net, _ in GOVERNED] + [GOVERNED_FLAG]:
+    for net in [net for net, _, _ in GOVERNED] + [GOVERNED_FLAG]:
         parts = net.split(".")
         if len(parts) == 1:
             continue
@@ -177,14 +192,17 @@ def check_governed(netlist, loop):
             raise BenchError(f"the governor senses {net}, which is no net of the loop")
 
 
-def governor_lines(fine):
+def governor_lines(fine, middle):
     """The governor's instance and model for the settling deck."""
-    nets = " ".join(net for net, _ in GOVERNED)
-    shares = " ".join(f"share{index}={share:g}" for index, (_, share) in enumerate(GOVERNED, 1))
+    if GOVERNED[0][0] != "ref" or GOVERNED[0][2]:
+        raise BenchError("the governor reads the direction of the DTC chain's edges from ref, its first net")
+    nets = " ".join(net for net, _, _ in GOVERNED)
+    shares = " ".join(f"share{index}={share:g}" for index, (_, share, _) in enumerate(GOVERNED, 1))
+    relaxed = " ".join(f"relaxed{index}=1" for index, (_, _, loose) in enumerate(GOVERNED, 1) if loose)
     return (f"* bound the time step near the edges\n"
             f"ngovernor {nets} {GOVERNED_FLAG} step_governor_model\n"
-            f".model step_governor_model step_governor supply={{vdd}} fine={fine:.6g} coarse={{max_step}} "
-            f"start={GOVERNED_START:g} {shares}\n")
+            f".model step_governor_model step_governor supply={{vdd}} fine={fine:.6g} middle={middle:.6g} "
+            f"coarse={{max_step}} start={GOVERNED_START:g} {shares} {relaxed}\n")
 
 
 def loop_netlist():
@@ -318,7 +336,7 @@ def deck(corner, form, parameters):
     values = " ".join(f"{name}={value:.9g}" for name, value in values.items())
     shunt = "" if form.shunt is None else f".options rshunt={form.shunt:g}\n"
     governor = "" if form.fine_step is None else \
-        f".control\npre_osdi {spice.GOVERNOR.stem}.osdi\n.endc\n{governor_lines(form.fine_step)}"
+        f".control\npre_osdi {spice.GOVERNOR.stem}.osdi\n.endc\n{governor_lines(form.fine_step, form.middle_step)}"
     switches = "" if form.joined else switch_start(form.netlist)
     return (f"* jabtick loop at {corner.name}\n.include \"{corner.header}\"\n{form.netlist}\n{form.loop}\n"
             f".param {values}\n{shunt}{governor}{switches}.save {' '.join(form.saved)}\n{body}.end\n")
@@ -351,10 +369,12 @@ def run_loop(corner, folder, form, parameters, name, minutes):
         if not stopped or min(form.max_step, form.fine_step or form.max_step) / 2 < FINEST_STEP:
             raise
         finer = dataclasses.replace(form, max_step=form.max_step / 2,
-                                    fine_step=None if form.fine_step is None else form.fine_step / 2)
+                                    fine_step=None if form.fine_step is None else form.fine_step / 2,
+                                    middle_step=None if form.middle_step is None else form.middle_step / 2)
         spice.progress(f"{folder.name}: time step too small with a {form.max_step * 1e12:g} ps limit, "
                        f"running again with {finer.max_step * 1e12:g} ps"
-                       + ("" if finer.fine_step is None else f" and {finer.fine_step * 1e12:g} ps near edges"))
+                       + ("" if finer.fine_step is None else f" and {finer.fine_step * 1e12:g} ps near edges")
+                       + ("" if finer.middle_step is None else f", {finer.middle_step * 1e12:g} ps near falling ones"))
         return run_loop(corner, folder, finer, parameters, name, minutes)
     seconds, steps = cosim.run_statistics(log)
     return spice.read_raw(folder / "loop.raw"), seconds, steps

@@ -34,9 +34,9 @@ The divider counter is `bench/cosim/jt_mmd_model.v`, which runs on Icarus throug
 
 ## Joined oscillator and divider
 
-jt_vco_mmd stands in for the oscillator, the divider and the retime flop together, so a loop run with it steps at reference and divider edges rather than at every oscillator edge. It is the only stand-in with its own ports (`vctrl p0 p1 p2 p3 div_r ck vdd vss`), and `jabtick.cosim.join_vco_mmd` puts it in place of `xvco`, `xmmd` and `xretime` of `spice/loop.sp`, taking the nets by port position.
+jt_vco_mmd stands in for the oscillator, the divider and the retime flop together, so a loop run with it steps at reference and divider edges rather than at every oscillator edge. It is the only stand-in with its own ports (`vctrl p0 p1 p2 p3 div_r ck vdd vss`), and `jabtick.cosim.join_vco_mmd` puts it in place of `xvco`, `xmmd` and `xretime` of `spice/loop.sp`, taking the nets by port position. The same function leaves out the output buffer `xoutbuf`, which would only idle on the held `ck`.
 
-The block integrates the oscillator phase in cycles, f0 x time plus the integral of kvco x (vctrl - v0), and compares it with two whole-cycle targets from the counter `bench/cosim/jt_vco_mmd_model.v` (Icarus, `jabtick.cosim.build_vco_mmd`). div_r rises where the phase passes the rise target and falls 13 cycles later. Once div_r has fallen, the counter moves the rise target on by 16 + p, so p sets the period under way, as in the transistor divider. The first rising edge comes at the fifteenth cycle. `ck` is held low, so the output buffer is quiet, and the phase deviation is saved as `deviation` for the count check.
+The block integrates the oscillator phase in cycles, f0 x time plus the integral of kvco x (vctrl - v0), and compares it with two whole-cycle targets from the counter `bench/cosim/jt_vco_mmd_model.v` (Icarus, `jabtick.cosim.build_vco_mmd`). div_r rises where the phase passes the rise target and falls 13 cycles later. Once div_r has fallen, the counter moves the rise target on by 16 + p, so p sets the period under way, as in the transistor divider. The first rising edge comes at the fifteenth cycle. `ck` is held low, and the phase deviation is saved as `deviation` for the count check.
 
 | Figure | Value |
 |---|---|
@@ -64,12 +64,16 @@ The separate jt_vco, jt_mmd and jt_retime stand-ins above are no longer used by 
 
 The transistor blocks of the settling run stop ngspice with a time step too small when one step of 5 ps or more crosses a fast edge, such as the DTC's output inverter. Newton diverges on that step, and ngspice starts each shorter retry from the diverged iterate, so the retries fail down to the smallest step. A step of 10 ps from the last accepted point converges. `step_governor.va` reads seven nets and a flag and drives no current. It calls `$bound_step` with the fine step (2 ps) for the first ns, through the supply ramp and the release of reset, and then while any net lies inside its window or the flag is above half the supply, and with the coarse step (20 ps) otherwise. At ff a 20 ps limit without that start stopped the settling prelude 28 ps into the supply ramp. A step that ends inside a window is rejected and taken again at the fine step.
 
-| Net | Window (share of VDD) | Edge it covers |
-|---|---|---|
-| `ref`, DTC `x0`, `na`, `nb`, `nc` | 0.4 to 0.6 | the DTC's stages, which set its delay |
-| PFD `rstd` | 0.3 to 0.7 | the detector's reset, slow while its bias starts up |
-| DTC `nd` | 0.1 to 0.9 | `ref_d` and the detectors' answer to both of its edges |
-| jt_vco_mmd `near` | flag | each div_r edge, from half a cycle before it to 1.2 cycles after a rising edge and 0.7 after a falling one |
+Only the rising edges of `ref_d` and `div_r` make phase, so the governor has a middle bound (parameter `middle`, 5 ps in the settling run) for the falling edges of the DTC's first stages and of `div_r`, which need only a step that Newton survives. The falling edge of `ref_d` itself keeps the fine step, because the DTC's output stage stopped the run there at 3, 4 and 5 ps. A net marked `relaxed` asks for the middle bound instead of the fine one while its first net (`ref` in the loop) is below half the supply, and a flag between a quarter and half the supply asks for it too. The DTC chain's rising edges end well before `ref` falls, so `ref`'s level tells the chain's direction. The middle bound defaults to the coarse one and `relaxed` to 0, so the dtc bench's governor works as before.
+
+| Net | Window (share of VDD) | Edge it covers | Bound |
+|---|---|---|---|
+| `ref` | 0.4 to 0.6 | both edges of the reference | fine |
+| DTC `x0`, `na`, `nb`, `nc` | 0.4 to 0.6 | the DTC's stages, which set its delay | fine while `ref` is high, middle while it is low |
+| PFD `rstd` | 0.3 to 0.7 | the detector's reset, slow while its bias starts up | fine |
+| DTC `nd` | 0.1 to 0.9 | `ref_d` and the detectors' answer to both of its edges | fine |
+| jt_vco_mmd `near` | flag at vdd | each rising div_r edge, from half a cycle before it to 1.2 cycles after | fine |
+| jt_vco_mmd `near` | flag at 3/8 vdd | each falling div_r edge, from half a cycle before it to 0.7 cycles after | middle |
 
 The loop bench checks that every sensed net is a net of its block before it runs. In 60 ns at tt from 200 ps late, with the governor of commit 4b56176, the governed run took 42,469 Newton iterations against about 87,500 with a 2 ps limit, and its phase error stayed within 0.19 ps of the 2 ps run in every cycle. On the DTC alone the windows on every stage held the delay within 0.14 ps of a 2 ps run at codes 0, 38 and 127, while a window on `nd` alone let it move by -2.9 to +1.7 ps with the code.
 
