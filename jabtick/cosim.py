@@ -192,7 +192,7 @@ def join_vco_mmd(loop):
     vco, mmd, retime = chosen["jt_vco"][2], chosen["jt_mmd"][2], chosen["jt_retime"][2]
     nets = [vco[0], *mmd[1:5], retime[2], vco[7], vco[8], vco[9]]
 
-    # drop the three blocks and place the stand-in where the oscillator was
+    # drop the three blocks and the buffer, and place the stand-in where the oscillator was
     dropped = idle | {line for first, last, _ in chosen.values() for line in range(first, last + 1)}
     joined = []
     for index, line in enumerate(lines):
