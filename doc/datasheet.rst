@@ -39,7 +39,7 @@ The loop bench first measures its preset at the corner: the band and control vol
 The loop runs in the two-run form, because 20 ns of the whole transistor loop at tt took the time in `Run time`_, which scales to over 30 minutes a corner for the 0.6 us settling run:
 
 Run 1, settling
-   The loop from a 200 ps phase step for 0.6 us, the divider late at tt and ff and early at ss, so that both signs are run and each corner costs one run. The oscillator, the divider and the retime flop are one behavioural block, fitted to the oscillator bench at that corner, which integrates the oscillator's phase from ``vctrl`` and emits ``div_r`` from it with the commanded modulus. The DTC, detectors, pump, filter and output buffer are transistors. A step governor (``bench/models/step_governor.va``, compiled with OpenVAF) bounds the time step to 2 ps while the DTC's stages, the detector's reset or a ``div_r`` edge are under way and to 20 ps between them, because a longer step across a fast edge stops ngspice with a time step too small. The phase error is the worst of the last 10 reference cycles at the PFD inputs. The block counts its own phase, so the count check rests on run 2.
+   The loop from a 200 ps phase step for 0.6 us, the divider late at tt and ff and early at ss, so that both signs are run and each corner costs one run. The oscillator, the divider and the retime flop are one behavioural block, fitted to the oscillator bench at that corner, which integrates the oscillator's phase from ``vctrl`` and emits ``div_r`` from it with the commanded modulus. The DTC, detectors, pump and filter are transistors. The output buffer hangs on the block's ``ck``, which the block holds low, so it is left out of this run. A step governor (``bench/models/step_governor.va``, compiled with OpenVAF) bounds the time step to 2 ps while the DTC's stages, the detector's reset or a rising ``div_r`` edge are under way, to 5 ps while the DTC's first four stages fall and around a falling ``div_r`` edge, and to 20 ps between them, because a longer step across a fast edge stops ngspice with a time step too small. The DTC's output stage keeps the 2 ps bound on both edges, because at 3 to 5 ps its falling edge stopped the run. The phase error is the worst of the last 10 reference cycles at the PFD inputs. The block counts its own phase, so the count check rests on run 2.
 
 Run 2, transistors
    One run of 11 reference cycles on transistors alone, started from the preset control voltage with the divider 10 ps late of the pump's balance point, which the loop bench reads from the charge curve of the PFD and pump at the preset trim before either run. Nothing in run 2 comes from run 1, so the two runs go side by side, and the loop bench's wall time is run 1's. Halfway through the ten judged cycles the reference edges move 20 ps later, so that the divider is then as far early. Every band switch node of the oscillator starts at 0.54 VDD, near its running level, because from 0 V the nodes of the off capacitors took about 5 ns to settle and the ring ran fast until then. One short prelude on transistors then measures the oscillator's frequency and moves the start of ``vctrl`` and the R-C1 node once, so that the oscillator runs at 6.45 GHz from the first cycle. Run 2 gives the count check, the supply power over the judged cycles, and the sign check of the correction. Each cycle's pump charge is C1 dv(zero) + C2 dv(vctrl), averaged over six oscillator periods. The balance point is fitted from the judged cycles, and every cycle more than 2 ps from it must carry charge of the sign that reduces its error (project row correction_sign).
@@ -189,7 +189,7 @@ Blocks
 Oscillator (jt_vco)
 ~~~~~~~~~~~~~~~~~~~
 
-A three-stage inverter ring of 640-fin devices at L = 40 nm under a 1280-fin PMOS header driven by ``vctrl``, in parallel with a 560-fin header that is always on. A 6-bit binary bank (20 fF to 640 fF) on each ring node sets 64 bands, and code 63 is the slowest. A one-fin keeper holds the drain of every off band switch at vdd, so an off capacitor floats instead of dipping below vss. ``ck`` is buffered from one ring node. The bench steps ``vctrl`` through the five levels in one transient for each band.
+A three-stage inverter ring of 640-fin devices at L = 40 nm under a 1280-fin PMOS header driven by ``vctrl``, in parallel with a 560-fin header that is always on. A 6-bit binary bank (20 fF to 640 fF) on each ring node sets 64 bands, and code 63 is the slowest. A one-fin keeper holds the drain of every off band switch at vdd, so an off capacitor floats instead of dipping below vss. ``ck`` is buffered from one ring node. The bench steps ``vctrl`` through 0.3, 0.5 and 0.7 VDD in one transient for each band, and through all five levels at the band that holds 6.45 GHz nearest 0.5 VDD and its two neighbours, where the gains are read.
 
 The pushing is the frequency change per mV of vdd at the band and ``vctrl`` that give 6.45 GHz, with ``vctrl`` held against vss or moving with vdd. The filter returns to vdd, which gives the lower figure. It is still far above the 5.5 MHz/mV that the review assumed, because both headers have only about 0.1 V across them and ``vring`` follows vdd, so the reference spur bench must take it. The keeper lets the bit-5 drain swing to about 1.13 V, above vdd, which no bench judges yet.
 
@@ -290,9 +290,9 @@ The range spreads by 3.9 from ff to ss, where the plan assumed 2.2. The LSB at s
 Divider and retime flop (jt_div23, jt_mmd, jt_retime)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's modulus output, which a static flop on ``ck`` retimes into ``div_r``. The program bits may change from 8 oscillator periods before a rising edge of ``div_r`` until 6 periods after it, and the logic changes them 10 to 60 ps after.
+Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's modulus output, which a static flop on ``ck`` retimes into ``div_r``. The program bits may change from 8 oscillator periods before a rising edge of ``div_r`` until 6 periods after it, and the logic changes them 10 to 60 ps after. The bench runs every modulus and N/N+1 toggle at 7.5 GHz with the bits moving 10 ps and 60 ps after ``div_r``. Every latch is static, with a clocked keeper on each storage node, so nothing fails at a lower frequency: at 6.5 GHz the hold margins and the bits' delay after ``div_r`` were the same within 0.1 ps, the setup margins 20.5 to 20.7 ps larger and the high and low times 164 ps longer, with no wrong period (CI run of commit 362c5eb), so the 6.5 GHz runs were dropped.
 
-.. list-table:: mmd bench, every modulus and N/N+1 toggles at 6.5 and 7.5 GHz
+.. list-table:: mmd bench, every modulus and N/N+1 toggles at 7.5 GHz
    :header-rows: 1
 
    * - Figure
@@ -325,10 +325,10 @@ Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's mod
      - 1069
      - 1069
      - at least 1000 (project row)
-   * - Power at 6.5 GHz, modulus 25 (mW)
-     - 0.022
-     - 0.020
-     - 0.027
+   * - Power at 7.5 GHz, modulus 25 (mW)
+     - 0.026
+     - 0.023
+     - 0.031
      -
 
 Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)
