@@ -463,3 +463,43 @@ def test_bias_points_read_from_the_operating_point():
         loop.read_bias(log.replace("2.45", "0.01"), 0.7)
     with pytest.raises(BenchError):
         loop.read_bias("v(xcp.pbias) = 3.5e-01\n", 0.7)
+
+
+def test_step_codes_are_the_codes_that_the_model_reads():
+    from jabtick.model import analysis, synthetic
+
+    blocks = synthetic.load(Path(__file__).resolve().parent / "cases" / "first_loop.json", "tt")
+    gain = 38845
+    assert loop.step_codes(gain, 166) == [7, 8, 15, 16, 22, 23, 30, 31, 37, 38]
+
+    # the kernel's own record of a step with the LMS off
+    choice = analysis.choose(blocks, 25.8)
+    run = analysis.Run(blocks, choice.band, choice.trim, 25.8, gain, 8, offset=200e-12)
+    _, _, codes, _ = run.cycles(165)
+    assert loop.step_codes(gain, 165) == sorted({loop.reset_code(gain)} | set(codes.tolist()))
+
+
+def test_dtc_table_measures_the_fit_and_step_codes_alone(monkeypatch, tmp_path):
+    asked = []
+
+    def sweep(corner, folder, codes):
+        asked.append(list(codes))
+        codes = np.asarray(codes, float)
+        return 640e-12 + 4.087e-12 * codes + 0.1e-12 * np.sin(codes / 20)
+
+    monkeypatch.setattr(loop.dtc, "sweep", sweep)
+    lsb, offset, gain, table = loop.dtc_table(None, tmp_path, 6.45e9, 166)
+    print(f"# fit {lsb * 1e12:.4f} ps a code from {offset * 1e12:.2f} ps, gain word {gain}, "
+          f"sweeps of {[len(codes) for codes in asked]} codes")
+    step = loop.step_codes(gain, 166)
+    assert asked[0] == list(loop.FIT_CODES)
+    assert asked[1] == [code for code in step if code not in loop.FIT_CODES]
+    assert lsb == pytest.approx(4.087e-12, rel=2e-3) and offset == pytest.approx(640e-12, abs=0.5e-12)
+    measured = np.flatnonzero(~np.isnan(table))
+    assert measured.tolist() == sorted(set(loop.FIT_CODES) | set(step))
+
+
+def test_dtc_table_refuses_a_short_sweep(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.dtc, "sweep", lambda corner, folder, codes: np.arange(len(codes) - 1) * 4e-12)
+    with pytest.raises(BenchError, match="delays"):
+        loop.dtc_table(None, tmp_path, 6.45e9, 166)

@@ -225,3 +225,62 @@ def test_unsettled_gain_is_recorded_and_marked(typical):
     assert capped[5] is False and free[5] is True
     assert capped[4] < free[4] or capped[4] == lms.SERVO_CYCLES + lms.TRAIN_CYCLES + analysis.CHUNK
     assert np.isfinite(capped[0])
+
+
+def step_codes(blocks, settings, cycles):
+    """Reset code and codes of a step with the LMS off, from the kernel's own record."""
+    run = analysis.Run(blocks, settings.band, settings.trim, (settings.n_integer, settings.n_fraction),
+                       settings.gain, settings.os, offset=200e-12)
+    _, _, codes, _ = run.cycles(cycles - 1)
+    return sorted({min(127, (settings.gain + 512) >> 10)} | set(codes.tolist()))
+
+
+def test_partial_dtc_table_runs_on_the_codes_of_the_step(typical):
+    choice = model.choose(typical, 25.8)
+    settings = model.Settings(25, 52429, choice.band, choice.trim, analysis.ideal_gain(typical, 25.8), 8)
+    whole = model.step(typical, settings, 200e-12, 150)
+    codes = step_codes(typical, settings, 150)
+    partial = copy.copy(typical)
+    partial.dtc_delays = np.where(np.isin(np.arange(128), codes), typical.dtc_delays, np.nan)
+    model.blocks.check(partial)
+    report(f"step on codes {codes} alone")
+    assert np.array_equal(model.step(partial, settings, 200e-12, 150), whole)
+
+    # a code of the step left out
+    for missing in (codes[0], codes[-1]):
+        holed = copy.copy(partial)
+        holed.dtc_delays = partial.dtc_delays.copy()
+        holed.dtc_delays[missing] = np.nan
+        with pytest.raises(model.BlockError, match=f"code {missing}, whose delay was not measured"):
+            model.step(holed, settings, 200e-12, 150)
+
+
+def test_partial_dtc_table_fits_its_measured_codes(typical):
+    partial = copy.copy(typical)
+    partial.dtc_delays = np.full(128, np.nan)
+    partial.dtc_delays[[3, 40, 90]] = 600e-12 + 3.5e-12 * np.array([3, 40, 90])
+    model.blocks.check(partial)
+    assert model.blocks.dtc_lsb(partial) == pytest.approx(3.5e-12, rel=1e-9)
+    assert model.blocks.dtc_codes(partial).tolist() == [3, 40, 90]
+
+
+@pytest.mark.parametrize("delays, message", [
+    (np.r_[np.full(127, np.nan), 1e-12], "two or more"),
+    (np.r_[np.inf, np.arange(1, 128) * 4e-12], "finite"),
+    (np.r_[np.nan, 5e-12, np.nan, 4e-12, np.full(124, np.nan)], "rise"),
+    (np.full(100, 1e-12), "128"),
+])
+def test_partial_dtc_table_refuses_garbled_delays(typical, delays, message):
+    with pytest.raises(model.BlockError, match=message):
+        model.blocks.check(garbled(typical, dtc_delays=delays))
+
+
+def test_analog_refuses_a_code_that_was_not_measured(typical):
+    partial = copy.copy(typical)
+    partial.dtc_delays = np.where(np.arange(128) < 64, typical.dtc_delays, np.nan)
+    analog = model.Analog(partial, start_code=10)
+    analog.advance(25, 63, 40, 3, 0, 3, 8)
+    with pytest.raises(model.BlockError, match="code 64"):
+        analog.advance(25, 64, 40, 3, 0, 3, 8)
+    with pytest.raises(model.BlockError, match="code 100"):
+        model.Analog(partial, start_code=100)

@@ -16,6 +16,7 @@ from jabtick import cosim, measure, spice
 from jabtick import corner as corners
 from jabtick.benches import dtc, vco
 from jabtick.corner import BenchError
+from jabtick.logic import accum
 
 N_F = 25.8
 REFERENCE = 250e6
@@ -113,6 +114,16 @@ print v(xcp.pbias) v(xpfd.vbias)
 .endc
 .end
 """
+
+# The preset fits the DTC's LSB and offset to 16 codes spread over its range, in one transient, and then
+# measures the codes that a run visits with the LMS off. Against the 128-code fit of the clean-clone CI run
+# of 2026-12-21, the 16 codes moved the gain word by -1, +2 and -1 (of 1024 a code) at tt, ss and ff, the
+# offset by 0.4 ps at most, and the reset code not at all.
+FIT_CODES = tuple(int(code) for code in np.round(np.arange(16) * 127 / 15))
+
+# Cycles that the step codes cover beyond the run's reference cycles, because the divider can run a few
+# edges ahead of the reference after the step.
+SPARE_CYCLES = 16
 
 # phase offsets of the pump's charge curve for the model
 PUMP_OFFSETS = 1e-12 * np.array([-40.0, -20.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 20.0, 40.0])
@@ -276,17 +287,59 @@ def cycle_errors(time, waves, vdd):
     return divider, measure.phase_errors(reference, divider)
 
 
-def preset(corner, folder):
+def step_cycles(stop):
+    """Reference cycles whose codes the step model may read in a run of stop seconds."""
+    return math.ceil(stop * REFERENCE) + SPARE_CYCLES
+
+
+def step_codes(gain, cycles):
+    """The reset code and every code that the accumulator gives over the cycles with the LMS off, by the
+    logic's own arithmetic, as the step model runs it."""
+    n_integer, word = int(N_F), round((N_F - int(N_F)) * 65536)
+    first = reset_code(gain)
+    state = accum.new((n_integer - 16) & 0xF, first)
+    codes = {first}
+    for _ in range(cycles):
+        accum.rise(state, n_integer, word, 0, 0)
+        accum.fall(state, gain)
+        codes.add(int(state[accum.CODE]))
+    return sorted(codes)
+
+
+def dtc_table(corner, folder, target, cycles):
+    """LSB, offset and gain word from the fit codes, and a 128-code table that holds the fit codes and the
+    codes of the step, with nan at every other code, so that the model cannot read a code that was not
+    measured."""
+    spice.progress(f"loop preset: DTC fit at {len(FIT_CODES)} codes")
+    table = np.full(dtc.CODES, np.nan)
+    table[list(FIT_CODES)] = swept(corner, Path(folder) / "dtc", FIT_CODES)
+    lsb, offset, _ = dtc.fit(FIT_CODES, table[list(FIT_CODES)])
+    gain = dtc_gain(target, lsb)
+
+    # measure the codes of the step that the fit left out
+    codes = step_codes(gain, cycles)
+    missing = [code for code in codes if np.isnan(table[code])]
+    spice.progress(f"loop preset: the step visits codes {', '.join(map(str, codes))}, "
+                   f"{len(missing)} of them beyond the fit")
+    if missing:
+        table[missing] = swept(corner, Path(folder) / "dtc_step", missing)
+    return lsb, offset, gain, table
+
+
+def swept(corner, folder, codes):
+    delays = np.asarray(dtc.sweep(corner, folder, codes), float)
+    if delays.shape != (len(codes),) or not np.all(np.isfinite(delays)):
+        raise BenchError(f"the DTC sweep gave {delays.size} delays for {len(codes)} codes, or delays that are not numbers")
+    return delays
+
+
+def preset(corner, folder, cycles=step_cycles(SETTLING_LENGTH)):
     """Band, control voltage, gain and trim at this corner, from the oscillator and DTC benches, with
-    the band's fine tuning curve and the DTC table for the model."""
+    the band's fine tuning curve and the DTC table for the model over the cycles of a step."""
     target = N_F * REFERENCE
     spice.progress(f"loop preset: oscillator at {target / 1e9:.3f} GHz")
     chosen = vco.preset(corner, Path(folder) / "vco", target)
-    spice.progress("loop preset: DTC table")
-    codes = np.arange(128)
-    delays = np.asarray(dtc.sweep(corner, Path(folder) / "dtc", codes), float)
-    lsb, offset, _ = dtc.fit(codes, delays)
-    gain = dtc_gain(target, lsb)
+    lsb, offset, gain, delays = dtc_table(corner, folder, target, cycles)
     settings = {"band": int(chosen["band"]), "vctrl": float(chosen["vctrl"]), "kvco": float(chosen["kvco"]),
                 "trim": pump_trim(chosen["kvco"]), "gain": gain, "lsb": float(lsb), "offset": float(offset),
                 "os": OFFSET_TRIM}
@@ -715,9 +768,9 @@ def in_lock(corner, folder, form, settings, lock_point, settled, capacitors, min
 def model_blocks(corner, folder, leaves, settings, measured):
     """The figures that the step model reads at the preset, as model.Blocks.
 
-    Only the preset band, the preset trim and the DTC table enter a step with the LMS off, so the
-    other bands' rows repeat the preset band's curve, the other trims' currents follow the nominal
-    ratio, and the detector's figures are left at zero offset.
+    Only the preset band, the preset trim and the DTC codes of the step enter a step with the LMS off, so
+    the other bands' rows repeat the preset band's curve, the other trims' currents follow the nominal
+    ratio, the detector's figures are left at zero offset, and the other codes hold nan.
     """
     from jabtick import model
     from jabtick.benches import cp
@@ -789,7 +842,7 @@ def main():
     minutes = 90
     try:
         # measure the preset at this corner
-        settings, measured = preset(corner, folder)
+        settings, measured = preset(corner, folder, step_cycles(stop))
         spice.progress("loop preset: " + ", ".join(f"{key} {value:.4g}" for key, value in settings.items()))
         if stop < 100e-9:
             timing_run(corner, folder, transistor_form(leaves), settings, stop, minutes)

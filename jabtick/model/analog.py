@@ -4,7 +4,7 @@ import numpy as np
 
 from jabtick.model import blocks as figures_of
 from jabtick.model import core
-from jabtick.model.analysis import analog_figures, progress
+from jabtick.model.analysis import analog_figures, progress, unmeasured
 
 
 class Analog:
@@ -25,6 +25,7 @@ class Analog:
         self.integers = np.zeros(core.INTEGERS, np.int64)
         if noise is not None and noise.budget:
             progress("analog noise at the plan's budget values, not device noise")
+        unmeasured(blocks, start_code)
         core.seed(seed)
         core.start(self.state, self.integers, self.figures, self.dtc, self.offsets, self.charges[0],
                    self.currents[0], start_code, offset, 0.6 * blocks.vdd)
@@ -45,6 +46,7 @@ class Analog:
                 and 0 <= force < 4 and 0 <= os < 16):
             raise ValueError(f"logic outputs out of range: modulus {modulus}, code {code}, band {band}, "
                              f"trim {trim}, force {force}, os {os}")
+        unmeasured(self.blocks, code)
         div_r, ref_d, bb, _ = core.advance(
             self.state, self.integers, self.figures, self.knots[band], self.coefficients[band],
             self.sizes[band], self.dtc, self.offsets, self.charges[trim], self.currents[trim],

@@ -200,6 +200,12 @@ def ideal_gain(blocks, n_f):
     return int(round(1024 / (ratio(n_f) * blocks.reference_hz * lsb)))
 
 
+def unmeasured(blocks, code):
+    """Fail on a DTC code whose delay was not measured."""
+    if np.isnan(blocks.dtc_delays[code]):
+        raise BlockError(f"the loop reached DTC code {code}, whose delay was not measured")
+
+
 class Run:
     """Closed loop from a start, carried forward a number of reference cycles at a time."""
 
@@ -218,6 +224,7 @@ class Run:
         core.seed(seed)
         s = self.setup
         code = min(127, (self.gain + 512) >> 10)
+        unmeasured(blocks, code)
         self.accumulator = accum.new((self.n_integer - 16) & 0xF, code)
         self.bb = core.start(self.state, self.integers, s.figures, s.dtc, s.offsets, s.charges, s.current, code,
                              offset, start * blocks.vdd)
@@ -232,6 +239,7 @@ class Run:
                                  self.accumulator, self.lms_state, self.mu_shift, lms_from, self.bb, errors,
                                  deviations, codes, gains)
         if done < count:
+            unmeasured(self.blocks, codes[done])
             raise BlockError(f"the loop slipped a cycle at cycle {done} (phase error {errors[done] * 1e12:.0f} ps)")
         if lms_from >= 0:
             self.gain, self.os = int(lms.gain(self.lms_state)), int(lms.offset(self.lms_state))

@@ -94,6 +94,28 @@ def _rising(array, name, least=3):
         raise BlockError(f"{name} must rise strictly through {least} or more points")
 
 
+def dtc_table(value):
+    """The DTC table as 128 delays. A code that was not measured holds nan, which the kernel refuses to read;
+    the measured codes must rise."""
+    try:
+        delays = np.array(value, float)
+    except (TypeError, ValueError) as error:
+        raise BlockError("dtc_delays is not a numeric vector") from error
+    if delays.shape != (CODES,):
+        raise BlockError(f"dtc_delays must be a vector of {CODES} values, got shape {delays.shape}")
+    measured = ~np.isnan(delays)
+    if np.count_nonzero(measured) < 2 or not np.all(np.isfinite(delays[measured])):
+        raise BlockError("dtc_delays needs two or more measured codes, all finite")
+    if np.any(np.diff(delays[measured]) <= 0):
+        raise BlockError("dtc_delays must rise strictly over the measured codes")
+    return delays
+
+
+def dtc_codes(blocks):
+    """Codes of the DTC table that were measured."""
+    return np.flatnonzero(~np.isnan(blocks.dtc_delays))
+
+
 def check(blocks):
     """Refuse figures that the model cannot run on, naming the first fault."""
     for name in ("vdd", "r_filter", "c1", "c2", "reference_hz"):
@@ -106,9 +128,8 @@ def check(blocks):
     if not 0 <= int(blocks.bbpd_code) < OS_CODES:
         raise BlockError(f"bbpd_code {blocks.bbpd_code} is outside 0..{OS_CODES - 1}")
 
-    # DTC table
-    blocks.dtc_delays = _vector(blocks.dtc_delays, "dtc_delays", CODES)
-    _rising(blocks.dtc_delays, "dtc_delays")
+    # DTC table, with nan at any code that was not measured
+    blocks.dtc_delays = dtc_table(blocks.dtc_delays)
 
     # pump currents and charge tables
     blocks.pump_currents = _vector(blocks.pump_currents, "pump_currents", TRIMS)
@@ -231,5 +252,6 @@ def balance_point(offsets, charges):
 
 
 def dtc_lsb(blocks):
-    """Best-fit slope of the DTC table (s a code)."""
-    return float(np.polyfit(np.arange(CODES), blocks.dtc_delays, 1)[0])
+    """Best-fit slope of the DTC table over its measured codes (s a code)."""
+    codes = dtc_codes(blocks)
+    return float(np.polyfit(codes, blocks.dtc_delays[codes], 1)[0])

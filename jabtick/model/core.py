@@ -352,13 +352,18 @@ def run(state, integers, figures, knots, coefficients, size, dtc, offsets, charg
             os = lms.offset(lms_state)
         accum.fall(accumulator, gain)
         code = accumulator[accum.CODE]
+        codes[k] = code
+
+        # stop at a code whose delay was not measured
+        if np.isnan(dtc[code]):
+            errors[k] = np.nan
+            return k, bb
 
         # analog to divider edge k + 1
         time, nearest, bb, _ = advance(state, integers, figures, knots, coefficients, size, dtc, offsets,
                                        charges, current, 16 + accumulator[accum.P], code, 1, 0, os)
         errors[k] = time - nearest
         deviations[k] = time - first - integers[COUNT] * period
-        codes[k] = code
         gains[k] = gain
         if abs(errors[k]) > 0.5 * figures[PERIOD]:
             return k, bb
