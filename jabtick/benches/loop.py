@@ -116,9 +116,12 @@ print v(xcp.pbias) v(xpfd.vbias)
 """
 
 # The preset fits the DTC's LSB and offset to 16 codes spread over its range, in one transient, and then
-# measures the codes that a run visits with the LMS off. Against the 128-code fit of the clean-clone CI run
-# of 2026-12-21, the 16 codes moved the gain word by -1, +2 and -1 (of 1024 a code) at tt, ss and ff, the
-# offset by 0.4 ps at most, and the reset code not at all.
+# measures the codes that a run visits with the LMS off. Against the 128-code sweep of the clean-clone CI
+# run of 2026-12-21, the gain word came out 1 higher at tt, 7 higher at ss and 1 lower at ff (of 1024 a
+# code), with the same reset code. At ss the DTC remembers earlier codes, so a delay moves with the order of
+# the sweep (by up to 1.5 ps at code 68, and 0.5 ps at the codes of the step), which moved the fit.
+# step_error_pct of that run's settling, with the model on the new table at the old gain word, read 4.34,
+# 5.23 and 7.56% against 4.34, 5.36 and 7.56%.
 FIT_CODES = tuple(int(code) for code in np.round(np.arange(16) * 127 / 15))
 
 # Cycles that the step codes cover beyond the run's reference cycles, because the divider can run a few
