@@ -95,6 +95,54 @@ def test_bisect_rejects_short_answers():
         bbpd.bisect(lambda probes: [(0.0, True)], 2)
 
 
+def recording(thresholds):
+    """A synthetic decide() that also keeps every probe it was asked for."""
+    asked = []
+
+    def decide(probes):
+        asked.extend(probes)
+        return [(offset, thresholds[index] - offset > 0) for index, offset in probes]
+    return decide, asked
+
+
+def test_bisect_in_cells_probes_offsets_of_the_whole_bisection():
+    thresholds = [-9.24e-12, 28.44e-12]
+    whole, everywhere = recording(thresholds)
+    narrow, within = recording(thresholds)
+    expected = bbpd.bisect(whole, 2)
+    found = bbpd.bisect(narrow, 2, cells=[bbpd.CELLS[0], bbpd.CELLS[15]])
+    print(f"# {len(everywhere)} probes over the whole bracket, {len(within)} from the cells")
+    assert found == expected
+    assert set(within) <= set(everywhere) and len(within) == len(everywhere) - 3
+
+
+@pytest.mark.parametrize("threshold", [-30e-12, 5e-12])
+def test_bisect_widens_a_cell_without_the_decision(threshold):
+    decide, asked = recording([threshold])
+    point, _ = bbpd.bisect(decide, 1, cells=[bbpd.CELLS[0]])[0]
+    assert point == pytest.approx(threshold, abs=0.1e-12)
+    assert (0, -bbpd.SPAN) in asked and (0, bbpd.SPAN) in asked
+
+
+@pytest.mark.parametrize("cell", [(-30e-12, 0.0), (-24e-12, 24e-12), (0.0, 60e-12), (-bbpd.SPAN, -bbpd.SPAN + 1e-15)])
+def test_bisect_refuses_a_cell_outside_the_bisection(cell):
+    with pytest.raises(BenchError, match="cell"):
+        bbpd.bisect(detector([0.0]), 1, cells=[cell])
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.02e-12, 1.5e-12, -1.5e-12])
+def test_primed_low_from_the_cell_of_the_primed_high_detector(shift):
+    decide, asked = recording([-9.24e-12, -9.24e-12 + shift])
+    high, source = bbpd.bisect(decide, 1)[0]
+    asked.clear()
+    low = bbpd.primed_low(decide, 1, source)
+    probes = len(asked)
+    alone = bbpd.bisect(lambda probes: decide([(1, offset) for _, offset in probes]), 1)[0][0]
+    print(f"# shift {shift * 1e12:+.2f} ps: hysteresis {bbpd.hysteresis(low, high):+.3f} ps from {probes} probes")
+    assert low == alone
+    assert probes == (2 if abs(shift) < 0.04e-12 else 4 + bbpd.STEPS)
+
+
 def test_decision_points_run_each_code(monkeypatch):
     print("decision points of codes 3 and 12 on a synthetic trim of 0.5 ps a code")
     monkeypatch.setattr(bbpd, "Prober", lambda corner, folder, detectors:

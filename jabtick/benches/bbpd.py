@@ -17,6 +17,11 @@ STEPS = 10
 DIFFERENCE = 20e-12
 PUMP_TRIMS = (0, 7)
 
+# Cells of the bisection in which codes 0 and 15 start. Their decision points lay at -5.0 to -15.4 ps and
+# +10.4 to +28.4 ps at the three corners (bbpd bench in the clean-clone CI run of 2026-12-21), so the cells
+# spare the first two and the first one of the ten halvings and give the same figures.
+CELLS = {0: (-SPAN / 2, 0.0), CODES - 1: (0.0, SPAN)}
+
 # The pump balances within 3 ps of zero at every corner, so three offsets 5 ps apart bracket it. A pump
 # that balances outside them is measured again over the wide offsets.
 PUMP_OFFSETS = np.linspace(-5e-12, 5e-12, 3)
@@ -87,33 +92,66 @@ def outbuf_figures(log, vdd):
     return power, rise
 
 
-def bisect(decide, count, low=-SPAN, high=SPAN, steps=STEPS):
+def cell_steps(cell, low, high, steps):
+    """Halvings left to a detector that starts in cell, a cell of the bisection of low to high."""
+    cell_low, cell_high = cell
+    if not low <= cell_low < cell_high <= high:
+        raise BenchError(f"the cell {cell_low * 1e12:g} to {cell_high * 1e12:g} ps lies outside the bracket")
+    depth = round(np.log2((high - low) / (cell_high - cell_low)))
+    width = (high - low) / 2 ** depth
+    start = (cell_low - low) / width
+    if depth > steps or abs((cell_high - cell_low) / width - 1) > 1e-6 or abs(start - round(start)) > 1e-6:
+        raise BenchError(f"the cell {cell_low * 1e12:g} to {cell_high * 1e12:g} ps is no cell of the bisection")
+    return steps - depth
+
+
+def bisect(decide, count, low=-SPAN, high=SPAN, steps=STEPS, cells=None):
     """Decision points of count detectors, as (pin offset, source offset) pairs in seconds.
 
-    decide takes a list of (detector, source offset) and returns (pin offset, q high) for each.
+    decide takes a list of (detector, source offset) and returns (pin offset, q high) for each. A detector
+    with a cell (low, high) of the bisection starts there, and so probes the very offsets of a bisection over
+    the whole bracket, and is bisected over the whole bracket when q does not change within its cell.
     """
-    # check that every bracket holds a change of sign
-    ends = decide([(index, low) for index in range(count)] + [(index, high) for index in range(count)])
-    if len(ends) != 2 * count:
-        raise BenchError(f"{len(ends)} decisions for {2 * count} probes")
-    for index in range(count):
-        if not ends[index][1] or ends[count + index][1]:
-            raise BenchError(f"detector {index}: q is {int(ends[index][1])} with d {-low * 1e12:.0f} ps early and "
-                             f"{int(ends[count + index][1])} with d {high * 1e12:.0f} ps late")
-    early = [(low, ends[index][0]) for index in range(count)]
-    late = [(high, ends[count + index][0]) for index in range(count)]
+    cells = [None] * count if cells is None else list(cells)
+    if len(cells) != count:
+        raise BenchError(f"{len(cells)} cells for {count} detectors")
+    left = [steps if cell is None else cell_steps(cell, low, high, steps) for cell in cells]
+    brackets = [(low, high) if cell is None else cell for cell in cells]
+
+    # check that every bracket holds a change of sign, and widen a cell that does not
+    early, late = [None] * count, [None] * count
+    pending = list(range(count))
+    while pending:
+        ends = decide([(index, brackets[index][0]) for index in pending]
+                      + [(index, brackets[index][1]) for index in pending])
+        if len(ends) != 2 * len(pending):
+            raise BenchError(f"{len(ends)} decisions for {2 * len(pending)} probes")
+        widened = []
+        for number, index in enumerate(pending):
+            first, last = ends[number], ends[len(pending) + number]
+            if first[1] and not last[1]:
+                early[index], late[index] = (brackets[index][0], first[0]), (brackets[index][1], last[0])
+            elif brackets[index] != (low, high):
+                widened.append(index)
+                brackets[index], left[index] = (low, high), steps
+            else:
+                raise BenchError(f"detector {index}: q is {int(first[1])} with d {-low * 1e12:.0f} ps early and "
+                                 f"{int(last[1])} with d {high * 1e12:.0f} ps late")
+        pending = widened
 
     # halve the brackets
-    for _ in range(steps):
-        middles = [(early[index][0] + late[index][0]) / 2 for index in range(count)]
-        results = decide(list(enumerate(middles)))
-        if len(results) != count:
-            raise BenchError(f"{len(results)} decisions for {count} probes")
-        for index, (pin, high_q) in enumerate(results):
+    while any(left):
+        active = [index for index in range(count) if left[index]]
+        middles = [(early[index][0] + late[index][0]) / 2 for index in active]
+        results = decide(list(zip(active, middles)))
+        if len(results) != len(active):
+            raise BenchError(f"{len(results)} decisions for {len(active)} probes")
+        for index, middle, (pin, high_q) in zip(active, middles, results):
             if high_q:
-                early[index] = (middles[index], pin)
+                early[index] = (middle, pin)
             else:
-                late[index] = (middles[index], pin)
+                late[index] = (middle, pin)
+            left[index] -= 1
     return [((early[index][1] + late[index][1]) / 2, (early[index][0] + late[index][0]) / 2) for index in range(count)]
 
 
@@ -141,6 +179,16 @@ def hysteresis(primed_low, primed_high):
     if not np.isfinite(shift):
         raise BenchError("a decision point is not a number")
     return shift
+
+
+def primed_low(decide, index, source, low=-SPAN, high=SPAN, steps=STEPS):
+    """Decision point of detector index, primed low, from the final cell of the detector primed high, whose
+    middle is source. The detector is bisected over the whole bracket when q does not change within that
+    cell. Without hysteresis the two ends of the cell are the last two probes of that bisection."""
+    width = (high - low) / 2 ** steps
+    cell = (source - width / 2, source + width / 2)
+    return bisect(lambda probes: decide([(index, offset) for _, offset in probes]), 1, low, high, steps,
+                  [cell])[0][0]
 
 
 def tick_source():
@@ -204,7 +252,8 @@ def decision_points(corner, folder, codes):
     codes = [int(code) for code in codes]
     if not codes or min(codes) < 0 or max(codes) >= CODES:
         raise BenchError(f"trim codes must lie within 0 to {CODES - 1}")
-    found = bisect(Prober(corner, Path(folder), [(code, 1) for code in codes]), len(codes))
+    found = bisect(Prober(corner, Path(folder), [(code, 1) for code in codes]), len(codes),
+                   cells=[CELLS.get(code) for code in codes])
     return np.array([point for point, _ in found])
 
 
@@ -264,12 +313,12 @@ def measure(corner):
     # about 40 CPU minutes a corner, so sign-off takes the ends that its row needs.
     codes = list(range(CODES)) if os.environ.get("JABTICK_BBPD_EVERY_CODE") == "1" else [0, CODES - 1]
     spice.progress(f"{corner.name}: bisecting the decision point of codes {codes}, and of code 0 from q low")
-    detectors = [(code, 1) for code in codes] + [(0, 0)]
-    found = bisect(Prober(corner, folder, detectors), len(detectors))
+    prober = Prober(corner, folder, [(code, 1) for code in codes] + [(0, 0)])
+    found = bisect(prober, len(codes), cells=[CELLS.get(code) for code in codes])
     for code, (point, _) in zip(codes, found):
         spice.progress(f"{corner.name}: code {code:2d} decides at {point * 1e12:+.2f} ps")
-    figures = trim_figures([point for point, _ in found[:len(codes)]], balances)
-    figures["hysteresis_ps"] = hysteresis(found[len(codes)][0], found[0][0])
+    figures = trim_figures([point for point, _ in found], balances)
+    figures["hysteresis_ps"] = hysteresis(primed_low(prober, len(codes), found[0][1]), found[0][0])
 
     # time the decision
     spice.progress(f"{corner.name}: clock-to-q at {DIFFERENCE * 1e12:.0f} ps from the decision point")
