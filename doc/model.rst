@@ -31,7 +31,7 @@ The model takes a ``Blocks`` record of one corner. Every field is checked when t
      - filter elements with the corner's ``rscale`` and ``cscale``
    * - ``dtc_delays``
      - s
-     - 128 delays of ``ref_d`` behind the reference, rising with the code
+     - 128 delays of ``ref_d`` behind the reference, rising with the code; ``nan`` marks a code that was not measured, and a run that reaches such a code fails
    * - ``pump_currents``
      - A
      - mean of up and down current at 0.5 VDD for trims 0 to 7

@@ -247,12 +247,13 @@ class Prober:
         return [decision(log, self.corner.vdd, prime) for log, prime in zip(logs, primes)]
 
 
-def decision_points(corner, folder, codes):
-    """Decision offsets of d against clk in seconds at the given trim codes, with q primed high."""
+def decision_points(corner, folder, codes, steps=STEPS):
+    """Decision offsets of d against clk in seconds at the given trim codes, with q primed high, from steps
+    halvings of the bracket."""
     codes = [int(code) for code in codes]
     if not codes or min(codes) < 0 or max(codes) >= CODES:
         raise BenchError(f"trim codes must lie within 0 to {CODES - 1}")
-    found = bisect(Prober(corner, Path(folder), [(code, 1) for code in codes]), len(codes),
+    found = bisect(Prober(corner, Path(folder), [(code, 1) for code in codes]), len(codes), steps=steps,
                    cells=[CELLS.get(code) for code in codes])
     return np.array([point for point, _ in found])
 

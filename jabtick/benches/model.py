@@ -26,6 +26,7 @@ TRIM_TOP = TRIMS - 1
 PUMP_LEVEL = 0.5
 OFFSETS = 1e-12 * np.array([-20.0, -10.0, -6.0, -3.0, 0.0, 3.0, 6.0, 10.0, 20.0])
 FILTER_DECK = spice.ROOT / "bench" / "filter.sp"
+DETECTOR_STEPS = bbpd.STEPS
 
 # The R-C1 zero sits near 1 MHz, and C2 alone loads vctrl at 1 GHz
 FILTER_MIDDLE = 1e6
@@ -264,9 +265,9 @@ def measure_bands(corner, folder, clusters):
 
 # Detector
 
-def measure_detector(corner, folder):
+def measure_detector(corner, folder, steps=DETECTOR_STEPS):
     """Decision point at code 0 and the step per code, from the ends of the trim in one bisection."""
-    first, last = bbpd.decision_points(corner, Path(folder), [0, bbpd.CODES - 1])
+    first, last = bbpd.decision_points(corner, Path(folder), [0, bbpd.CODES - 1], steps)
     return {"bbpd_offset": float(first), "bbpd_code": 0, "bbpd_step": float((last - first) / (bbpd.CODES - 1))}
 
 
