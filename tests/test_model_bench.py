@@ -276,3 +276,23 @@ def test_search_goals_cover_every_word_of_the_sweep():
         assert {seq.target(integer, int(word)) for word in words} <= goals
     assert {seq.target(20, 0), seq.target(25, 52429), seq.target(26, 0)} <= goals
     assert all(cluster == sorted(cluster) and cluster[-1] - cluster[0] < 16 for cluster in clusters)
+
+
+def test_detector_from_seven_halvings_within_its_cells(monkeypatch):
+    from jabtick.benches import bbpd
+
+    asked = []
+
+    def prober(corner, folder, detectors):
+        def decide(probes):
+            asked.extend(probes)
+            return [(offset, -9.24e-12 + 1.787e-12 * detectors[index][0] - offset > 0) for index, offset in probes]
+        return decide
+
+    monkeypatch.setattr(bbpd, "Prober", prober)
+    parts = bench.measure_detector(None, "/tmp")
+    print(f"# {parts['bbpd_offset'] * 1e12:+.3f} ps at code 0, {parts['bbpd_step'] * 1e12:.4f} ps a code "
+          f"from {len(asked)} probes")
+    assert parts["bbpd_offset"] == pytest.approx(-9.24e-12, abs=0.375e-12)
+    assert parts["bbpd_step"] == pytest.approx(1.787e-12, abs=0.05e-12)
+    assert len(asked) == 15

@@ -24,9 +24,16 @@ DTC_CODES = 128
 TRIMS = 8
 TRIM_TOP = TRIMS - 1
 PUMP_LEVEL = 0.5
-OFFSETS = 1e-12 * np.array([-20.0, -10.0, -6.0, -3.0, 0.0, 3.0, 6.0, 10.0, 20.0])
 FILTER_DECK = spice.ROOT / "bench" / "filter.sp"
-DETECTOR_STEPS = bbpd.STEPS
+
+# The charge tables take five offsets, and the detector seven halvings (a 0.75 ps cell, against trim steps
+# of 1.0 to 2.9 ps a code). Against nine offsets from -20 to +20 ps and ten halvings, the charge at -3 ps
+# fell by 1.6% at tt, which moved bandwidth_mhz by -0.7 to -0.8% at tt and ss and by +0.2% at ff, and
+# phase_margin_deg by less than 0.1 deg. trim_room did not move, and frac_spur_dbc moved by +0.02, -0.35 and
+# +0.21 dB. The halvings alone moved it by +0.18, -0.07 and -0.69 dB, as any small change of the blocks moves
+# the worst of its words (model bench on the blocks of the clean-clone CI run of 2026-12-21).
+OFFSETS = 1e-12 * np.array([-10.0, -3.0, 0.0, 3.0, 10.0])
+DETECTOR_STEPS = 7
 
 # The R-C1 zero sits near 1 MHz, and C2 alone loads vctrl at 1 GHz
 FILTER_MIDDLE = 1e6
