@@ -291,3 +291,9 @@ Run 2 under the step governor ran away from its start
 
 DTC gain left wandering under the bit-weight fault
    In the landing run of commit 571c38e the DTC bit-weight fault made the model bench fail at ss instead of raising its line: the LMS gain at word 52429 of N = 25 still moved by more than 1/32 LSB from one run of 32,768 cycles to the next after 2,000,000 cycles (gain 19.56 against a period of 19.57 LSB), and the model raised an error. A model that gives no figure is not a failing figure, so the fault counted as missed there. Cause: with one bit weighing 8 fF short, the error that the LMS reads depends on the code, and the gain dithers about the period instead of standing still. The logic runs on with such a gain, so the line it leaves is the loop's line. Fix: a word whose gain still moves at the cap is recorded where its gain stands, and the spur row judges its line like any other. The count of such words is printed as ``model.unsettled_words`` and held at 0 by the project row ``lms_settles``, so a gain that doesn't settle still fails CI without a fault. With the fault applied, the model bench at ss then read -26.97 dBc (``signoff sim`` of 2026-12-21 on a patched copy).
+
+Loop preset's DTC fit moved by the DTC's memory at ss
+   The loop bench's preset swept all 128 DTC codes, 118 to 251 s of CPU a corner, although the step model with the LMS off reads only the ten or so codes that the accumulator and dither give at N.f = 25.8, and the gain word needs only the LSB. The preset now fits the LSB and offset to 16 codes spread over the range and then measures the codes of the step that the fit left out, and the model refuses to run on a code that was not measured. At tt and ff the 16 codes came within 0.05 ps of the 128-code sweep and the gain word within 1 of 1024 a code. At ss the gain word came out 7 higher. Cause: at 125 C the DTC remembers earlier codes, so a code reached in a jump of 8 or 9 codes read up to 1.5 ps off the in-order sweep (code 68 after code 59), and the codes of the step up to 0.5 ps off. Not changed: neither sweep gives the loop's own history of codes, the reset code stayed the same, and step_error_pct of the CI run of 2026-12-21, with the model on the new table at the old gain word, read 5.23% against 5.36% at ss and moved by less than 0.01 at tt and ff. The DTC now costs 44, 53 and 32 s of CPU at tt, ss and ff against 179, 251 and 118 s for the whole table, side by side under a load of about 5 to 8.
+
+Charge table read lower early in its deck
+   The model bench's charge tables at nine offsets took 142 s of CPU at tt for two trims. With five offsets (-10 to +10 ps) a table took 32 s instead of 62 s at tt, trim 4, under the same load, but the charge at -3 ps read 1.6% lower (0.1262 against 0.1282 fC), and the same at five offsets from -6 to +6 ps. Cause: the charge of a cycle depends on its place in the deck, and -3 ps now comes two cycles earlier. Kept: bandwidth_mhz moved by -0.7 to -0.8% at tt and ss and by +0.2% at ff, and phase_margin_deg by less than 0.1 deg (model bench on the blocks of the CI run of 2026-12-21).

@@ -503,3 +503,25 @@ def test_dtc_table_refuses_a_short_sweep(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.dtc, "sweep", lambda corner, folder, codes: np.arange(len(codes) - 1) * 4e-12)
     with pytest.raises(BenchError, match="delays"):
         loop.dtc_table(None, tmp_path, 6.45e9, 166)
+
+
+def trim_sweeps(up=-30e-6, down=32e-6):
+    levels = VDD * np.array([0.5, 0.3, 0.7])
+    return [np.column_stack([levels, [up, up * 1.01, up * 0.99]]), np.column_stack([levels, [down, down * 0.98, down]])]
+
+
+def test_trim_current_is_the_mean_of_up_and_dn_at_half_the_supply():
+    assert loop.read_trim_current(trim_sweeps(), VDD) == pytest.approx(31e-6, rel=1e-12)
+    assert loop.read_trim_current(trim_sweeps(-40e-6, 20e-6), VDD) == pytest.approx(30e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("sweeps, message", [
+    (trim_sweeps(up=30e-6), "wrong sign"),
+    (trim_sweeps(down=-32e-6), "wrong sign"),
+    (list(reversed(trim_sweeps())), "wrong sign"),
+    ([trim_sweeps()[0][1:], trim_sweeps()[1]], "0 points"),
+    ([trim_sweeps()[0][:, :1], trim_sweeps()[1]], "garbled"),
+])
+def test_trim_current_refuses_garbled_sweeps(sweeps, message):
+    with pytest.raises(BenchError, match=message):
+        loop.read_trim_current(sweeps, VDD)

@@ -783,14 +783,43 @@ def model_blocks(corner, folder, leaves, settings, measured):
     level = settings["vctrl"] / corner.vdd
     spice.progress(f"model blocks: pump charge at trim {trim} and {level:.3f} vdd")
     charges = np.asarray(cp.charge_curve(corner, Path(folder) / "charge", trim, PUMP_OFFSETS, level=level), float)
-    up, down = cp.currents(corner, Path(folder) / "current")
-    current = (up[trim] + down[trim]) / 2
+    current = trim_current(corner, Path(folder) / "current", trim)
     fractions, hz = measured["curve"]
     return model.Blocks(
         corner=corner.name, vdd=corner.vdd, r_filter=resistor, c1=c1, c2=c2, dtc_delays=measured["dtc_delays"],
         pump_currents=current * TRIM_RATIO ** (np.arange(8) - trim), pump_tables={trim: (PUMP_OFFSETS.copy(), charges)},
         band_fractions=fractions, band_hz=np.tile(hz, (64, 1)), curves={settings["band"]: (fractions, hz)},
         bbpd_offset=0.0, bbpd_code=settings["os"], bbpd_step=0.0, reference_hz=REFERENCE)
+
+
+def trim_current(corner, folder, trim):
+    """Mean of the up and dn currents (A) at 0.5 vdd at one trim, from the cp bench's own level sweeps."""
+    from jabtick.benches import cp
+
+    jobs = [job for job in cp.dc_jobs(corner, folder) if job[1].name in (f"up{trim}", f"dn{trim}")]
+    if len(jobs) != 2:
+        raise BenchError(f"the cp bench has no level sweeps of up and dn at trim {trim}")
+    spice.run_many(jobs, minutes=10)
+    return read_trim_current([spice.read_table(run_folder / f"{name}.txt", 1) for _, run_folder, name in jobs],
+                             corner.vdd)
+
+
+def read_trim_current(sweeps, vdd):
+    """Mean magnitude of the up and dn currents into out at 0.5 vdd from their (level, current) sweeps.
+    up must sink and dn source."""
+    magnitudes = []
+    for side, sweep in zip(("up", "dn"), sweeps):
+        sweep = np.asarray(sweep, float)
+        if sweep.ndim != 2 or sweep.shape[1] != 2:
+            raise BenchError(f"the level sweep of {side} is garbled")
+        match = np.flatnonzero(np.abs(sweep[:, 0] - 0.5 * vdd) < 1e-4)
+        if match.size != 1:
+            raise BenchError(f"the level sweep of {side} holds {match.size} points at 0.5 vdd")
+        value = sweep[match[0], 1]
+        if not (value < 0 if side == "up" else value > 0):
+            raise BenchError(f"{side} current has the wrong sign: up must sink from out and dn source into it")
+        magnitudes.append(abs(value))
+    return float(np.mean(magnitudes))
 
 
 def model_step(blocks, settings, step, cycles):
