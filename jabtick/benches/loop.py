@@ -128,8 +128,10 @@ FIT_CODES = tuple(int(code) for code in np.round(np.arange(16) * 127 / 15))
 # edges ahead of the reference after the step.
 SPARE_CYCLES = 16
 
-# phase offsets of the pump's charge curve for the model
-PUMP_OFFSETS = 1e-12 * np.array([-40.0, -20.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 20.0, 40.0])
+# Phase offsets of the pump's charge curve for the step model. Against eleven offsets (also -20, -5, +5 and
+# +20 ps) the curve took 43 s of CPU at tt instead of 58 s, side by side, and step_error_pct of the CI run of
+# 2026-12-21 moved from 4.34, 5.45 and 7.57% to 4.23, 5.44 and 7.53% at tt, ss and ff.
+PUMP_OFFSETS = 1e-12 * np.array([-40.0, -10.0, -2.0, 0.0, 2.0, 10.0, 40.0])
 
 # Run 2 keeps its start when the prelude finds the oscillator within this share of the target
 # frequency, about 0.4 ps of drift a reference cycle, and otherwise moves the start once.
