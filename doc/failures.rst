@@ -294,3 +294,9 @@ DTC gain left wandering under the bit-weight fault
 
 Settling run stopped at the falling edge of ref_d under a middle step
    To save steps in run 1 of the loop bench, the step governor was given a middle bound for the falling edges of the DTC chain, chosen by the level of ``ref``, because those edges move no lock figure. With the window on ``nd`` also at the middle bound, 150 ns probes stopped with a time step too small at 5 ps at tt (15.9 ns) and ff (4.1 ns), at 4 ps at ff (4.1 ns), and at 3 ps at ff (72.0 ns), each time 0.4 to 0.6 ns after ``ref`` fell, where the DTC's output stage drives the falling edge of ``ref_d``. Cause: as in the first governor trials, Newton diverges on a step longer than 2 ps across that fast edge. Fix: the window on ``nd`` keeps the fine step on both edges, and only ``x0``, ``na``, ``nb`` and ``nc`` while ``ref`` is low, and the window of each falling ``div_r`` edge, take the 5 ps middle step. The loop bench then ran clean at tt, ss and ff, and run 1 took 105,067, 147,054 and 86,614 steps against 117,201, 166,041 and 95,373 (``signoff sim`` of 2026-12-21 against the clean-clone CI run of commit 362c5eb). The lock figures moved from 3.76, 11.44 and 3.41 ps to 3.57, 11.43 and 3.39 ps, and the lock points from -1.81, +4.38 and -2.10 ps to -1.92, +4.39 and -2.08 ps. At tt two of the five codes of the fractional cycle now give ``ref_d`` edges 0.25 ps later and 0.29 ps earlier than with 2 ps on the falling chain, which sets the worst cycle. The logic changes the code while the falling chain is under way, so the middle step likely changes how the newly switched capacitors settle. This was not checked further.
+
+Loop preset's DTC fit moved by the DTC's memory at ss
+   The loop bench's preset swept all 128 DTC codes, 118 to 251 s of CPU a corner, although the step model with the LMS off reads only the ten or so codes that the accumulator and dither give at N.f = 25.8, and the gain word needs only the LSB. The preset now fits the LSB and offset to 16 codes spread over the range and then measures the codes of the step that the fit left out, and the model refuses to run on a code that was not measured. At tt and ff the 16 codes came within 0.05 ps of the 128-code sweep and the gain word within 1 of 1024 a code. At ss the gain word came out 7 higher. Cause: at 125 C the DTC remembers earlier codes, so a code reached in a jump of 8 or 9 codes read up to 1.5 ps off the in-order sweep (code 68 after code 59), and the codes of the step up to 0.5 ps off. Not changed: neither sweep gives the loop's own history of codes, the reset code stayed the same, and step_error_pct of the CI run of 2026-12-21, with the model on the new table at the old gain word, read 5.23% against 5.36% at ss and moved by less than 0.01 at tt and ff. The DTC now costs 44, 53 and 32 s of CPU at tt, ss and ff against 179, 251 and 118 s for the whole table, side by side under a load of about 5 to 8.
+
+Charge table read lower early in its deck
+   The model bench's charge tables at nine offsets took 142 s of CPU at tt for two trims. With five offsets (-10 to +10 ps) a table took 32 s instead of 62 s at tt, trim 4, under the same load, but the charge at -3 ps read 1.6% lower (0.1262 against 0.1282 fC), and the same at five offsets from -6 to +6 ps. Cause: the charge of a cycle depends on its place in the deck, and -3 ps now comes two cycles earlier. Kept: bandwidth_mhz moved by -0.7 to -0.8% at tt and ss and by +0.2% at ff, and phase_margin_deg by less than 0.1 deg (model bench on the blocks of the CI run of 2026-12-21).

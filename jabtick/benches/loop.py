@@ -15,6 +15,7 @@ from jabtick import cosim, measure, spice
 from jabtick import corner as corners
 from jabtick.benches import dtc, vco
 from jabtick.corner import BenchError
+from jabtick.logic import accum
 
 N_F = 25.8
 REFERENCE = 250e6
@@ -127,8 +128,23 @@ print v(xcp.pbias) v(xpfd.vbias)
 .end
 """
 
-# phase offsets of the pump's charge curve for the model
-PUMP_OFFSETS = 1e-12 * np.array([-40.0, -20.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 20.0, 40.0])
+# The preset fits the DTC's LSB and offset to 16 codes spread over its range, in one transient, and then
+# measures the codes that a run visits with the LMS off. Against the 128-code sweep of the clean-clone CI
+# run of 2026-12-21, the gain word came out 1 higher at tt, 7 higher at ss and 1 lower at ff (of 1024 a
+# code), with the same reset code. At ss the DTC remembers earlier codes, so a delay moves with the order of
+# the sweep (by up to 1.5 ps at code 68, and 0.5 ps at the codes of the step), which moved the fit.
+# step_error_pct of that run's settling, with the model on the new table at the old gain word, read 4.34,
+# 5.23 and 7.56% against 4.34, 5.36 and 7.56%.
+FIT_CODES = tuple(int(code) for code in np.round(np.arange(16) * 127 / 15))
+
+# Cycles that the step codes cover beyond the run's reference cycles, because the divider can run a few
+# edges ahead of the reference after the step.
+SPARE_CYCLES = 16
+
+# Phase offsets of the pump's charge curve for the step model. Against eleven offsets (also -20, -5, +5 and
+# +20 ps) the curve took 43 s of CPU at tt instead of 58 s, side by side, and step_error_pct of the CI run of
+# 2026-12-21 moved from 4.34, 5.45 and 7.57% to 4.23, 5.44 and 7.53% at tt, ss and ff.
+PUMP_OFFSETS = 1e-12 * np.array([-40.0, -10.0, -2.0, 0.0, 2.0, 10.0, 40.0])
 
 # Run 2 keeps its start when the prelude finds the oscillator within this share of the target
 # frequency, about 0.4 ps of drift a reference cycle, and otherwise moves the start once.
@@ -293,17 +309,59 @@ def cycle_errors(time, waves, vdd):
     return divider, measure.phase_errors(reference, divider)
 
 
-def preset(corner, folder):
+def step_cycles(stop):
+    """Reference cycles whose codes the step model may read in a run of stop seconds."""
+    return math.ceil(stop * REFERENCE) + SPARE_CYCLES
+
+
+def step_codes(gain, cycles):
+    """The reset code and every code that the accumulator gives over the cycles with the LMS off, by the
+    logic's own arithmetic, as the step model runs it."""
+    n_integer, word = int(N_F), round((N_F - int(N_F)) * 65536)
+    first = reset_code(gain)
+    state = accum.new((n_integer - 16) & 0xF, first)
+    codes = {first}
+    for _ in range(cycles):
+        accum.rise(state, n_integer, word, 0, 0)
+        accum.fall(state, gain)
+        codes.add(int(state[accum.CODE]))
+    return sorted(codes)
+
+
+def dtc_table(corner, folder, target, cycles):
+    """LSB, offset and gain word from the fit codes, and a 128-code table that holds the fit codes and the
+    codes of the step, with nan at every other code, so that the model cannot read a code that was not
+    measured."""
+    spice.progress(f"loop preset: DTC fit at {len(FIT_CODES)} codes")
+    table = np.full(dtc.CODES, np.nan)
+    table[list(FIT_CODES)] = swept(corner, Path(folder) / "dtc", FIT_CODES)
+    lsb, offset, _ = dtc.fit(FIT_CODES, table[list(FIT_CODES)])
+    gain = dtc_gain(target, lsb)
+
+    # measure the codes of the step that the fit left out
+    codes = step_codes(gain, cycles)
+    missing = [code for code in codes if np.isnan(table[code])]
+    spice.progress(f"loop preset: the step visits codes {', '.join(map(str, codes))}, "
+                   f"{len(missing)} of them beyond the fit")
+    if missing:
+        table[missing] = swept(corner, Path(folder) / "dtc_step", missing)
+    return lsb, offset, gain, table
+
+
+def swept(corner, folder, codes):
+    delays = np.asarray(dtc.sweep(corner, folder, codes), float)
+    if delays.shape != (len(codes),) or not np.all(np.isfinite(delays)):
+        raise BenchError(f"the DTC sweep gave {delays.size} delays for {len(codes)} codes, or delays that are not numbers")
+    return delays
+
+
+def preset(corner, folder, cycles=step_cycles(SETTLING_LENGTH)):
     """Band, control voltage, gain and trim at this corner, from the oscillator and DTC benches, with
-    the band's fine tuning curve and the DTC table for the model."""
+    the band's fine tuning curve and the DTC table for the model over the cycles of a step."""
     target = N_F * REFERENCE
     spice.progress(f"loop preset: oscillator at {target / 1e9:.3f} GHz")
     chosen = vco.preset(corner, Path(folder) / "vco", target)
-    spice.progress("loop preset: DTC table")
-    codes = np.arange(128)
-    delays = np.asarray(dtc.sweep(corner, Path(folder) / "dtc", codes), float)
-    lsb, offset, _ = dtc.fit(codes, delays)
-    gain = dtc_gain(target, lsb)
+    lsb, offset, gain, delays = dtc_table(corner, folder, target, cycles)
     settings = {"band": int(chosen["band"]), "vctrl": float(chosen["vctrl"]), "kvco": float(chosen["kvco"]),
                 "trim": pump_trim(chosen["kvco"]), "gain": gain, "lsb": float(lsb), "offset": float(offset),
                 "os": OFFSET_TRIM}
@@ -753,23 +811,52 @@ def model_blocks(corner, folder, leaves, settings, measured, charges):
     """The figures that the step model reads at the preset, as model.Blocks, with the pump's charge curve
     at the preset trim.
 
-    Only the preset band, the preset trim and the DTC table enter a step with the LMS off, so the
-    other bands' rows repeat the preset band's curve, the other trims' currents follow the nominal
-    ratio, and the detector's figures are left at zero offset.
+    Only the preset band, the preset trim and the DTC codes of the step enter a step with the LMS off, so
+    the other bands' rows repeat the preset band's curve, the other trims' currents follow the nominal
+    ratio, the detector's figures are left at zero offset, and the other codes hold nan.
     """
     from jabtick import model
     from jabtick.benches import cp
 
     resistor, c1, c2 = filter_values(leaves, corner.rscale, corner.cscale)
     trim = settings["trim"]
-    up, down = cp.currents(corner, Path(folder) / "current")
-    current = (up[trim] + down[trim]) / 2
+    current = trim_current(corner, Path(folder) / "current", trim)
     fractions, hz = measured["curve"]
     return model.Blocks(
         corner=corner.name, vdd=corner.vdd, r_filter=resistor, c1=c1, c2=c2, dtc_delays=measured["dtc_delays"],
         pump_currents=current * TRIM_RATIO ** (np.arange(8) - trim), pump_tables={trim: (PUMP_OFFSETS.copy(), np.asarray(charges, float))},
         band_fractions=fractions, band_hz=np.tile(hz, (64, 1)), curves={settings["band"]: (fractions, hz)},
         bbpd_offset=0.0, bbpd_code=settings["os"], bbpd_step=0.0, reference_hz=REFERENCE)
+
+
+def trim_current(corner, folder, trim):
+    """Mean of the up and dn currents (A) at 0.5 vdd at one trim, from the cp bench's own level sweeps."""
+    from jabtick.benches import cp
+
+    jobs = [job for job in cp.dc_jobs(corner, folder) if job[1].name in (f"up{trim}", f"dn{trim}")]
+    if len(jobs) != 2:
+        raise BenchError(f"the cp bench has no level sweeps of up and dn at trim {trim}")
+    spice.run_many(jobs, minutes=10)
+    return read_trim_current([spice.read_table(run_folder / f"{name}.txt", 1) for _, run_folder, name in jobs],
+                             corner.vdd)
+
+
+def read_trim_current(sweeps, vdd):
+    """Mean magnitude of the up and dn currents into out at 0.5 vdd from their (level, current) sweeps.
+    up must sink and dn source."""
+    magnitudes = []
+    for side, sweep in zip(("up", "dn"), sweeps):
+        sweep = np.asarray(sweep, float)
+        if sweep.ndim != 2 or sweep.shape[1] != 2:
+            raise BenchError(f"the level sweep of {side} is garbled")
+        match = np.flatnonzero(np.abs(sweep[:, 0] - 0.5 * vdd) < 1e-4)
+        if match.size != 1:
+            raise BenchError(f"the level sweep of {side} holds {match.size} points at 0.5 vdd")
+        value = sweep[match[0], 1]
+        if not (value < 0 if side == "up" else value > 0):
+            raise BenchError(f"{side} current has the wrong sign: up must sink from out and dn source into it")
+        magnitudes.append(abs(value))
+    return float(np.mean(magnitudes))
 
 
 def model_step(blocks, settings, step, cycles):
@@ -816,7 +903,7 @@ def main():
     whole = os.environ.get("JABTICK_LOOP_WHOLE", "") == "1"
     minutes = 90
     # measure the preset at this corner
-    settings, measured = preset(corner, folder)
+    settings, measured = preset(corner, folder, step_cycles(stop))
     spice.progress("loop preset: " + ", ".join(f"{key} {value:.4g}" for key, value in settings.items()))
     if stop < 100e-9:
         timing_run(corner, folder, transistor_form(leaves), settings, stop, minutes)
