@@ -130,7 +130,9 @@ SPARE_CYCLES = 16
 
 # Phase offsets of the pump's charge curve for the step model. Against eleven offsets (also -20, -5, +5 and
 # +20 ps) the curve took 43 s of CPU at tt instead of 58 s, side by side, and step_error_pct of the CI run of
-# 2026-12-21 moved from 4.34, 5.45 and 7.57% to 4.23, 5.44 and 7.53% at tt, ss and ff.
+# 2026-12-21 moved from 4.34, 5.45 and 7.57% to 4.23, 5.44 and 7.53% at tt, ss and ff. The whole loop bench at
+# tt with these offsets and the 16-code DTC fit then read 4.23%, with run 1's phase error unchanged at 3.756 ps
+# (signoff sim of commit c2eb1f8).
 PUMP_OFFSETS = 1e-12 * np.array([-40.0, -10.0, -2.0, 0.0, 2.0, 10.0, 40.0])
 
 # Run 2 keeps its start when the prelude finds the oscillator within this share of the target
