@@ -49,7 +49,7 @@ Both runs start the pump's reference and the detector's reset bias at their oper
 Agreement
    The bench then runs the loop model from the same 200 ps step, with the preset band's fine curve, the DTC table and the pump's charge curve at the preset trim measured at the corner, and compares it with run 1 cycle by cycle as 100 x rms(model - transistors) / rms(transistors) (row agreement).
 
-.. list-table:: loop bench at each corner (signoff run in the clean-clone ``.ci/run`` of commit b803940)
+.. list-table:: loop bench at each corner (signoff run in the clean-clone ``.ci/run`` of commit d5d8621)
    :header-rows: 1
 
    * - Figure
@@ -63,14 +63,14 @@ Agreement
      - divider late
      -
    * - Phase error, worst of the last 10 cycles (ps)
-     - 3.76
-     - 11.44
-     - 3.41
+     - 3.57
+     - 11.42
+     - 3.39
      - at most 20
    * - Lock point (ps)
-     - -1.81
-     - +4.38
-     - -2.10
+     - -1.92
+     - +4.39
+     - -2.08
      -
    * - Wrong divider periods in run 2
      - 0
@@ -82,27 +82,32 @@ Agreement
      - 3.60
      - 9.46
      - at most 32 at tt
+   * - Pump balance point at the preset trim (ps)
+     - +0.41
+     - +0.73
+     - -0.68
+     -
    * - Run 2 cycles corrected the wrong way, and balance point (ps)
-     - 0 of 10, -0.19
-     - 0 of 10, +1.76
-     - 0 of 10, -1.33
+     - 0 of 10, -0.12
+     - 0 of 10, +1.62
+     - 0 of 10, -1.46
      - 0 (project row)
    * - Model against run 1, rms (%)
-     - 4.34
-     - 5.36
-     - 7.56
+     - 4.26
+     - 5.21
+     - 7.50
      - at most 20
    * - CPU of the whole bench (s)
-     - 2012
-     - 2573
-     - 2069
+     - 1905
+     - 2259
+     - 1874
      -
 
-The ss figure of 11.43 ps is set by spikes of about +11 ps every 25 or so cycles, and between them the error sits at +2 to +4 ps. Before the band switch nodes were started near their running level, run 2 drifted late by about 2 ps a cycle at tt and 4 ps at ss, and only late cycles could be judged there (see ``doc/failures.rst``). Run 1 took 117,201, 166,041 and 95,373 steps (1377, 1634 and 1235 s of CPU) and run 2 24,693, 24,670 and 25,583 steps (504, 504 and 567 s) at tt, ss and ff, beside the rest of CI on 8 cores.
+The ss figure of 11.42 ps is set by spikes of about +11 ps every 25 or so cycles, and between them the error sits at +2 to +4 ps. Before the band switch nodes were started near their running level, run 2 drifted late by about 2 ps a cycle at tt and 4 ps at ss, and only late cycles could be judged there (see ``doc/failures.rst``). Run 1 took 105,085, 147,001 and 86,641 steps (1217, 1522 and 1133 s of CPU) and run 2 24,690, 24,671 and 25,591 steps (699, 625 and 717 s) at tt, ss and ff, beside the rest of CI on 8 cores, and the whole bench took 1476, 1868 and 1400 s of wall time.
 
 .. figure:: plots/lock_transient.png
 
-   Phase error and ``vctrl`` at tt in run 1 of the first loop, from the 200 ps step with the divider late and early (``python -m jabtick.plots`` on the CI run of commit a61a971, before the repairs of its review). It has not been redrawn from the runs above.
+   Phase error and ``vctrl`` at tt in run 1, from the 200 ps step with the divider late (``python -m jabtick.plots`` on the clean-clone CI run of commit d5d8621, the run of the table above).
 
 Run time
 ~~~~~~~~
@@ -123,11 +128,11 @@ Run time
    * - CPU time scaled to 0.6 us
      - 44.8 minutes
 
-44.8 minutes is over the 25 minutes a corner that the plan allows for the whole run, and over the specification's 30 minutes, so the loop bench uses the two-run form. With a 2 ps maximum step run 1 took about 305,000 steps and 3,200 to 3,600 s of CPU a sign on a loaded machine (commit b643045). Under the step governor it takes 95,000 to 166,000 steps and 1235 to 1634 s a corner, run 2 504 to 567 s after one prelude of 69 to 80 s of analysis, and the whole loop bench 2012 to 2573 s (clean-clone ``.ci/run`` of commit b803940). In the same run the vco bench took 264 to 295 s of ngspice CPU a corner, the cp bench 91 to 94 s and the model bench 466 to 600 s, of which the DTC table took 140 to 272 s. The whole ``.ci/run`` took 296.7 CPU minutes and 66 minutes of wall time on 8 cores, against the aim of 150 CPU minutes (listed as ci_cpu in ``signoff/pending``).
+44.8 minutes is over the 25 minutes a corner that the plan allows for the whole run, and over the specification's 30 minutes, so the loop bench uses the two-run form. With a 2 ps maximum step run 1 took about 305,000 steps and 3,200 to 3,600 s of CPU a sign on a loaded machine (commit b643045). Under the step governor it takes 86,641 to 147,001 steps and 1133 to 1522 s a corner, and run 2, beside it, 625 to 717 s after one prelude (clean-clone ``.ci/run`` of commit d5d8621). Every command bench prints its CPU time, simulations included, as its last line. In that run, summed over tt, ss and ff, the loop bench took 6038 s of CPU, the model bench 1391 s, the mmd bench 1273 s, the dtc bench 624 s, the vco bench 581 s, the bbpd bench 430 s, the cp bench 268 s and the lf bench 7 s, and the logic bench 563 s once. The faults reran the vco bench (739 s), the model bench with the DTC fault (1621 s) and the logic bench (604 s). The whole ``.ci/run`` took 243.0 CPU minutes and 51 minutes of wall time on 8 cores, against the aims of 150 CPU minutes and 45 minutes (listed as ci_cpu in ``signoff/pending``).
 
 .. figure:: plots/tuning_curves.png
 
-   Tuning curves of every band near 5.0 to 6.5 GHz at each corner (``python -m jabtick.plots`` on the vco bench logs of the same run).
+   Tuning curves of every band near 5.0 to 6.5 GHz at each corner, drawn through the bench's three levels, 0.3, 0.5 and 0.7 VDD (``python -m jabtick.plots`` on the vco bench logs of the clean-clone CI run of commit d5d8621).
 
 Loop design
 -----------
@@ -168,9 +173,9 @@ The filter is the planned first cut, R = 4.8 kohm, C1 = 37 pF and C2 = 1.5 pF (z
      - 76.5
      - loop preset
    * - Gain at 0.4 / 0.5 / 0.6 VDD near 6.45 GHz (GHz/V)
-     - -3.97 / -4.97 / -3.91
-     - -3.13 / -4.02 / -4.18
-     - -4.35 / -5.29 / -3.28
+     - -3.96 / -4.96 / -3.91
+     - -3.15 / -4.03 / -4.18
+     - -4.33 / -5.29 / -3.28
      - vco bench
    * - Pump current, trim 0 / 7 (uA)
      - 17.5 / 48.7
@@ -193,7 +198,7 @@ A three-stage inverter ring of 640-fin devices at L = 40 nm under a 1280-fin PMO
 
 The pushing is the frequency change per mV of vdd at the band and ``vctrl`` that give 6.45 GHz, with ``vctrl`` held against vss or moving with vdd. The filter returns to vdd, which gives the lower figure. It is still far above the 5.5 MHz/mV that the review assumed, because both headers have only about 0.1 V across them and ``vring`` follows vdd, so the reference spur bench must take it. The keeper lets the bit-5 drain swing to about 1.13 V, above vdd, which no bench judges yet.
 
-.. list-table:: vco bench, every band at 0.3 to 0.7 VDD (signoff run of commit 83286a3)
+.. list-table:: vco bench, every band at 0.3 to 0.7 VDD (clean-clone CI of commit d5d8621)
    :header-rows: 1
 
    * - Figure
@@ -208,13 +213,13 @@ The pushing is the frequency change per mV of vdd at the band and ``vctrl`` that
      - at most 5.0
    * - Highest frequency (GHz)
      - 14.1
-     - 8.83
+     - 8.84
      - 22.2
      - at least 6.5
    * - Least adjacent overlap (%)
-     - 13.4
-     - 8.8
-     - 15.3
+     - 13.5
+     - 8.9
+     - 15.2
      - at least 3
    * - Least tuning of a band (%)
      - 14.8
@@ -292,7 +297,7 @@ Divider and retime flop (jt_div23, jt_mmd, jt_retime)
 
 Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's modulus output, which a static flop on ``ck`` retimes into ``div_r``. The program bits may change from 8 oscillator periods before a rising edge of ``div_r`` until 6 periods after it, and the logic changes them 10 to 60 ps after. The bench runs every modulus and N/N+1 toggle at 7.5 GHz with the bits moving 10 ps and 60 ps after ``div_r``. Every latch is static, with a clocked keeper on each storage node, so nothing fails at a lower frequency: at 6.5 GHz the hold margins and the bits' delay after ``div_r`` were the same within 0.1 ps, the setup margins 20.5 to 20.7 ps larger and the high and low times 164 ps longer, with no wrong period (CI run of commit 362c5eb), so the 6.5 GHz runs were dropped.
 
-.. list-table:: mmd bench, every modulus and N/N+1 toggles at 7.5 GHz
+.. list-table:: mmd bench, every modulus and N/N+1 toggles at 7.5 GHz (clean-clone CI of commit d5d8621)
    :header-rows: 1
 
    * - Figure
@@ -306,14 +311,14 @@ Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's mod
      - 0
      - 0
    * - Retime setup, least (ps)
-     - 73.1
-     - 53.6
-     - 86.1
+     - 74.1
+     - 54.6
+     - 87.3
      - (30, plan)
    * - Retime hold, least (ps)
-     - 51.4
-     - 66.9
-     - 40.6
+     - 50.5
+     - 66.0
+     - 39.9
      - (30, plan)
    * - ``div_r`` high time, least (ps)
      - 1064
@@ -451,7 +456,7 @@ The loop model (``jabtick.model``, described in ``doc/model.rst``) runs the loop
 
 Bandwidth is the unity-gain frequency of the sampled open loop at the model's lock point after the pump trim that the sequencer's twin chooses. A small phase modulation in the time-domain model checks it, and the bench fails when the two differ by more than 10% or 5 degrees.
 
-.. list-table:: model bench at N.f = 20.0, 25.8 and 26.0: band, trim, bandwidth (linear, modulation) and phase margin (tt and ff: signoff run of commit 83286a3; ss: signoff sim of commit d9e9ba5)
+.. list-table:: model bench at N.f = 20.0, 25.8 and 26.0: band, trim, bandwidth (linear, modulation) and phase margin (signoff run in the clean-clone ``.ci/run`` of commit d5d8621)
    :header-rows: 1
 
    * - Corner
@@ -459,17 +464,17 @@ Bandwidth is the unity-gain frequency of the sampled open loop at the model's lo
      - N.f = 25.8
      - N.f = 26.0
    * - tt
-     - 28, 4: 4.72 / 4.68 MHz, 67.4 deg
-     - 19, 5: 4.43 / 4.39 MHz, 67.4 deg
-     - 18, 4: 4.73 / 4.65 MHz, 67.3 deg
+     - 28, 4: 4.70 / 4.61 MHz, 67.4 deg
+     - 19, 5: 4.37 / 4.29 MHz, 67.4 deg
+     - 18, 4: 4.69 / 4.56 MHz, 67.4 deg
    * - ss
-     - 10, 6: 5.64 / 5.57 MHz, 64.0 deg
-     - 5, 6: 4.62 / 4.58 MHz, 66.0 deg
-     - 5, 6: 4.28 / 4.20 MHz, 66.5 deg
+     - 10, 6: 5.58 / 5.50 MHz, 64.1 deg
+     - 5, 6: 4.58 / 4.55 MHz, 66.0 deg
+     - 5, 6: 4.27 / 4.19 MHz, 66.6 deg
    * - ff
-     - 63, 4: 6.25 / 6.19 MHz, 66.9 deg
-     - 48, 4: 4.22 / 4.17 MHz, 64.5 deg
-     - 47, 4: 4.50 / 4.44 MHz, 65.2 deg
+     - 63, 4: 6.22 / 6.08 MHz, 66.9 deg
+     - 48, 4: 4.20 / 4.11 MHz, 64.5 deg
+     - 47, 4: 4.46 / 4.35 MHz, 65.1 deg
 
 The trim rule's constant K = 823 keeps the chosen trims at 4 to 6 over the corners, with at least one code of room on both sides (project row trim_room). The fractional spur is the worst line over 487 fraction words after the LMS has converged from gain 0: words 1 to 64 and 17 to 400 above an integer, 65472 to 65535 below one, words at the outer end of the hold region, the words of the three N.f values, and 16 ordinary words.
 
@@ -482,14 +487,14 @@ The trim rule's constant K = 823 keeps the chosen trims at 4 to 6 over the corne
      - ff
      - Limit
    * - Worst line (dBc)
-     - -42.6
-     - -39.3
-     - -45.2
+     - -42.5
+     - -39.6
+     - -45.1
      - at most -35
    * - Run
-     - signoff sim of commit ef586a7
-     - signoff sim of commit ef586a7
-     - signoff sim of commit ef586a7
+     - clean-clone CI of commit d5d8621
+     - clean-clone CI of commit d5d8621
+     - clean-clone CI of commit d5d8621
      -
 
 ``make bench-model`` runs the same loop in numba and in plain Python side by side. On 2026-12-20, on a loaded machine, numba ran 259,793 reference cycles per CPU second and plain Python 2,546, a ratio of 102, with identical edges.

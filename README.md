@@ -20,23 +20,23 @@ jabtick is a fractional-N clock PLL with DTC cancellation on the ASAP7 predictiv
 
 Each figure names its row of the specification, its corner, the run that made it and its source. The full tables are in `doc/datasheet.rst`.
 
-Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run` of commit b803940 on a clean clone with an empty HOME, at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2 is ten cycles on transistors alone from 10 ps late of run 1's lock point, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise at the plan's budget values.
+Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run` of commit d5d8621 on a clean clone with an empty HOME, at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2, beside it, is ten cycles on transistors alone from 10 ps late of the pump's balance point at the preset trim, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise at the plan's budget values.
 
 | Row | Figure | tt | ss | ff | Limit | Run and source |
 |---|---|---|---|---|---|---|
 | vco_low | lowest band frequency (GHz) | 2.43 | 1.38 | 4.56 | at most 5.0 | vco bench, transistors |
 | vco_high | highest band frequency (GHz) | 14.1 | 8.84 | 22.2 | at least 6.5 | vco bench, transistors |
-| band_overlap | least adjacent overlap (%) | 13.5 | 8.8 | 15.2 | at least 3 | vco bench, transistors |
+| band_overlap | least adjacent overlap (%) | 13.5 | 8.9 | 15.2 | at least 3 | vco bench, transistors |
 | dtc_range | DTC range (ps) | 518.9 | 1005.6 | 257.2 | at least 220 | dtc bench, transistors |
 | divider | wrong divider periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
-| lock_typical, lock | phase error, worst of the last 10 cycles of run 1 (ps) | 3.76 (late) | 11.44 (early) | 3.41 (late) | at most 20 | loop bench run 1, joined stand-in oscillator and divider |
+| lock_typical, lock | phase error, worst of the last 10 cycles of run 1 (ps) | 3.57 (late) | 11.42 (early) | 3.39 (late) | at most 20 | loop bench run 1, joined stand-in oscillator and divider |
 | lock_count | wrong divider periods in run 2 | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
 | power | loop power in run 2 (mW) | 5.74 | 3.60 | 9.46 | at most 32 at tt | loop bench run 2, transistors |
-| agreement | model against run 1, rms (%) | 4.34 | 5.36 | 7.56 | at most 20 | loop bench, model against run 1 |
+| agreement | model against run 1, rms (%) | 4.26 | 5.21 | 7.50 | at most 20 | loop bench, model against run 1 |
 | correction_sign (project) | cycles of run 2 whose charge has the wrong sign | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
-| bandwidth | unity-gain frequency, least and largest over N.f = 20.0, 25.8, 26.0 (MHz) | 4.40, 4.74 | 4.30, 5.62 | 4.19, 6.21 | 3 to 8 | model bench, model |
-| phase_margin | least phase margin over the three N.f (deg) | 67.3 | 64.0 | 64.5 | at least 50 | model bench, model |
-| frac_spur | worst line over 487 fraction words after LMS from gain 0 (dBc) | -42.5 | -39.2 | -45.3 | at most -35 | model bench, model |
+| bandwidth | unity-gain frequency, least and largest over N.f = 20.0, 25.8, 26.0 (MHz) | 4.37, 4.70 | 4.26, 5.58 | 4.20, 6.22 | 3 to 8 | model bench, model |
+| phase_margin | least phase margin over the three N.f (deg) | 67.4 | 64.1 | 64.5 | at least 50 | model bench, model |
+| frac_spur | worst line over 487 fraction words after LMS from gain 0 (dBc) | -42.5 | -39.6 | -45.1 | at most -35 | model bench, model |
 | logic_bench | failed cases, listed misses apart | 0 | | | 0 | logic bench, RTL in Icarus around the model |
 | logic_reset | outputs unknown after reset | 0 | | | 0 | logic bench, RTL in Icarus |
 | lms_settles (project) | fraction words whose DTC gain still moves after 2,000,000 cycles | 0 | 0 | 0 | 0 | model bench, model |
