@@ -730,8 +730,8 @@ def settling_steps(name):
 
 
 def settling(corner, folder, form, settings, steps, stop, minutes):
-    """Run 1: the loop from each phase step, with its lock figures. Returns the runs and the lock point and
-    filter voltages of the first."""
+    """Run 1: the loop from each phase step, with its lock figures. Returns the runs and the lock point of the
+    first."""
     start = {"vctrl": settings["vctrl"], "zero": settings["vctrl"]}
     started = clock.monotonic()
     runs, _ = run_steps(corner, folder, form, settings, steps, start, stop, minutes)
@@ -746,9 +746,8 @@ def settling(corner, folder, form, settings, steps, stop, minutes):
     reference = measure.crossings(waves["time"], waves["v(ref_d)"], corner.vdd / 2)
     divider = measure.crossings(waves["time"][last], waves["v(div_r)"][last], corner.vdd / 2)
     lock_point = float(np.mean(measure.phase_errors(reference, divider)))
-    settled = {"vctrl": float(waves["v(vctrl)"][-1]), "zero": float(waves["v(xloop.xlf.zero)"][-1])}
-    spice.progress(f"run 1: lock point {lock_point * 1e12:+.2f} ps, vctrl {settled['vctrl']:.4f} V")
-    return runs, lock_point, settled
+    spice.progress(f"run 1: lock point {lock_point * 1e12:+.2f} ps, vctrl {float(waves['v(vctrl)'][-1]):.4f} V")
+    return runs, lock_point
 
 
 def in_lock(corner, folder, form, settings, pump_balance, capacitors, minutes):
@@ -818,7 +817,6 @@ def model_blocks(corner, folder, leaves, settings, measured, charges):
     ratio, the detector's figures are left at zero offset, and the other codes hold nan.
     """
     from jabtick import model
-    from jabtick.benches import cp
 
     resistor, c1, c2 = filter_values(leaves, corner.rscale, corner.cscale)
     trim = settings["trim"]
@@ -939,7 +937,7 @@ def main():
                               steps, stop, minutes)
         locked = pool.submit(in_lock, corner, folder / "transistors", transistor_form(leaves), settings,
                              pump_balance, capacitors, minutes)
-        settled_runs, lock_point, _ = settled.result()
+        settled_runs, lock_point = settled.result()
         _, balance = locked.result()
     spice.progress(f"run 1 lock point {lock_point * 1e12:+.2f} ps, run 2 balance point {balance * 1e12:+.2f} ps")
 
