@@ -75,6 +75,39 @@ def lock_transient(runs, output):
     plt.close(figure)
 
 
+def read_phase_noise(path):
+    """Frequencies (Hz) and {source: phase noise at the output (dBc/Hz)} that the model bench writes."""
+    try:
+        with open(path) as table:
+            names = table.readline().strip().split(",")
+        data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if len(names) < 3 or names[0] != "frequency_hz" or names[-1] != "total" or data.shape[1] != len(names) \
+            or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds no phase-noise table ({data.shape[0]} rows, columns {names})")
+    return data[:, 0], {name: data[:, column] for column, name in enumerate(names) if column}
+
+
+def phase_noise(path, output, title):
+    """Output phase noise by source against offset."""
+    frequencies, levels = read_phase_noise(path)
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for name, level in levels.items():
+        total = name == "total"
+        axis.semilogx(frequencies, level, label=name, color="black" if total else None,
+                      linewidth=1.6 if total else 0.9)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) at the output (dBc/Hz)")
+    axis.set_ylim(max(-180, min(level.min() for level in levels.values())), None)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from a signoff run folder.")
     parser.add_argument("runs", type=Path, help="the spec folder of a signoff run, for example build/signoff/jabtick/spec")
@@ -92,7 +125,11 @@ def main(arguments=None):
     if not transients:
         raise BenchError(f"no loop transients under {options.runs}")
     lock_transient(transients, options.out / "lock_transient.png")
-    print(f"wrote {options.out / 'tuning_curves.png'} and {options.out / 'lock_transient.png'}")
+    table = options.runs / "model" / "tt" / "phase_noise.csv"
+    phase_noise(table, options.out / "phase_noise.png",
+                "Phase noise by source at tt, N.f 25.8, locked loop (model with device-noise estimates)")
+    print(f"wrote {options.out / 'tuning_curves.png'}, {options.out / 'lock_transient.png'} and "
+          f"{options.out / 'phase_noise.png'}")
     return 0
 
 

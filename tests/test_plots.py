@@ -37,3 +37,22 @@ def test_lock_transient_round_trip(tmp_path):
         plots.read_transient(path)
     with pytest.raises(BenchError):
         plots.read_transient(tmp_path / "absent.csv")
+
+
+def test_phase_noise_round_trip(tmp_path):
+    from jabtick.model import noise
+
+    path = tmp_path / "phase_noise.csv"
+    frequencies = np.geomspace(1e4, 1e8, 20)
+    spectra = {"ring": 1e-30 / frequencies ** 2 * 1e12, "edge": np.full(20, 1e-32)}
+    noise.write_spectra(path, frequencies, spectra, 6.45e9)
+    read, levels = plots.read_phase_noise(path)
+    assert list(levels) == ["ring", "edge", "total"]
+    expected = 10 * np.log10((2 * np.pi * 6.45e9) ** 2 * 1e-32 / 2)
+    assert levels["edge"][0] == pytest.approx(expected, abs=1e-4)
+    assert np.all(levels["total"] >= levels["ring"]) and read[-1] == pytest.approx(1e8)
+    path.write_text("frequency_hz,total\n1,2\n")
+    with pytest.raises(BenchError):
+        plots.read_phase_noise(path)
+    with pytest.raises(BenchError):
+        plots.read_phase_noise(tmp_path / "absent.csv")
