@@ -1,0 +1,210 @@
+"""Pump and filter noise at the PFD."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jabtick.benches import pump_noise
+from jabtick.corner import BenchError, Corner
+from jabtick.model.noise import PFD
+
+PERIOD = 4e-9
+CURRENT = 30e-6
+DUTY = 0.01
+WHITE = 1e-23
+FLICKER = 1e-19
+
+
+def corner(rscale=1.0, cscale=1.0, temp=25.0):
+    return Corner("tt", "tt", 0.7, temp, rscale, cscale, 1.5e-16, 0.01, Path("."), Path("h"), Path("n"))
+
+
+def sweep():
+    """Ten points a decade from 1 kHz to 10 GHz, as the deck sweeps."""
+    return np.logspace(3, 10, 71)
+
+
+def write_spectrum(path, frequencies, amplitude):
+    path.write_text("".join(f" {f:.10e}  {a:.10e} \n" for f, a in zip(frequencies, amplitude)))
+    return path
+
+
+# splitting a spectrum
+
+def test_split_of_white_and_flicker():
+    frequencies = sweep()
+    assert pump_noise.split(frequencies, WHITE + FLICKER / frequencies) == pytest.approx((WHITE, FLICKER), rel=1e-6)
+
+
+def test_split_of_white_alone_gives_no_flicker():
+    frequencies = sweep()
+    white, flicker = pump_noise.split(frequencies, np.full_like(frequencies, WHITE))
+    assert white == pytest.approx(WHITE) and flicker == 0.0
+
+
+def test_split_of_another_shape_raises():
+    frequencies = sweep()
+    with pytest.raises(BenchError):
+        pump_noise.split(frequencies, WHITE * (1 + (frequencies / 1e5) ** 2))
+
+
+def test_split_with_no_points_in_band_raises():
+    frequencies = np.logspace(7, 10, 31)
+    with pytest.raises(BenchError):
+        pump_noise.split(frequencies, np.full_like(frequencies, WHITE))
+
+
+# referral to the PFD
+
+def test_on_state_source_takes_duty_for_white_and_its_square_for_flicker():
+    frequencies = sweep()
+    source = pump_noise.pfd_source("pump_on", frequencies, WHITE + FLICKER / frequencies, CURRENT, DUTY, PERIOD)
+    assert source.at == PFD
+    assert source.white == pytest.approx(DUTY * WHITE * PERIOD ** 2 / CURRENT ** 2, rel=0.02)
+    assert source.flicker == pytest.approx(DUTY ** 2 * FLICKER * PERIOD ** 2 / CURRENT ** 2, rel=1e-6)
+
+
+def test_always_on_source_is_the_whole_spectrum():
+    frequencies = sweep()
+    source = pump_noise.pfd_source("pump_off", frequencies, WHITE + FLICKER / frequencies, CURRENT, 1.0, PERIOD)
+    assert source.white == pytest.approx(WHITE * PERIOD ** 2 / CURRENT ** 2, rel=1e-3)
+    assert source.flicker == pytest.approx(FLICKER * PERIOD ** 2 / CURRENT ** 2, rel=1e-6)
+
+
+def test_white_jitter_matches_the_charge_of_one_window():
+    frequencies = sweep()
+    source = pump_noise.pfd_source("pump_on", frequencies, np.full_like(frequencies, WHITE), CURRENT, DUTY, PERIOD)
+
+    # White current of single-sided W gathers a charge of variance W t / 2 in a window t
+    expected = np.sqrt(WHITE * DUTY * PERIOD / 2) / CURRENT
+    assert pump_noise.sigma(source, PERIOD) == pytest.approx(expected, rel=0.01)
+
+
+def test_slow_shelf_counts_with_the_duty_squared():
+    frequencies = sweep()
+    corner_frequency = 30e6
+    shelf = 6 * WHITE
+    density = WHITE + shelf / (1 + (frequencies / corner_frequency) ** 2)
+    source = pump_noise.pfd_source("pump_on", frequencies, density, CURRENT, DUTY, PERIOD)
+
+    # The fast floor adds by duty, the shelf by duty squared at each harmonic
+    harmonics = np.arange(1, 200001)
+    shelf_sum = 1 + 2 * np.sum(np.sinc(harmonics * DUTY) ** 2 / (1 + (harmonics / PERIOD / corner_frequency) ** 2))
+    expected = (DUTY * WHITE + DUTY ** 2 * shelf * shelf_sum) * PERIOD ** 2 / CURRENT ** 2
+    assert source.white == pytest.approx(expected, rel=0.02)
+    assert source.white < 0.5 * DUTY * (WHITE + shelf) * PERIOD ** 2 / CURRENT ** 2
+
+
+def test_referral_rejects_bad_current_and_duty():
+    frequencies = sweep()
+    density = np.full_like(frequencies, WHITE)
+    for current, duty in ((0.0, DUTY), (np.nan, DUTY), (CURRENT, 0.0), (CURRENT, 1.5)):
+        with pytest.raises(BenchError):
+            pump_noise.pfd_source("pump_on", frequencies, density, current, duty, PERIOD)
+
+
+# filter resistor
+
+def test_resistor_source_is_its_noise_current_over_the_pump_current():
+    source = pump_noise.resistor_source(corner(temp=25.0), CURRENT, 4800.0, PERIOD)
+    expected = 4 * 1.380649e-23 * 298.15 / 4800.0 * PERIOD ** 2 / CURRENT ** 2
+    assert source.white == pytest.approx(expected, rel=1e-6)
+    assert source.flicker == 0.0
+
+
+def test_resistor_source_bounds_its_time_error_through_the_filter():
+    resistance, c1, c2 = 4800.0, 37e-12, 1.5e-12
+    white = pump_noise.resistor_source(corner(), CURRENT, resistance, PERIOD).white
+    density = 4 * 1.380649e-23 * 298.15 * resistance
+
+    # vctrl from the resistor against vctrl from a time error through the filter impedance
+    frequencies = np.logspace(4, 9, 11)
+    s = 2j * np.pi * frequencies
+    at_vctrl = (1 / (s * c2)) / (resistance + 1 / (s * c1) + 1 / (s * c2))
+    impedance = 1 / (s * c2 + 1 / (resistance + 1 / (s * c1)))
+    referred = density * np.abs(at_vctrl / (impedance * CURRENT / PERIOD)) ** 2
+    ratio = (frequencies / pump_noise.zero_frequency(resistance, c1)) ** 2
+    assert referred == pytest.approx(white * ratio / (1 + ratio), rel=1e-6)
+    assert np.all(referred <= white * (1 + 1e-9))
+
+
+def test_filter_values_scale_with_the_corner():
+    resistance, c1, c2 = pump_noise.filter_values(corner(rscale=1.2, cscale=0.8))
+    assert (resistance, c1, c2) == pytest.approx((4.8e3 * 1.2, 37e-12 * 0.8, 1.5e-12 * 0.8))
+
+
+def test_filter_values_from_a_garbled_or_missing_cell_raise(tmp_path):
+    cell = tmp_path / "jt_lf.sp"
+    cell.write_text(".subckt jt_lf vctrl force0 force1 vdd vss\n.param rzero=4.8q cbig=37p csmall=1.5p\n")
+    with pytest.raises(BenchError):
+        pump_noise.filter_values(corner(), cell)
+    cell.write_text(".param cbig=37p csmall=1.5p\n")
+    with pytest.raises(BenchError):
+        pump_noise.filter_values(corner(), cell)
+    with pytest.raises(BenchError):
+        pump_noise.filter_values(corner(), tmp_path / "none.sp")
+
+
+def test_spice_numbers():
+    assert pump_noise.spice_number("4.8k") == pytest.approx(4800.0)
+    assert pump_noise.spice_number("1.5p") == pytest.approx(1.5e-12)
+    assert pump_noise.spice_number("2meg") == pytest.approx(2e6)
+    assert pump_noise.spice_number("1e-3") == pytest.approx(1e-3)
+    assert pump_noise.spice_number("{cbig*2}") is None
+
+
+# ngspice output
+
+def test_spectrum_is_read_as_a_power_density(tmp_path):
+    frequencies = sweep()
+    path = write_spectrum(tmp_path / "cp_noise.txt", frequencies, np.full_like(frequencies, 3e-12))
+    read, density = pump_noise.read_spectrum(path)
+    assert read == pytest.approx(frequencies)
+    assert density == pytest.approx(np.full_like(frequencies, 9e-24))
+
+
+def test_missing_spectrum_raises(tmp_path):
+    with pytest.raises(BenchError):
+        pump_noise.read_spectrum(tmp_path / "cp_noise.txt")
+
+
+def test_garbled_spectrum_raises(tmp_path):
+    path = tmp_path / "cp_noise.txt"
+    path.write_text(" 1.0e3 2.0e-12\n 1.3e3 nonsense\n")
+    with pytest.raises(BenchError):
+        pump_noise.read_spectrum(path)
+    path.write_text(" 1.0e3 2.0e-12 5\n 1.3e3 2.0e-12 5\n")
+    with pytest.raises(BenchError):
+        pump_noise.read_spectrum(path)
+
+
+def test_short_or_negative_spectrum_raises(tmp_path):
+    frequencies = sweep()
+    with pytest.raises(BenchError):
+        pump_noise.read_spectrum(write_spectrum(tmp_path / "a.txt", frequencies[:60], np.full(60, 3e-12)))
+    amplitude = np.full_like(frequencies, 3e-12)
+    amplitude[5] = 0.0
+    with pytest.raises(BenchError):
+        pump_noise.read_spectrum(write_spectrum(tmp_path / "b.txt", frequencies, amplitude))
+
+
+# pump current
+
+def level_sweep(current):
+    return np.array([[0.21, current * 0.97], [0.35, current], [0.49, current * 1.03]])
+
+
+def test_pump_current_is_the_mean_of_up_and_dn():
+    assert pump_noise.pump_current(corner(), level_sweep(-29e-6), level_sweep(31e-6)) == pytest.approx(30e-6)
+
+
+def test_pump_current_with_swapped_signs_raises():
+    with pytest.raises(BenchError):
+        pump_noise.pump_current(corner(), level_sweep(29e-6), level_sweep(-31e-6))
+
+
+def test_pump_current_without_the_middle_level_raises():
+    sweep_without = level_sweep(-29e-6)[[0, 2]]
+    with pytest.raises(BenchError):
+        pump_noise.pump_current(corner(), sweep_without, level_sweep(31e-6))
