@@ -16,6 +16,11 @@ WHITE = 1e-23
 FLICKER = 1e-19
 
 
+def close(expected, rel=1e-6):
+    """Relative tolerance alone, because pytest's default absolute tolerance hides densities of 1e-30."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 def corner(rscale=1.0, cscale=1.0, temp=25.0):
     return Corner("tt", "tt", 0.7, temp, rscale, cscale, 1.5e-16, 0.01, Path("."), Path("h"), Path("n"))
 
@@ -34,13 +39,13 @@ def write_spectrum(path, frequencies, amplitude):
 
 def test_split_of_white_and_flicker():
     frequencies = sweep()
-    assert pump_noise.split(frequencies, WHITE + FLICKER / frequencies) == pytest.approx((WHITE, FLICKER), rel=1e-6)
+    assert pump_noise.split(frequencies, WHITE + FLICKER / frequencies) == close((WHITE, FLICKER), rel=1e-6)
 
 
 def test_split_of_white_alone_gives_no_flicker():
     frequencies = sweep()
     white, flicker = pump_noise.split(frequencies, np.full_like(frequencies, WHITE))
-    assert white == pytest.approx(WHITE) and flicker == 0.0
+    assert white == close(WHITE) and flicker == 0.0
 
 
 def test_split_of_another_shape_raises():
@@ -61,15 +66,15 @@ def test_on_state_source_takes_duty_for_white_and_its_square_for_flicker():
     frequencies = sweep()
     source = pump_noise.pfd_source("pump_on", frequencies, WHITE + FLICKER / frequencies, CURRENT, DUTY, PERIOD)
     assert source.at == PFD
-    assert source.white == pytest.approx(DUTY * WHITE * PERIOD ** 2 / CURRENT ** 2, rel=0.02)
-    assert source.flicker == pytest.approx(DUTY ** 2 * FLICKER * PERIOD ** 2 / CURRENT ** 2, rel=1e-6)
+    assert source.white == close(DUTY * WHITE * PERIOD ** 2 / CURRENT ** 2, rel=0.02)
+    assert source.flicker == close(DUTY ** 2 * FLICKER * PERIOD ** 2 / CURRENT ** 2, rel=1e-6)
 
 
 def test_always_on_source_is_the_whole_spectrum():
     frequencies = sweep()
     source = pump_noise.pfd_source("pump_off", frequencies, WHITE + FLICKER / frequencies, CURRENT, 1.0, PERIOD)
-    assert source.white == pytest.approx(WHITE * PERIOD ** 2 / CURRENT ** 2, rel=1e-3)
-    assert source.flicker == pytest.approx(FLICKER * PERIOD ** 2 / CURRENT ** 2, rel=1e-6)
+    assert source.white == close(WHITE * PERIOD ** 2 / CURRENT ** 2, rel=1e-3)
+    assert source.flicker == close(FLICKER * PERIOD ** 2 / CURRENT ** 2, rel=1e-6)
 
 
 def test_white_jitter_matches_the_charge_of_one_window():
@@ -78,7 +83,7 @@ def test_white_jitter_matches_the_charge_of_one_window():
 
     # White current of single-sided W gathers a charge of variance W t / 2 in a window t
     expected = np.sqrt(WHITE * DUTY * PERIOD / 2) / CURRENT
-    assert pump_noise.sigma(source, PERIOD) == pytest.approx(expected, rel=0.01)
+    assert pump_noise.sigma(source, PERIOD) == close(expected, rel=0.01)
 
 
 def test_slow_shelf_counts_with_the_duty_squared():
@@ -92,7 +97,7 @@ def test_slow_shelf_counts_with_the_duty_squared():
     harmonics = np.arange(1, 200001)
     shelf_sum = 1 + 2 * np.sum(np.sinc(harmonics * DUTY) ** 2 / (1 + (harmonics / PERIOD / corner_frequency) ** 2))
     expected = (DUTY * WHITE + DUTY ** 2 * shelf * shelf_sum) * PERIOD ** 2 / CURRENT ** 2
-    assert source.white == pytest.approx(expected, rel=0.02)
+    assert source.white == close(expected, rel=0.02)
     assert source.white < 0.5 * DUTY * (WHITE + shelf) * PERIOD ** 2 / CURRENT ** 2
 
 
@@ -109,7 +114,7 @@ def test_referral_rejects_bad_current_and_duty():
 def test_resistor_source_is_its_noise_current_over_the_pump_current():
     source = pump_noise.resistor_source(corner(temp=25.0), CURRENT, 4800.0, PERIOD)
     expected = 4 * 1.380649e-23 * 298.15 / 4800.0 * PERIOD ** 2 / CURRENT ** 2
-    assert source.white == pytest.approx(expected, rel=1e-6)
+    assert source.white == close(expected, rel=1e-6)
     assert source.flicker == 0.0
 
 
@@ -125,13 +130,13 @@ def test_resistor_source_bounds_its_time_error_through_the_filter():
     impedance = 1 / (s * c2 + 1 / (resistance + 1 / (s * c1)))
     referred = density * np.abs(at_vctrl / (impedance * CURRENT / PERIOD)) ** 2
     ratio = (frequencies / pump_noise.zero_frequency(resistance, c1)) ** 2
-    assert referred == pytest.approx(white * ratio / (1 + ratio), rel=1e-6)
+    assert referred == close(white * ratio / (1 + ratio), rel=1e-6)
     assert np.all(referred <= white * (1 + 1e-9))
 
 
 def test_filter_values_scale_with_the_corner():
     resistance, c1, c2 = pump_noise.filter_values(corner(rscale=1.2, cscale=0.8))
-    assert (resistance, c1, c2) == pytest.approx((4.8e3 * 1.2, 37e-12 * 0.8, 1.5e-12 * 0.8))
+    assert (resistance, c1, c2) == close((4.8e3 * 1.2, 37e-12 * 0.8, 1.5e-12 * 0.8))
 
 
 def test_filter_values_from_a_garbled_or_missing_cell_raise(tmp_path):
@@ -147,10 +152,10 @@ def test_filter_values_from_a_garbled_or_missing_cell_raise(tmp_path):
 
 
 def test_spice_numbers():
-    assert pump_noise.spice_number("4.8k") == pytest.approx(4800.0)
-    assert pump_noise.spice_number("1.5p") == pytest.approx(1.5e-12)
-    assert pump_noise.spice_number("2meg") == pytest.approx(2e6)
-    assert pump_noise.spice_number("1e-3") == pytest.approx(1e-3)
+    assert pump_noise.spice_number("4.8k") == close(4800.0)
+    assert pump_noise.spice_number("1.5p") == close(1.5e-12)
+    assert pump_noise.spice_number("2meg") == close(2e6)
+    assert pump_noise.spice_number("1e-3") == close(1e-3)
     assert pump_noise.spice_number("{cbig*2}") is None
 
 
@@ -160,8 +165,8 @@ def test_spectrum_is_read_as_a_power_density(tmp_path):
     frequencies = sweep()
     path = write_spectrum(tmp_path / "cp_noise.txt", frequencies, np.full_like(frequencies, 3e-12))
     read, density = pump_noise.read_spectrum(path)
-    assert read == pytest.approx(frequencies)
-    assert density == pytest.approx(np.full_like(frequencies, 9e-24))
+    assert read == close(frequencies)
+    assert density == close(np.full_like(frequencies, 9e-24))
 
 
 def test_missing_spectrum_raises(tmp_path):
@@ -196,7 +201,7 @@ def level_sweep(current):
 
 
 def test_pump_current_is_the_mean_of_up_and_dn():
-    assert pump_noise.pump_current(corner(), level_sweep(-29e-6), level_sweep(31e-6)) == pytest.approx(30e-6)
+    assert pump_noise.pump_current(corner(), level_sweep(-29e-6), level_sweep(31e-6)) == close(30e-6)
 
 
 def test_pump_current_with_swapped_signs_raises():
