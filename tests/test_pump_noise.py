@@ -213,3 +213,20 @@ def test_pump_current_without_the_middle_level_raises():
     sweep_without = level_sweep(-29e-6)[[0, 2]]
     with pytest.raises(BenchError):
         pump_noise.pump_current(corner(), sweep_without, level_sweep(31e-6))
+
+
+# decks and arguments
+
+def test_noise_decks_hold_both_states_at_the_trim(tmp_path):
+    (on_deck, on_folder, _), (off_deck, off_folder, _) = pump_noise.noise_jobs(corner(), tmp_path, 4)
+    assert "upon=1 dnon=1" in on_deck and "upon=0 dnon=0" in off_deck
+    assert "on4=1 on5=0" in on_deck and "on4=1 on5=0" in off_deck
+    assert ".option sparse" in on_deck and "noise v(sense) vhold dec 10 1k 10g" in on_deck
+    assert on_folder != off_folder
+
+
+def test_measure_rejects_a_duty_that_is_not_an_overlap(tmp_path):
+    for duty in (0.0, -0.01, 0.6):
+        with pytest.raises(BenchError):
+            pump_noise.measure(corner(), tmp_path, 4, duty)
+    assert not any(tmp_path.iterdir())

@@ -212,6 +212,15 @@ def measure(corner, folder, trim, duty):
     on = read_spectrum(folder / "on" / "cp_noise.txt")
     off = read_spectrum(folder / "off" / "cp_noise.txt")
 
+    # Current-noise figures
+    window = duty * PERIOD
+    for state, spectrum, width in (("on", on, window), ("off", off, PERIOD)):
+        white, flicker = split(*spectrum)
+        spread = window_white(*spectrum, width) / (width * PERIOD)
+        spice.progress(f"trim {trim} {state}: {white:.3e} A^2/Hz below 1 MHz, {spread:.3e} A^2/Hz over a "
+                       f"{width * 1e12:.1f} ps window, flicker {flicker:.3e} A^2")
+    spice.progress(f"trim {trim}: pump current {current * 1e6:.2f} uA")
+
     # Sources at the PFD
     bench = f"pump_noise {corner.name} trim {trim}"
     resistance, _, _ = filter_values(corner)
