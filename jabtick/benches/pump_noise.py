@@ -20,7 +20,8 @@ SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k
 # .noise sweep of the deck, which must reach both ends
 SWEEP = (1e3, 10e9)
 
-# white and flicker/f are fitted where the loop works, and must hold there
+# The split is fitted from 1 kHz to 1 MHz and must hold there. Above it the on-state bias shelf rolls off
+# and the off-state leakage noise rises, and window_white takes both from the spectrum itself.
 FIT_BAND = (1e3, 1e6)
 FIT_TOLERANCE = 0.05
 
