@@ -174,6 +174,6 @@ def test_deck_holds_the_band_and_control(tmp_path):
     text = vco_noise.deck(corner, 17, 0.5, schedule, 2e-15, PERIOD, ["v(xvco.ring1)"])
     assert "bit0=1 bit1=0 bit2=0 bit3=0 bit4=1 bit5=0" in text
     assert "vcontrol control 0 0.35" in text
-    assert "tran 0.5p" in text and f"{PERIOD / 200:.4g}" in text
+    assert "tran 0.5p" in text and f"{0.97 * PERIOD / 200:.4g}" in text
     with pytest.raises(BenchError):
         vco_noise.deck(corner, 64, 0.5, schedule, 2e-15, PERIOD, [])

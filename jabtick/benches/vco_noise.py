@@ -143,7 +143,8 @@ def deck(corner, band, fraction, schedule, charge, period, saves):
         raise BenchError(f"band {band} is not a 6-bit code")
     bits = " ".join(f"bit{bit}={(band >> bit) & 1}" for bit in range(6))
     stop = schedule[-1][1] + SPACING_PERIODS * period
-    step = period / STEPS_PER_PERIOD
+    # Leave room for a period up to 3% shorter than asked, which measure() accepts without a rerun
+    step = 0.97 * period / STEPS_PER_PERIOD
     kicks = {}
     for node, when in schedule:
         kicks.setdefault(node, []).append(when)
