@@ -89,7 +89,8 @@ def read_spectrum(path, frequencies):
     """The density (A^2/Hz) that one analysis wrote, checked against the frequencies asked for."""
     table = spice.read_table(path, 1)
     if table.shape[0] != len(frequencies) or not np.allclose(table[:, 0], frequencies, rtol=1e-6):
-        raise BenchError(f"{path} holds {table.shape[0]} frequencies that do not match the {len(frequencies)} asked for")
+        raise BenchError(f"{path} holds {table.shape[0]} frequencies that do not match "
+                         f"the {len(frequencies)} asked for")
     spectrum = table[:, 1]
     if not np.all(np.isfinite(spectrum)) or np.any(spectrum < 0):
         raise BenchError(f"{path} holds a negative or non-numeric density")

@@ -177,3 +177,19 @@ def test_deck_holds_the_band_and_control(tmp_path):
     assert "tran 0.5p" in text and f"{0.97 * PERIOD / 200:.4g}" in text
     with pytest.raises(BenchError):
         vco_noise.deck(corner, 64, 0.5, schedule, 2e-15, PERIOD, [])
+
+
+def test_measure_refuses_a_netlist_without_the_oscillator(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST.replace("jt_vco", "jt_other"))
+    corner = Corner("tt", "asap7", 0.7, 25.0, 1.0, 1.0, 0.15e-15, 0.01, Path(tmp_path),
+                    Path(tmp_path) / "header.spice", Path(tmp_path) / "cells.spice")
+    with pytest.raises(BenchError, match="jt_vco"):
+        vco_noise.measure(corner, tmp_path / "run", 17, 0.5)
+
+
+def test_measure_refuses_other_ports(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST.replace(" ck vdd vss", " vdd vss"))
+    corner = Corner("tt", "asap7", 0.7, 25.0, 1.0, 1.0, 0.15e-15, 0.01, Path(tmp_path),
+                    Path(tmp_path) / "header.spice", Path(tmp_path) / "cells.spice")
+    with pytest.raises(BenchError, match="ports"):
+        vco_noise.measure(corner, tmp_path / "run", 17, 0.5)
