@@ -49,4 +49,4 @@ Cnext2 load2 0 {2f*cscale}
 Cnext3 load3 0 {2f*cscale}
 
 * start the ring off balance near its running mean
-.ic v(xvco.ring1)={0.38*vdd} v(xvco.ring2)={0.44*vdd} v(xvco.ring3)={0.41*vdd}
+.ic v(xvco.ring1)={ring1_start*vdd} v(xvco.ring2)={ring2_start*vdd} v(xvco.ring3)={ring3_start*vdd}

@@ -156,7 +156,7 @@ def test_spur_chunk_that_failed_fails_the_sweep():
 
 
 def test_run_chunks_collects_the_unsettled_words(monkeypatch):
-    def fake(blocks, integer, words, screen):
+    def fake(blocks, integer, words, screen, noises):
         return [-50.0 - word for word in words], None, [int(word) for word in words if word % 2]
     monkeypatch.setattr(bench, "spur_chunk", fake)
     unsettled = set()
@@ -296,3 +296,8 @@ def test_detector_from_seven_halvings_within_its_cells(monkeypatch):
     assert parts["bbpd_offset"] == pytest.approx(-9.24e-12, abs=0.375e-12)
     assert parts["bbpd_step"] == pytest.approx(1.787e-12, abs=0.05e-12)
     assert len(asked) == 15
+
+
+def test_each_integer_takes_the_noise_of_the_nearest_measured_n_f():
+    noises = {20.0: "low", 25.8: "high"}
+    assert [bench.nearest_noise(noises, integer) for integer in (20, 22, 23, 26)] == ["low", "low", "high", "high"]

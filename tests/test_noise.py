@@ -86,3 +86,11 @@ def test_time_domain_noise_keeps_the_levels():
     assert not sources.budget
     with pytest.raises(model.BlockError):
         noise.time_domain([edge], 250e6, 6.5e9)
+
+
+def test_a_zero_high_passes_the_source():
+    source = noise.Source("resistor", noise.PFD, 4e-32, zero=1e6)
+    level = source.spectrum([1e5, 1e6, 1e8])
+    assert level == pytest.approx([4e-32 * 0.01 / 1.01, 2e-32, 4e-32 / (1 + 1e-4)])
+    with pytest.raises(model.BlockError):
+        noise.Source("resistor", noise.PFD, 4e-32, zero=-1.0)

@@ -112,15 +112,16 @@ def test_referral_rejects_bad_current_and_duty():
 # filter resistor
 
 def test_resistor_source_is_its_noise_current_over_the_pump_current():
-    source = pump_noise.resistor_source(corner(temp=25.0), CURRENT, 4800.0, PERIOD)
+    source = pump_noise.resistor_source(corner(temp=25.0), CURRENT, 4800.0, 37e-12, PERIOD)
     expected = 4 * 1.380649e-23 * 298.15 / 4800.0 * PERIOD ** 2 / CURRENT ** 2
     assert source.white == close(expected, rel=1e-6)
     assert source.flicker == 0.0
 
 
-def test_resistor_source_bounds_its_time_error_through_the_filter():
+def test_resistor_source_follows_its_time_error_through_the_filter():
     resistance, c1, c2 = 4800.0, 37e-12, 1.5e-12
-    white = pump_noise.resistor_source(corner(), CURRENT, resistance, PERIOD).white
+    source = pump_noise.resistor_source(corner(), CURRENT, resistance, c1, PERIOD)
+    white = source.white
     density = 4 * 1.380649e-23 * 298.15 * resistance
 
     # vctrl from the resistor against vctrl from a time error through the filter impedance
@@ -131,7 +132,8 @@ def test_resistor_source_bounds_its_time_error_through_the_filter():
     referred = density * np.abs(at_vctrl / (impedance * CURRENT / PERIOD)) ** 2
     ratio = (frequencies / pump_noise.zero_frequency(resistance, c1)) ** 2
     assert referred == close(white * ratio / (1 + ratio), rel=1e-6)
-    assert np.all(referred <= white * (1 + 1e-9))
+    assert source.spectrum(frequencies) == close(referred, rel=1e-6)
+    assert source.spectrum([1e4])[0] < 1e-3 * white
 
 
 def test_filter_values_scale_with_the_corner():

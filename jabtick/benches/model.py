@@ -11,10 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from jabtick import model, spice
-from jabtick.benches import bbpd, cp, dtc, vco
+from jabtick.benches import bbpd, cp, dtc, pump_noise, vco, vco_noise
 from jabtick.corner import BenchError, from_environment
 from jabtick.logic import seq
-from jabtick.model.analysis import split
+from jabtick.model import noise as noise_of
+from jabtick.model.analysis import lock_point, ratio, split
 
 N_F_VALUES = (20.0, 25.8, 26.0)
 BANDS = 64
@@ -43,6 +44,11 @@ FILTER_TOLERANCE = 0.01
 # linear against modulation
 BANDWIDTH_TOLERANCE = 0.10
 MARGIN_TOLERANCE = 5.0
+
+# Device noise at the ends of the range, the loop bench's 25.8 standing for the top
+NOISE_N_F = (20.0, 25.8)
+JITTER_BAND = (10e3, 125e6)
+PHASE_NOISE_FILE = "phase_noise.csv"
 
 # fraction sweep
 WORDS = 65536
@@ -476,10 +482,67 @@ def loop_figures(blocks, n_f_values, timer):
     return figures
 
 
-def spur_chunk(blocks, integer, words, screen):
+def noise_sources(corner, folder, blocks, n_f_values=NOISE_N_F, timer=None):
+    """{N.f: (choice, sources)} of device noise at the PFD and in the oscillator, at the lock point that the
+    sequencer's choice gives at each N.f."""
+    folder = Path(folder)
+    timer = timer or Timer()
+    with timer.part("pump reset overlap"):
+        duty = pump_noise.measure_duty(corner, folder / "pump_duty")
+    spice.progress(f"pump: reset overlap {duty * cp.PERIOD * 1e12:.1f} ps in lock")
+    found = {}
+    for n_f in n_f_values:
+        choice = choose(blocks, n_f)
+        fraction, _ = lock_point(blocks, choice.band, n_f)
+        with timer.part(f"oscillator noise at N.f {n_f:g}, band {choice.band}, {fraction:.4f} vdd"):
+            oscillator = vco_noise.measure(corner, folder / f"vco_noise_{n_f:g}", choice.band, fraction)
+        with timer.part(f"pump noise at trim {choice.trim}"):
+            pump = pump_noise.measure(corner, folder / f"pump_noise_{n_f:g}", choice.trim, duty)
+        spice.progress(f"N.f {n_f:g}: oscillator L(1 MHz) {oscillator.level('total', 1e6):.1f} dBc/Hz at "
+                       f"{oscillator.frequency / 1e9:.4f} GHz")
+        found[n_f] = (choice, pump + list(oscillator.sources))
+    return found
+
+
+def jitter_figures(blocks, found, folder):
+    """{N.f: integrated jitter (s)}, with each source's share logged, and the phase noise by source at the
+    loop bench's N.f written for the datasheet plot."""
+    figures = {}
+    for n_f, (choice, sources) in found.items():
+        total, shares = noise_of.jitter(blocks, choice, n_f, sources, JITTER_BAND)
+        figures[n_f] = total
+        spice.progress(f"N.f {n_f:g}: jitter {total * 1e12:.3f} ps rms from 10 kHz to 125 MHz; "
+                       + ", ".join(f"{name} {share * 100:.1f}%" for name, share in
+                                   sorted(shares.items(), key=lambda item: -item[1])))
+        for source in sources:
+            spice.progress(f"N.f {n_f:g} source {source.name} at {source.at}: white {source.white:.4g}, "
+                           f"flicker {source.flicker:.4g} ({source.bench})")
+    n_f = max(found)
+    choice, sources = found[n_f]
+    frequencies = np.geomspace(1e3, 1e9, 301)
+    noise_of.write_spectra(Path(folder) / PHASE_NOISE_FILE, frequencies,
+                           noise_of.output_spectra(blocks, choice, n_f, sources, frequencies),
+                           ratio(n_f) * blocks.reference_hz)
+    return figures
+
+
+def spur_noise(blocks, found):
+    """The time-domain model's noise for the fraction sweep: at each integer, the device noise measured at
+    the nearest N.f."""
+    return {n_f: noise_of.time_domain(sources, blocks.reference_hz, ratio(n_f) * blocks.reference_hz)
+            for n_f, (_, sources) in found.items()}
+
+
+def nearest_noise(noises, integer):
+    return noises[min(noises, key=lambda n_f: abs(n_f - integer))]
+
+
+def spur_chunk(blocks, integer, words, screen, noises=None):
     """Line of each word of a chunk (dBc) and the words whose gain had not settled, or the model's reason
     for giving no line."""
     options = {"cycles": SCREEN_RECORD, "settle": SCREEN_SETTLE} if screen else {}
+    if noises:
+        options["noise"] = nearest_noise(noises, integer)
     try:
         results = model.spurs(blocks, integer, words, **options)
     except BenchError as error:
@@ -528,12 +591,13 @@ def spur_worst(levels):
     return integer, word, value
 
 
-def run_chunks(blocks, plan, screen, chunk, pool, unsettled):
+def run_chunks(blocks, plan, screen, chunk, pool, unsettled, noises=None):
     """Every word of the plan through spur_chunk in the pool, chunk words at a time, with each chunk logged.
     Adds (integer, word) of each word whose gain had not settled to the set unsettled."""
     chunks = [(integer, words[start:start + chunk]) for integer, words in plan.items()
               for start in range(0, words.size, chunk)]
-    futures = {pool.submit(spur_chunk, blocks, integer, words, screen): (integer, words) for integer, words in chunks}
+    futures = {pool.submit(spur_chunk, blocks, integer, words, screen, noises): (integer, words)
+               for integer, words in chunks}
     results = []
     for future in concurrent.futures.as_completed(futures):
         integer, words = futures[future]
@@ -547,14 +611,15 @@ def run_chunks(blocks, plan, screen, chunk, pool, unsettled):
     return results
 
 
-def spur_figure(blocks, timer, plan=None):
+def spur_figure(blocks, timer, plan=None, noises=None):
     """Worst fractional spur over the words of each integer.
 
     Every word first runs with a short settling and record, and the words near the highest line run
     again in full. The words run in chunks in as many processes as ngspice may use, and the timer counts
     their CPU once the pool has closed. Every chunk runs even when one fails, so the log names every
     word that gives no spur. Returns the integer, word and line of the highest, and the words whose gain
-    had not settled in either pass.
+    had not settled in either pass. noises maps N.f to the model's noise, the nearest of which each integer
+    takes; without it the plan's budget values stand in.
     """
     plan = fraction_words() if plan is None else plan
     context = multiprocessing.get_context("spawn")
@@ -562,12 +627,13 @@ def spur_figure(blocks, timer, plan=None):
     unsettled = set()
     with timer.part(f"fraction sweep, {count} words at N " + " and ".join(map(str, plan))):
         with concurrent.futures.ProcessPoolExecutor(spice.workers(), mp_context=context) as pool:
-            screened = spur_levels(run_chunks(blocks, plan, True, SPUR_CHUNK, pool, unsettled), "screen")
+            screened = spur_levels(run_chunks(blocks, plan, True, SPUR_CHUNK, pool, unsettled, noises),
+                                   "screen")
             chosen = confirm_plan(screened)
             spice.progress(f"screen: highest {max(screened.values()):.2f} dBc; "
                            + "; ".join(f"N {integer}, words {', '.join(map(str, words))}" for integer, words in
                                        chosen.items()) + f" within {CONFIRM_MARGIN:g} dB run in full")
-            confirmed = spur_levels(run_chunks(blocks, chosen, False, 1, pool, unsettled))
+            confirmed = spur_levels(run_chunks(blocks, chosen, False, 1, pool, unsettled, noises))
     for (integer, word), value in sorted(confirmed.items(), key=lambda item: -item[1]):
         spice.progress(f"N {integer}, word {word}: {value:.2f} dBc in full, {screened[integer, word]:.2f} dBc screened")
     return (*spur_worst(confirmed), sorted(unsettled))
@@ -594,9 +660,16 @@ def main():
     spice.report("trim_room", value)
 
     try:
-        integer, word, spur, unsettled = spur_figure(blocks, timer)
+        # Integrate the device noise through the loop
+        found = noise_sources(corner, corner.folder / "noise", blocks, timer=timer)
+        for n_f, value in jitter_figures(blocks, found, corner.folder).items():
+            spice.progress(f"jitter_ps at N.f {n_f:g}: {source}, linear, from device-noise estimates (sensitivities "
+                           "and .noise, not a periodic noise analysis)")
+            spice.report("jitter_ps", value * 1e12)
+
+        integer, word, spur, unsettled = spur_figure(blocks, timer, noises=spur_noise(blocks, found))
         spice.progress(f"frac_spur_dbc at N {integer}, word {word}: {source}, LMS from an untrained gain, "
-                       "noise at budget values")
+                       "with the white device noise of the nearest N.f while it trains")
         spice.report("frac_spur_dbc", spur)
         spice.progress("unsettled_words: " + (", ".join(f"N {integer} word {word}" for integer, word in unsettled)
                                               or "none") + f", gain still moving after {model.LONGEST} cycles")

@@ -176,18 +176,19 @@ def filter_values(corner, path=FILTER_CELL):
     return values["rzero"] * corner.rscale, values["cbig"] * corner.cscale, values["csmall"] * corner.cscale
 
 
-def resistor_source(corner, current, resistance, period=PERIOD, bench=""):
+def resistor_source(corner, current, resistance, c1, period=PERIOD, bench=""):
     """Thermal noise of the filter resistor as edge time error at the PFD.
 
     R's noise voltage e reaches vctrl as e x C1 / (C1 + C2) / (1 + s R C1 C2 / (C1 + C2)), and a time error
     dt at the PFD reaches it as dt x (I / period) x Z(s) through the filter's impedance, so e is a time error
     e x s C1 period / (I (1 + s R C1)). Above the R-C1 zero that is e period / (R I), white at
-    4 k T period^2 / (R I^2). Below the zero it falls as f^2, so the white source is an upper bound there."""
+    4 k T period^2 / (R I^2). Below the zero it falls as f^2, which the source's zero carries."""
     if not (np.isfinite(current) and current > 0 and resistance > 0):
         raise BenchError(f"the resistor source needs a positive current and resistance, not {current} A and "
                          f"{resistance} ohm")
     density = 4 * BOLTZMANN * (corner.temp + KELVIN) / resistance
-    return Source("filter_resistor", PFD, white=density * period ** 2 / current ** 2, bench=bench)
+    return Source("filter_resistor", PFD, white=density * period ** 2 / current ** 2, bench=bench,
+                  zero=zero_frequency(resistance, c1))
 
 
 def zero_frequency(resistance, c1):
@@ -224,10 +225,10 @@ def measure(corner, folder, trim, duty):
 
     # Sources at the PFD
     bench = f"pump_noise {corner.name} trim {trim}"
-    resistance, _, _ = filter_values(corner)
+    resistance, c1, _ = filter_values(corner)
     return [pfd_source("pump_on", *on, current, duty, bench=bench),
             pfd_source("pump_off", *off, current, 1.0, bench=bench),
-            resistor_source(corner, current, resistance, bench=bench)]
+            resistor_source(corner, current, resistance, c1, bench=bench)]
 
 
 def measure_duty(corner, folder, trim=BENCH_TRIM):

@@ -16,6 +16,11 @@ from jabtick.model.noise import VCO, Source
 
 TEMPLATE = spice.ROOT / "bench" / "vco_noise.sp"
 GUESS_HZ = 6.45e9
+
+# Ring node starts as fractions of vdd. From the first, ring3 can sit at the switching point of the output
+# buffer's skewed first inverter, whose operating point then has no solution (tap near 1e26 V, tt band 19), so
+# both runs of the pair start again from the next.
+STARTS = ((0.38, 0.44, 0.41), (0.3, 0.5, 0.4))
 SETTLE = 1.0e-9
 # Kicks follow each other by a golden-ratio number of periods, so each node's kicks fall at
 # well-spread phases of the cycle whatever the exact period. At tt (band 17, 0.517 VDD) a spacing
@@ -140,7 +145,11 @@ def kick_source(node, times, charge, half_width=KICK_HALF_WIDTH):
     return f"ikick_{node} 0 xvco.{node} PWL({body})"
 
 
-def deck(corner, band, fraction, schedule, charge, period, saves):
+def start_line(start):
+    return ".param " + " ".join(f"ring{node}_start={value:g}" for node, value in enumerate(start, 1)) + "\n"
+
+
+def deck(corner, band, fraction, schedule, charge, period, saves, start=STARTS[0]):
     if not TEMPLATE.is_file():
         raise BenchError(f"{TEMPLATE} does not exist")
     if not 0 <= band < 64:
@@ -154,7 +163,7 @@ def deck(corner, band, fraction, schedule, charge, period, saves):
         kicks.setdefault(node, []).append(when)
     return (f"* jt_vco band {band} at {fraction:.4f} VDD with {len(schedule)} kicks of {charge:.3g} C, "
             f"written by jabtick.benches.vco_noise\n" + corner.includes + f".param {bits}\n"
-            + f"vcontrol control 0 {fraction * corner.vdd:.6g}\n"
+            + start_line(start) + f"vcontrol control 0 {fraction * corner.vdd:.6g}\n"
             + "\n".join(kick_source(node, times, charge) for node, times in kicks.items()) + "\n"
             + TEMPLATE.read_text()
             + ".control\nsave " + " ".join(saves) + "\n"
@@ -276,13 +285,27 @@ def vector(data, name):
     raise BenchError(f"the run saved no {name}")
 
 
+def stopped_at_start(jobs):
+    """Whether a run of the pair stopped at its first time point."""
+    logs = [run_folder / f"{name}.log" for _, run_folder, name in jobs]
+    return any(log.is_file() and "initial timepoint" in log.read_text() for log in logs)
+
+
 def run_pair(corner, folder, band, fraction, period, charge, ring_kicks, bank_kicks, saves):
     schedule = kick_schedule(period, ring_kicks, bank_kicks)
-    jobs = [(deck(corner, band, fraction, schedule, size, period, saves), folder / name, name)
-            for size, name in ((0.0, "unkicked"), (charge, "kicked"))]
-    for _, run_folder, _ in jobs:
-        (run_folder / "vco_noise.raw").unlink(missing_ok=True)
-    spice.run_many(jobs)
+    for attempt, start in enumerate(STARTS):
+        jobs = [(deck(corner, band, fraction, schedule, size, period, saves, start), folder / name, name)
+                for size, name in ((0.0, "unkicked"), (charge, "kicked"))]
+        for _, run_folder, _ in jobs:
+            (run_folder / "vco_noise.raw").unlink(missing_ok=True)
+        try:
+            spice.run_many(jobs)
+            break
+        except BenchError:
+            if attempt == len(STARTS) - 1 or not stopped_at_start(jobs):
+                raise
+            spice.progress(f"vco noise: band {band} stopped at its first time point, so both runs start again "
+                           "from the next ring start")
     runs = [spice.read_raw(run_folder / "vco_noise.raw") for _, run_folder, _ in jobs]
     for _, run_folder, _ in jobs:
         (run_folder / "vco_noise.raw").unlink()

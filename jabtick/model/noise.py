@@ -18,22 +18,28 @@ class Source:
     At the PFD, S(f) = white + flicker / f in s^2/Hz of edge time error, so an edge jitter of sigma rms that is
     independent edge to edge at reference frequency f_ref has white = 2 sigma^2 / f_ref. At the oscillator,
     S(f) = (white + flicker / f) / f^2 in rad^2/Hz of free-running phase, white FM giving 1/f^2 and flicker FM
-    1/f^3. bench names the bench and corner that measured it."""
+    1/f^3. With zero set, the spectrum is high-passed by (f / zero)^2 / (1 + (f / zero)^2), as the filter
+    resistor's noise is below its R-C1 zero. bench names the bench and corner that measured it."""
     name: str
     at: str
     white: float
     flicker: float = 0.0
     bench: str = ""
+    zero: float = 0.0
 
     def __post_init__(self):
         if self.at not in (PFD, VCO):
             raise BlockError(f"noise source {self.name} is at '{self.at}', not '{PFD}' or '{VCO}'")
         if not (np.isfinite(self.white) and np.isfinite(self.flicker)) or self.white < 0 or self.flicker < 0:
             raise BlockError(f"noise source {self.name} has white {self.white} and flicker {self.flicker}")
+        if not np.isfinite(self.zero) or self.zero < 0:
+            raise BlockError(f"noise source {self.name} has its zero at {self.zero} Hz")
 
     def spectrum(self, frequencies):
         frequencies = np.asarray(frequencies, float)
         level = self.white + self.flicker / frequencies
+        if self.zero > 0:
+            level = level * (frequencies / self.zero) ** 2 / (1 + (frequencies / self.zero) ** 2)
         return level / frequencies ** 2 if self.at == VCO else level
 
 
