@@ -59,7 +59,7 @@ Cnext3 load3 0 {2f*cscale}
 * Held at 0 and vdd, the ring nodes left the off band capacitors charged about
 * 0.3 V away from their running level, which then took some 5 ns to settle through
 * the keepers and held the first level up to 0.4% fast (band 0 at tt).
-.ic v(xvco.ring1)={0.38*vdd} v(xvco.ring2)={0.44*vdd} v(xvco.ring3)={0.41*vdd}
+.ic v(xvco.ring1)={ring1_start*vdd} v(xvco.ring2)={ring2_start*vdd} v(xvco.ring3)={ring3_start*vdd}
 
 .control
 tran 0.5p $&stop 0 $&step

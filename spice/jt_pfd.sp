@@ -71,14 +71,14 @@ N49 rst1 rst vss vss nmos_lvt L=20n nfin=1 $ minimum, light load on the reset ga
 N50 rst1 rst vdd vdd pmos_lvt L=20n nfin=1 $ minimum
 N51 rstd rst1 rstd_s vss nmos_lvt L=20n nfin=2 $ switch of the starved stage
 N52 rstd rst1 vdd vdd pmos_lvt L=20n nfin=3 $ fast release of the reset
-N57 rstd_s vbias vss vss nmos_lvt L=20n nfin=28 $ starving device, width sets the 40 ps overlap
+N57 rstd_s vbias vss vss nmos_lvt L=20n nfin=34 $ starving device, 17 times the diode current, which centres the overlap near 40 ps between ss and ff, whose resistors differ by 1.5 times
 
 * starving bias
-* The starving device runs near threshold from a fixed fraction of vdd, so its
-* current rises at the hot slow corner and falls at the cold fast one. This
-* cancels most of the corner spread of the gates in the reset path.
-R1 vdd vbias {455k*rscale} $ large, the divider draws 1 uA
-R2 vbias vss {245k*rscale} $ sets vbias to 0.35 vdd
+* The starving device mirrors a diode fed from vdd through a resistor, so its
+* current follows the resistor rather than the threshold. A fixed fraction of
+* vdd held the overlap only while slow was hot and fast was cold.
+R1 vdd vbias {455k*rscale} $ about 1 uA into the diode at tt (vbias 0.23 V), as the divider it replaces drew
+N58 vbias vbias vss vss nmos_lvt L=20n nfin=2 $ diode of the mirror, small so that 1 uA gives N57 its current at a ratio of 17
 C1 vbias vss {20f*cscale} $ holds vbias against kicks from the starving gate
 
 * output drivers

@@ -405,3 +405,67 @@ def test_bracket_band_finds_the_band_at_or_above_the_target(monkeypatch, target,
     assert vco.bracket_band(None, "/nonexistent", target) == band
     assert sum(len(probe) for probe in calls) <= 16
     assert all(len(set(probe)) == len(probe) for probe in calls)
+
+
+# Second ring start
+
+class DeckCorner:
+    includes = ""
+
+
+def fake_spice_run(logs, decks):
+    """A spice.run stand-in that writes each log of logs in turn and fails unless the log says it ran."""
+    def run(text, folder, name):
+        decks.append(text)
+        log = logs[len(decks) - 1]
+        (folder / f"{name}.log").write_text(log)
+        if "ran" not in log:
+            raise BenchError(f"ngspice on {name} exited with 1")
+        return log
+    return run
+
+
+def deck_text():
+    return vco.deck(DeckCorner(), 5, [0.21, 0.35], [0.7, 0.7], [1e-9, 1e-9], 1e-12)
+
+
+def test_deck_starts_the_ring_near_its_running_mean():
+    text = deck_text()
+    assert ".param ring1_start=0.38 ring2_start=0.44 ring3_start=0.41\n" in text
+    assert "v(xvco.ring3)={ring3_start*vdd}" in text
+
+
+def test_a_run_stopped_at_its_first_time_point_runs_again_from_the_second_start(monkeypatch, tmp_path):
+    decks = []
+    stopped = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"xvco.vring\"\n"
+    monkeypatch.setattr(vco.spice, "run", fake_spice_run([stopped, "ran"], decks))
+    assert vco.run_either_start(deck_text(), tmp_path, "b05_run0") == "ran"
+    assert "ring1_start=0.38 ring2_start=0.44 ring3_start=0.41" in decks[0]
+    assert ".param ring1_start=0.3 ring2_start=0.5 ring3_start=0.4\n" in decks[1]
+    assert decks[1].replace("0.3 ring2_start=0.5 ring3_start=0.4", "0.38 ring2_start=0.44 ring3_start=0.41") == decks[0]
+
+
+def test_a_run_that_stops_later_is_not_run_again(monkeypatch, tmp_path):
+    decks = []
+    later = "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1e-20: trouble with node \"ck\"\n"
+    monkeypatch.setattr(vco.spice, "run", fake_spice_run([later, "ran"], decks))
+    with pytest.raises(BenchError):
+        vco.run_either_start(deck_text(), tmp_path, "b05_run0")
+    assert len(decks) == 1
+
+
+def test_a_second_start_that_stops_fails(monkeypatch, tmp_path):
+    decks = []
+    stopped = "Timestep too small; initial timepoint: trouble with node \"xvco.tap\"\n"
+    monkeypatch.setattr(vco.spice, "run", fake_spice_run([stopped, stopped], decks))
+    with pytest.raises(BenchError):
+        vco.run_either_start(deck_text(), tmp_path, "b05_run0")
+    assert len(decks) == 2
+
+
+def test_a_deck_without_the_ring_start_fails(monkeypatch, tmp_path):
+    decks = []
+    stopped = "Timestep too small; initial timepoint: trouble with node \"xvco.tap\"\n"
+    monkeypatch.setattr(vco.spice, "run", fake_spice_run([stopped, "ran"], decks))
+    with pytest.raises(BenchError, match="ring start"):
+        vco.run_either_start(deck_text().replace("ring1_start=0.38", "ring1_start=0.5"), tmp_path, "b05_run0")

@@ -1,5 +1,6 @@
 """Oscillator bench"""
 
+import concurrent.futures
 import resource
 import time
 from pathlib import Path
@@ -32,6 +33,12 @@ WINDOW = (5.0e9, 6.5e9)
 GAIN_TARGET = 6.45e9
 POWER_TARGET = 6.5e9
 TEMPLATE = spice.ROOT / "bench" / "vco.sp"
+# Ring node starts as fractions of vdd. The first puts ring3 at the switching point of the output buffer's
+# skewed first inverter at ss, vdd 0.665 V and -40 C, where the operating point of the buffer chain found
+# no solution (tap near 1e26 V) and the run stopped at its first time point, so such a run starts again
+# from the second.
+RING_START = (0.38, 0.44, 0.41)
+SECOND_START = (0.3, 0.5, 0.4)
 FILTER = spice.ROOT / "spice" / "jt_lf.sp"
 
 
@@ -216,16 +223,42 @@ def pwl(values, lengths, ramp=RAMP):
     return "PWL(" + " ".join(f"{when:.6g} {value:.6g}" for when, value in points) + ")"
 
 
+def start_line(start):
+    return ".param " + " ".join(f"ring{node}_start={value:g}" for node, value in enumerate(start, 1)) + "\n"
+
+
 def deck(corner, band, controls, supplies, lengths, step):
     if not TEMPLATE.is_file():
         raise BenchError(f"{TEMPLATE} does not exist")
     bits = " ".join(f"bit{bit}={(band >> bit) & 1}" for bit in range(6))
     stop = float(np.sum(lengths)) + RAMP
     return (f"* jt_vco band {band} at {len(controls)} levels, written by jabtick.benches.vco\n" + corner.includes
-            + f".param {bits} stop={stop:.9g} step={step:.4g}\n"
+            + f".param {bits} stop={stop:.9g} step={step:.4g}\n" + start_line(RING_START)
             + f"vcontrol control 0 {pwl(controls, lengths)}\n"
             + f"vsupply supply 0 {pwl(supplies, lengths)}\n"
             + TEMPLATE.read_text() + ".end\n")
+
+
+def run_either_start(text, folder, name):
+    """Run a deck, and run it again from the second ring start when it stopped at its first time point."""
+    try:
+        return spice.run(text, folder, name)
+    except BenchError:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or "initial timepoint" not in log.read_text():
+            raise
+    first, second = start_line(RING_START), start_line(SECOND_START)
+    if text.count(first) != 1:
+        raise BenchError(f"the deck of {name} holds no single ring start to change")
+    spice.progress(f"vco: {name} stopped at its first time point, so it runs again from the second ring start")
+    return spice.run(text.replace(first, second), folder, name)
+
+
+def run_decks(jobs):
+    """Run (deck, folder, name) jobs side by side through run_either_start. Any failure fails all."""
+    with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
+        futures = [pool.submit(run_either_start, *job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 class Plan:
@@ -291,7 +324,7 @@ def run_plans(corner, folder, plans):
                 name = f"b{plan.band:02d}_run{plans.index(plan)}"
                 jobs.append((deck(corner, plan.band, plan.controls, plan.supplies, plan.lengths(), plan.step_limit()),
                              folder / name, name))
-            spice.run_many(jobs)
+            run_decks(jobs)
             for plan, (_, run_folder, _) in zip(pending, jobs):
                 finished = read_plan(plan, run_folder)
                 if finished is not None:
