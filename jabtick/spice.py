@@ -51,10 +51,12 @@ def run(deck, folder, name, minutes=30):
     return log
 
 
-def run_many(jobs, minutes=30):
-    """Run (deck, folder, name) jobs side by side and return their logs in order. Any failure fails all."""
+def run_many(jobs, minutes=30, runner=None):
+    """Run (deck, folder, name) jobs side by side through runner (run by default) and return their logs in
+    order. Any failure fails all."""
+    runner = run if runner is None else runner
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        futures = [pool.submit(run, deck, folder, name, minutes) for deck, folder, name in jobs]
+        futures = [pool.submit(runner, deck, folder, name, minutes) for deck, folder, name in jobs]
         return [future.result() for future in futures]
 
 

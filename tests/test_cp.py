@@ -353,3 +353,54 @@ def test_balance_point_of_garbled_input_raises():
         cp.balance_point([1e-12, 0.0], [1e-16, -1e-16])
     with pytest.raises(BenchError):
         cp.balance_point([], [])
+
+
+# Second start of a charge run
+
+def fake_spice_run(logs, decks):
+    """A spice.run stand-in that writes each log of logs in turn and fails unless the log says it ran."""
+    def run(text, folder, name, minutes=30):
+        decks.append(text)
+        log = logs[len(decks) - 1]
+        (folder / f"{name}.log").write_text(log)
+        if "ran" not in log:
+            raise BenchError(f"ngspice on {name} exited with 1")
+        return log
+    return run
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"ref_in\"\n"
+CHARGE = "* charge\nXcp up dn en t1 t2 t3 t4 t5 t6 t7 out vdd 0 jt_cp\n.tran 1p 1n\n.control\nrun\n.endc\n\nVref ref_src 0 0\n.end\n"
+
+
+def test_a_charge_run_stopped_at_its_first_time_point_runs_again_with_the_guesses(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(cp.spice, "run", fake_spice_run([STOPPED, "ran"], decks))
+    assert cp.run_charge(CHARGE, tmp_path, "cp") == "ran"
+    assert "nodeset" not in decks[0]
+    assert decks[1] == CHARGE.replace("\n.end\n", "\n" + cp.REFERENCE_GUESS + "\n.end\n")
+    assert decks[1].index(".nodeset v(xcp.pbias)={vdd-0.3}") > decks[1].index(".endc")
+
+
+def test_a_charge_run_that_stops_later_is_not_run_again(monkeypatch, tmp_path):
+    decks = []
+    later = "doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1e-21: trouble with node \"up\"\n"
+    monkeypatch.setattr(cp.spice, "run", fake_spice_run([later, "ran"], decks))
+    with pytest.raises(BenchError):
+        cp.run_charge(CHARGE, tmp_path, "cp")
+    assert len(decks) == 1
+
+
+def test_a_charge_run_that_stops_twice_fails(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(cp.spice, "run", fake_spice_run([STOPPED, STOPPED], decks))
+    with pytest.raises(BenchError):
+        cp.run_charge(CHARGE, tmp_path, "cp")
+    assert len(decks) == 2
+
+
+def test_a_stopped_deck_without_a_pump_fails(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(cp.spice, "run", fake_spice_run([STOPPED, "ran"], decks))
+    with pytest.raises(BenchError, match="no pump"):
+        cp.run_charge(CHARGE.replace("Xcp", "Xpump"), tmp_path, "cp")

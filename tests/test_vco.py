@@ -415,7 +415,7 @@ class DeckCorner:
 
 def fake_spice_run(logs, decks):
     """A spice.run stand-in that writes each log of logs in turn and fails unless the log says it ran."""
-    def run(text, folder, name):
+    def run(text, folder, name, minutes=30):
         decks.append(text)
         log = logs[len(decks) - 1]
         (folder / f"{name}.log").write_text(log)

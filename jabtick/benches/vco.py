@@ -1,6 +1,5 @@
 """Oscillator bench"""
 
-import concurrent.futures
 import resource
 import time
 from pathlib import Path
@@ -239,10 +238,10 @@ def deck(corner, band, controls, supplies, lengths, step):
             + TEMPLATE.read_text() + ".end\n")
 
 
-def run_either_start(text, folder, name):
+def run_either_start(text, folder, name, minutes=30):
     """Run a deck, and run it again from the second ring start when it stopped at its first time point."""
     try:
-        return spice.run(text, folder, name)
+        return spice.run(text, folder, name, minutes)
     except BenchError:
         log = Path(folder) / f"{name}.log"
         if not log.is_file() or "initial timepoint" not in log.read_text():
@@ -251,14 +250,7 @@ def run_either_start(text, folder, name):
     if text.count(first) != 1:
         raise BenchError(f"the deck of {name} holds no single ring start to change")
     spice.progress(f"vco: {name} stopped at its first time point, so it runs again from the second ring start")
-    return spice.run(text.replace(first, second), folder, name)
-
-
-def run_decks(jobs):
-    """Run (deck, folder, name) jobs side by side through run_either_start. Any failure fails all."""
-    with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
-        futures = [pool.submit(run_either_start, *job) for job in jobs]
-        return [future.result() for future in futures]
+    return spice.run(text.replace(first, second), folder, name, minutes)
 
 
 class Plan:
@@ -324,7 +316,7 @@ def run_plans(corner, folder, plans):
                 name = f"b{plan.band:02d}_run{plans.index(plan)}"
                 jobs.append((deck(corner, plan.band, plan.controls, plan.supplies, plan.lengths(), plan.step_limit()),
                              folder / name, name))
-            run_decks(jobs)
+            spice.run_many(jobs, runner=run_either_start)
             for plan, (_, run_folder, _) in zip(pending, jobs):
                 finished = read_plan(plan, run_folder)
                 if finished is not None:
