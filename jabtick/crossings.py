@@ -44,7 +44,8 @@ def read_rows(config, seen=None):
 
 
 def read_figures(log, bench):
-    """The figures that signoff sim printed for bench in log, or None when the bench's command failed."""
+    """The values that signoff sim printed under each figure name of bench in log, or None when the bench's
+    command failed."""
     log = Path(log)
     if not log.is_file():
         raise CrossingsError(f"{log} does not exist")
@@ -57,7 +58,10 @@ def read_figures(log, bench):
         return None
     if not FIGURES.fullmatch(text):
         raise CrossingsError(f"{log} has a garbled line of figures: {lines[0]}")
-    return {name: float(value) for name, value in (item.split("=") for item in text.split(", "))}
+    figures = {}
+    for name, value in (item.split("=") for item in text.split(", ")):
+        figures.setdefault(name, []).append(float(value))
+    return figures
 
 
 def read_run(folder):
@@ -87,9 +91,24 @@ def read_run(folder):
     return commit, date, commands
 
 
+def margin(row, value):
+    """Distance of value inside the row's nearer limit, in the row's unit; negative outside."""
+    sides = [value - row[key] if key == "min" else row[key] - value for key in ("min", "max") if key in row]
+    if not sides:
+        raise CrossingsError(f"row {row['name']} has no limit")
+    return min(sides)
+
+
+def worst(row, values):
+    """The value of least margin."""
+    if not values:
+        raise CrossingsError(f"row {row['name']} has no value to judge")
+    return min(values, key=lambda value: margin(row, value))
+
+
 def verdict(row, value):
     """True when value lies inside the row's limits."""
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+    return margin(row, value) >= 0
 
 
 def limit_text(row):
@@ -131,7 +150,7 @@ def cell(row, figures, case):
         return "bench failed", not row.get("stretch")
     if name not in found:
         return "no figure", not row.get("stretch")
-    value = found[name]
+    value = worst(row, found[name])
     if verdict(row, value):
         return f"{value:.4g}", False
     return f"{value:.4g} (miss)", not row.get("stretch")

@@ -195,3 +195,30 @@ def test_main_writes_the_table_and_fails_on_a_miss(tmp_path):
     assert "23.51 (miss)" in output.read_text()
     (folder / "run.txt").unlink()
     assert crossings.main([str(folder), "--config", str(config), "--output", str(output)]) == 1
+
+
+@pytest.mark.parametrize("values", [("47.85", "52.1"), ("52.1", "47.85")])
+def test_a_figure_printed_twice_is_judged_at_its_worst(tmp_path, values):
+    folder, config = met_project(tmp_path)
+    (folder / "cp.slow_cold.log").write_text(
+        f"cp {WHERE['slow_cold']}: reset_ps={values[0]}, icp_ua=15.3, reset_ps={values[1]}\n")
+    text, failing = crossings.table(folder, config)
+    assert failing == 1
+    assert rows_of(text)["pfd_overlap"][3] == "52.1 (miss)"
+
+
+@pytest.mark.parametrize("row, value, expected", [
+    ({"name": "a", "min": 30, "max": 50}, 47.0, 3.0),
+    ({"name": "a", "min": 30, "max": 50}, 32.0, 2.0),
+    ({"name": "a", "min": 30, "max": 50}, 55.0, -5.0),
+    ({"name": "a", "min": 0}, 1.25, 1.25),
+    ({"name": "a", "max": 1000}, 861.0, 139.0),
+    ({"name": "a", "max": 0}, 2.0, -2.0),
+])
+def test_margin_to_the_nearer_limit(row, value, expected):
+    assert crossings.margin(row, value) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values", [(32.0, 47.0), (47.0, 32.0)])
+def test_worst_of_two_sided_row_in_either_order(values):
+    assert crossings.worst({"name": "a", "min": 30, "max": 50}, list(values)) == 32.0
