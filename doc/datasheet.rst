@@ -339,11 +339,11 @@ Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's mod
 Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The PFD is a nine-NAND tristate detector whose reset path holds a starved stage biased from a resistor divider, so its up and down overlap stays near 40 ps over corners. The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, set by a small amplifier, so Icp x R holds within 1% over the corners. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
+The PFD is a nine-NAND tristate detector whose reset path holds a starved stage. The starving device mirrors a diode fed from vdd through a resistor, so its current follows the resistor and not the threshold, and the up and down overlap stays between 32 and 49 ps over the corners and their crossings. The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, set by a small amplifier, so Icp x R holds within 1% over the corners. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
 
 The cp bench measures the currents from static sweeps of ``out`` and the net pump charge per reference cycle against the phase offset at the PFD inputs, from -20 to +20 ps, with the PFD and pump on transistors and the edges a reference period apart. The balance point is where that charge crosses zero.
 
-.. list-table:: cp and lf benches (signoff run of commit 83286a3)
+.. list-table:: cp and lf benches (make crossings at commit 34c414a, normal corners)
    :header-rows: 1
 
    * - Figure
@@ -372,14 +372,14 @@ The cp bench measures the currents from static sweeps of ``out`` and the net pum
      - 4.2
      - at most 10 (project row)
    * - Up and down overlap (ps)
-     - 38.3
-     - 40.7
-     - 35.0
+     - 39.6
+     - 48.4
+     - 32.1
      - 30 to 50 (project row)
    * - Balance point at trim 4 (ps, ``div_r`` minus ``ref_d``)
-     - +0.48
-     - +1.07
-     - -0.30
+     - +0.55
+     - +1.33
+     - -0.27
      -
    * - Force settling to 1 mV (ns)
      - 433
@@ -408,7 +408,7 @@ A StrongARM sense amplifier compares ``div_r`` with its inverted copy when ``ref
 
 The bbpd bench first measures the pump's balance points at pump trims 0 and 7 through the cp bench's charge curve, then bisects the detector's decision point at trim codes 0 and 15 with the test edge a reference period after the priming edge. ``make bbpd-sweep`` bisects every code. The trim margin is how far the balance points lie inside the span of the trim.
 
-.. list-table:: bbpd bench (signoff run of commit 83286a3)
+.. list-table:: bbpd bench (signoff run of commit 83286a3, and the trim margin from make crossings at commit 34c414a)
    :header-rows: 1
 
    * - Figure
@@ -428,8 +428,8 @@ The bbpd bench first measures the pump's balance points at pump trims 0 and 7 th
      -
    * - Balance points inside the trim span by (ps)
      - 7.5
-     - 14.4
-     - 2.5
+     - 14.5
+     - 2.6
      - at least 0 (project row)
    * - Clock to output (ps)
      - 47.4
@@ -447,7 +447,16 @@ The bbpd bench first measures the pump's balance points at pump trims 0 and 7 th
      - 4.5
      -
 
-A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms. That run is not a bench, and its seed repeatability was not checked. By hand the detector was also run slow and cold, and fast and hot at 0.665 V, on an earlier sizing, and zero stayed inside the trim range in each.
+A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms. That run is not a bench, and its seed repeatability was not checked. At the crossings the balance points lie 19.7 ps (slow-cold) and 1.2 ps (fast-hot) inside the trim span (see Crossings below).
+
+Crossings
+~~~~~~~~~
+
+The block benches also run at the two crossings of the corner ranges: slow-cold (ss, vdd 0.665 V, -40 C) and fast-hot (ff, vdd 0.735 V, 125 C), both with the resistor and capacitor spread of their process corner. You run them with ``make crossings``, which writes the table below from the logs of ``signoff sim``. Every block row is met at both crossings. The thinnest margins are the detector's trim margin at fast-hot (1.2 ps) and the reset overlap at ss and ff (1.6 and 2.1 ps inside 30 to 50 ps), which the resistor spread sets.
+
+At slow-cold the vco bench starts most of its runs from a second ring start, and at fast-hot the bbpd bench's charge run at pump trim 0 starts from guesses for the pump's reference, because their operating points fail there otherwise.
+
+.. include:: crossings.rst
 
 Loop model
 ----------

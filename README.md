@@ -79,6 +79,8 @@ Other targets:
 | `make bench-model` | the loop model's speed in numba against the same loop in plain Python |
 | `make loop-design` | bandwidth, margin and the sequencer's trim constant over corners, from typed-in block figures |
 | `make bbpd-sweep CORNER=tt` | the detector's decision point at every trim code |
+| `make crossings` | the block benches at slow-cold and fast-hot (add `CROSSING_CASES="tt ss ff slow_cold fast_hot"` for the normal corners beside them), written to `doc/crossings.rst` (outside sign-off) |
+| `make wire` | every command bench at every corner with 0.3 fF of wire load, against a normal run in `WIRE_NORMAL`, written to `doc/wire.rst` (outside sign-off, and as long as the sign-off's own bench runs, loop and model benches included) |
 | `make cosim` | builds the co-simulated logic alone, into `build/cosim` |
 
 CI runs `.ci/run`, which installs what it needs, builds the logic from source, runs `make test` and then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and ends with its CPU time, children included.
