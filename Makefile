@@ -81,13 +81,18 @@ loop-design: venv
 	$(PYTHON) -m jabtick.model.design tests/cases/first_loop.json
 
 # Run the block benches at the crossings of the corner ranges and write doc/crossings.rst
-# Slow-cold is ss at the low supply and -40 C, fast-hot is ff at the high supply and 125 C. Add the normal
-# corners for the table's side columns with CROSSING_CASES="tt ss ff slow_cold fast_hot".
+# Slow-cold is ss at the low supply and -40 C, fast-hot is ff at the high supply and 125 C. The other cases
+# are ff at 125 C and the low supply, and the passives spread against the transistors (ss with resistors and
+# capacitors 20% low, ff with them 20% high). Add the normal corners for the table's side columns with
+# CROSSING_CASES="tt ss ff slow_cold fast_hot".
 CROSSING_BENCHES ?= vco bbpd mmd dtc cp lf
 CROSSING_CASES ?= slow_cold fast_hot
 CROSSING_JOBS ?= 3
 SLOW_COLD := --corner ss --at vdd=0.665 --at temp=-40
 FAST_HOT := --corner ff --at vdd=0.735 --at temp=125
+FAST_HOT_LOW := --corner ff --at vdd=0.665 --at temp=125
+SLOW_SMALL_RC := --corner ss --at rscale=0.8 --at cscale=0.8
+FAST_LARGE_RC := --corner ff --at rscale=1.2 --at cscale=1.2
 
 crossings: venv
 	rm -rf build/crossings
@@ -95,7 +100,9 @@ crossings: venv
 	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench jabtick || echo ' with local changes')" > build/crossings/run.txt
 	echo "date $$(date -u +%Y-%m-%d)" >> build/crossings/run.txt
 	for bench in $(CROSSING_BENCHES); do for case in $(CROSSING_CASES); do echo $$bench $$case; done; done | \
-	xargs -P $(CROSSING_JOBS) -L 1 sh -c 'case $$1 in slow_cold) at="$(SLOW_COLD)";; fast_hot) at="$(FAST_HOT)";; *) at="--corner $$1";; esac; \
+	xargs -P $(CROSSING_JOBS) -L 1 sh -c 'case $$1 in slow_cold) at="$(SLOW_COLD)";; fast_hot) at="$(FAST_HOT)";; \
+	fast_hot_low) at="$(FAST_HOT_LOW)";; slow_small_rc) at="$(SLOW_SMALL_RC)";; fast_large_rc) at="$(FAST_LARGE_RC)";; \
+	*) at="--corner $$1";; esac; \
 	echo "command signoff sim $(CONFIG) $$0 $$at" >> build/crossings/run.txt; \
 	JABTICK_JOBS=2 signoff sim $(CONFIG) $$0 $$at --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
 	echo "$$0 $$1: exit $$?"'

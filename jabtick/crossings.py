@@ -7,8 +7,10 @@ import tomllib
 from pathlib import Path
 
 CROSSINGS = ("slow_cold", "fast_hot")
+OTHER_CROSSINGS = ("fast_hot_low", "slow_small_rc", "fast_large_rc")
 NORMAL = ("tt", "ss", "ff")
-TITLES = {"tt": "tt", "ss": "ss", "ff": "ff", "slow_cold": "slow-cold", "fast_hot": "fast-hot"}
+TITLES = {"tt": "tt", "ss": "ss", "ff": "ff", "slow_cold": "slow-cold", "fast_hot": "fast-hot",
+          "fast_hot_low": "fast-hot at 0.665 V", "slow_small_rc": "ss, RC 0.8", "fast_large_rc": "ff, RC 1.2"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = re.compile(rf"\w+=(?:{NUMBER})(?:, \w+=(?:{NUMBER}))*")
 FAILED = "the command of bench"
@@ -130,7 +132,7 @@ def collect(folder, rows):
         raise CrossingsError(f"{folder} holds no BENCH.CASE.log of signoff sim")
     figures = {}
     for bench in benches:
-        for case in CROSSINGS + NORMAL:
+        for case in CROSSINGS + OTHER_CROSSINGS + NORMAL:
             log = folder / f"{bench}.{case}.log"
             if log.is_file() or case in CROSSINGS:
                 figures[bench, case] = read_figures(log, bench)
@@ -162,8 +164,9 @@ def table(folder, config):
     figures, judged = collect(folder, rows)
     commit, date, commands = read_run(folder)
 
-    # Show the normal corners that were run, then both crossings
-    cases = [case for case in NORMAL if any((bench, case) in figures for bench, _ in figures)] + list(CROSSINGS)
+    # Show the normal corners that were run, both crossings, and the other crossings that were run
+    run = {case for _, case in figures}
+    cases = [case for case in NORMAL if case in run] + list(CROSSINGS) + [case for case in OTHER_CROSSINGS if case in run]
 
     # Name the run
     lines = [
@@ -189,7 +192,7 @@ def table(folder, config):
     failing = 0
     for row in judged:
         cells = [cell(row, figures, case) for case in cases]
-        missed = [TITLES[case] for case, (_, bad) in zip(cases, cells) if bad and case in CROSSINGS]
+        missed = [TITLES[case] for case, (_, bad) in zip(cases, cells) if bad and case not in NORMAL]
         failing += any(bad for _, bad in cells)
         status = "stretch" if row.get("stretch") else ("missed at " + " and ".join(missed) if missed else "met")
         lines += [f"   * - {row['name']}", f"     - ``{row['figure']}``", f"     - {limit_text(row)}"]

@@ -41,7 +41,9 @@ command signoff sim signoff/jabtick.toml lf --corner ss --at vdd=0.665 --at temp
 command signoff sim signoff/jabtick.toml cp --corner ff --at vdd=0.735 --at temp=125
 """
 
-WHERE = {"slow_cold": "ss temp=-40.0 vdd=0.665", "fast_hot": "ff temp=125.0 vdd=0.735", "tt": "tt"}
+WHERE = {"slow_cold": "ss temp=-40.0 vdd=0.665", "fast_hot": "ff temp=125.0 vdd=0.735", "tt": "tt",
+         "fast_hot_low": "ff temp=125.0 vdd=0.665", "slow_small_rc": "ss cscale=0.8 rscale=0.8",
+         "fast_large_rc": "ff cscale=1.2 rscale=1.2"}
 
 
 def project(tmp_path, figures, run=RUN):
@@ -222,3 +224,16 @@ def test_margin_to_the_nearer_limit(row, value, expected):
 @pytest.mark.parametrize("values", [(32.0, 47.0), (47.0, 32.0)])
 def test_worst_of_two_sided_row_in_either_order(values):
     assert crossings.worst({"name": "a", "min": 30, "max": 50}, list(values)) == 32.0
+
+
+def test_other_crossings_follow_the_two_and_count(tmp_path):
+    print("overlap 31.2 ps at ss with small passives and 51.3 ps at ff with large ones")
+    folder, config = met_project(tmp_path)
+    (folder / "cp.slow_small_rc.log").write_text(f"cp {WHERE['slow_small_rc']}: reset_ps=31.2\n")
+    (folder / "cp.fast_large_rc.log").write_text(f"cp {WHERE['fast_large_rc']}: reset_ps=51.3\n")
+    text, failing = crossings.table(folder, config)
+    rows = rows_of(text)
+    assert rows["Row"][2:] == ["tt", "slow-cold", "fast-hot", "ss, RC 0.8", "ff, RC 1.2", "At the crossings"]
+    assert rows["pfd_overlap"][2:] == ["39.57", "47.85", "33.03", "31.2", "51.3 (miss)", "missed at ff, RC 1.2"]
+    assert rows["force_settle"][-3:] == ["not run", "not run", "met"]
+    assert failing == 1
