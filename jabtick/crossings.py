@@ -12,7 +12,9 @@ NORMAL = ("tt", "ss", "ff")
 TITLES = {"tt": "tt", "ss": "ss", "ff": "ff", "slow_cold": "slow-cold", "fast_hot": "fast-hot",
           "fast_hot_low": "fast-hot at 0.665 V", "slow_small_rc": "ss, RC 0.8", "fast_large_rc": "ff, RC 1.2"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURES = re.compile(rf"\w+=(?:{NUMBER})(?:, \w+=(?:{NUMBER}))*")
+# signoff sim prints a figure with several values as its least and greatest, joined by two dots
+VALUE = rf"{NUMBER}(?:\.\.{NUMBER})?"
+FIGURES = re.compile(rf"\w+={VALUE}(?:, \w+={VALUE})*")
 FAILED = "the command of bench"
 
 
@@ -62,7 +64,7 @@ def read_figures(log, bench):
         raise CrossingsError(f"{log} has a garbled line of figures: {lines[0]}")
     figures = {}
     for name, value in (item.split("=") for item in text.split(", ")):
-        figures.setdefault(name, []).append(float(value))
+        figures.setdefault(name, []).extend(float(part) for part in value.split(".."))
     return figures
 
 

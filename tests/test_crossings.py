@@ -146,6 +146,7 @@ def test_a_missing_crossing_fails(tmp_path):
 @pytest.mark.parametrize("text", [
     "cp ss temp=-40.0 vdd=0.665: reset_ps=4x7\n",
     "cp ss temp=-40.0 vdd=0.665: reset_ps=47.8 icp_ua=15\n",
+    "cp ss temp=-40.0 vdd=0.665: reset_ps=47.8...48.1\n",
     "cp ss temp=-40.0 vdd=0.665:\n",
     "Traceback (most recent call last):\n",
     "",
@@ -237,3 +238,13 @@ def test_other_crossings_follow_the_two_and_count(tmp_path):
     assert rows["pfd_overlap"][2:] == ["39.57", "47.85", "33.03", "31.2", "51.3 (miss)", "missed at ff, RC 1.2"]
     assert rows["force_settle"][-3:] == ["not run", "not run", "met"]
     assert failing == 1
+
+
+@pytest.mark.parametrize("printed, shown", [("31.5..52.1", "52.1 (miss)"), ("28.0..47.0", "28 (miss)"),
+                                            ("31.5..47.0", "31.5")])
+def test_a_range_of_values_is_judged_at_its_worse_end(tmp_path, printed, shown):
+    folder, config = met_project(tmp_path)
+    (folder / "cp.slow_cold.log").write_text(f"cp {WHERE['slow_cold']}: icp_ua=15.3, reset_ps={printed}\n")
+    text, failing = crossings.table(folder, config)
+    assert rows_of(text)["pfd_overlap"][3] == shown
+    assert failing == ("miss" in shown)
