@@ -334,3 +334,45 @@ def test_tick_source_holds_every_source_ramp_and_the_decision_window_finely():
         inside = ticks[(ticks >= start - bbpd.FINE_GRID) & (ticks <= stop + bbpd.FINE_GRID)]
         assert inside[0] <= start and inside[-1] >= stop
         assert np.max(np.diff(inside)) <= bbpd.FINE_GRID * 1.001
+
+
+# Probe reruns
+
+class DeckCorner:
+    includes = ""
+
+
+def fake_probe_run(stops, decks):
+    """A spice.run stand-in that stops with a time step too small for the first stops decks."""
+    def run(text, folder, name, minutes=30):
+        decks.append(text)
+        failed = len(decks) <= stops
+        (folder / f"{name}.log").write_text("Timestep too small; time = 3.67e-10\n" if failed else "ran\n")
+        if failed:
+            raise BenchError(f"ngspice on {name} exited with 1")
+        return "ran"
+    return run
+
+
+def test_a_probe_that_stops_at_every_stop_runs_damped(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(len(bbpd.STOPS), decks))
+    assert bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15) == "ran"
+    assert len(decks) == len(bbpd.STOPS) + 1
+    assert all("xmu" not in text for text in decks[:-1])
+    assert ".options xmu=0.4\n" in decks[-1] and "stop=4.6000000e-09" in decks[-1]
+
+
+def test_a_probe_that_stops_once_keeps_trap_undamped(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(1, decks))
+    bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15)
+    assert len(decks) == 2 and "xmu" not in decks[1] and "stop=4.6001000e-09" in decks[1]
+
+
+def test_a_probe_that_stops_damped_fails(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(len(bbpd.STOPS) + 1, decks))
+    with pytest.raises(BenchError):
+        bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15)
+    assert len(decks) == len(bbpd.STOPS) + 1

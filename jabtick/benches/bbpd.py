@@ -31,6 +31,11 @@ PUMP_WIDE = np.linspace(-20e-12, 20e-12, 9)
 # The probe then runs again with its stop moved by a fraction of a step.
 STOPS = (4600e-12, 4600.1e-12, 4600.3e-12)
 
+# At ff with resistors and capacitors 20% high, probes stopped near 0.37 ns after the clock's first falling
+# edge with a time step too small at clk_gate at every stop, and a shorter TMAX stopped them sooner. A probe
+# that stops at every stop runs once more under trap damped to this xmu, which ran that case.
+DAMPED_XMU = 0.4
+
 # Steps: the decision window, from before the earliest test edge of d until q has regenerated, and the 30 ps
 # ramps of the priming sources take breakpoints every FINE_GRID, so the step there stays near 0.5 ps, as a
 # 0.5 ps limit throughout gave. The rest of the priming cycle, the clock's falling edge and the end of the
@@ -200,25 +205,31 @@ def tick_source():
     return f"Vtick tick 0 PWL(0 0 {text})\n"
 
 
-def deck(corner, outbuf=0, offset=0.0, code=0, prime=1, timing=0, stop=None):
+def deck(corner, outbuf=0, offset=0.0, code=0, prime=1, timing=0, stop=None, damped=False):
     title, body = (spice.ROOT / "bench" / "bbpd.sp").read_text().split("\n", 1)
     stop = STOPS[0] if stop is None else stop
     parameters = (f".param outbuf={outbuf} offset={offset:.6e} code={code} prime={prime} timing={timing} "
                   f"stop={stop:.7e} tmax={TMAX:.4g}\n")
+    if damped:
+        parameters += f".options xmu={DAMPED_XMU}\n"
     ticks = tick_source() if not outbuf else ""
     return f"{title}\n{corner.includes}{parameters}{ticks}{body}"
 
 
 def run_probe(corner, folder, name, **parameters):
-    """Run one probe deck and return its log, moving the stop time when ngspice aborts on the time step."""
-    for attempt, stop in enumerate(STOPS):
+    """Run one probe deck and return its log, moving the stop time when ngspice aborts on the time step, and
+    damping trap when it aborts at every stop."""
+    attempts = [(stop, False) for stop in STOPS] + [(STOPS[0], True)]
+    for attempt, (stop, damped) in enumerate(attempts):
         try:
-            return spice.run(deck(corner, stop=stop, **parameters), folder, name)
+            return spice.run(deck(corner, stop=stop, damped=damped, **parameters), folder, name)
         except BenchError:
             log = Path(folder) / f"{name}.log"
-            if attempt + 1 == len(STOPS) or not log.is_file() or "timestep too small" not in log.read_text().lower():
+            if attempt + 1 == len(attempts) or not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
-            spice.progress(f"{name}: timestep too small, running again to {STOPS[attempt + 1] * 1e12:.1f} ps")
+            stop, damped = attempts[attempt + 1]
+            spice.progress(f"{name}: timestep too small, running again to {stop * 1e12:.1f} ps"
+                           + (f" under trap at xmu {DAMPED_XMU}" if damped else ""))
 
 
 def run_probes(corner, jobs):
