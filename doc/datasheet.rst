@@ -105,6 +105,8 @@ Agreement
 
 The ss figure of 11.42 ps is set by spikes of about +11 ps every 25 or so cycles, and between them the error sits at +2 to +4 ps. Before the band switch nodes were started near their running level, run 2 drifted late by about 2 ps a cycle at tt and 4 ps at ss, and only late cycles could be judged there (see ``doc/failures.rst``). Run 1 took 105,085, 147,001 and 86,641 steps (1217, 1522 and 1133 s of CPU) and run 2 24,690, 24,671 and 25,591 steps (699, 625 and 717 s) at tt, ss and ff, beside the rest of CI on 8 cores, and the whole bench took 1476, 1868 and 1400 s of wall time.
 
+The table predates the detector's mirror bias. With it (signoff sim of the loop bench at commit 9771850, tt and ss only) the phase error read 3.50 and 11.70 ps, the lock point -1.81 and +4.67 ps, the model against run 1 4.27 and 5.24%, run 2's power 5.74 and 3.60 mW, the pump's balance point at the preset trim +0.45 and +0.92 ps, and run 2 corrected none of its ten judged cycles the wrong way at either corner. The loop bench was not run at ff with the mirror bias.
+
 .. figure:: plots/lock_transient.png
 
    Phase error and ``vctrl`` at tt in run 1, from the 200 ps step with the divider late (``python -m jabtick.plots`` on the clean-clone CI run of commit d5d8621, the run of the table above).
@@ -343,7 +345,7 @@ The PFD is a nine-NAND tristate detector whose reset path holds a starved stage.
 
 The cp bench measures the currents from static sweeps of ``out`` and the net pump charge per reference cycle against the phase offset at the PFD inputs, from -20 to +20 ps, with the PFD and pump on transistors and the edges a reference period apart. The balance point is where that charge crosses zero.
 
-.. list-table:: cp and lf benches (make crossings at commit 34c414a, normal corners)
+.. list-table:: cp and lf benches (make crossings at commit 9a5bb84, normal corners)
    :header-rows: 1
 
    * - Figure
@@ -408,7 +410,7 @@ A StrongARM sense amplifier compares ``div_r`` with its inverted copy when ``ref
 
 The bbpd bench first measures the pump's balance points at pump trims 0 and 7 through the cp bench's charge curve, then bisects the detector's decision point at trim codes 0 and 15 with the test edge a reference period after the priming edge. ``make bbpd-sweep`` bisects every code. The trim margin is how far the balance points lie inside the span of the trim.
 
-.. list-table:: bbpd bench (signoff run of commit 83286a3, and the trim margin from make crossings at commit 34c414a)
+.. list-table:: bbpd bench (signoff run of commit 83286a3, and the trim margin from make crossings at commit 9a5bb84)
    :header-rows: 1
 
    * - Figure
@@ -452,9 +454,11 @@ A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a det
 Crossings
 ~~~~~~~~~
 
-The block benches also run at the two crossings of the corner ranges: slow-cold (ss, vdd 0.665 V, -40 C) and fast-hot (ff, vdd 0.735 V, 125 C), both with the resistor and capacitor spread of their process corner. You run them with ``make crossings``, which writes the table below from the logs of ``signoff sim``. Every block row is met at both crossings. The thinnest margins are the detector's trim margin at fast-hot (1.2 ps) and the reset overlap at ss and ff (1.6 and 2.1 ps inside 30 to 50 ps), which the resistor spread sets.
+The block benches also run at the crossings of the corner ranges: slow-cold (ss, vdd 0.665 V, -40 C) and fast-hot (ff, vdd 0.735 V, 125 C), both with the resistor and capacitor spread of their process corner, and fast-hot at the low supply (ff, 0.665 V, 125 C). Two more cases put the passives against the transistors: ss with resistors and capacitors 20% low (RC 0.8) and ff with them 20% high (RC 1.2). You run them with ``make crossings``, which writes the table below from the logs of ``signoff sim``.
 
-At slow-cold the vco bench starts most of its runs from a second ring start, and at fast-hot the bbpd bench's charge run at pump trim 0 starts from guesses for the pump's reference, because their operating points fail there otherwise.
+Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The thinnest margins that are met are the detector's trim margin at fast-hot (1.2 ps) and with RC 1.2 (1.8 ps), and the reset overlap at ss and ff (1.6 and 2.1 ps inside 30 to 50 ps), which the resistor spread sets.
+
+Three benches need a second start in some of these cases. At slow-cold the vco bench starts 64 of its 70 runs from a second ring start, at fast-hot the bbpd bench's charge run at pump trim 0 starts from guesses for the pump's reference, and with RC 1.2 eleven of the bbpd bench's detector probes run under damped trap, because they stopped at their first or an early time point otherwise (see the design failures).
 
 .. include:: crossings.rst
 

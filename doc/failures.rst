@@ -31,7 +31,7 @@ Bench still too slow for CI
    The bench took 724 to 860 s of ngspice CPU a corner beside a load of about 6, and the band-weight fault reran it at every corner. Fix: with the start-up above, a band's run holds 0.3 ns of start-up, then at each level skips two edges and at least 0.15 ns and averages three periods, at 50 steps a period of the fastest level, and the pushing run averages ten periods 1.5 ns after each step. The table agreed with the old runs within 0.13% at every corner, and the bench took 249 s of ngspice CPU at tt, 273 s at ss and 264 s at ff beside a load of about 5.5 (vco bench, commit 3b4d905, 2026-12-21).
 
 Bench stops at slow-cold
-   At ss, vdd 0.665 V and -40 C the first run of the vco bench stopped at its first time point, with a time step too small at ``vring``. Cause: the bench starts the ring nodes at 0.38, 0.44 and 0.41 vdd, which put ``ring3`` (0.273 V) at the switching point of the output buffer's skewed first inverter. With the buffer's second inverter and the bench's load inverters at high gain behind it, the operating point found no solution and ended with ``tap`` near 1e26 V. The same deck solved at once from 0.3, 0.5 and 0.4 vdd, or with no start (hand runs of band 63 at slow-cold, 2026-12-21). Fix: a run that stops at its first time point runs again from 0.3, 0.5 and 0.4 vdd, so no run at tt, ss or ff changes. At slow-cold 64 of the bench's 70 runs took the second start (make crossings at commit 34c414a).
+   At ss, vdd 0.665 V and -40 C the first run of the vco bench stopped at its first time point, with a time step too small at ``vring``. Cause: the bench starts the ring nodes at 0.38, 0.44 and 0.41 vdd, which put ``ring3`` (0.273 V) at the switching point of the output buffer's skewed first inverter. With the buffer's second inverter and the bench's load inverters at high gain behind it, the operating point found no solution and ended with ``tap`` near 1e26 V. The same deck solved at once from 0.3, 0.5 and 0.4 vdd, or with no start (hand runs of band 63 at slow-cold, 2026-12-21). Fix: a run that stops at its first time point runs again from 0.3, 0.5 and 0.4 vdd, so no run at tt, ss or ff changes. At slow-cold 64 of the bench's 70 runs took the second start (make crossings at commit 9a5bb84).
 
 Divider and retime flop (jt_div23, jt_mmd, jt_retime)
 -----------------------------------------------------
@@ -111,6 +111,9 @@ Trim span missed the lock point
 Probes too slow with a 0.5 ps step throughout
    Each probe of the detector held a 0.5 ps step over its whole 4.6 ns, about 9,200 steps, and the pump's charge curves over nine offsets took 370 of the bench's 445 s at tt. Fix: breakpoints every 2 ps hold the step short in the decision window (4.2 to 4.45 ns) and on the priming sources' ramps, every 8 ps over the rest of the priming cycle and the clock's falling edge, and a 50 ps limit holds elsewhere, about 2,000 steps a probe against 9,200. With breakpoints every 4 ps in the decision window the decision point of code 0 moved by 0.4 ps, and with 8 ps under a source ramp (the test edge of d at ss) or after the priming clock edge at ff the probes stopped with a time step too small at ``clk_gate``, the gate of the bench's clock driver behind 500 ohm, which carried no wire load. The driver gates now carry their wire loads, as every driven net must. The pump is measured at three offsets 5 ps apart, and again over the wide ones when its balance point lies outside them.
 
+Probes stop at ff with large passives
+   At ff with the resistors and capacitors 20% high, which puts the passives against the transistors, every probe of the detector at trim code 15 stopped with a time step too small at ``clk_gate`` about 0.37 ns in, after the clock's first falling edge, at all three stop times. With a 10 ps step limit in place of 50 ps the same probe stopped sooner, at 0.13 ns (hand runs of the probe deck, 2026-12-21). The cause was not found. Fix: a probe that stops at every stop time runs once more under trap damped to xmu 0.4, as the divider bench does, and there every code-15 probe then ran (make crossings at commit 9a5bb84).
+
 Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)
 -------------------------------------------------------
 
@@ -118,7 +121,7 @@ Reset width spread over corners
    With inverters alone the up and down overlap was 22.5 ps at ff and 42 ps at ss, because gate delay varies by about 1.85 over the corners. Fix: a starved stage biased at 0.35 VDD from a resistor divider, whose near-threshold current rises when hot, which gives 35 to 42 ps.
 
 Reset overlap at the crossings
-   The starving device ran from a fixed 0.35 VDD divider, whose near-threshold current rises when hot, so the overlap held only while slow was hot and fast was cold. At slow-cold it read 120.7 ps and at fast-hot 23.5 ps against 30 to 50 ps (cp bench, commit d288d51). Fix: the starving device mirrors a 2-fin diode fed from vdd through 455 kohm, so its current follows the resistor instead of the threshold. With the starving device at its old 28 fins the overlap read 44.7, 53.6 and 36.8 ps at tt, ss and ff, and 54.4 ps at slow-cold, so it grew to 34 fins, which gives 39.6, 48.4 and 32.1 ps, and 47.9 and 33.0 ps at slow-cold and fast-hot (make crossings at commit 34c414a). The spread that is left comes mostly from the 20% resistor spread, which moves the starved current by 1.5 times from ss to ff, so only 1.6 ps of margin remains at ss and 2.1 ps at ff.
+   The starving device ran from a fixed 0.35 VDD divider, whose near-threshold current rises when hot, so the overlap held only while slow was hot and fast was cold. At slow-cold it read 120.7 ps and at fast-hot 23.5 ps against 30 to 50 ps (cp bench, commit d288d51). Fix: the starving device mirrors a 2-fin diode fed from vdd through 455 kohm, so its current follows the resistor instead of the threshold. With the starving device at its old 28 fins the overlap read 44.7, 53.6 and 36.8 ps at tt, ss and ff, and 54.4 ps at slow-cold, so it grew to 34 fins, which gives 39.6, 48.4 and 32.1 ps, and 47.9 and 33.0 ps at slow-cold and fast-hot (make crossings at commit 9a5bb84). The spread that is left comes mostly from the 20% resistor spread, which moves the starved current by 1.5 times from ss to ff, so only 1.6 ps of margin remains at ss and 2.1 ps at ff.
 
 No operating point for the pump at fast-hot
    With the mirror bias the bbpd bench's charge run at pump trim 0 stopped at its first time point at fast-hot. Gmin stepping failed, and source stepping then failed with nan on every node. The pump alone fails gmin stepping there as well, and whether source stepping then succeeds changed with the detector's sizing (it succeeded with the divider bias and with a 28-fin starving device), so the operating point of the pump's reference loop is fragile at that crossing. Fix: a charge run that stops at its first time point runs again with starting guesses for the reference loop (``pbias`` at vdd - 0.3 V, ``nbias`` and ``vref`` at 0.37 V), from which it converged. This is a workaround and not a cure, because the same guesses did not rescue the deck with the divider bias (hand runs of the trim-0 charge deck at fast-hot, 2026-12-21).
