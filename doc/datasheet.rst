@@ -105,7 +105,7 @@ Agreement
 
 The ss figure of 11.42 ps is set by spikes of about +11 ps every 25 or so cycles, and between them the error sits at +2 to +4 ps. Before the band switch nodes were started near their running level, run 2 drifted late by about 2 ps a cycle at tt and 4 ps at ss, and only late cycles could be judged there (see ``doc/failures.rst``). Run 1 took 105,085, 147,001 and 86,641 steps (1217, 1522 and 1133 s of CPU) and run 2 24,690, 24,671 and 25,591 steps (699, 625 and 717 s) at tt, ss and ff, beside the rest of CI on 8 cores, and the whole bench took 1476, 1868 and 1400 s of wall time.
 
-The table predates the detector's mirror bias. With it (signoff sim of the loop bench at commit 9771850, tt and ss only) the phase error read 3.50 and 11.70 ps, the lock point -1.81 and +4.67 ps, the model against run 1 4.27 and 5.24%, run 2's power 5.74 and 3.60 mW, the pump's balance point at the preset trim +0.45 and +0.92 ps, and run 2 corrected none of its ten judged cycles the wrong way at either corner. The loop bench was not run at ff with the mirror bias.
+The table predates the detector's mirror bias. With it (signoff sim of the loop bench at tt and ss at commit 9771850, and at ff at commit 9a5bb84, which differ in no file that the loop bench reads) the phase error read 3.50, 11.70 and 3.27 ps at tt, ss and ff, the lock point -1.81, +4.67 and -1.97 ps, the model against run 1 4.27, 5.24 and 7.53%, and run 2's power 5.74, 3.60 and 9.46 mW. Run 2 corrected none of its ten judged cycles the wrong way at any corner.
 
 .. figure:: plots/lock_transient.png
 
