@@ -110,23 +110,26 @@ crossings: venv
 
 # Run every command bench at every corner with twice the wire load and write doc/wire.rst
 # The table compares each row with a run at the normal load, whose BENCH.CORNER.log files WIRE_NORMAL holds
-# (make crossings with CROSSING_CASES="tt ss ff ..." leaves them in build/crossings).
+# (make crossings with CROSSING_CASES="tt ss ff ..." leaves them in build/crossings), or the spec/values.csv
+# of a signoff run, which WIRE_NORMAL_NAME then names. WIRE_ADD=1 adds benches to the last run instead of
+# starting afresh: make wire WIRE_BENCHES="model" WIRE_ADD=1.
 WIRE_BENCHES ?= $(shell $(PYTHON) -m jabtick.wire benches $(CONFIG))
 WIRE_CORNERS ?= tt ss ff
 WIRE_NORMAL ?= build/crossings
+WIRE_NORMAL_NAME ?=
 WIRE_LOAD := 0.3e-15
 
 wire: venv
 	test -n "$(WIRE_BENCHES)"
-	rm -rf build/wire
+	$(if $(WIRE_ADD),,rm -rf build/wire)
 	mkdir -p build/wire
-	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench jabtick || echo ' with local changes')" > build/wire/run.txt
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench jabtick || echo ' with local changes')" >> build/wire/run.txt
 	echo "date $$(date -u +%Y-%m-%d)" >> build/wire/run.txt
 	for bench in $(WIRE_BENCHES); do for corner in $(WIRE_CORNERS); do echo $$bench $$corner; done; done | \
 	xargs -P $(CROSSING_JOBS) -L 1 sh -c 'echo "command signoff sim $(CONFIG) $$0 --corner $$1 --at cwire=$(WIRE_LOAD)" >> build/wire/run.txt; \
 	JABTICK_JOBS=2 signoff sim $(CONFIG) $$0 --corner $$1 --at cwire=$(WIRE_LOAD) --out build/wire/$$0.$$1 > build/wire/$$0.$$1.log 2>&1; \
 	echo "$$0 $$1: exit $$?"'
-	$(PYTHON) -m jabtick.wire table build/wire --normal $(WIRE_NORMAL) --config $(CONFIG) --output doc/wire.rst
+	$(PYTHON) -m jabtick.wire table build/wire --normal $(WIRE_NORMAL) $(if $(WIRE_NORMAL_NAME),--normal-name "$(WIRE_NORMAL_NAME)") --config $(CONFIG) --output doc/wire.rst
 
 clean:
 	rm -rf build

@@ -77,7 +77,8 @@ def read_run(folder):
     for line in path.read_text().splitlines():
         key, _, value = line.partition(" ")
         if key == "commit":
-            commit = value
+            # A run made in parts names each part's commit
+            commit = value if commit in (None, value) else f"{commit} and {value}"
         elif key == "date":
             date = value
         elif key == "command":
