@@ -170,6 +170,22 @@ def test_edge_times_refuse_a_missing_or_failed_measure():
         edge_noise.edge_times("e0_base = garbled\n", edge, 0)
 
 
+def test_stopped_runs_are_skipped_and_others_kept():
+    log = ("run base\ne0_base = 1.000000e-09\nrun 0\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 7.5e-10\nError: measure e0_0 out of interval\n"
+           "run 1\ne0_1 = 1.000200e-09\n")
+    stopped = edge_noise.stopped_runs(log)
+    assert stopped == {"0"}
+    base, kicked, _ = edge_noise.edge_times(log, (("v(a)=0.35", True, 1),), 2, stopped)
+    assert np.isnan(kicked[0]) and kicked[1] - base == pytest.approx(2e-13)
+
+
+def test_another_error_in_a_run_fails():
+    log = "run base\ne0_base = 1e-09\nrun 0\nError: unknown subckt jt_none\n"
+    with pytest.raises(BenchError, match="run 0"):
+        edge_noise.stopped_runs(log)
+
+
 # Netlist and decks
 
 def test_subcircuit_devices_map_ports_and_locals(tmp_path):
@@ -201,9 +217,10 @@ def test_control_kicks_one_source_at_a_time_with_its_charge():
                               (("v(out)=0.35", True, 1),), "run", 5e-12)
     lines = text.splitlines()
     first = lines.index("alter @ik0[pulse] = [ 0 0.0002 1e-10 1e-12 1e-12 1e-12 1 ]")
-    assert lines[first + 1].startswith("tran 5e-12 1e-09")
-    assert lines[first + 2] == "meas tran e0_0 when v(out)=0.35 rise=1"
-    assert lines[first + 3] == "alter @ik0[pulse] = [ 0 0 1e-10 1e-12 1e-12 1e-12 1 ]"
+    assert lines[first + 1] == "echo run 0"
+    assert lines[first + 2].startswith("tran 5e-12 1e-09")
+    assert lines[first + 3] == "meas tran e0_0 when v(out)=0.35 rise=1"
+    assert lines[first + 4] == "alter @ik0[pulse] = [ 0 0 1e-10 1e-12 1e-12 1e-12 1 ]"
     assert "alter @ik1[pulse] = [ 0 0.0001 2e-10 1e-12 1e-12 1e-12 1 ]" in lines
     assert lines.index("meas tran e0_base when v(out)=0.35 rise=1") < first
 
@@ -240,7 +257,7 @@ def test_reference_path_gives_switch_plates_their_sensitivity(tmp_path):
 def test_device_terms_use_source_minus_drain(tmp_path, monkeypatch):
     place = corner(tmp_path)
     devices = tuple(edge_noise.subcircuit_devices(NETLIST, "jt_pair", "xp", ["a", "b", "vdd", "vss"], "pair"))
-    path = edge_noise.Path_("pair", "", (), devices, (), 0.0, 1e-9, (("b", "xp.mid"),))
+    path = edge_noise.EdgePath("pair", "", (), devices, (), 0.0, 1e-9, (("b", "xp.mid"),))
     times = np.linspace(0, 10e-12, 11)
     found = {"xp.mid": (times, np.zeros(11), np.full(11, 3e4))}
     waves = {"time": times, "v(xp.mid)": np.full(11, 0.3), "v(a)": np.full(11, 0.2), "v(b)": np.full(11, 0.1),

@@ -83,7 +83,7 @@ class Node:
 
 
 @dataclasses.dataclass(frozen=True)
-class Path_:
+class EdgePath:
     """A deck, its kicked nodes in the order the edge passes them, its devices, the edge that the path
     hands on (a list of (net expression, rising, sign) whose signed crossing times add up), the time of
     its input edge, the last time at which its edge may come, and the nets that take the sensitivity of a
@@ -295,27 +295,55 @@ def control(kicks, stop, edge, name, step):
         return lines
 
     run = f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"
-    lines = [".control", "set num_threads=1", run] + measures("base")
+    lines = [".control", "set num_threads=1", "echo run base", run] + measures("base")
     lines += ["set filetype=binary", f"write {name}.raw"]
     for index, (_, at, charge) in enumerate(kicks):
-        lines += [_pulse(index, at, charge / (2 * KICK_EDGE)), run] + measures(str(index)) + [_pulse(index, at, 0.0)]
+        lines += [_pulse(index, at, charge / (2 * KICK_EDGE)), f"echo run {index}", run] + measures(str(index))
+        lines.append(_pulse(index, at, 0.0))
     lines += ["rusage time traniter tranpoints", ".endc"]
     return "\n".join(lines)
 
 
-def edge_times(log, edge, count):
-    """The edge time of the unkicked run and of each kicked run, from the signed crossings in the log."""
-    names = [f"e{index}_{tag}" for tag in ["base"] + [str(k) for k in range(count)] for index in range(len(edge))]
+def edge_times(log, edge, count, skip=()):
+    """The edge time of the unkicked run and of each kicked run but those in skip (not a number there),
+    from the signed crossings in the log, and the unkicked run's last crossing."""
+    tags = ["base"] + [str(k) for k in range(count) if str(k) not in skip]
+    names = [f"e{index}_{tag}" for tag in tags for index in range(len(edge))]
     found = spice.measures(log, names)
     for name, values in found.items():
         if len(values) != 1:
             raise BenchError(f"measure {name} was printed {len(values)} times")
 
     def total(tag):
+        if tag in skip:
+            return np.nan
         return sum(sign * found[f"e{index}_{tag}"][0] for index, (_, _, sign) in enumerate(edge))
 
     last = max(found[f"e{index}_base"][0] for index in range(len(edge)))
     return total("base"), np.array([total(str(k)) for k in range(count)]), last
+
+
+def runs_of(log):
+    """The log's text of each run, by its tag (base or the kick's index)."""
+    runs, tag = {}, None
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "run":
+            tag = words[1]
+            runs[tag] = []
+        elif tag is not None:
+            runs[tag].append(line)
+    return {tag: "\n".join(lines) for tag, lines in runs.items()}
+
+
+def stopped_runs(log):
+    """Tags of the runs that stopped with a time step too small. Any other error in any run fails."""
+    runs = runs_of(log)
+    stopped = {tag for tag, text in runs.items() if "timestep too small" in text.lower()}
+    for tag, text in runs.items():
+        if tag not in stopped and (match := spice.FATAL.search(text)):
+            raise BenchError(f"ngspice run {tag}: '{match.group(0).strip()}'")
+    return stopped
 
 
 def code_bits(code):
@@ -385,7 +413,7 @@ def reference_path(corner, code):
         nodes.append(Node(f"xdtc.x{stage}", 2e-17, False, tail=1 if stage != "d" else 0))
     nodes += [Node("ref_d", 1e-17, True), Node("refb", 3e-18, False)]
     edge = ((f"v(refb)={corner.vdd / 2:.6g}", False, 1),)
-    return Path_("reference", text, tuple(nodes), tuple(devices), edge, 0.1e-9, 3.9e-9, tuple(aliases))
+    return EdgePath("reference", text, tuple(nodes), tuple(devices), edge, 0.1e-9, 3.9e-9, tuple(aliases))
 
 
 def divider_deck(corner):
@@ -427,7 +455,7 @@ def divider_path(corner):
              Node("xretime.k3", 3e-18, False, "xretime.qb"), Node("xretime.k4", 3e-18, False, "xretime.qb"),
              Node("xretime.qb", 3e-18, False), Node("div_r", 5e-18, True), Node("divb", 3e-18, False))
     start = 100e-12 + 1 / CLOCK
-    return Path_("divider", text, nodes, tuple(devices), ((f"v(divb)={corner.vdd / 2:.6g}", False, 1),), start, start + 1e-9)
+    return EdgePath("divider", text, nodes, tuple(devices), ((f"v(divb)={corner.vdd / 2:.6g}", False, 1),), start, start + 1e-9)
 
 
 def bbpd_deck(corner, trim=BBPD_TRIM):
@@ -471,7 +499,7 @@ def bbpd_path(corner, trim=BBPD_TRIM):
               Node("xbbpd.replica2", 3e-17, False, "xbbpd.dn"), Node("xbbpd.dp", 1e-17, True)]
     aliases += [("xbbpd.replica1", "xbbpd.replica2"), ("xbbpd.replica0", "xbbpd.dn"), ("xbbpd.replica3", "xbbpd.dn")]
     edge = (("v(xbbpd.dp)=v(xbbpd.dn)", True, 1), (f"v(xbbpd.clkp)={corner.vdd / 2:.6g}", True, -1))
-    return Path_("bbpd", text, tuple(nodes), tuple(devices), edge, 0.1e-9, 1e-9, tuple(aliases))
+    return EdgePath("bbpd", text, tuple(nodes), tuple(devices), edge, 0.1e-9, 1e-9, tuple(aliases))
 
 
 # Running the kicks
@@ -488,25 +516,38 @@ def nodesets(waves):
             if name.startswith("v(") and "#" not in name]
 
 
-def _run_chunk(corner, folder, path, kicks, name, stop, start=()):
-    """Run a chunk of kicks in one ngspice process, finer when it stops with a time step too small."""
-    for attempt, step in enumerate(STEPS):
-        try:
-            log = spice.run(_deck(path, kicks, name, stop, step, start), folder, name)
-            break
-        except BenchError:
-            log_file = Path(folder) / f"{name}.log"
-            if attempt + 1 == len(STEPS) or "timestep too small" not in log_file.read_text().lower():
-                raise
-            spice.progress(f"edge noise: {name} stopped with a time step too small, running again at "
-                           f"{STEPS[attempt + 1] * 1e12:g} ps")
-    return edge_times(log, path.edge, len(kicks))
+def _run_chunk(corner, folder, path, kicks, name, stop, start=(), steps=STEPS):
+    """Shifts of the edge for a chunk of kicks in one ngspice process, its unkicked edge and last crossing.
+    Runs that stop with a time step too small run again as a chunk of their own at the next finer limit."""
+    folder = Path(folder)
+    try:
+        log = spice.run(_deck(path, kicks, name, stop, steps[0], start), folder, name)
+        stopped = set()
+    except BenchError:
+        log_file = folder / f"{name}.log"
+        log = log_file.read_text() if log_file.is_file() else ""
+        stopped = stopped_runs(log) if "run base" in log else set()
+        if not stopped or len(steps) == 1:
+            raise
+        if "base" in stopped:
+            spice.progress(f"edge noise: {name} stopped unkicked with a time step too small, running again "
+                           f"at {steps[1] * 1e12:g} ps")
+            return _run_chunk(corner, folder, path, kicks, f"{name}_fine", stop, start, steps[1:])
+    base, edges, last = edge_times(log, path.edge, len(kicks), stopped)
+    shifts = edges - base
+    if stopped:
+        again = sorted(int(tag) for tag in stopped)
+        spice.progress(f"edge noise: {len(again)} runs of {name} stopped with a time step too small, running "
+                       f"them again at {steps[1] * 1e12:g} ps")
+        shifts[again] = _run_chunk(corner, folder, path, [kicks[k] for k in again], f"{name}_fine", stop, start,
+                                   steps[1:])[0]
+    return shifts, base, last
 
 
 def probe(corner, folder, path):
     """The unkicked waveforms of a path, its edge time and the time of its last crossing."""
     name = f"{path.name}_probe"
-    base, _, last = _run_chunk(corner, folder, path, [], name, path.limit)
+    _, base, last = _run_chunk(corner, folder, path, [], name, path.limit)
     return spice.read_raw(Path(folder) / f"{name}.raw"), base, last
 
 
@@ -536,8 +577,8 @@ def sensitivity_of(corner, folder, path, times, last, start=(), scale=1.0):
         futures = [pool.submit(_run_chunk, corner, folder, path, chunk, name, stop, start)
                    for chunk, name in zip(chunks, names)]
         results = [future.result() for future in futures]
-    shifts = np.concatenate([edges - base for base, edges, _ in results])
-    spread = max(base for base, _, _ in results) - min(base for base, _, _ in results)
+    shifts = np.concatenate([chunk_shifts for chunk_shifts, _, _ in results])
+    spread = max(base for _, base, _ in results) - min(base for _, base, _ in results)
     if spread > BASE_SPREAD:
         raise BenchError(f"the unkicked {path.name} edge moves by {spread * 1e15:.1f} fs between chunks, which "
                          f"differ only in the breakpoints of their kicks")
@@ -607,6 +648,8 @@ def path_noise(corner, folder, path):
     folder = Path(folder)
     waves, _, last = probe(corner, folder, path)
     times = plan(path, waves, corner.vdd, last)
+    count = sum(len(value) for value in times.values())
+    spice.progress(f"edge noise at {corner.name}: {path.name} path, {count} kicks on {len(times)} nodes")
     found, waves = sensitivity_of(corner, folder, path, times, last, nodesets(waves))
     _check_shifts(path, found)
     lines = [f"# generated by jabtick.benches.edge_noise at corner {corner.name}: {path.name} path",
