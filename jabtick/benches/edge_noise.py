@@ -4,7 +4,6 @@ import concurrent.futures
 import dataclasses
 import re
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -42,8 +41,9 @@ CHUNK = 24
 CLEAR = 5e-12
 TAIL = 1e-9
 
-# The chunks' unkicked edges differ only by the time steps that their kicks' breakpoints give, which must
-# stay well below the shifts
+# The chunks' unkicked edges differ only by the time steps that their kicks' breakpoints give, up to 0.6 ps
+# at a 5 ps limit. Each chunk's shifts are taken against its own unkicked run. A wider spread means that a
+# chunk started from another operating point.
 BASE_SPREAD = 2e-12
 
 # A kick that moves an edge by more than MAX_SHIFT is outside the linear range
@@ -236,7 +236,8 @@ def crossing(time, value, level, rising, after=0.0):
     index = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
     index = index[time[index + 1] > after]
     if index.size == 0:
-        raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V after {after * 1e12:.0f} ps")
+        direction = "rising" if rising else "falling"
+        raise BenchError(f"no {direction} crossing of {level:.3g} V after {after * 1e12:.0f} ps")
     k = index[0]
     return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
 
@@ -455,7 +456,8 @@ def divider_path(corner):
              Node("xretime.k3", 3e-18, False, "xretime.qb"), Node("xretime.k4", 3e-18, False, "xretime.qb"),
              Node("xretime.qb", 3e-18, False), Node("div_r", 5e-18, True), Node("divb", 3e-18, False))
     start = 100e-12 + 1 / CLOCK
-    return EdgePath("divider", text, nodes, tuple(devices), ((f"v(divb)={corner.vdd / 2:.6g}", False, 1),), start, start + 1e-9)
+    edge = ((f"v(divb)={corner.vdd / 2:.6g}", False, 1),)
+    return EdgePath("divider", text, nodes, tuple(devices), edge, start, start + 1e-9)
 
 
 def bbpd_deck(corner, trim=BBPD_TRIM):
@@ -674,7 +676,8 @@ def totals(terms):
 
 def sources(terms, bench):
     """Sources at the PFD from device terms, each group's edges independent from one edge to the next."""
-    return [Source(group, PFD, 2 * white / REFERENCE, flicker, bench) for group, (white, flicker) in totals(terms).items()]
+    return [Source(group, PFD, 2 * white / REFERENCE, flicker, bench)
+            for group, (white, flicker) in totals(terms).items()]
 
 
 def bbpd_sigma(terms):
