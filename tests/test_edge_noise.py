@@ -171,19 +171,21 @@ def test_edge_times_refuse_a_missing_or_failed_measure():
 
 
 def test_stopped_runs_are_skipped_and_others_kept():
-    log = ("run base\ne0_base = 1.000000e-09\nrun 0\n"
-           "doAnalyses: TRAN:  Timestep too small; time = 7.5e-10\nError: measure e0_0 out of interval\n"
-           "run 1\ne0_1 = 1.000200e-09\n")
-    stopped = edge_noise.stopped_runs(log)
+    log = ("e0_base = 1.000000e-09\nend_base = 1.2e-09\nend_0 = 7.5e-10\ne0_1 = 1.000200e-09\nend_1 = 1.2e-09\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 7.5e-10\ntran simulation(s) aborted\n"
+           "Error: measure  e0_0  when(WHEN) : out of interval\n")
+    stopped = edge_noise.stopped_runs(log, 2, 1.2e-9)
     assert stopped == {"0"}
     base, kicked, _ = edge_noise.edge_times(log, (("v(a)=0.35", True, 1),), 2, stopped)
     assert np.isnan(kicked[0]) and kicked[1] - base == pytest.approx(2e-13)
 
 
-def test_another_error_in_a_run_fails():
-    log = "run base\ne0_base = 1e-09\nrun 0\nError: unknown subckt jt_none\n"
+def test_another_error_or_a_missing_end_fails():
+    log = "e0_base = 1e-09\nend_base = 1.2e-09\nend_0 = 1.2e-09\nError: measure  e0_0  when(WHEN) : out of interval\n"
+    with pytest.raises(BenchError, match="Error"):
+        edge_noise.stopped_runs(log, 1, 1.2e-9)
     with pytest.raises(BenchError, match="run 0"):
-        edge_noise.stopped_runs(log)
+        edge_noise.stopped_runs("end_base = 1.2e-09\n", 1, 1.2e-9)
 
 
 # Netlist and decks
@@ -217,10 +219,10 @@ def test_control_kicks_one_source_at_a_time_with_its_charge():
                               (("v(out)=0.35", True, 1),), "run", 5e-12)
     lines = text.splitlines()
     first = lines.index("alter @ik0[pulse] = [ 0 0.0002 1e-10 1e-12 1e-12 1e-12 1 ]")
-    assert lines[first + 1] == "echo run 0"
-    assert lines[first + 2].startswith("tran 5e-12 1e-09")
-    assert lines[first + 3] == "meas tran e0_0 when v(out)=0.35 rise=1"
-    assert lines[first + 4] == "alter @ik0[pulse] = [ 0 0 1e-10 1e-12 1e-12 1e-12 1 ]"
+    assert lines[first + 1].startswith("tran 5e-12 1e-09")
+    assert lines[first + 2] == "meas tran e0_0 when v(out)=0.35 rise=1"
+    assert lines[first + 3:first + 5] == ["let end_0 = time[length(time)-1]", "print end_0"]
+    assert lines[first + 5] == "alter @ik0[pulse] = [ 0 0 1e-10 1e-12 1e-12 1e-12 1 ]"
     assert "alter @ik1[pulse] = [ 0 0.0001 2e-10 1e-12 1e-12 1e-12 1 ]" in lines
     assert lines.index("meas tran e0_base when v(out)=0.35 rise=1") < first
 

@@ -288,18 +288,19 @@ def _pulse(index, at, amplitude):
 
 
 def control(kicks, stop, edge, name, step):
-    """Control lines: the unkicked run, written whole, then one run a kick, each with the edge's crossings."""
+    """Control lines: the unkicked run, written whole, then one run a kick, each with the edge's crossings
+    and the last time that it reached."""
     def measures(tag):
         lines = []
         for index, (expression, rising, _) in enumerate(edge):
             lines.append(f"meas tran e{index}_{tag} when {expression} {'rise' if rising else 'fall'}=1")
-        return lines
+        return lines + [f"let end_{tag} = time[length(time)-1]", f"print end_{tag}"]
 
     run = f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"
-    lines = [".control", "set num_threads=1", "echo run base", run] + measures("base")
+    lines = [".control", "set num_threads=1", run] + measures("base")
     lines += ["set filetype=binary", f"write {name}.raw"]
     for index, (_, at, charge) in enumerate(kicks):
-        lines += [_pulse(index, at, charge / (2 * KICK_EDGE)), f"echo run {index}", run] + measures(str(index))
+        lines += [_pulse(index, at, charge / (2 * KICK_EDGE)), run] + measures(str(index))
         lines.append(_pulse(index, at, 0.0))
     lines += ["rusage time traniter tranpoints", ".endc"]
     return "\n".join(lines)
@@ -324,26 +325,23 @@ def edge_times(log, edge, count, skip=()):
     return total("base"), np.array([total(str(k)) for k in range(count)]), last
 
 
-def runs_of(log):
-    """The log's text of each run, by its tag (base or the kick's index)."""
-    runs, tag = {}, None
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] == "run":
-            tag = words[1]
-            runs[tag] = []
-        elif tag is not None:
-            runs[tag].append(line)
-    return {tag: "\n".join(lines) for tag, lines in runs.items()}
-
-
-def stopped_runs(log):
-    """Tags of the runs that stopped with a time step too small. Any other error in any run fails."""
-    runs = runs_of(log)
-    stopped = {tag for tag, text in runs.items() if "timestep too small" in text.lower()}
-    for tag, text in runs.items():
-        if tag not in stopped and (match := spice.FATAL.search(text)):
-            raise BenchError(f"ngspice run {tag}: '{match.group(0).strip()}'")
+def stopped_runs(log, count, stop):
+    """Tags of the runs (base or the kick's index) that ended before the stop time. ngspice writes the
+    reasons to its error stream, apart from the results, so the lines that a stopped run leaves are taken
+    out, and any other error fails."""
+    stopped = set()
+    for tag in ["base"] + [str(k) for k in range(count)]:
+        ends = re.findall(rf"(?m)^end_{tag}\s*=\s*([-+0-9.eE]+)", log)
+        if len(ends) != 1:
+            raise BenchError(f"run {tag} printed {len(ends)} end times, not one")
+        if float(ends[0]) < stop * (1 - 1e-9):
+            stopped.add(tag)
+    leftovers = [r"timestep too small", r"simulation\(s\) aborted"]
+    leftovers += [rf"error: measure\s+e\d+_{tag}\b.*out of interval" for tag in stopped]
+    rest = "\n".join(line for line in log.splitlines()
+                     if not stopped or not any(re.search(pattern, line, re.I) for pattern in leftovers))
+    if match := spice.FATAL.search(rest):
+        raise BenchError(f"ngspice: '{match.group(0).strip()}'")
     return stopped
 
 
@@ -524,13 +522,15 @@ def _run_chunk(corner, folder, path, kicks, name, stop, start=(), steps=STEPS):
     folder = Path(folder)
     try:
         log = spice.run(_deck(path, kicks, name, stop, steps[0], start), folder, name)
-        stopped = set()
     except BenchError:
         log_file = folder / f"{name}.log"
         log = log_file.read_text() if log_file.is_file() else ""
-        stopped = stopped_runs(log) if "run base" in log else set()
-        if not stopped or len(steps) == 1:
+        if "end_base" not in log:
             raise
+    stopped = stopped_runs(log, len(kicks), stop)
+    if stopped:
+        if len(steps) == 1:
+            raise BenchError(f"{len(stopped)} runs of {name} stopped with a time step too small at the finest limit")
         if "base" in stopped:
             spice.progress(f"edge noise: {name} stopped unkicked with a time step too small, running again "
                            f"at {steps[1] * 1e12:g} ps")
