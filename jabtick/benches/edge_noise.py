@@ -25,7 +25,7 @@ KICK_EDGE = 1e-12
 GRID = 1e-12
 
 # A 5 ps step limit moves the reference path's edge by 0.1 ps against a 2.5 ps limit at code 127, and its
-# runs cost 40% less. A chunk that stops with a time step too small runs again at the finer limits.
+# runs cost 40% less. A run that stops with a time step too small runs again at the next finer limit.
 STEPS = (5e-12, 2.5e-12, 1e-12)
 
 # Kick offsets in units of the node's 20 to 80% transition time around its crossing, never narrower than
@@ -73,8 +73,8 @@ class Device:
 @dataclasses.dataclass(frozen=True)
 class Node:
     """A kicked net and the charge of each kick (C). The kicks fall at OFFSETS transition times around the
-    net's own crossing, or around that of follows for a switch plate that does not move, and tail more fall
-    evenly from there to the next crossing of the path."""
+    net's own crossing, or around that of follows for a net that does not move, in the direction given by
+    rising, and tail more fall evenly from there to the next crossing of the path."""
     net: str
     charge: float
     rising: bool
@@ -449,7 +449,7 @@ def divider_path(corner):
                                  ["div", "ck", "div_r", "vdd", "vss"], "divider_retime")
     devices += deck_devices(text, "pfd_divider_input")
     nodes = (Node("xretime.ckb", 3e-18, False), Node("xretime.ckt", 3e-18, True),
-             Node("xretime.m", 3e-18, True, "xretime.ckt"), Node("xretime.mb", 3e-18, False, "xretime.ckt"),
+             Node("xretime.m", 3e-18, True, "xretime.ckt"), Node("xretime.mb", 3e-18, True, "xretime.ckt"),
              Node("xretime.s1", 3e-18, False, "xretime.qb"), Node("xretime.s2", 3e-18, False, "xretime.qb"),
              Node("xretime.k3", 3e-18, False, "xretime.qb"), Node("xretime.k4", 3e-18, False, "xretime.qb"),
              Node("xretime.qb", 3e-18, False), Node("div_r", 5e-18, True), Node("divb", 3e-18, False))
