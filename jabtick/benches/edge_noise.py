@@ -24,9 +24,14 @@ FREQUENCIES = device_noise.decade_grid(1e4, 1e10, 1)
 KICK_EDGE = 1e-12
 GRID = 1e-12
 
-# A 5 ps step limit moves the reference path's edge by 0.1 ps against a 2.5 ps limit at code 127, and its
-# runs cost 40% less. A run that stops with a time step too small runs again at the next finer limit.
-STEPS = (5e-12, 2.5e-12, 1e-12)
+# The step governor holds the step to the fine limit while a governed net lies between SHARE and 1 - SHARE
+# of the supply, and to COARSE elsewhere. At code 64 and tt, kicks on na, nb, xb and x0 moved the edge
+# within 6% of their shifts at a 0.5 ps limit throughout, at the cost of a 2.5 ps limit throughout, which
+# was 12% off on xb and x0. A 5 ps limit throughout gave shifts 33% off on na and three of 24 kicks
+# 0.7 ps off. A run that stops with a time step too small runs again at the next finer limit.
+STEPS = (1e-12, 0.5e-12)
+COARSE = 5e-12
+SHARE = 0.1
 
 # Kick offsets in units of the node's 20 to 80% transition time around its crossing, never narrower than
 # MIN_WIDTH, and the kicks of one ngspice run
@@ -96,6 +101,7 @@ class EdgePath:
     start: float
     limit: float
     aliases: tuple = ()
+    governed: tuple = ()
 
 
 # Parsing the netlist
@@ -287,7 +293,7 @@ def _pulse(index, at, amplitude):
     return f"alter @ik{index}[pulse] = [ 0 {amplitude:.6g} {at:.6g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} 1 ]"
 
 
-def control(kicks, stop, edge, name, step):
+def control(kicks, stop, edge, name, step, limit=None):
     """Control lines: the unkicked run, written whole, then one run a kick, each with the edge's crossings
     and the last time that it reached."""
     def measures(tag):
@@ -296,7 +302,7 @@ def control(kicks, stop, edge, name, step):
             lines.append(f"meas tran e{index}_{tag} when {expression} {'rise' if rising else 'fall'}=1")
         return lines + [f"let end_{tag} = time[length(time)-1]", f"print end_{tag}"]
 
-    run = f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"
+    run = f"tran {step:.3g} {stop:.6g} 0 {limit or step:.3g}"
     lines = [".control", "set num_threads=1", run] + measures("base")
     lines += ["set filetype=binary", f"write {name}.raw"]
     for index, (_, at, charge) in enumerate(kicks):
@@ -412,7 +418,9 @@ def reference_path(corner, code):
         nodes.append(Node(f"xdtc.x{stage}", 2e-17, False, tail=1 if stage != "d" else 0))
     nodes += [Node("ref_d", 1e-17, True), Node("refb", 3e-18, False)]
     edge = ((f"v(refb)={corner.vdd / 2:.6g}", False, 1),)
-    return EdgePath("reference", text, tuple(nodes), tuple(devices), edge, 0.1e-9, 3.9e-9, tuple(aliases))
+    governed = ("ref", "xdtc.x0", "xdtc.xa", "xdtc.xb", "xdtc.xc", "xdtc.xd", "ref_d")
+    return EdgePath("reference", text, tuple(nodes), tuple(devices), edge, 0.1e-9, 3.9e-9, tuple(aliases),
+                    governed)
 
 
 def divider_deck(corner):
@@ -455,7 +463,8 @@ def divider_path(corner):
              Node("xretime.qb", 3e-18, False), Node("div_r", 5e-18, True), Node("divb", 3e-18, False))
     start = 100e-12 + 1 / CLOCK
     edge = ((f"v(divb)={corner.vdd / 2:.6g}", False, 1),)
-    return EdgePath("divider", text, nodes, tuple(devices), edge, start, start + 1e-9)
+    governed = ("ck", "xretime.ckb", "xretime.ckt", "xretime.s2", "xretime.qb", "div_r", "divb")
+    return EdgePath("divider", text, nodes, tuple(devices), edge, start, start + 1e-9, (), governed)
 
 
 def bbpd_deck(corner, trim=BBPD_TRIM):
@@ -499,15 +508,31 @@ def bbpd_path(corner, trim=BBPD_TRIM):
               Node("xbbpd.replica2", 3e-17, False, "xbbpd.dn"), Node("xbbpd.dp", 1e-17, True)]
     aliases += [("xbbpd.replica1", "xbbpd.replica2"), ("xbbpd.replica0", "xbbpd.dn"), ("xbbpd.replica3", "xbbpd.dn")]
     edge = (("v(xbbpd.dp)=v(xbbpd.dn)", True, 1), (f"v(xbbpd.clkp)={corner.vdd / 2:.6g}", True, -1))
-    return EdgePath("bbpd", text, tuple(nodes), tuple(devices), edge, 0.1e-9, 1e-9, tuple(aliases))
+    governed = ("clk", "xbbpd.clkn", "xbbpd.clkp", "xbbpd.dly1", "xbbpd.dly2", "xbbpd.dn", "xbbpd.dp")
+    return EdgePath("bbpd", text, tuple(nodes), tuple(devices), edge, 0.1e-9, 1e-9, tuple(aliases), governed)
 
 
 # Running the kicks
 
+def governor(path, step):
+    """Lines that bound the time step to step while a governed net of the path moves, and to COARSE
+    elsewhere."""
+    if not path.governed:
+        return ""
+    nets = list(path.governed) + [path.governed[-1]] * (7 - len(path.governed))
+    shares = " ".join(f"share{index}={SHARE:g}" for index in range(1, 8))
+    return (f".control\npre_osdi {spice.GOVERNOR.stem}.osdi\n.endc\n"
+            f"ngovernor {' '.join(nets)} vss step_governor_model\n"
+            f".model step_governor_model step_governor supply={{vdd}} fine={step:.6g} coarse={COARSE:.6g} "
+            f"{shares}\n")
+
+
 def _deck(path, kicks, name, stop, step, start=()):
     nodeset = "".join(f".nodeset v({net})={value:.9g}\n" for net, value in start)
-    return (f"{path.deck}\n{_kick_sources(kicks)}\n{nodeset}{control(kicks, stop, path.edge, name, step)}\n"
-            ".end\n")
+    limit = COARSE if path.governed else step
+    title, _, body = path.deck.partition("\n")
+    return (f"{title}\n{governor(path, step)}{body}\n{_kick_sources(kicks)}\n{nodeset}"
+            f"{control(kicks, stop, path.edge, name, step, limit)}\n.end\n")
 
 
 def nodesets(waves):
@@ -516,10 +541,10 @@ def nodesets(waves):
             if name.startswith("v(") and "#" not in name]
 
 
-def _run_chunk(corner, folder, path, kicks, name, stop, start=(), steps=STEPS):
+def _run_chunk(corner, folder, path, kicks, name, stop, start=(), steps=None):
     """Shifts of the edge for a chunk of kicks in one ngspice process, its unkicked edge and last crossing.
     Runs that stop with a time step too small run again as a chunk of their own at the next finer limit."""
-    folder = Path(folder)
+    folder, steps = Path(folder), steps or STEPS
     try:
         log = spice.run(_deck(path, kicks, name, stop, steps[0], start), folder, name)
     except BenchError:
@@ -648,6 +673,8 @@ def path_noise(corner, folder, path):
     """Device terms of one path, and the shifts and sensitivities of its nodes, which are also written to
     the folder as a table."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.compile_governor(folder)
     waves, _, last = probe(corner, folder, path)
     times = plan(path, waves, corner.vdd, last)
     count = sum(len(value) for value in times.values())
