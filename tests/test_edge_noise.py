@@ -227,6 +227,19 @@ def test_control_kicks_one_source_at_a_time_with_its_charge():
     assert lines.index("meas tran e0_base when v(out)=0.35 rise=1") < first
 
 
+def test_governor_senses_the_fast_nets_and_pads_its_inputs():
+    path = edge_noise.EdgePath("p", "* title\nR1 a 0 1", (), (), (), 0.0, 1e-9, (), ("a", "b"))
+    lines = edge_noise.governor(path, 1e-12).splitlines()
+    assert "ngovernor a b b b b b b vss step_governor_model" in lines
+    assert "fine=1e-12 coarse=5e-12" in lines[-1] and "share7=0.1" in lines[-1]
+    deck = edge_noise._deck(path, [], "run", 1e-9, 1e-12)
+    assert deck.startswith("* title\n.control\npre_osdi step_governor.osdi")
+    assert "tran 1e-12 1e-09 0 5e-12" in deck
+    bare = edge_noise.EdgePath("p", "* title\nR1 a 0 1", (), (), (), 0.0, 1e-9)
+    assert edge_noise.governor(bare, 1e-12) == ""
+    assert "tran 1e-12 1e-09 0 1e-12" in edge_noise._deck(bare, [], "run", 1e-9, 1e-12)
+
+
 def test_kick_times_sit_on_the_grid_after_the_start():
     time, value = ramp(100e-12, True)
     node = edge_noise.Node("n", 1e-16, True)
