@@ -34,10 +34,13 @@ COARSE = 5e-12
 SHARE = 0.1
 
 # Kick offsets in units of the node's 20 to 80% transition time around its crossing, never narrower than
-# MIN_WIDTH, and the kicks of one ngspice run
+# MIN_WIDTH, and the kicks of one ngspice run. A held node on a large load keeps a kick for hundreds of ps
+# before its edge, so it takes kicks from three transition times ahead. A node driven hard, such as an
+# inverter output, drops a kick within a few ps, and a switch plate matters only while its node moves.
 OFFSETS = (-3.0, -2.0, -1.25, -0.6, 0.0, 0.6, 1.25)
+NEAR = (-1.25, -0.6, 0.0, 0.6, 1.25)
 MIN_WIDTH = 5e-12
-CHUNK = 24
+CHUNK = 52
 
 # Kicks start CLEAR after the input edge starts, off the corners of its source. A node still sensitive at
 # its first kick, such as one held at a rail by an on device, keeps that sensitivity back in time with
@@ -77,7 +80,7 @@ class Device:
 
 @dataclasses.dataclass(frozen=True)
 class Node:
-    """A kicked net and the charge of each kick (C). The kicks fall at OFFSETS transition times around the
+    """A kicked net and the charge of each kick (C). The kicks fall at offsets transition times around the
     net's own crossing, or around that of follows for a net that does not move, in the direction given by
     rising, and tail more fall evenly from there to the next crossing of the path."""
     net: str
@@ -85,6 +88,7 @@ class Node:
     rising: bool
     follows: str = ""
     tail: int = 0
+    offsets: tuple = OFFSETS
 
 
 @dataclasses.dataclass(frozen=True)
@@ -260,7 +264,7 @@ def kick_times(node, waves, vdd, start, following):
     wave = waves[f"v({node.follows or node.net})"]
     cross = crossing(waves["time"], wave, vdd / 2, node.rising, start)
     width = max(transition(waves["time"], wave, vdd, node.rising, start), MIN_WIDTH)
-    times = cross + width * np.array(OFFSETS)
+    times = cross + width * np.array(node.offsets)
     if node.tail and following > times[-1] + width:
         times = np.concatenate([times, np.linspace(times[-1], following, node.tail + 1)[1:]])
     return np.unique(on_grid(np.maximum(times, start + CLEAR)))
@@ -405,17 +409,17 @@ def reference_path(corner, code):
     # Kick the switch plate of the largest bit that is on at each loaded node, and give its sensitivity to
     # the other plates that are on there. The bits have equal RC, so a kick drains from every plate that is
     # on in the same time. The plate of a bit that is off floats and passes its kick to the node whole.
-    nodes, aliases = [Node("xdtc.x0", 2e-17, False, tail=1)], []
+    nodes, aliases = [Node("xdtc.x0", 2e-17, False, tail=1, offsets=NEAR)], []
     for stage in "abcd":
         node = f"xdtc.n{stage}"
         plates = [bit for bit in range(BITS) if any(d.drain == f"xdtc.m{stage}{bit}" for d in devices)]
         on = [bit for bit in plates if bits[bit]]
         nodes.append(Node(node, 5e-16, True))
         if on:
-            nodes.append(Node(f"xdtc.m{stage}{max(on)}", 2e-16, True, node))
+            nodes.append(Node(f"xdtc.m{stage}{max(on)}", 2e-16, True, node, offsets=NEAR))
         aliases += [(f"xdtc.m{stage}{bit}", f"xdtc.m{stage}{max(on)}" if bits[bit] else node)
                     for bit in plates if not (on and bit == max(on))]
-        nodes.append(Node(f"xdtc.x{stage}", 2e-17, False, tail=1 if stage != "d" else 0))
+        nodes.append(Node(f"xdtc.x{stage}", 2e-17, False, tail=1 if stage != "d" else 0, offsets=NEAR))
     nodes += [Node("ref_d", 1e-17, True), Node("refb", 3e-18, False)]
     edge = ((f"v(refb)={corner.vdd / 2:.6g}", False, 1),)
     governed = ("ref", "xdtc.x0", "xdtc.xa", "xdtc.xb", "xdtc.xc", "xdtc.xd", "ref_d")
@@ -456,8 +460,10 @@ def divider_path(corner):
     devices = subcircuit_devices(corner.netlist.read_text(), "jt_retime", "xretime",
                                  ["div", "ck", "div_r", "vdd", "vss"], "divider_retime")
     devices += deck_devices(text, "pfd_divider_input")
+    # The master is closed when the edge comes. Kicks on its mb moved the edge by under 3 fs at tt, as little
+    # as the runs' numerical noise, so mb takes none.
     nodes = (Node("xretime.ckb", 3e-18, False), Node("xretime.ckt", 3e-18, True),
-             Node("xretime.m", 3e-18, True, "xretime.ckt"), Node("xretime.mb", 3e-18, True, "xretime.ckt"),
+             Node("xretime.m", 3e-18, True, "xretime.ckt"),
              Node("xretime.s1", 3e-18, False, "xretime.qb"), Node("xretime.s2", 3e-18, False, "xretime.qb"),
              Node("xretime.k3", 3e-18, False, "xretime.qb"), Node("xretime.k4", 3e-18, False, "xretime.qb"),
              Node("xretime.qb", 3e-18, False), Node("div_r", 5e-18, True), Node("divb", 3e-18, False))
@@ -669,12 +675,17 @@ def _check_shifts(path, found):
                              f"over the {MAX_SHIFT * 1e12:g} ps of the linear range")
 
 
-def path_noise(corner, folder, path):
-    """Device terms of one path, and the shifts and sensitivities of its nodes, which are also written to
-    the folder as a table."""
+def _prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.compile_governor(folder)
+    return folder
+
+
+def path_noise(corner, folder, path):
+    """Device terms of one path, and the shifts and sensitivities of its nodes, which are also written to
+    the folder as a table."""
+    folder = _prepare(folder)
     waves, _, last = probe(corner, folder, path)
     times = plan(path, waves, corner.vdd, last)
     count = sum(len(value) for value in times.values())
@@ -730,7 +741,7 @@ def measure(corner, folder, code):
 def check_linearity(corner, folder, path, ratio=2.0):
     """Largest departure from proportion of the shifts at ratio times the kick charges, against the largest
     shift, over the path's kicks."""
-    folder = Path(folder)
+    folder = _prepare(folder)
     waves, _, last = probe(corner, folder, path)
     times = plan(path, waves, corner.vdd, last)
     start = nodesets(waves)
