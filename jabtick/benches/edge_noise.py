@@ -40,7 +40,10 @@ SHARE = 0.1
 OFFSETS = (-3.0, -2.0, -1.25, -0.6, 0.0, 0.6, 1.25)
 NEAR = (-1.25, -0.6, 0.0, 0.6, 1.25)
 MIN_WIDTH = 5e-12
-CHUNK = 52
+
+# Every kick source of a chunk sets breakpoints in every run of it, so a run of a chunk of 52 took twice the
+# time points of a run alone. Chunks of 6 to 10 cost a fifth less CPU than chunks of 52 at code 127 and tt.
+CHUNK = 8
 
 # Kicks start CLEAR after the input edge starts, off the corners of its source. A node still sensitive at
 # its first kick, such as one held at a rail by an on device, keeps that sensitivity back in time with
