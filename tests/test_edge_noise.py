@@ -180,6 +180,13 @@ def test_stopped_runs_are_skipped_and_others_kept():
     assert np.isnan(kicked[0]) and kicked[1] - base == pytest.approx(2e-13)
 
 
+def test_a_stopped_unkicked_run_leaves_no_analysis_behind():
+    log = ("end_base = 3.0e-11\ndoAnalyses: TRAN:  Timestep too small; time = 3.012e-11\n"
+           "tran simulation(s) aborted\nError: measure  e0_base  when(WHEN) : out of interval\n"
+           "Error: incomplete or empty netlist\n       or no \".plot\", \".print\", or \".fourier\" lines\n")
+    assert edge_noise.stopped_runs(log, 0, 1e-9) == {"base"}
+
+
 def test_another_error_or_a_missing_end_fails():
     log = "e0_base = 1e-09\nend_base = 1.2e-09\nend_0 = 1.2e-09\nError: measure  e0_0  when(WHEN) : out of interval\n"
     with pytest.raises(BenchError, match="Error"):

@@ -350,6 +350,8 @@ def stopped_runs(log, count, stop):
         if float(ends[0]) < stop * (1 - 1e-9):
             stopped.add(tag)
     leftovers = [r"timestep too small", r"simulation\(s\) aborted"]
+    if "base" in stopped:
+        leftovers += [r"incomplete or empty netlist", r"no \"\.plot\", \"\.print\""]
     leftovers += [rf"error: measure\s+e\d+_{tag}\b.*out of interval" for tag in stopped]
     rest = "\n".join(line for line in log.splitlines()
                      if not stopped or not any(re.search(pattern, line, re.I) for pattern in leftovers))
@@ -493,6 +495,8 @@ def bbpd_deck(corner, trim=BBPD_TRIM):
                   f"Nload_pfd_{net}_p pfd_{net} {net} vdd_load vdd_load pmos_lvt L=20n nfin=2",
                   f"Cw_pfd_{net} pfd_{net} vss {{cwire}}"]
     lines += ["xbbpd clk d os0 os1 os2 os3 q vdd vss jt_bbpd",
+              "* start the decision latch from q low, since at ff its operating point balances at mid-rail",
+              f".nodeset v(q)=0 v(xbbpd.qb)={corner.vdd:.6g}",
               "Nload_q_n q_load q vss vss nmos_lvt L=20n nfin=2",
               "Nload_q_p q_load q vdd_load vdd_load pmos_lvt L=20n nfin=2", "Cw_q_load q_load vss {cwire}"]
     return "\n".join(lines)
