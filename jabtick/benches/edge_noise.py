@@ -495,8 +495,9 @@ def bbpd_deck(corner, trim=BBPD_TRIM):
                   f"Nload_pfd_{net}_p pfd_{net} {net} vdd_load vdd_load pmos_lvt L=20n nfin=2",
                   f"Cw_pfd_{net} pfd_{net} vss {{cwire}}"]
     lines += ["xbbpd clk d os0 os1 os2 os3 q vdd vss jt_bbpd",
-              "* start the decision latch from q low, since at ff its operating point balances at mid-rail",
-              f".nodeset v(q)=0 v(xbbpd.qb)={corner.vdd:.6g}",
+              "* hold the decision latch at q low for the operating point, which otherwise balances at mid-rail",
+              "* at ff, where a nodeset alone leaves it",
+              f".ic v(q)=0 v(xbbpd.qb)={corner.vdd:.6g}",
               "Nload_q_n q_load q vss vss nmos_lvt L=20n nfin=2",
               "Nload_q_p q_load q vdd_load vdd_load pmos_lvt L=20n nfin=2", "Cw_q_load q_load vss {cwire}"]
     return "\n".join(lines)
