@@ -60,6 +60,10 @@ BASE_SPREAD = 2e-12
 # A kick that moves an edge by more than MAX_SHIFT is outside the linear range
 MAX_SHIFT = 3e-12
 
+# Kicked runs end MARGIN after the unkicked edge's last crossing. At ff the BBPD's runs stopped with a time
+# step too small 28 ps after its crossings, at a 1 ps and a 0.5 ps limit alike, as its latch decided.
+MARGIN = 20e-12
+
 # The divider deck clocks the flop near the top of the oscillator's range, on the 1 ps grid
 CLOCK = 6.25e9
 
@@ -612,7 +616,7 @@ def sensitivity_of(corner, folder, path, times, last, start=(), scale=1.0):
     waveforms that share the kicks' breakpoints. Chunks of kicks run side by side."""
     kicks = [(node.net, float(at), node.charge * scale) for node in path.nodes for at in times[node.net]]
     chunks = [kicks[first:first + CHUNK] for first in range(0, len(kicks), CHUNK)]
-    stop = float(on_grid(last + 60e-12))
+    stop = float(on_grid(last + MARGIN))
     names = [f"{path.name}_kick{index:02d}" + ("" if scale == 1 else f"_x{scale:g}") for index in range(len(chunks))]
     with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
         futures = [pool.submit(_run_chunk, corner, folder, path, chunk, name, stop, start)
