@@ -513,18 +513,20 @@ def bbpd_path(corner, trim=BBPD_TRIM):
     text = bbpd_deck(corner, trim)
     devices = subcircuit_devices(corner.netlist.read_text(), "jt_bbpd", "xbbpd",
                                  ["clk", "d", "os0", "os1", "os2", "os3", "q", "vdd", "vss"], "bbpd")
-    nodes = [Node("xbbpd.clkn", 3e-17, False, tail=1)]
-    on = [bit for bit in range(4) if (trim >> bit) & 1]
-    if on:
-        nodes.append(Node(f"xbbpd.trim{max(on)}", 3e-17, False, "xbbpd.clkn"))
-    aliases = [(f"xbbpd.trim{bit}", f"xbbpd.trim{max(on)}" if (trim >> bit) & 1 else "xbbpd.clkn")
-               for bit in range(4) if not (on and bit == max(on))]
-
-    # The replica holds bits 1 and 2 on, as at trim code 6
-    nodes += [Node("xbbpd.clkp", 1e-17, True), Node("xbbpd.dly1", 5e-18, False, tail=1),
-              Node("xbbpd.dly2", 5e-18, True, tail=2), Node("xbbpd.dn", 3e-17, False, tail=1),
-              Node("xbbpd.replica2", 3e-17, False, "xbbpd.dn"), Node("xbbpd.dp", 1e-17, True)]
-    aliases += [("xbbpd.replica1", "xbbpd.replica2"), ("xbbpd.replica0", "xbbpd.dn"), ("xbbpd.replica3", "xbbpd.dn")]
+    # The trim and replica plates hang on falling nodes, which push the plate of a bit that is off below vss
+    # and turn its switch on during the edge, so the largest bit that is on and the largest that is off
+    # are kicked for all the bits of their kind. The replica holds bits 1 and 2 on, as at trim code 6.
+    nodes, aliases = [Node("xbbpd.clkn", 3e-17, False, tail=1)], []
+    for node, plate, bits in (("xbbpd.clkn", "xbbpd.trim", trim), ("xbbpd.dn", "xbbpd.replica", 6)):
+        if node == "xbbpd.dn":
+            nodes += [Node("xbbpd.clkp", 1e-17, True), Node("xbbpd.dly1", 5e-18, False, tail=1),
+                      Node("xbbpd.dly2", 5e-18, True, tail=2), Node("xbbpd.dn", 3e-17, False, tail=1)]
+        for state in (1, 0):
+            kind = [bit for bit in range(4) if (bits >> bit) & 1 == state]
+            if kind:
+                nodes.append(Node(f"{plate}{max(kind)}", 3e-17, False, node))
+                aliases += [(f"{plate}{bit}", f"{plate}{max(kind)}") for bit in kind if bit != max(kind)]
+    nodes.append(Node("xbbpd.dp", 1e-17, True))
     edge = (("v(xbbpd.dp)=v(xbbpd.dn)", True, 1), (f"v(xbbpd.clkp)={corner.vdd / 2:.6g}", True, -1))
     governed = ("clk", "xbbpd.clkn", "xbbpd.clkp", "xbbpd.dly1", "xbbpd.dly2", "xbbpd.dn", "xbbpd.dp")
     return EdgePath("bbpd", text, tuple(nodes), tuple(devices), edge, 0.1e-9, 1e-9, tuple(aliases), governed)
