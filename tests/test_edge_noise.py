@@ -274,6 +274,19 @@ def test_reference_path_gives_switch_plates_their_sensitivity(tmp_path):
     assert {device.group for device in path.devices} == {"reference_path", "pfd_reference_input"}
 
 
+def test_bbpd_path_kicks_an_on_and_an_off_plate_of_each_kind(tmp_path):
+    text = (Path(__file__).resolve().parent.parent / "spice" / "jt_bbpd.sp").read_text()
+    (tmp_path / "cells.spice").write_text(text)
+    place = Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 0.15e-15, 0.01, tmp_path, tmp_path / "h", tmp_path / "cells.spice")
+    path = edge_noise.bbpd_path(place, trim=0b0101)
+    nets = [node.net for node in path.nodes]
+    assert {"xbbpd.trim2", "xbbpd.trim3", "xbbpd.replica2", "xbbpd.replica3"} <= set(nets)
+    aliases = dict(path.aliases)
+    assert aliases == {"xbbpd.trim0": "xbbpd.trim2", "xbbpd.trim1": "xbbpd.trim3",
+                       "xbbpd.replica1": "xbbpd.replica2", "xbbpd.replica0": "xbbpd.replica3"}
+    assert [sign for _, _, sign in path.edge] == [1, -1]
+
+
 # Device terms and sources
 
 def test_device_terms_use_source_minus_drain(tmp_path, monkeypatch):
