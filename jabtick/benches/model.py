@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from jabtick import model, spice
-from jabtick.benches import bbpd, cp, dtc, pump_noise, vco, vco_noise
+from jabtick.benches import bbpd, cp, dtc, edge_noise, pump_noise, vco, vco_noise
 from jabtick.corner import BenchError, from_environment
 from jabtick.logic import seq
 from jabtick.model import noise as noise_of
@@ -47,6 +47,10 @@ MARGIN_TOLERANCE = 5.0
 
 # Device noise at the ends of the range, the loop bench's 25.8 standing for the top
 NOISE_N_F = (20.0, 25.8)
+
+# The DTC's code sweeps about 0 to 80 in lock at the top of the range, and its edge noise grows with the
+# code (233, 327 and 371 fs at codes 0, 64 and 127 at tt), so code 64 stands for the codes that the loop uses.
+NOISE_DTC_CODE = 64
 JITTER_BAND = (10e3, 125e6)
 PHASE_NOISE_FILE = "phase_noise.csv"
 
@@ -490,6 +494,10 @@ def noise_sources(corner, folder, blocks, n_f_values=NOISE_N_F, timer=None):
     with timer.part("pump reset overlap"):
         duty = pump_noise.measure_duty(corner, folder / "pump_duty")
     spice.progress(f"pump: reset overlap {duty * cp.PERIOD * 1e12:.1f} ps in lock")
+    with timer.part(f"edge noise with the DTC at code {NOISE_DTC_CODE}"):
+        edges, detector = edge_noise.measure(corner, folder / "edge_noise", NOISE_DTC_CODE)
+    spice.progress(f"detector: {detector * 1e15:.0f} fs rms of input-referred time noise, which acts on the "
+                   "calibration and not on the loop's phase")
     found = {}
     for n_f in n_f_values:
         choice = choose(blocks, n_f)
@@ -500,7 +508,7 @@ def noise_sources(corner, folder, blocks, n_f_values=NOISE_N_F, timer=None):
             pump = pump_noise.measure(corner, folder / f"pump_noise_{n_f:g}", choice.trim, duty)
         spice.progress(f"N.f {n_f:g}: oscillator L(1 MHz) {oscillator.level('total', 1e6):.1f} dBc/Hz at "
                        f"{oscillator.frequency / 1e9:.4f} GHz")
-        found[n_f] = (choice, pump + list(oscillator.sources))
+        found[n_f] = (choice, list(edges) + pump + list(oscillator.sources))
     return found
 
 
