@@ -312,3 +312,24 @@ Loop preset's DTC fit moved by the DTC's memory at ss
 
 Charge table read lower early in its deck
    The model bench's charge tables at nine offsets took 142 s of CPU at tt for two trims. With five offsets (-10 to +10 ps) a table took 32 s instead of 62 s at tt, trim 4, under the same load, but the charge at -3 ps read 1.6% lower (0.1262 against 0.1282 fC), and the same at five offsets from -6 to +6 ps. Cause: the charge of a cycle depends on its place in the deck, and -3 ps now comes two cycles earlier. Kept: bandwidth_mhz moved by -0.7 to -0.8% at tt and ss and by +0.2% at ff, and phase_margin_deg by less than 0.1 deg (model bench on the blocks of the CI run of 2026-12-21).
+
+Device-noise benches
+--------------------
+
+Kick taken as a step
+   A charge kick written as a pulse with zero width took ngspice's default width, the stop time, and became a step, so the edge sensitivities came out many times too large. Fix: every kick is a trapezoid with a 1 ps top.
+
+Kicked runs off at a 5 ps step
+   The edge-noise runs at a 5 ps step limit throughout gave edge shifts up to a third off, three of 24 kicks 0.7 ps off, and stops at the static ``ref`` node. Fix: the step governor holds 1 ps while a path's fast nets move and 5 ps elsewhere, and a run that stops runs again at 0.5 ps.
+
+Kick breakpoints doubled the time points
+   Every kick source adds breakpoints to every run that holds it, so chunks of 52 kicks doubled the time points. Fix: the kicks run in chunks of 8, which cost a fifth less.
+
+Detector latch at mid-rail at ff
+   At ff the operating point left the BBPD's output latch at mid-rail, a nodeset did not move it, and every kicked run stopped. Fix: an ``.ic`` holds ``q`` low, and the runs end 20 ps after the edge, because at ff they stopped with a time step too small as the latch decided 28 ps after the crossings.
+
+Kick on a source corner
+   A kick that started exactly on the corner of the clock source's edge gave one shift of the wrong sign at three times the charge. Fix: the kicks start 5 ps after the input edge.
+
+Ring stopped at its first time point in the ISF run
+   At tt the unkicked ISF run of band 19 at 0.397 VDD stopped at its first time point with ``tap`` of the output buffer unresolved (model bench, commit 689c5ca), as the vco bench did at slow-cold. Fix: when either run of the pair stops there, both run again from the second ring start, so the kicked and unkicked runs keep one start.
