@@ -1,0 +1,259 @@
+"""Reference spur bench."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jabtick.benches import spur
+from jabtick.corner import BenchError
+
+CELLS = """* two cells
+.subckt jt_pfd ref div up dn vdd vss
+N1 refb ref vss vss nmos_lvt L=20n nfin=2 $ input
+N2 refb ref vdd vdd pmos_lvt L=20n
++ nfin=2
+R1 vdd vbias {455k*rscale}
+.ends jt_pfd
+.subckt jt_cp up dn out vdd vss
+.param big=37p
+N1 out up vss vss nmos_lvt L=480n nfin=25
+C1 out vss {big*cscale}
+.ends jt_cp
+.subckt jt_nested a vss
+X1 a vss jt_pfd
+.ends jt_nested
+"""
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+
+
+def copies_of(seed, cells=("jt_pfd", "jt_cp")):
+    return spur.mismatched(CELLS, cells, seed, 0.01)
+
+
+# threshold offsets
+
+def test_one_seed_gives_the_same_offsets_twice():
+    first, second = copies_of(3), copies_of(3)
+    assert first[0] == second[0]
+    assert np.array_equal(first[1]["jt_cp"], second[1]["jt_cp"])
+
+
+def test_two_seeds_give_different_offsets():
+    assert not np.array_equal(copies_of(3)[1]["jt_pfd"], copies_of(4)[1]["jt_pfd"])
+
+
+def test_offsets_have_the_corner_sigma():
+    draws = spur.device_offsets(4000, 11, 0.01)
+    assert np.std(draws) == pytest.approx(0.01, rel=0.05)
+    assert abs(np.mean(draws)) < 1e-3
+
+
+def test_no_seed_gives_no_offset():
+    text, offsets = copies_of(None)
+    assert not np.any(offsets["jt_pfd"]) and not np.any(offsets["jt_cp"])
+    assert text.count("delvtrand=0.000000e+00") == 3
+
+
+def test_a_bad_sigma_raises():
+    with pytest.raises(BenchError):
+        spur.device_offsets(3, 1, 0.0)
+
+
+# mismatched copies
+
+def test_every_device_line_takes_its_own_offset():
+    text, offsets = copies_of(5)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt jt_pfd_mc ref div up dn vdd vss"
+    devices = [line for line in lines if line.lower().startswith("n")]
+    assert len(devices) == 3 and offsets["jt_pfd"].size == 2 and offsets["jt_cp"].size == 1
+    assert devices[1] == f"N2 refb ref vdd vdd pmos_lvt L=20n nfin=2 delvtrand={offsets['jt_pfd'][1]:.6e}"
+    assert devices[2].endswith(f"delvtrand={offsets['jt_cp'][0]:.6e}")
+    assert "R1 vdd vbias {455k*rscale}" in lines and ".param big=37p" in lines
+    assert ".ends jt_cp_mc" in lines
+
+
+def test_instance_line_parses():
+    text, _ = copies_of(5)
+    for line in text.splitlines():
+        if line.lower().startswith("n"):
+            assert re.fullmatch(r"N\d+( \w+){4} [np]mos_lvt L=\d+n nfin=\d+ delvtrand=-?\d\.\d{6}e[-+]\d\d", line)
+
+
+def test_a_missing_cell_raises():
+    with pytest.raises(BenchError, match="jt_bbpd"):
+        copies_of(1, ("jt_pfd", "jt_bbpd"))
+
+
+def test_a_nested_cell_raises():
+    with pytest.raises(BenchError, match="jt_pfd"):
+        copies_of(1, ("jt_nested",))
+
+
+def test_a_device_with_an_offset_raises():
+    with pytest.raises(BenchError, match="already"):
+        spur.mismatched(CELLS.replace("nfin=25", "nfin=25 delvtrand=0.01"), ("jt_cp",), 1, 0.01)
+
+
+def test_copies_go_before_the_end_and_instances_turn_to_them():
+    deck = "* title\nXpfd ref div up dn vdd 0 jt_pfd\nXcp up dn out vdd 0 jt_cp\n.tran 1p 1n\n.end\n"
+    text = spur.with_copies(deck, ".subckt jt_pfd_mc a\n.ends\n", ("jt_pfd", "jt_cp"))
+    assert "Xpfd ref div up dn vdd 0 jt_pfd_mc\n" in text and "Xcp up dn out vdd 0 jt_cp_mc\n" in text
+    assert text.index(".subckt jt_pfd_mc") < text.index("\n.end\n")
+
+
+def test_a_deck_without_the_instance_raises():
+    with pytest.raises(BenchError, match="jt_bbpd"):
+        spur.renamed("* title\nXpfd ref div up dn vdd 0 jt_pfd\n.end\n", "jt_bbpd")
+
+
+def test_delvtrand_moves_the_current_as_a_threshold_shift_would(tmp_path):
+    """A 10 mV offset moves the current as 10 mV of gate drive does, so DELVTRAND is in volts, and a
+    positive offset lowers the threshold of either flavour."""
+    models = KIT / "ngspice" / "7nm_TT.pm"
+    osdi = KIT / "osdi" / "bsimcmg.osdi"
+    deck = f"""* delvtrand against gate drive
+.include {models}
+Vd d 0 0.7
+Vg g 0 0.35
+Vhigh high 0 0.36
+Vlow low 0 0.34
+N1 d g 0 0 nmos_lvt L=20n nfin=2
+N2 d g 0 0 nmos_lvt L=20n nfin=2 delvtrand=0.01
+N3 d high 0 0 nmos_lvt L=20n nfin=2
+N4 d g 0 0 nmos_lvt L=20n nfin=2 delvtrand=-0.01
+N5 d low 0 0 nmos_lvt L=20n nfin=2
+Vs s 0 0.7
+N6 0 g s s pmos_lvt L=20n nfin=2
+N7 0 g s s pmos_lvt L=20n nfin=2 delvtrand=0.01
+N8 0 low s s pmos_lvt L=20n nfin=2
+.control
+pre_osdi {osdi}
+op
+print @n1[ids] @n2[ids] @n3[ids] @n4[ids] @n5[ids] @n6[ids] @n7[ids] @n8[ids]
+.endc
+.end
+"""
+    (tmp_path / "delvtrand.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "delvtrand.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(re.findall(r"@(n\d)\[ids\] = ([-+0-9.eE]+)", done.stdout))
+    assert len(found) == 8, done.stdout + done.stderr
+    current = {name: abs(float(value)) for name, value in found.items()}
+    print(f"nmos {current['n1'] * 1e6:.2f} uA, +10 mV offset {current['n2'] * 1e6:.2f}, +10 mV gate "
+          f"{current['n3'] * 1e6:.2f}; pmos {current['n6'] * 1e6:.2f}, +10 mV offset {current['n7'] * 1e6:.2f}")
+    assert current["n2"] == pytest.approx(current["n3"], rel=0.03)
+    assert current["n4"] == pytest.approx(current["n5"], rel=0.03)
+    assert current["n7"] == pytest.approx(current["n8"], rel=0.03)
+    assert current["n2"] > 1.08 * current["n1"] and current["n7"] > 1.08 * current["n6"]
+
+
+# ripple and spur
+
+def test_harmonics_of_a_known_ripple_with_drift():
+    period = spur.PERIOD
+    time = np.linspace(0, 3 * period, 30001)
+    ripple = 0.3 + 20e-6 * np.cos(2 * np.pi * time / period + 0.4) + 5e-6 * np.sin(6 * np.pi * time / period)
+    ripple += 1e-6 * time / period
+    amplitudes, drift = spur.harmonics(time, ripple, 0.5 * period, 2)
+    assert amplitudes == pytest.approx([20e-6, 0, 5e-6, 0, 0], abs=2e-8)
+    assert drift == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_harmonics_outside_the_run_or_garbled_raise():
+    time = np.linspace(0, 2 * spur.PERIOD, 2001)
+    with pytest.raises(BenchError):
+        spur.harmonics(time, np.zeros_like(time), 0.5 * spur.PERIOD, 2)
+    garbled = np.zeros_like(time)
+    garbled[7] = np.nan
+    with pytest.raises(BenchError):
+        spur.harmonics(time, garbled, 0.0, 1)
+    with pytest.raises(BenchError):
+        spur.harmonics(time, np.zeros(5), 0.0, 1)
+
+
+def test_spur_of_a_known_ripple():
+    # 1 mV at 250 MHz on 5 GHz/V is a 5 MHz peak deviation, beta 0.02, a sideband of beta / 2
+    spurs = spur.spurs_dbc([1e-3, 1e-3], -5e9)
+    assert spurs == pytest.approx([-40.0, -40.0 - 20 * np.log10(2)], abs=1e-9)
+    assert spur.spurs_dbc([1e-3], 5e9)[0] == pytest.approx(-40.0, abs=1e-9)
+
+
+def test_spur_without_gain_or_ripple_raises():
+    with pytest.raises(BenchError):
+        spur.spurs_dbc([1e-3], 0.0)
+    with pytest.raises(BenchError):
+        spur.spurs_dbc([], 5e9)
+    with pytest.raises(BenchError):
+        spur.spurs_dbc([np.nan], 5e9)
+
+
+# detector trim
+
+def test_straddle_needs_code_0_late_and_code_15_early():
+    assert spur.straddles(False, True)
+    assert not spur.straddles(True, False)
+    assert not spur.straddles(True, True)
+    assert not spur.straddles(False, False)
+
+
+def test_trim_margin_takes_the_nearer_end_in_either_order():
+    assert spur.trim_margin(2e-12, -10e-12, 6e-12) == pytest.approx(4e-12)
+    assert spur.trim_margin(2e-12, 6e-12, -10e-12) == pytest.approx(4e-12)
+    assert spur.trim_margin(-8e-12, -10e-12, 6e-12) == pytest.approx(2e-12)
+    assert spur.trim_margin(9e-12, -10e-12, 6e-12) == pytest.approx(-3e-12)
+    with pytest.raises(BenchError):
+        spur.trim_margin(np.nan, -10e-12, 6e-12)
+
+
+def test_bench_trim_takes_the_highest_trim_with_its_band():
+    high_gain = {"kvco": -5.2e9, "vctrl": 0.36}
+    low_gain = {"kvco": -3.6e9, "vctrl": 0.34}
+    trim, vctrl, trims = spur.bench_trim({"lock": high_gain, "low": low_gain})
+    assert trim == max(trims.values()) == trims["N.f 20"] and vctrl == 0.34
+    trim, vctrl, trims = spur.bench_trim({"lock": low_gain, "low": high_gain})
+    assert trim == max(trims.values()) == trims["N.f 26"] and vctrl == 0.34
+
+
+# balance search
+
+def test_cycle_charges_weigh_both_filter_nodes():
+    time = np.linspace(0, 2 * spur.PERIOD, 201)
+    zero = 0.3 + 1e-6 * time / spur.PERIOD
+    vctrl = 0.3 + 2e-6 * time / spur.PERIOD
+    charges = spur.cycle_charges(time, vctrl, zero, [0.0, spur.PERIOD, 2 * spur.PERIOD], 37e-12, 1.5e-12)
+    assert charges == pytest.approx([40e-18, 40e-18], rel=1e-9)
+    with pytest.raises(BenchError):
+        spur.cycle_charges(time, vctrl, zero, [0.0, 3 * spur.PERIOD], 37e-12, 1.5e-12)
+
+
+def test_secant_finds_the_zero_of_a_falling_charge():
+    # 35 aC a ps falling through zero at +1.5 ps
+    points = [(0.0, 52.5e-18), (4e-12, -87.5e-18)]
+    assert spur.next_offset(points) == pytest.approx(1.5e-12, rel=1e-9)
+    assert spur.next_offset(points[::-1]) == pytest.approx(1.5e-12, rel=1e-9)
+
+
+def test_secant_takes_the_two_smallest_charges():
+    points = [(0.0, 52.5e-18), (4e-12, -87.5e-18), (1.4e-12, 3.5e-18)]
+    assert spur.next_offset(points) == pytest.approx(1.5e-12, rel=1e-9)
+
+
+def test_secant_extrapolates_when_both_charges_have_one_sign():
+    assert spur.next_offset([(0.0, 140e-18), (4e-12, 70e-18)]) == pytest.approx(8e-12, rel=1e-9)
+
+
+def test_a_rising_or_flat_charge_raises():
+    with pytest.raises(BenchError, match="does not fall"):
+        spur.next_offset([(0.0, -52.5e-18), (4e-12, 87.5e-18)])
+    with pytest.raises(BenchError, match="does not fall"):
+        spur.next_offset([(0.0, 50e-18), (4e-12, 50e-18)])
+
+
+def test_a_balance_beyond_the_search_limit_raises():
+    with pytest.raises(BenchError, match="beyond"):
+        spur.next_offset([(0.0, 1e-15), (4e-12, 0.995e-15)])
