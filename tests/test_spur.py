@@ -257,3 +257,10 @@ def test_a_rising_or_flat_charge_raises():
 def test_a_balance_beyond_the_search_limit_raises():
     with pytest.raises(BenchError, match="beyond"):
         spur.next_offset([(0.0, 1e-15), (4e-12, 0.995e-15)])
+
+
+def test_secant_keeps_the_zero_bracketed():
+    # a flat stretch between 4 and 4.67 ps sends the secant of the two smallest charges past the zero
+    points = [(0.0, 159.4e-18), (4e-12, 22.9e-18), (4.67e-12, 19.0e-18), (7.94e-12, -77.4e-18)]
+    assert spur.next_offset(points) == pytest.approx(4.67e-12 + 19.0 / 96.4 * 3.27e-12, rel=1e-6)
+    assert spur.next_offset(points[::-1]) == pytest.approx(4.67e-12 + 19.0 / 96.4 * 3.27e-12, rel=1e-6)

@@ -36,7 +36,7 @@ SEARCH_OFFSETS = (0.0, 4e-12)
 SEARCH_CYCLES = 1
 SEARCH_LIMIT = 0.5e-9
 RESIDUAL = 10e-18
-ATTEMPTS = 3
+ATTEMPTS = 4
 
 # Detector: halvings of the bbpd bench's 96 ps bracket, 3 ps in the end
 BISECT_STEPS = 5
@@ -229,10 +229,17 @@ def lock_figures(corner, table, edges, offset, capacitors, warmup):
 
 
 def next_offset(points):
-    """The offset at which the net charge a cycle crosses zero, by the secant through the two points
-    (offset, charge) of smallest charge. A flat or rising pair fails, because the charge must fall as the
+    """The offset at which the net charge a cycle crosses zero, from points (offset, charge): interpolated
+    between the nearest points on either side of zero where there are such, else by the secant through
+    the two points of smallest charge. A flat or rising pair fails, because the charge must fall as the
     divider comes later."""
-    (first, q1), (second, q2) = sorted(points, key=lambda point: abs(point[1]))[:2]
+    early = [point for point in points if point[1] > 0]
+    late = [point for point in points if point[1] < 0]
+    if early and late:
+        pair = [max(early), min(late)]
+    else:
+        pair = sorted(points, key=lambda point: abs(point[1]))[:2]
+    (first, q1), (second, q2) = pair
     if first == second or not (q2 - q1) / (second - first) < 0:
         raise BenchError(f"the charge a cycle is {q1 * 1e18:+.1f} aC at {first * 1e12:+.2f} ps and "
                          f"{q2 * 1e18:+.1f} aC at {second * 1e12:+.2f} ps, so it does not fall as the divider comes later")
