@@ -61,8 +61,10 @@ Rtick tick 0 1k
 * A shunt on every node lets ngspice start and step at ff, as in the pump's charge bench
 .option rshunt=1e12
 
-* filter nodes start at the lock point
-.ic v(vctrl)={vstart} v(xlf.zero)={vstart}
+* filter nodes and the pump's dummy node start at the lock point
+* From the operating point alone the dummy node sat at 6 mV at ss with one mismatch seed, and took
+* some ten cycles to reach out, where its buffer holds it in lock.
+.ic v(vctrl)={vstart} v(xlf.zero)={vstart} v(xcp.dum)={vstart}
 
 .tran {tstep} {tstop} 0 {tmax}
 .control
