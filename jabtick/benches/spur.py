@@ -28,10 +28,9 @@ RING_LOAD = 85.0
 # Gain sweep of the two bands, at the five levels of the vco bench's gain bands
 GAIN_STEP = 0.1
 
-# Balance search: the first cycle at each search offset, then lock runs at the secant's
-# offset until the net charge a cycle is within RESIDUAL. The charge falls by about 35 aC a ps at trim 5,
-# and a charge q a cycle alone puts about q / (pi C2) on harmonic 1 of vctrl, 2 uV at 10 aC.
-# The detector and pump remember about one cycle, so the short runs' charge is within 4 aC of a lock run's.
+# Balance search: the first cycle at each search offset, then lock runs until the net charge a cycle is
+# within RESIDUAL. The charge falls by about 35 aC a ps at trim 5, and a charge q a cycle alone puts about
+# q / (pi C2) on harmonic 1 of vctrl, 2 uV at 10 aC.
 SEARCH_OFFSETS = (0.0, 4e-12)
 SEARCH_CYCLES = 1
 SEARCH_LIMIT = 0.5e-9
@@ -250,20 +249,27 @@ def next_offset(points):
 
 
 def lock(corner, folder, copies, trim, vstart, capacitors):
-    """Figures of the lock run at the pump's balance point, found by secant steps from short lock runs at
-    SEARCH_OFFSETS, and the offsets and charges of every run."""
-    jobs, points = [], []
+    """Figures of the lock run at the pump's balance point, and the offsets and charges of the lock runs.
+
+    Short runs at SEARCH_OFFSETS give the first offset and the slope of the charge. The first cycle
+    carries the start of the pump's dummy node, so later offsets come from the lock runs alone, by one
+    step along that slope and then from the lock runs' own points.
+    """
+    jobs, search = [], []
     for number, offset in enumerate(SEARCH_OFFSETS):
         deck, edges = lock_deck(corner, copies, trim, vstart, offset, SEARCH_CYCLES)
         jobs.append((deck, Path(folder) / f"search{number}", "spur"))
     spice.run_many(jobs, minutes=10)
     for offset, (_, run_folder, _) in zip(SEARCH_OFFSETS, jobs):
         table = spice.read_table(run_folder / "spur.txt", 5)
-        points.append((offset, lock_figures(corner, table, edges, offset, capacitors, SEARCH_CYCLES - 1)["charge"]))
+        search.append((offset, lock_figures(corner, table, edges, offset, capacitors, SEARCH_CYCLES - 1)["charge"]))
+    offset = next_offset(search)
+    (first, q1), (second, q2) = search
+    slope = (q2 - q1) / (second - first)
 
-    # Lock runs at the secant's offset until the charge a cycle is within RESIDUAL
+    # Lock runs until the charge a cycle is within RESIDUAL
+    points = []
     for attempt in range(ATTEMPTS):
-        offset = next_offset(points)
         deck, edges = lock_deck(corner, copies, trim, vstart, offset, WARMUP + READ)
         run_folder = Path(folder) / f"lock{attempt}"
         spice.run(deck, run_folder, "spur", minutes=20)
@@ -271,7 +277,8 @@ def lock(corner, folder, copies, trim, vstart, capacitors):
         points.append((offset, found["charge"]))
         if abs(found["charge"]) <= RESIDUAL:
             break
-    found.update(balance=offset, points=points)
+        offset = next_offset(points) if len(points) > 1 else offset - found["charge"] / slope
+    found.update(balance=points[-1][0], points=search + points)
     if abs(found["change"]) > PERIODIC_DB:
         raise BenchError(f"vctrl is not periodic: its largest harmonic moved {found['change']:+.2f} dB in the last cycle")
     return found
