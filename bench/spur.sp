@@ -61,10 +61,12 @@ Rtick tick 0 1k
 * A shunt on every node lets ngspice start and step at ff, as in the pump's charge bench
 .option rshunt=1e12
 
-* filter nodes and the pump's dummy node start at the lock point
-* From the operating point alone the dummy node sat at 6 mV at ss with one mismatch seed, and took
-* some ten cycles to reach out, where its buffer holds it in lock.
-.ic v(vctrl)={vstart} v(xlf.zero)={vstart} v(xcp.dum)={vstart}
+* filter nodes start at the lock point, and the pump's dummy node near it
+* The dummy node has two operating points with the pump idle. At ss with one mismatch seed the
+* solver took the one at 6 mV, from which the node took some ten cycles to reach out. The nodeset
+* leads it to the one near out, where the node sits in lock.
+.ic v(vctrl)={vstart} v(xlf.zero)={vstart}
+.nodeset v(xcp.dum)={vstart}
 
 .tran {tstep} {tstop} 0 {tmax}
 .control
