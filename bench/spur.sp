@@ -58,8 +58,9 @@ Cw_vring vring 0 {cwire}
 * step control
 Rtick tick 0 1k
 
-* A shunt on every node lets ngspice start and step at ff, as in the pump's charge bench
-.option rshunt=1e12
+* A shunt on every node lets ngspice find the operating point at ff. At 10 Gohm the shunt on vctrl
+* draws about 0.1 aC a cycle. With 1 Tohm the operating point failed at ff with mismatch seed 1.
+.option rshunt=1e10
 
 * filter nodes start at the lock point, and the pump's dummy node near it
 * The dummy node has two operating points with the pump idle. At ss with one mismatch seed the
