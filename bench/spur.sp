@@ -58,9 +58,11 @@ Cw_vring vring 0 {cwire}
 * step control
 Rtick tick 0 1k
 
-* A shunt on every node lets ngspice find the operating point at ff. At 10 Gohm the shunt on vctrl
-* draws about 0.1 aC a cycle. With 1 Tohm the operating point failed at ff with mismatch seed 1.
-.option rshunt=1e10
+* A shunt on every node lets ngspice start and step at ff, as in the pump's charge bench. The
+* shunts on vctrl and the filter's zero node draw about 3 aC a cycle, which the lock takes up like
+* leakage. With 1 Tohm the operating point failed at ff with mismatch seed 1, and with 10 Gohm
+* the first step failed at ff with no mismatch.
+.option rshunt=1e9
 
 * filter nodes start at the lock point, and the pump's dummy node near it
 * The dummy node has two operating points with the pump idle. At ss with one mismatch seed the
