@@ -37,8 +37,10 @@ SEARCH_LIMIT = 0.5e-9
 RESIDUAL = 10e-18
 ATTEMPTS = 4
 
-# Detector: halvings of the bbpd bench's 96 ps bracket, 3 ps in the end
+# Detector: halvings of the bbpd bench's 96 ps bracket, 3 ps in the end. A 1 Tohm shunt on every node
+# carries the mismatched detector past a time step too small at ff, which seed 1 met 0.35 ns into a probe.
 BISECT_STEPS = 5
+PROBE_SHUNT = ".options rshunt=1e12\n"
 
 # Lock run: started at the lock voltage, vctrl repeats from the second cycle on when the net charge is
 # nil, and two cycles are read after two. A drift over the read cycles is taken out as a straight line.
@@ -290,6 +292,8 @@ def probe(corner, folder, copies, name, offset, code):
     bbpd bench."""
     for attempt, stop in enumerate(bbpd.STOPS):
         deck = with_copies(bbpd.deck(corner, offset=offset, code=code, prime=1, stop=stop), copies, CELLS[2:])
+        title, body = deck.split("\n", 1)
+        deck = f"{title}\n{PROBE_SHUNT}{body}"
         try:
             return bbpd.decision(spice.run(deck, folder, name), corner.vdd, 1)
         except BenchError:
@@ -330,8 +334,8 @@ def seed_run(corner, folder, netlist, seed, trim, vstart, capacitors):
     folder = Path(folder) / f"seed_{label}"
     copies, offsets = mismatched(netlist, CELLS, seed, corner.vtsigma)
     found = lock(corner, folder / "lock", copies, trim, vstart, capacitors)
-    decisions = Prober(corner, folder / "bbpd", copies, (0, bbpd.CODES - 1))([(0, found["balance"]),
-                                                                              (1, found["balance"])])
+    decisions = Prober(corner, folder / "balance", copies, (0, bbpd.CODES - 1))([(0, found["balance"]),
+                                                                                 (1, found["balance"])])
     points = decision_points(corner, folder / "bbpd", copies)
     found.update(decisions=decisions, bbpd_points=points, offsets=offsets, label=label)
     return found
