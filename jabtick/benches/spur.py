@@ -37,10 +37,11 @@ SEARCH_LIMIT = 0.5e-9
 RESIDUAL = 10e-18
 ATTEMPTS = 4
 
-# Detector: halvings of the bbpd bench's 96 ps bracket, 3 ps in the end. A 1 Tohm shunt on every node
-# carries the mismatched detector past a time step too small at ff, which seed 1 met 0.35 ns into a probe.
+# Detector: halvings of the bbpd bench's 96 ps bracket, 3 ps in the end. At ff some mismatched detectors
+# stop with a time step too small 0.35 ns into a probe, whatever the stop time. Each seed that met it ran
+# in one of these forms (shunt on every node, tmax, gmin), and none ran in all of them.
 BISECT_STEPS = 5
-PROBE_SHUNT = ".options rshunt=1e12\n"
+PROBE_FORMS = ((None, bbpd.TMAX, None), (None, 20e-12, None), (1e12, bbpd.TMAX, None), (1e12, bbpd.TMAX, 1e-15))
 
 # Lock run: started at the lock voltage, vctrl repeats from the second cycle on when the net charge is
 # nil, and two cycles are read after two. A drift over the read cycles is taken out as a straight line.
@@ -288,18 +289,23 @@ def lock(corner, folder, copies, trim, vstart, capacitors):
 
 def probe(corner, folder, copies, name, offset, code):
     """Run one detector probe with d at the offset and q primed high, and return its (pin offset, q high).
-    A probe that ngspice ends one tiny step short of its stop runs again with the stop moved, as in the
-    bbpd bench."""
-    for attempt, stop in enumerate(bbpd.STOPS):
-        deck = with_copies(bbpd.deck(corner, offset=offset, code=code, prime=1, stop=stop), copies, CELLS[2:])
+    A probe that stops with a time step too small runs again in the next of PROBE_FORMS."""
+    for attempt, (shunt, tmax, gmin) in enumerate(PROBE_FORMS):
+        deck = with_copies(bbpd.deck(corner, offset=offset, code=code, prime=1), copies, CELLS[2:])
+        deck, count = re.subn(r"(?m)^(\.param outbuf=.*\s)tmax=\S+", rf"\g<1>tmax={tmax:.4g}", deck)
+        if count != 1:
+            raise BenchError("the bbpd deck has no tmax on its parameter line")
         title, body = deck.split("\n", 1)
-        deck = f"{title}\n{PROBE_SHUNT}{body}"
+        options = (f" rshunt={shunt:g}" if shunt else "") + (f" gmin={gmin:g}" if gmin else "")
+        deck = f"{title}\n.options{options}\n{body}" if options else deck
         try:
             return bbpd.decision(spice.run(deck, folder, name), corner.vdd, 1)
         except BenchError:
             log = Path(folder) / f"{name}.log"
-            if attempt + 1 == len(bbpd.STOPS) or not log.is_file() or "timestep too small" not in log.read_text().lower():
+            if attempt + 1 == len(PROBE_FORMS) or not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
+            spice.progress(f"{corner.name}: {name} stopped with a time step too small, running it in form "
+                           f"{attempt + 2} of {len(PROBE_FORMS)}")
 
 
 class Prober:
