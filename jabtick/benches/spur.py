@@ -48,6 +48,10 @@ PROBE_FORMS = ((None, bbpd.TMAX, None), (None, 20e-12, None), (1e12, bbpd.TMAX, 
 WARMUP = 2
 READ = 2
 PERIODIC_DB = 0.5
+COLUMNS = 6
+
+# The dummy buffer holds its node within about 7 mV of out in lock (ss, seed 5)
+DUMMY_LIMIT = 30e-3
 
 
 # Mismatch
@@ -220,6 +224,10 @@ def lock_figures(corner, table, edges, offset, capacitors, warmup):
                          f"from the sources' {offset * 1e12:+.2f} ps")
     read = edges.size - warmup
     start = edges[warmup] - cp.LEAD
+    dummy = float(np.interp(start, time, table[:, 6]) - np.interp(start, time, table[:, 1]))
+    if abs(dummy) > DUMMY_LIMIT:
+        raise BenchError(f"the pump's dummy node sits {dummy * 1e3:+.0f} mV from vctrl after {warmup} cycles, "
+                         f"so the pump is not in its lock state")
     starts = start + PERIOD * np.arange(read + 1)
     charge = float(np.mean(cycle_charges(time, table[:, 1], table[:, 2], starts, *capacitors)))
     ripple, drift = harmonics(time, table[:, 1], start, read)
@@ -264,7 +272,7 @@ def lock(corner, folder, copies, trim, vstart, capacitors):
         jobs.append((deck, Path(folder) / f"search{number}", "spur"))
     spice.run_many(jobs, minutes=10)
     for offset, (_, run_folder, _) in zip(SEARCH_OFFSETS, jobs):
-        table = spice.read_table(run_folder / "spur.txt", 5)
+        table = spice.read_table(run_folder / "spur.txt", COLUMNS)
         search.append((offset, lock_figures(corner, table, edges, offset, capacitors, SEARCH_CYCLES - 1)["charge"]))
     offset = next_offset(search)
     (first, q1), (second, q2) = search
@@ -276,7 +284,7 @@ def lock(corner, folder, copies, trim, vstart, capacitors):
         deck, edges = lock_deck(corner, copies, trim, vstart, offset, WARMUP + READ)
         run_folder = Path(folder) / f"lock{attempt}"
         spice.run(deck, run_folder, "spur", minutes=20)
-        found = lock_figures(corner, spice.read_table(run_folder / "spur.txt", 5), edges, offset, capacitors, WARMUP)
+        found = lock_figures(corner, spice.read_table(run_folder / "spur.txt", COLUMNS), edges, offset, capacitors, WARMUP)
         points.append((offset, found["charge"]))
         if abs(found["charge"]) <= RESIDUAL:
             break
