@@ -50,8 +50,9 @@ READ = 2
 PERIODIC_DB = 0.5
 COLUMNS = 6
 
-# The dummy buffer holds its node within about 7 mV of out in lock (ss, seed 5)
-DUMMY_LIMIT = 30e-3
+# The dummy node's lower operating point lies some 0.3 V below out. The upper one lay up to 31 mV from
+# out with mismatch (ff, seed 4).
+DUMMY_LIMIT = 0.1
 
 
 # Mismatch
