@@ -45,6 +45,9 @@ PROBE_FORMS = ((None, bbpd.TMAX, None), (None, 20e-12, None), (1e12, bbpd.TMAX, 
 
 # Lock run: started at the lock voltage, vctrl repeats from the second cycle on when the net charge is
 # nil, and two cycles are read after two. A drift over the read cycles is taken out as a straight line.
+# The steps are the pump charge bench's (1 ps at the edges, 10 ps elsewhere), which leave a 14 uV line at
+# 1 GHz in the ripple. A 2 ps tmax with 0.5 ps at the edges took it to 0.5 uV and harmonic 1 from 1.83 to
+# 1.85 uV (tt, no mismatch) for 2.5 times the CPU, so the figure errs high by up to 6 dB where k = 4 is worst.
 WARMUP = 2
 READ = 2
 PERIODIC_DB = 0.5
