@@ -29,7 +29,7 @@ The corners are those of the locked limits:
      - -40 C
      - 0.8
 
-Every local net carries 0.15 fF of wire load (``cwire``). No mismatch run has been made yet, and the crossings of the specification's ranges (slow and cold, fast and hot at low supply) have been run only by hand on the detector (see `Bang-bang detector`_).
+Every local net carries 0.15 fF of wire load (``cwire``). The spur bench draws a 10 mV threshold offset for every device of the detector, pump and bang-bang detector over fixed seeds (see `Reference spur`_). The block benches also run at the crossings of the corner ranges (see `Crossings`_), and every bench runs again with the wire load doubled (see `Doubled wire load`_).
 
 Closed loop
 -----------
@@ -465,7 +465,7 @@ Three benches need a second start in some of these cases. At slow-cold the vco b
 Loop model
 ----------
 
-The loop model (``jabtick.model``, described in ``doc/model.rst``) runs the loop edge by edge, one reference cycle at a time, in numba. It takes the blocks that the model bench measures at its corner through the corner's netlists: every band that the sequencer's choice reads at 0.4 and 0.6 VDD and the fine tuning curve of each chosen band, the DTC's 128-code table, the pump's currents and its charge per cycle against the phase offset at each chosen trim, the detector's decision point and trim step, and R, C1 and C2 from the filter's admittance. The logic's arithmetic is the RTL's own through the Python twins in ``jabtick.logic``. Noise enters at the plan's budget values until the device-noise benches exist, and every figure made with it says so.
+The loop model (``jabtick.model``, described in ``doc/model.rst``) runs the loop edge by edge, one reference cycle at a time, in numba. It takes the blocks that the model bench measures at its corner through the corner's netlists: every band that the sequencer's choice reads at 0.4 and 0.6 VDD and the fine tuning curve of each chosen band, the DTC's 128-code table, the pump's currents and its charge per cycle against the phase offset at each chosen trim, the detector's decision point and trim step, and R, C1 and C2 from the filter's admittance. The logic's arithmetic is the RTL's own through the Python twins in ``jabtick.logic``. Noise enters from the model bench's own device-noise benches at its corner (see `Jitter and phase noise`_).
 
 Bandwidth is the unity-gain frequency of the sampled open loop at the model's lock point after the pump trim that the sequencer's twin chooses. A small phase modulation in the time-domain model checks it, and the bench fails when the two differ by more than 10% or 5 degrees.
 
@@ -511,6 +511,151 @@ The trim rule's constant K = 823 keeps the chosen trims at 4 to 6 over the corne
      -
 
 ``make bench-model`` runs the same loop in numba and in plain Python side by side. On 2026-12-20, on a loaded machine, numba ran 259,793 reference cycles per CPU second and plain Python 2,546, a ratio of 102, with identical edges.
+
+Jitter and phase noise
+----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter and phase-noise figure here is an estimate from simulated sensitivities and device noise. The model bench measures each source at its own corner and lock point and hands it to the loop model as a spectrum, white plus flicker, at one of two places:
+
+- The oscillator. One transient of ``jt_vco`` at the chosen band and the lock point's control voltage puts 2 fC charge kicks on each ring node, on ``vring`` and on the band-bank nodes, and the edges' shifts against the same run without kicks give each node's impulse sensitivity function (ISF). Every ring, header and band-bank device is then held at its terminal voltages at 32 phases of the cycle, and ``.noise`` gives its drain current noise, split into white and 1/f parts. White noise is weighted by the square of the device's ISF over the cycle and flicker noise by the square of its mean (``jabtick.benches.vco_noise``). Twice the kick charge moved each node's ISF rms by under 0.4% at tt, and at tt the ring's white part lies 2.7 dB above Hajimiri's estimate at the same power.
+- The PFD. The reference path (the DTC at code 64 and the detector's input inverter) and the retimed divider edge are kicked in the same way near their crossings, which gives each edge's sensitivity in seconds per coulomb, and the devices' noise along the edge gives its jitter (``jabtick.benches.edge_noise``). The pump's noise comes from ``.noise`` of ``jt_cp`` with both switches on, which reaches the filter only during the reset overlap of each cycle, and with both off (``jabtick.benches.pump_noise``). The filter resistor's 4kTR is referred to the PFD through the pump's gain and carries the R-C1 zero, below which it falls as f^2.
+
+The loop model shapes a PFD source by G / (1 + G) and the oscillator's phase by 1 / (1 + G), with G the sampled open-loop gain at the sequencer's band and trim, and integrates from 10 kHz to 125 MHz (``jabtick.model.noise``). The row is judged at N.f 20.0 and 25.8. The jitter counts random device noise alone. The DTC's residual after the LMS is deterministic and is judged by the fractional-spur row, and the output buffer's own noise is not included.
+
+.. list-table:: model bench, integrated jitter from 10 kHz to 125 MHz (signoff sim of the model bench at commit c0d1ba3)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Jitter at N.f 20 (ps rms)
+     - 0.75
+     - 0.86
+     - 0.66
+     - at most 5 (stretch 4)
+   * - Jitter at N.f 25.8 (ps rms)
+     - 0.66
+     - 0.81
+     - 0.56
+     - at most 5 (stretch 4)
+   * - Oscillator L(1 MHz) at N.f 25.8 (dBc/Hz)
+     - -96.3
+     - -93.4
+     - -99.0
+     -
+
+.. list-table:: model bench, sources at N.f 25.8 and their share of the jitter's square (signoff sim of the model bench at commit c0d1ba3)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - reference path
+     - 327 fs an edge, 1.9%
+     - 676 fs an edge, 5.1%
+     - 147 fs an edge, 0.5%
+   * - pfd reference input
+     - 39 fs an edge, 0.0%
+     - 79 fs an edge, 0.1%
+     - 25 fs an edge, 0.0%
+   * - divider retime
+     - 119 fs an edge, 0.2%
+     - 200 fs an edge, 0.4%
+     - 76 fs an edge, 0.1%
+   * - pfd divider input
+     - 45 fs an edge, 0.0%
+     - 76 fs an edge, 0.1%
+     - 31 fs an edge, 0.0%
+   * - pump on
+     - 493 fs an edge, 3.9%
+     - 572 fs an edge, 3.4%
+     - 422 fs an edge, 4.2%
+   * - pump off
+     - 1 fs an edge, 0.0%
+     - 4 fs an edge, 0.0%
+     - 1 fs an edge, 0.0%
+   * - filter resistor
+     - 2284 fs an edge, 70.2%
+     - 2490 fs an edge, 56.9%
+     - 2118 fs an edge, 79.2%
+   * - vco ring white
+     - -98.5 dBc/Hz at 1 MHz, 17.6%
+     - -94.9 dBc/Hz at 1 MHz, 27.2%
+     - -101.8 dBc/Hz at 1 MHz, 11.5%
+   * - vco ring flicker
+     - -102.6 dBc/Hz at 1 MHz, 2.0%
+     - -101.9 dBc/Hz at 1 MHz, 1.7%
+     - -103.9 dBc/Hz at 1 MHz, 1.9%
+   * - vco header
+     - -105.7 dBc/Hz at 1 MHz, 2.8%
+     - -102.9 dBc/Hz at 1 MHz, 3.8%
+     - -108.3 dBc/Hz at 1 MHz, 1.9%
+   * - vco band bank
+     - -109.8 dBc/Hz at 1 MHz, 1.3%
+     - -107.9 dBc/Hz at 1 MHz, 1.3%
+     - -114.7 dBc/Hz at 1 MHz, 0.6%
+
+A PFD source is given as the rms jitter an edge of its white part, and the filter resistor's as its white level above the R-C1 zero. The filter resistor dominates at every corner. Its noise is set by R and the pump current, and a larger current with a smaller R would lower it, at the cost of the pump's compliance and the loop's trim range. The detector's own input-referred noise, 279, 516, 151 fs rms at tt, ss and ff, acts on the calibration and not on the loop's phase.
+
+.. figure:: plots/phase_noise.png
+
+   Output phase noise by source at tt, N.f 25.8, from the model bench's device-noise estimates (signoff sim of the model bench at commit c0d1ba3).
+
+Reference spur
+--------------
+
+The spur bench (``jabtick.benches.spur``) puts the detector and pump as transistors in lock into the loop filter, with ``vctrl`` loaded by a copy of the oscillator's header and its always-on device. The divider edge sits at the offset where the pump's net charge a cycle is zero, found on the lock deck itself for each seed, at the highest trim that the sequencer can choose at N.f 20.0, 25.8 and 26.0. The ripple of ``vctrl`` at 250 MHz to 1.25 GHz becomes FM sidebands through the larger oscillator gain of the 6.45 GHz and 5.0 GHz bands, measured in the same bench, and the worst harmonic sets the figure. Every device of ``jt_pfd``, ``jt_cp`` and ``jt_bbpd`` gets a threshold offset drawn from N(0, 10 mV) by seed (``DELVTRAND``, seeds 1 to 6, and a run with none). With the same seeds the bench checks that codes 0 and 15 of the detector's offset trim decide on either side of the pump's balance point (project row ``mismatch_trim_span``).
+
+.. list-table:: spur bench over seeds none and 1 to 6 (signoff sim of the spur bench at commit b2c28a8, which checked the trim without printing a count)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Worst reference spur (dBc)
+     - -88.5
+     - -86.1
+     - -84.3
+     - at most -35
+   * - Oscillator gain taken (GHz/V)
+     - 5.20
+     - 4.46
+     - 5.12
+     -
+   * - Pump balance point over the seeds (ps)
+     - -1.8 to +6.1
+     - -0.3 to +6.1
+     - -9.8 to +7.7
+     -
+   * - Detector decision at code 0 (ps)
+     - -10.5 to -7.5
+     - -19.5 to -13.5
+     - -7.5 to -4.5
+     -
+   * - Detector decision at code 15 (ps)
+     - +13.5 to +19.5
+     - +22.5 to +31.5
+     - +7.5 to +10.5
+     -
+   * - Seeds whose trim misses the balance
+     - 0
+     - 0
+     - 1 (seed 6)
+     - 0
+
+The bench's vdd is ideal. Its detector, pump and filter draw at most 3.9 uA at 250 MHz from vdd, and the oscillator pushes 13 to 15 MHz per mV of vdd, so a supply impedance of about 150 ohm at 250 MHz would bring that line to -35 dBc. No figure of the specification states the supply impedance, and the finding stays open. The 1 GHz line is partly an artefact of the bench's time step (14 uV against 0.5 uV at a step four times finer, by hand at tt with no mismatch), so where it sets the figure the figure is up to about 6 dB pessimistic.
+
+Doubled wire load
+-----------------
+
+On ASAP7 no analog block is drawn, so the layout step is the wire load: every bench and the model run again with 0.3 fF on every local net instead of 0.15 fF, and the table gives each row's figure and margin at both loads. Sign-off stays at the locked 0.15 fF. You run it with ``make wire``, which writes the table from the logs of ``signoff sim``.
+
+.. include:: wire.rst
 
 Logic
 -----

@@ -92,7 +92,7 @@ def read_phase_noise(path):
 def phase_noise(path, output, title):
     """Output phase noise by source against offset."""
     frequencies, levels = read_phase_noise(path)
-    figure, axis = plt.subplots(figsize=(7, 4))
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
     for name, level in levels.items():
         total = name == "total"
         axis.semilogx(frequencies, level, label=name, color="black" if total else None,
@@ -104,7 +104,7 @@ def phase_noise(path, output, title):
     axis.legend(fontsize=7, ncol=2)
     axis.set_title(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
     plt.close(figure)
 
 

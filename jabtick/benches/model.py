@@ -527,7 +527,8 @@ def jitter_figures(blocks, found, folder):
                            f"flicker {source.flicker:.4g} ({source.bench})")
     n_f = max(found)
     choice, sources = found[n_f]
-    frequencies = np.geomspace(1e3, 1e9, 301)
+    # The sampled loop's gain repeats above half the reference, so the table stops there
+    frequencies = np.geomspace(1e3, JITTER_BAND[1], 241)
     noise_of.write_spectra(Path(folder) / PHASE_NOISE_FILE, frequencies,
                            noise_of.output_spectra(blocks, choice, n_f, sources, frequencies),
                            ratio(n_f) * blocks.reference_hz)
