@@ -520,7 +520,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 - The oscillator. One transient of ``jt_vco`` at the chosen band and the lock point's control voltage puts 2 fC charge kicks on each ring node, on ``vring`` and on the band-bank nodes, and the edges' shifts against the same run without kicks give each node's impulse sensitivity function (ISF). Every ring, header and band-bank device is then held at its terminal voltages at 32 phases of the cycle, and ``.noise`` gives its drain current noise, split into white and 1/f parts. White noise is weighted by the square of the device's ISF over the cycle and flicker noise by the square of its mean (``jabtick.benches.vco_noise``). Twice the kick charge moved each node's ISF rms by under 0.4% at tt, and at tt the ring's white part lies 2.7 dB above Hajimiri's estimate at the same power.
 - The PFD. The reference path (the DTC at code 64 and the detector's input inverter) and the retimed divider edge are kicked in the same way near their crossings, which gives each edge's sensitivity in seconds per coulomb, and the devices' noise along the edge gives its jitter (``jabtick.benches.edge_noise``). The pump's noise comes from ``.noise`` of ``jt_cp`` with both switches on, which reaches the filter only during the reset overlap of each cycle, and with both off (``jabtick.benches.pump_noise``). The filter resistor's 4kTR is referred to the PFD through the pump's gain and carries the R-C1 zero, below which it falls as f^2.
 
-The loop model shapes a PFD source by G / (1 + G) and the oscillator's phase by 1 / (1 + G), with G the sampled open-loop gain at the sequencer's band and trim, and integrates from 10 kHz to 125 MHz (``jabtick.model.noise``). The row is judged at N.f 20.0 and 25.8. The jitter counts random device noise alone. The DTC's residual after the LMS is deterministic and is judged by the fractional-spur row, and the output buffer's own noise is not included.
+The loop model shapes a PFD source by G / (1 + G) and the oscillator's phase by 1 / (1 + G), with G the sampled open-loop gain at the sequencer's band and trim, and integrates from 10 kHz to 125 MHz (``jabtick.model.noise``). The row is judged at N.f 20.0 and 25.8. The jitter counts random device noise alone. The DTC's residual after the LMS is deterministic and is judged by the fractional-spur row. Some sources are not modelled: the oscillator's output tap and ``ck`` buffer, ``jt_outbuf`` and the divider's clock buffers (an nfin=2 inverter adds 39 fs an edge at tt, so six such stages stay under about 30 fs in the band), the PFD's core gates after its input inverters, the pump's switching edges (its deck is static), and the reference source, which is ideal. The pump's and the filter resistor's noise are referred to the PFD through the pump's charge slope at its balance point, which the loop gain also uses.
 
 .. list-table:: model bench, integrated jitter from 10 kHz to 125 MHz (signoff sim of the model bench at commit c0d1ba3)
    :header-rows: 1

@@ -141,7 +141,7 @@ Noise
 
 The integrated jitter is computed in the frequency domain (``jabtick.model.noise``). Each device-noise source is a single-sided spectrum S(f) = white + flicker / f, either as the time error of the edges at the PFD (s^2/Hz) or as the free-running oscillator's phase, S(f) / f^2 (rad^2/Hz). The model's sampled open-loop gain G maps a time error at the PFD to the divider edge, and so to the output, in seconds, so a PFD source reaches the output through G / (1 + G) and the oscillator's phase through 1 / (1 + G), turned into time at the output frequency. The filter resistor's source carries the R-C1 zero, below which its noise falls as f^2. ``jitter(blocks, choice, n_f, sources)`` integrates the sum from 10 kHz to 125 MHz and returns each source's share. The sources come from the model bench's own device-noise benches at its corner (see the datasheet), so they are estimates from simulated sensitivities and ``.noise``, not a periodic noise analysis.
 
-The time-domain kernel takes its noise as parameters (``Noise``): white jitter of the reference and DTC edges, white pump charge per cycle, and the oscillator's white and flicker frequency noise. ``noise.time_domain`` turns the device sources into these: the white part of every PFD source becomes one jitter on each reference edge, and the oscillator's white and flicker FM become its level at 1 MHz and its flicker corner. The kernel has no flicker at the PFD, so that part stays out of the time-domain runs, and the filter resistor's white part enters without its zero, which overstates its low-frequency part. The fraction sweep trains the LMS on these sources. ``budget(blocks, choice, n_f)`` still sets the plan's budget values (the reference and DTC line of 0.8 ps and the pump line of 1.2 ps as white sources at the PFD, and -88 dBc/Hz at 1 MHz from 6.5 GHz as white FM) for the tests and hand runs that use it, and every figure made with them says so.
+The time-domain kernel takes its noise as parameters (``Noise``): white jitter of the reference and DTC edges, white pump charge per cycle, and the oscillator's white and flicker frequency noise. ``noise.time_domain`` turns the device sources into these: the white part of every edge source becomes one jitter on each reference edge, where the detectors see it, the pump's and the filter resistor's white parts become pump charge a cycle through the pump's gain at its balance point, because they enter after the detectors, and the oscillator's white and flicker FM become its level at 1 MHz and its flicker corner. The kernel has no flicker at the PFD, so that part stays out of the time-domain runs, and the filter resistor's white part enters without its zero, which overstates its low-frequency part. The detector's own input-referred noise is not in the kernel. The fraction sweep trains the LMS on these sources. ``budget(blocks, choice, n_f)`` still sets the plan's budget values (the reference and DTC line of 0.8 ps and the pump line of 1.2 ps as white sources at the PFD, and -88 dBc/Hz at 1 MHz from 6.5 GHz as white FM) for the tests and hand runs that use it, and every figure made with them says so.
 
 Loop design
 -----------

@@ -78,14 +78,20 @@ def test_shares_follow_the_larger_source_in_either_order(typical):
 
 def test_time_domain_noise_keeps_the_levels():
     edge = noise.Source("edge", noise.PFD, 2 * (0.5e-12) ** 2 / 250e6)
+    resistor = noise.Source("filter_resistor", noise.PFD, 2 * (2e-12) ** 2 / 250e6, zero=1e6)
     ring = noise.Source("ring", noise.VCO, 2 * 1e12 * 10 ** (-9.0), 2 * 1e12 * 10 ** (-9.0) * 3e5)
-    sources = noise.time_domain([edge, ring], 250e6, analysis.BUDGET_VCO_CARRIER)
+    sources = noise.time_domain([edge, resistor, ring], 250e6, analysis.BUDGET_VCO_CARRIER, 40e-6)
     assert sources.reference == pytest.approx(0.5e-12)
+    assert sources.pump == pytest.approx(40e-6 * 2e-12)
     assert sources.vco_white == pytest.approx(-90.0)
     assert sources.vco_flicker == pytest.approx(3e5)
     assert not sources.budget
     with pytest.raises(model.BlockError):
-        noise.time_domain([edge], 250e6, 6.5e9)
+        noise.time_domain([edge], 250e6, 6.5e9, 40e-6)
+    with pytest.raises(model.BlockError):
+        noise.time_domain([resistor, ring], 250e6, 6.5e9, 40e-6)
+    with pytest.raises(model.BlockError):
+        noise.time_domain([edge, ring], 250e6, 6.5e9, 0.0)
 
 
 def test_a_zero_high_passes_the_source():

@@ -15,7 +15,7 @@ from jabtick.benches import bbpd, cp, dtc, edge_noise, pump_noise, vco, vco_nois
 from jabtick.corner import BenchError, from_environment
 from jabtick.logic import seq
 from jabtick.model import noise as noise_of
-from jabtick.model.analysis import lock_point, ratio, split
+from jabtick.model.analysis import lock_point, pump_gain, ratio, split
 
 N_F_VALUES = (20.0, 25.8, 26.0)
 BANDS = 64
@@ -503,9 +503,11 @@ def noise_sources(corner, folder, blocks, n_f_values=NOISE_N_F, timer=None):
         choice = choose(blocks, n_f)
         fraction, _ = lock_point(blocks, choice.band, n_f)
         with timer.part(f"oscillator noise at N.f {n_f:g}, band {choice.band}, {fraction:.4f} vdd"):
-            oscillator = vco_noise.measure(corner, folder / f"vco_noise_{n_f:g}", choice.band, fraction)
+            oscillator = vco_noise.measure(corner, folder / f"vco_noise_{n_f:g}", choice.band, fraction,
+                                           guess_hz=ratio(n_f) * blocks.reference_hz)
         with timer.part(f"pump noise at trim {choice.trim}"):
-            pump = pump_noise.measure(corner, folder / f"pump_noise_{n_f:g}", choice.trim, duty)
+            pump = pump_noise.measure(corner, folder / f"pump_noise_{n_f:g}", choice.trim, duty,
+                                      gain=pump_gain(blocks, choice.trim)[1])
         spice.progress(f"N.f {n_f:g}: oscillator L(1 MHz) {oscillator.level('total', 1e6):.1f} dBc/Hz at "
                        f"{oscillator.frequency / 1e9:.4f} GHz")
         found[n_f] = (choice, list(edges) + pump + list(oscillator.sources))
@@ -538,8 +540,9 @@ def jitter_figures(blocks, found, folder):
 def spur_noise(blocks, found):
     """The time-domain model's noise for the fraction sweep: at each integer, the device noise measured at
     the nearest N.f."""
-    return {n_f: noise_of.time_domain(sources, blocks.reference_hz, ratio(n_f) * blocks.reference_hz)
-            for n_f, (_, sources) in found.items()}
+    return {n_f: noise_of.time_domain(sources, blocks.reference_hz, ratio(n_f) * blocks.reference_hz,
+                                      pump_gain(blocks, choice.trim)[1])
+            for n_f, (choice, sources) in found.items()}
 
 
 def nearest_noise(noises, integer):

@@ -200,9 +200,13 @@ def sigma(source, period=PERIOD):
     return float(np.sqrt(source.white / (2 * period)))
 
 
-def measure(corner, folder, trim, duty):
+def measure(corner, folder, trim, duty, gain=None):
     """Sources at the PFD of the pump's on-state noise, which reaches the filter a duty of each reference
-    period, its off-state noise, which flows all the time, and the filter resistor's noise."""
+    period, its off-state noise, which flows all the time, and the filter resistor's noise.
+
+    A charge q reaches the filter as a time error q / gain at the PFD. gain is the pump's charge a cycle per
+    second of offset at its balance point, which the loop model's gain also uses; without it the static
+    current stands in."""
     if not 0 < duty < 0.5:
         raise BenchError(f"duty {duty} is not a reset overlap over the reference period")
     folder = Path(folder)
@@ -221,7 +225,12 @@ def measure(corner, folder, trim, duty):
         spread = window_white(*spectrum, width) / (width * PERIOD)
         spice.progress(f"trim {trim} {state}: {white:.3e} A^2/Hz below 1 MHz, {spread:.3e} A^2/Hz over a "
                        f"{width * 1e12:.1f} ps window, flicker {flicker:.3e} A^2")
-    spice.progress(f"trim {trim}: pump current {current * 1e6:.2f} uA")
+    spice.progress(f"trim {trim}: pump current {current * 1e6:.2f} uA"
+                   + (f", gain at the balance point {gain * 1e6:.2f} uA" if gain is not None else ""))
+    if gain is not None:
+        if not (np.isfinite(gain) and gain > 0):
+            raise BenchError(f"the pump's gain {gain} A is not a positive number")
+        current = gain
 
     # Sources at the PFD
     bench = f"pump_noise {corner.name} trim {trim}"

@@ -10,6 +10,9 @@ from jabtick.model.blocks import BlockError, Noise
 PFD = "pfd"
 VCO = "vco"
 
+# sources at the PFD that enter after the detectors, as pump charge
+AFTER_DETECTORS = ("pump_on", "pump_off", "filter_resistor")
+
 
 @dataclasses.dataclass(frozen=True)
 class Source:
@@ -87,23 +90,29 @@ def jitter(blocks, choice, n_f, sources, band=(10e3, 125e6), points=2000):
     return float(np.sqrt(total)), {name: power / total for name, power in powers.items()}
 
 
-def time_domain(sources, reference_hz, carrier):
+def time_domain(sources, reference_hz, carrier, gain):
     """The time-domain model's noise from device sources.
 
-    The white part of every PFD source becomes one jitter on each reference edge, and the oscillator's white
+    The white part of every edge source becomes one jitter on each reference edge, where the detectors see
+    it. The pump's and filter resistor's sources enter after the detectors, so their white part becomes pump
+    charge a cycle through the pump's gain (A, charge a cycle per second of offset). The oscillator's white
     and flicker FM become its level at 1 MHz, restated on the model's carrier, and its flicker corner. The
     kernel has no flicker at the PFD, so that part stays out of the time-domain runs."""
     from jabtick.model import analysis
 
-    pfd = [source for source in sources if source.at == PFD]
+    edges = [source for source in sources if source.at == PFD and source.name not in AFTER_DETECTORS]
+    charges = [source for source in sources if source.at == PFD and source.name in AFTER_DETECTORS]
     oscillator = [source for source in sources if source.at == VCO]
-    if not pfd or not oscillator:
-        raise BlockError("the time-domain noise needs sources at the PFD and at the oscillator")
+    if not edges or not oscillator:
+        raise BlockError("the time-domain noise needs edge sources at the PFD and sources at the oscillator")
+    if not (np.isfinite(gain) and gain > 0):
+        raise BlockError(f"the pump's gain {gain} A is not a positive number")
     white = sum(source.white for source in oscillator)
     if white <= 0:
         raise BlockError("the oscillator's sources hold no white FM")
     level = white / 2 / 1e12 * (analysis.BUDGET_VCO_CARRIER / carrier) ** 2
-    return Noise(reference=float(np.sqrt(sum(source.white for source in pfd) * reference_hz / 2)),
+    return Noise(reference=float(np.sqrt(sum(source.white for source in edges) * reference_hz / 2)),
+                 pump=float(gain * np.sqrt(sum(source.white for source in charges) * reference_hz / 2)),
                  vco_white=float(10 * np.log10(level)),
                  vco_flicker=float(sum(source.flicker for source in oscillator) / white))
 
