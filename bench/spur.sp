@@ -77,5 +77,5 @@ Rtick tick 0 1k
 .tran {tstep} {tstop} 0 {tmax}
 .control
 run
-wrdata spur.txt v(vctrl) v(xlf.zero) v(ref) v(div) i(vdd) v(xcp.dum)
+wrdata spur.txt v(vctrl) v(xlf.zero) v(ref) v(div) i(vdd) v(xcp.dum) v(up) v(dn)
 .endc

@@ -264,3 +264,29 @@ def test_secant_keeps_the_zero_bracketed():
     points = [(0.0, 159.4e-18), (4e-12, 22.9e-18), (4.67e-12, 19.0e-18), (7.94e-12, -77.4e-18)]
     assert spur.next_offset(points) == pytest.approx(4.67e-12 + 19.0 / 96.4 * 3.27e-12, rel=1e-6)
     assert spur.next_offset(points[::-1]) == pytest.approx(4.67e-12 + 19.0 / 96.4 * 3.27e-12, rel=1e-6)
+
+
+def test_lock_figures_read_the_overlap_of_up_and_dn():
+    from types import SimpleNamespace
+    from jabtick.benches import cp
+
+    vdd, offset, overlap = 0.7, 3e-12, 38e-12
+    edges = cp.FIRST_EDGE + spur.PERIOD * np.arange(4)
+    time = np.arange(0.0, edges[-1] + spur.PERIOD - cp.LEAD + 0.1e-9, 0.5e-12)
+
+    def pulses(starts, width):
+        wave = np.zeros_like(time)
+        for start in starts:
+            wave[(time >= start) & (time < start + width)] = vdd
+        return wave
+
+    # up rises at ref and dn at div, and both fall together one overlap after the later edge
+    reference, divider = pulses(edges, 2e-9), pulses(edges + offset, 2e-9)
+    up, down = pulses(edges, offset + overlap), pulses(edges + offset, overlap)
+    vctrl = 0.35 + 1e-6 * np.sin(2 * np.pi * 250e6 * time)
+    table = np.column_stack([time, vctrl, vctrl, reference, divider, np.zeros_like(time), vctrl, up, down])
+    found = spur.lock_figures(SimpleNamespace(vdd=vdd), table, edges, offset, (37e-12, 1.5e-12), 2)
+    assert found["overlap"] == pytest.approx(overlap, abs=1e-12)
+    table[:, 8] = 0.0
+    with pytest.raises(BenchError, match="never overlap"):
+        spur.lock_figures(SimpleNamespace(vdd=vdd), table, edges, offset, (37e-12, 1.5e-12), 2)

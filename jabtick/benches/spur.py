@@ -51,7 +51,7 @@ PROBE_FORMS = ((None, bbpd.TMAX, None), (None, 20e-12, None), (1e12, bbpd.TMAX, 
 WARMUP = 2
 READ = 2
 PERIODIC_DB = 0.5
-COLUMNS = 6
+COLUMNS = 8
 
 # The dummy node's lower operating point lies some 0.3 V below out. The upper one lay up to 31 mV from
 # out with mismatch (ff, seed 4).
@@ -238,8 +238,10 @@ def lock_figures(corner, table, edges, offset, capacitors, warmup):
     last, _ = harmonics(time, table[:, 1], starts[-2], 1)
     supply, _ = harmonics(time, table[:, 5], start, read)
     inside = (time >= start) & (time <= starts[-1])
+    overlap = cp.overlaps(time[inside], table[inside, 7], table[inside, 8], 0.5 * corner.vdd, after=start)
     return {"charge": charge, "ripple": ripple, "drift": drift, "supply": supply,
-            "change": float(20 * np.log10(np.max(last) / np.max(ripple))), "vctrl": float(np.mean(table[inside, 1]))}
+            "change": float(20 * np.log10(np.max(last) / np.max(ripple))), "vctrl": float(np.mean(table[inside, 1])),
+            "overlap": float(np.mean(overlap))}
 
 
 def next_offset(points):
@@ -400,6 +402,8 @@ def main():
         spice.report("bbpd_code0_ps", points[0] * 1e12)
         spice.report(f"bbpd_code{bbpd.CODES - 1}_ps", points[1] * 1e12)
         spice.report("trim_span_margin_ps", margin * 1e12)
+        spice.progress(f"{corner.name} seed {found['label']}: up and dn overlap {found['overlap'] * 1e12:.2f} ps in lock")
+        spice.report("reset_ps", found["overlap"] * 1e12)
         if not straddles(low, high):
             failures.append(found["label"])
     spice.progress(f"{corner.name}: the detector's offset trim "
