@@ -251,3 +251,48 @@ Changes from the logic bench and the model
      - Serious
      - The hold region covers every word within 4096 words of an integer, the same region in which the gain trains 4096 words away, so S1's rule holds with a wider margin.
      - The model bench's frac_spur at every corner, with words 1 to 400 and 1024 to 4095 from an integer in its sweep, and jt_lms's cocotb hold-region case.
+
+Findings of the review of the device noise, spur and wire load
+--------------------------------------------------------------
+
+The device-noise benches, their use in the loop model, the spur bench, the crossings and wire-load tables and the PFD's new reset bias were read again as a design review. The noise formulas were recomputed by hand (edge variance, white and flicker weights of the ISF, the pump's on-window aliasing, the filter resistor's referral and its zero, the closed-loop shaping, the narrow-band FM spur) and found right. The findings below were shown by runs or by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The reset delay's starving device and its diode run near threshold, so the up and dn overlap follows their offset difference. With the spur bench's seeds at 10 mV a device the cp charge deck read 41.0 to 52.4 ps at ss and 23.9 to 38.2 ps at ff, against 30 to 50 ps, and no bench judged the overlap under mismatch.
+     - Serious
+     - N1_FIX
+     - Project row ``mismatch_overlap``: the spur bench reads the overlap in its lock runs at every seed and corner.
+   * - N2
+     - The noise steps add about 230 s of CPU to each model bench run, which the DTC fault runs again, and the spur bench about 1,000 s over three corners, on top of a CI that is already over its CPU aim. The oscillator run at N.f 20.0 started from a 6.45 GHz guess and ran twice, 108 s against 57 s.
+     - Medium
+     - The ISF run starts from the N.f's own frequency. The remaining cost is recorded in the ``ci_cpu`` row of the pending list.
+     - The model bench's CPU lines in the clean-clone CI run.
+   * - N3
+     - The datasheet described a doubled-wire-load run of every bench while ``doc/wire.rst`` held the lf bench at tt alone.
+     - Medium
+     - ``make wire`` runs every command bench at every corner, and the table takes its normal figures from a signoff run's values table.
+     - ``doc/wire.rst`` and its run.
+   * - N4
+     - ``noise.time_domain`` put the pump's and the filter resistor's white noise on the reference edge, where the detector and the LMS see it, although it enters after the detectors. At ss the kernel got 2.65 ps an edge against 0.71 ps from the edge sources alone, and single words of the fraction sweep moved 1 to 5 dB.
+     - Low
+     - Those sources enter the kernel as pump charge a cycle through the pump's gain.
+     - ``tests/test_noise.py`` (a filter-resistor source lands in the pump charge), and the model bench's frac_spur.
+   * - N5
+     - The pump's and the resistor's noise were referred to the PFD with the static current (35.1 uA at ss, trim 6), while the loop gain uses the charge slope at the balance point (40.6 uA), which overstated their power by 1.34.
+     - Low
+     - The model bench refers them through ``pump_gain`` at the chosen trim.
+     - The model bench's jitter figures.
+   * - N6
+     - Sources that a PLL designer would expect were not stated as left out: the oscillator's output buffers and ``jt_outbuf``, the divider's clock buffers, the PFD's core gates, the pump's switching edges and the reference source. The spur bench's detector decision points lie on a 3 ps grid, so its printed trim margin carries 1.5 ps.
+     - Low
+     - The datasheet states each left-out source with its bound (six inverter stages stay under about 30 fs in the band). The trim-span row counts seeds whose direct probes at the balance point fail to straddle, not the bisected margin.
+     - The datasheet's jitter section and the row ``mismatch_trim_span``.
