@@ -30,7 +30,7 @@ N18 upb_s1 rb upb_s2 vss nmos_lvt L=20n nfin=3 $ same as N17
 N19 upb_s2 rstd vss vss nmos_lvt L=20n nfin=3 $ same as N17
 N20 upb ra vdd vdd pmos_lvt L=20n nfin=1 $ minimum, one path resets
 N21 upb rb vdd vdd pmos_lvt L=20n nfin=1 $ minimum
-N22 upb rstd vdd vdd pmos_lvt L=20n nfin=2 $ reset path, sets the falling edge of up
+N22 upb rstd vdd vdd pmos_lvt L=20n nfin=4 $ reset path, sets the falling edge of up, wide so that the wire on upb moves the overlap little
 
 * divider side: edge gate da = nand(divb, dnb)
 N23 da divb da_s vss nmos_lvt L=20n nfin=2 $ mirror of N5
@@ -54,31 +54,35 @@ N36 dnb_s1 db dnb_s2 vss nmos_lvt L=20n nfin=3 $ mirror of N18
 N37 dnb_s2 rstd vss vss nmos_lvt L=20n nfin=3 $ mirror of N19
 N38 dnb da vdd vdd pmos_lvt L=20n nfin=1 $ mirror of N20
 N39 dnb db vdd vdd pmos_lvt L=20n nfin=1 $ mirror of N21
-N40 dnb rstd vdd vdd pmos_lvt L=20n nfin=2 $ mirror of N22
+N40 dnb rstd vdd vdd pmos_lvt L=20n nfin=4 $ mirror of N22
 
 * reset gate rst = nand(ra, rb, da, db)
-N41 rst ra rst_s1 vss nmos_lvt L=20n nfin=3 $ four-high stack, wider so reset starts quickly
-N42 rst_s1 rb rst_s2 vss nmos_lvt L=20n nfin=3 $ same as N41
-N43 rst_s2 da rst_s3 vss nmos_lvt L=20n nfin=3 $ same as N41
-N44 rst_s3 db vss vss nmos_lvt L=20n nfin=3 $ same as N41
+N41 rst ra rst_s1 vss nmos_lvt L=20n nfin=8 $ four-high stack, wide so that its own wire load moves the reset little
+N42 rst_s1 rb rst_s2 vss nmos_lvt L=20n nfin=8 $ same as N41
+N43 rst_s2 da rst_s3 vss nmos_lvt L=20n nfin=8 $ same as N41
+N44 rst_s3 db vss vss nmos_lvt L=20n nfin=8 $ same as N41
 N45 rst ra vdd vdd pmos_lvt L=20n nfin=1 $ minimum, the rising edge only ends the reset
 N46 rst rb vdd vdd pmos_lvt L=20n nfin=1 $ minimum
 N47 rst da vdd vdd pmos_lvt L=20n nfin=1 $ minimum
 N48 rst db vdd vdd pmos_lvt L=20n nfin=1 $ minimum
 
 * reset delay
-N49 rst1 rst vss vss nmos_lvt L=20n nfin=1 $ minimum, light load on the reset gate
-N50 rst1 rst vdd vdd pmos_lvt L=20n nfin=1 $ minimum
-N51 rstd rst1 rstd_s vss nmos_lvt L=20n nfin=2 $ switch of the starved stage
+N49 rst1 rst vss vss nmos_lvt L=20n nfin=4 $ drives the starved switch and the release, strong against the wire on rst1
+N50 rst1 rst vdd vdd pmos_lvt L=20n nfin=6 $ rising edge starts the delay, wider than N49 for the same reason
+N51 rstd rst1 rstd_s vss nmos_lvt L=20n nfin=6 $ switch of the starved stage, wide so that N57 alone sets the current
 N52 rstd rst1 vdd vdd pmos_lvt L=20n nfin=3 $ fast release of the reset
-N57 rstd_s vbias vss vss nmos_lvt L=20n nfin=34 $ starving device, 17 times the diode current, which centres the overlap near 40 ps between ss and ff, whose resistors differ by 1.5 times
+N57 rstd_s vbias vss vss nmos_lvt L=20n nfin=47 $ starving device at 23.5 times the diode current, which centres the overlap near 39 ps over the corners at both wire loads
+N59 vss rstd vss vss nmos_lvt L=100n nfin=26 $ gate capacitance that sets the delay with N57, so the wire on rstd is a small part of its load
 
 * starving bias
-* The starving device mirrors a diode fed from vdd through a resistor, so its
-* current follows the resistor rather than the threshold. A fixed fraction of
-* vdd held the overlap only while slow was hot and fast was cold.
-R1 vdd vbias {455k*rscale} $ about 1 uA into the diode at tt (vbias 0.23 V), as the divider it replaces drew
-N58 vbias vbias vss vss nmos_lvt L=20n nfin=2 $ diode of the mirror, small so that 1 uA gives N57 its current at a ratio of 17
+* The diode takes two currents. The one through R1 follows the resistor and rises
+* when hot, which offsets the slower gates of ss at 125 C. The one from N60 follows
+* the transistors and holds the delay where the resistor spread runs against the
+* process (ss with resistors 20% low, ff with them 20% high). With R1 alone those
+* two crossings set the spread of the overlap.
+R1 vdd vbias {227k*rscale} $ 1.9 uA into the diode at tt (vbias 0.27 V)
+N60 vbias vss vdd vdd pmos_rvt L=1920n nfin=2 $ 1.2 uA at tt, long so that its share of the diode current is about 0.4
+N58 vbias vbias vss vss nmos_lvt L=20n nfin=2 $ diode of the mirror, 3.0 uA at tt
 C1 vbias vss {20f*cscale} $ holds vbias against kicks from the starving gate
 
 * output drivers
