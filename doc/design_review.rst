@@ -163,6 +163,11 @@ The block benches and the first loop runs showed the plan wrong in the places be
      - Minor
      - Run 2 measures the transistor oscillator's frequency in a prelude and moves its start by that error over the local gain, and runs four more cycles before the ten that are judged.
      - The loop bench, run 2.
+   * - M6
+     - With twice the wire load (0.3 fF a net, the layout step on this kit) the PFD's up and down overlap read 62.7 ps at ss against at most 50 ps, because 0.15 fF more a net moved it by 10 to 14 ps.
+     - Serious
+     - The reset path's gates are wider, and its starved stage runs at a higher current into a gate capacitor on ``rstd``. The stage's diode takes its current from a resistor and a long PMOS together, so neither the resistor spread nor the process alone sets the overlap.
+     - The cp bench (project row pfd_overlap) at tt, ss and ff, 38.9, 42.5 and 33.7 ps, and 41.1, 45.5 and 35.2 ps with twice the wire load, and at the five crossings 34.5 to 42.8 ps (``signoff sim`` at commit 049dcd1).
 
 Findings of the review of the first loop
 ----------------------------------------

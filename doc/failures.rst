@@ -126,6 +126,9 @@ Reset overlap at the crossings
 No operating point for the pump at fast-hot
    With the mirror bias the bbpd bench's charge run at pump trim 0 stopped at its first time point at fast-hot. Gmin stepping failed, and source stepping then failed with nan on every node. The pump alone fails gmin stepping there as well, and whether source stepping then succeeds changed with the detector's sizing (it succeeded with the divider bias and with a 28-fin starving device), so the operating point of the pump's reference loop is fragile at that crossing. Fix: a charge run that stops at its first time point runs again with starting guesses for the reference loop (``pbias`` at vdd - 0.3 V, ``nbias`` and ``vref`` at 0.37 V), from which it converged. This is a workaround and not a cure, because the same guesses did not rescue the deck with the divider bias (hand runs of the trim-0 charge deck at fast-hot, 2026-12-21).
 
+Reset overlap at twice the wire load
+   With the mirror bias the overlap read 39.6, 48.4 and 32.1 ps at tt, ss and ff, but with the wire load doubled to 0.3 fF, which stands in for layout on this kit, it read 49.6, 62.7 and 39.1 ps, so ss missed its 50 ps. Cause: the reset path was built from near-minimum gates, whose own capacitance is small against 0.15 fF of wire, and its starved stage drove the heavy ``rstd`` net at about 17 uA. With the starved stage shorted out, 0.15 fF more on every net still added 8.7 ps at tt (hand runs of the cp bench's aligned cycles, 2026-12-22). Fix: the four-high reset gate has 8 fins, the inverter behind it 4 and 6, the starved switch 6, and the pull-ups of ``upb`` and ``dnb`` on ``rstd`` 4. The starved stage runs at 23.5 times a 3.0 uA diode and its delay is set by a 26-fin gate capacitor of 100 nm length on ``rstd``, so the wire is a small part of that net's load. The diode takes 1.9 uA from a 227 kohm resistor and 1.2 uA from a long PMOS, because with the resistor alone the larger starved delay spread from 32.6 ps at ss with resistors 20% low to 50.4 ps at ff with them 20% high in the same hand runs. The overlap now reads 38.9, 42.5 and 33.7 ps at tt, ss and ff, 41.1, 45.5 and 35.2 ps with the doubled wire load, and 34.5 to 42.8 ps at the five crossings (cp bench, ``signoff sim`` at commit 049dcd1).
+
 Force settling too slow at ss
    An 8 kohm ladder behind 8-fin transmission gates took 1.4 us to settle C1. Fix: a 4.8 kohm ladder and 40-fin pass gates, which settle in 515 ns at ss.
 

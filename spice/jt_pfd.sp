@@ -30,7 +30,7 @@ N18 upb_s1 rb upb_s2 vss nmos_lvt L=20n nfin=3 $ same as N17
 N19 upb_s2 rstd vss vss nmos_lvt L=20n nfin=3 $ same as N17
 N20 upb ra vdd vdd pmos_lvt L=20n nfin=1 $ minimum, one path resets
 N21 upb rb vdd vdd pmos_lvt L=20n nfin=1 $ minimum
-N22 upb rstd vdd vdd pmos_lvt L=20n nfin=4 $ reset path, sets the falling edge of up, wide so that the wire on upb moves the overlap little
+N22 upb rstd vdd vdd pmos_lvt L=20n nfin=4 $ reset path, sets the falling edge of up, wide so that up turns quickly whatever the wire load on upb
 
 * divider side: edge gate da = nand(divb, dnb)
 N23 da divb da_s vss nmos_lvt L=20n nfin=2 $ mirror of N5
