@@ -341,7 +341,7 @@ Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's mod
 Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The PFD is a nine-NAND tristate detector whose reset path holds a starved stage. The starving device mirrors a diode fed from vdd through a resistor, so its current follows the resistor and not the threshold, and the up and down overlap stays between 32 and 49 ps over the corners and their crossings. The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, set by a small amplifier, so Icp x R holds within 1% over the corners. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
+The PFD is a nine-NAND tristate detector whose reset path holds a starved stage. The starving device mirrors a diode fed from vdd through a resistor and a long PMOS together, so neither the resistor spread nor the process alone sets its current, and it discharges a gate capacitor on ``rstd``, so the wire load is a small part of that net's load. The up and down overlap stays between 33.7 and 45.6 ps over the corners, their crossings and twice the wire load (see the table below). The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, set by a small amplifier, so Icp x R holds within 1% over the corners. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
 
 The cp bench measures the currents from static sweeps of ``out`` and the net pump charge per reference cycle against the phase offset at the PFD inputs, from -20 to +20 ps, with the PFD and pump on transistors and the edges a reference period apart. The balance point is where that charge crosses zero.
 
@@ -461,7 +461,7 @@ Crossings
 
 The block benches also run at the crossings of the corner ranges: slow-cold (ss, vdd 0.665 V, -40 C) and fast-hot (ff, vdd 0.735 V, 125 C), both with the resistor and capacitor spread of their process corner, and fast-hot at the low supply (ff, 0.665 V, 125 C). Two more cases put the passives against the transistors: ss with resistors and capacitors 20% low (RC 0.8) and ff with them 20% high (RC 1.2). You run them with ``make crossings``, which writes the table below from the logs of ``signoff sim``.
 
-Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The thinnest margins that are met are the detector's trim margin at fast-hot (1.2 ps) and with RC 1.2 (1.8 ps), and the reset overlap at ss and ff (1.6 and 2.1 ps inside 30 to 50 ps), which the resistor spread sets.
+Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The table is of commit 9a5bb84, before the reset path was widened for twice the wire load. Since then the cp and bbpd benches ran again at the crossings (``signoff sim`` at commit 049dcd1): the reset overlap reads 34.5 to 42.8 ps, at least 3.7 ps inside 30 to 50 ps, and the detector's trim margin, the thinnest margin that is met, 0.74 ps at fast-hot and 1.47 ps with RC 1.2.
 
 Three benches need a second start in some of these cases. At slow-cold the vco bench starts 64 of its 70 runs from a second ring start, at fast-hot the bbpd bench's charge run at pump trim 0 starts from guesses for the pump's reference, and with RC 1.2 eleven of the bbpd bench's detector probes run under damped trap, because they stopped at their first or an early time point otherwise (see the design failures).
 

@@ -217,7 +217,7 @@ The first closed loop (three corners, two-run form) was read again as a design r
      - The PFD's reset delay is starved from a fixed 0.35 VDD and relies on slow being hot and fast being cold.
      - Serious
      - The starving device mirrors a 2-fin diode fed from vdd through 455 kohm, so its current follows the resistor and not the threshold, and the starving device grew from 28 to 34 fins to centre the overlap. Before the fix the overlap read 120.7 ps at slow-cold and 23.5 ps at fast-hot.
-     - The cp bench (project row pfd_overlap) at tt, ss and ff, 39.6, 48.4 and 32.1 ps, and at slow-cold and fast-hot, 47.9 and 33.0 ps, with every block bench at both crossings in the datasheet's Crossings section (make crossings at commit 9a5bb84).
+     - The cp bench (project row pfd_overlap) at tt, ss and ff, 39.6, 48.4 and 32.1 ps, and at slow-cold and fast-hot, 47.9 and 33.0 ps, with every block bench at both crossings in the datasheet's Crossings section (make crossings at commit 9a5bb84). Row M6 widened the reset path again for twice the wire load.
    * - L8
      - CI took about an hour on 8 cores, and run 1 resolved every oscillator cycle of its stand-in (about 300,000 steps a corner).
      - Serious
