@@ -3,11 +3,11 @@
 .subckt jt_cp up dn en t1 t2 t3 t4 t5 t6 t7 out vdd vss
 
 * reference current
-* An amplifier sets pbias so that the current through Rref puts vref at the gate
-* voltage of the sink diode. Icp x R then follows that gate voltage alone (0.375 to
-* 0.38 V over the corners), not vdd, and holds over rscale because Rref is the
-* filter's kind of resistor.
-Rref vref vss {93k*rscale} $ 4.1 uA at tt, sets trim 0 to 17 uA
+* A feedback device sets pbias so that the current through Rref puts vref at the gate
+* voltage of a copy of the sink diode. Icp x R then follows that gate voltage alone
+* (0.375 to 0.38 V over the corners), not vdd, and holds over rscale because Rref is
+* the filter's kind of resistor.
+Rref vref vss {91.7k*rscale} $ 4.2 uA at tt, sets trim 0 to 17.5 uA
 N1 vref pbias vdd vdd pmos_lvt L=160n nfin=6 $ feeds Rref, same as N17
 N17 nbias pbias vdd vdd pmos_lvt L=157n nfin=6 $ feeds the sink diode, 3 nm short of N1 to even up and dn against drain voltage
 N20 nbias nbias vss vss nmos_lvt L=480n nfin=6 $ sink diode, same L and density as the sink legs
@@ -19,20 +19,37 @@ N20 nbias nbias vss vss nmos_lvt L=480n nfin=6 $ sink diode, same L and density 
 * Long channels keep that density on few fins. A higher density fails the 10%
 * compliance at ss and 0.7 vdd.
 
-* reference amplifier, pbias rises while vref is above nbias
-N2 rtail nbias vss vss nmos_lvt L=480n nfin=2 $ tail, a third of the sink diode current
-N18 rx vref rtail vss nmos_slvt L=40n nfin=4 $ input pair, low threshold leaves the tail 0.2 V at 0.38 V in
-N90 pbias nbias rtail vss nmos_slvt L=40n nfin=4 $ same as N18
-N91 rx rx vdd vdd pmos_lvt L=160n nfin=1 $ mirror load
-N92 pbias rx vdd vdd pmos_lvt L=160n nfin=1 $ same as N91
-Cp pbias vdd {100f*cscale} $ dominant pole of the reference loop
-Rstart pbias vss {5meg*rscale} $ start-up, pulls pbias down while no current flows
+* reference loop
+* N18 compares the sink diode's density at vref with the current that N90 copies from
+* pbias, and N91 turns the difference at na back into pbias through the diode N92. na
+* is the only high-impedance node of the loop and sits at the diode voltage, so N18
+* sees the drain voltage of N20. The loop has a transconductance of about 70 uS from
+* na, so Cn puts its crossing near 50 MHz, well below the pole of pbias (N92 and
+* the tail gates, about 400 MHz).
+N18 na vref vss vss nmos_lvt L=480n nfin=2 $ copy of the sink diode at a third of its current
+N90 na pbias vdd vdd pmos_lvt L=160n nfin=2 $ a third of N1, same density as N18
+N91 pbias na vss vss nmos_lvt L=480n nfin=6 $ feedback, same density as the sink diode, so na sits at its voltage
+N92 pbias pbias vdd vdd pmos_lvt L=160n nfin=6 $ pbias diode, same as N1
+Cn na vss {200f*cscale} $ dominant pole of the reference loop
+
+* start-up
+* With no current nbias and vref sit at vss and na floats, so the loop also balances
+* there, and from a low na it climbs out only on subthreshold currents. A skewed
+* inverter senses nbias and lifts na until nbias passes about 0.22 V, well below its
+* running level (0.32 to 0.44 V), and then stays off.
+N93 sense nbias vdd vdd pmos_sram L=480n nfin=1 $ weak pull-up, under 0.5 uA while running
+N94 sense nbias vss vss nmos_lvt L=160n nfin=4 $ strong pull-down sets the switch point near 0.22 V
+N97 kickb sense vss vss nmos_lvt L=20n nfin=1 $ minimum, static
+N98 kickb sense vdd vdd pmos_lvt L=20n nfin=1 $ minimum, static
+N95 na kickb kick vdd pmos_lvt L=160n nfin=1 $ kick, long for low leakage into na, and at L=40n the operating point at slow-cold failed
+N96 kick enb vdd vdd pmos_lvt L=160n nfin=1 $ stops the kick while en is low, so it never fights N2
 
 * enable
 N22 enb en vss vss nmos_lvt L=20n nfin=1 $ minimum, static
 N23 enb en vdd vdd pmos_lvt L=20n nfin=1 $ minimum, static
-N24 pbias en vdd vdd pmos_lvt L=20n nfin=2 $ pulls the source gates off and stops the reference, which Rstart restarts
+N24 pbias en vdd vdd pmos_lvt L=20n nfin=2 $ pulls the source gates off and stops the reference
 N25 nbias enb vss vss nmos_lvt L=20n nfin=1 $ pulls the sink gates off
+N2 na enb vss vss nmos_lvt L=20n nfin=1 $ holds na, which floats while the reference is off
 
 * trim decode
 * The legs are switched at the tails, so the density of every mirror stays the same
@@ -133,10 +150,12 @@ Cd dum vss {100f*cscale} $ holds dum against the tail current while only one sid
 
 * wire load
 Cw_vref vref vss {cwire}
-Cw_rtail rtail vss {cwire}
-Cw_rx rx vss {cwire}
+Cw_na na vss {cwire}
 Cw_pbias pbias vss {cwire}
 Cw_nbias nbias vss {cwire}
+Cw_sense sense vss {cwire}
+Cw_kickb kickb vss {cwire}
+Cw_kick kick vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_t1b t1b vss {cwire}
 Cw_t2b t2b vss {cwire}
