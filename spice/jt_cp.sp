@@ -30,7 +30,7 @@ N18 na vref vss vss nmos_lvt L=480n nfin=2 $ copy of the sink diode at a third o
 N90 na pbias vdd vdd pmos_lvt L=160n nfin=2 $ a third of N1, same density as N18
 N91 pbias na vss vss nmos_lvt L=480n nfin=6 $ feedback, same density as the sink diode, so na sits at its voltage
 N92 pbias pbias vdd vdd pmos_lvt L=160n nfin=6 $ pbias diode, same as N1
-Cn na vss {200f*cscale} $ dominant pole of the reference loop
+Cn na vss {100f*cscale} $ dominant pole of the reference loop
 
 * start-up
 * With no current nbias and vref sit at vss and na floats, so the loop also balances

@@ -35,12 +35,6 @@ TMAX = 10e-12
 # rshunt of the charge deck, whose current from out does not reach the holding source
 SHUNT = 1e9
 
-# Starting guesses for the pump's reference loop near its running levels. At ff, vdd 0.735 V and 125 C
-# the charge deck at trim 0 found no operating point (every stepping method failed, with nan on every
-# node), and from these guesses it converged, so a charge run that stops at its first time point runs
-# again with them.
-REFERENCE_GUESS = ".nodeset v(xcp.pbias)={vdd-0.3} v(xcp.nbias)=0.37 v(xcp.vref)=0.37"
-
 
 def compose(corner, parameters, deck, extra=""):
     """The bench deck behind the corner's includes and this run's parameters, with extra lines at its end."""
@@ -229,22 +223,6 @@ def charge_job(corner, folder, trim, offsets, level):
     return (deck, Path(folder), "cp"), (reference, divider, measured)
 
 
-def run_charge(deck, folder, name, minutes=10):
-    """Run a charge deck, and run it again with the reference's starting guesses when it stopped at its
-    first time point. Other decks pass through unchanged."""
-    try:
-        return spice.run(deck, folder, name, minutes)
-    except BenchError:
-        log = Path(folder) / f"{name}.log"
-        if not log.is_file() or "initial timepoint" not in log.read_text():
-            raise
-    if deck.count("\n.end\n") != 1 or "xcp" not in deck.lower():
-        raise BenchError(f"the deck of {name} holds no single end line or no pump to guess a start for")
-    spice.progress(f"cp: {Path(folder) / name} stopped at its first time point, so it runs again from the "
-                   "reference's starting guesses")
-    return spice.run(deck.replace("\n.end\n", f"\n{REFERENCE_GUESS}\n.end\n"), folder, name, minutes)
-
-
 def charge_figures(corner, table, schedule, offsets, level=0.5):
     """Charges at the measured cycles, after checking the offsets that reached the PFD inputs."""
     reference, divider, measured = schedule
@@ -260,7 +238,7 @@ def charge_curve(corner, folder, trim, offsets, level=0.5):
     """Net charge into out per reference cycle (C) at each phase offset (s, div minus ref) at the PFD inputs."""
     offsets = np.asarray(offsets, float)
     job, schedule = charge_job(corner, folder, trim, offsets, level)
-    spice.run_many([job], minutes=10, runner=run_charge)
+    spice.run_many([job], minutes=10)
     table = spice.read_table(Path(folder) / "cp.txt", 6)
     return charge_figures(corner, table, schedule, offsets, level)
 
@@ -315,7 +293,7 @@ def main():
     folder = corner.folder
     spice.progress(f"cp at {corner.name}: currents at three levels, and the charge curve at trim {BENCH_TRIM}")
     charge, schedule = charge_job(corner, folder / "charge", BENCH_TRIM, OFFSETS, 0.5)
-    spice.run_many([charge] + dc_jobs(corner, folder / "dc"), minutes=10, runner=run_charge)
+    spice.run_many([charge] + dc_jobs(corner, folder / "dc"), minutes=10)
 
     # Tabulate the currents
     up, down = read_levels(corner, folder / "dc")
