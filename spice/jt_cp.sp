@@ -39,8 +39,8 @@ Cn na vss {100f*cscale} $ dominant pole of the reference loop
 * running level (0.32 to 0.44 V), and then stays off.
 N93 sense nbias vdd vdd pmos_sram L=480n nfin=1 $ weak pull-up, under 0.5 uA while running
 N94 sense nbias vss vss nmos_lvt L=160n nfin=4 $ strong pull-down sets the switch point near 0.22 V
-N97 kickb sense vss vss nmos_lvt L=20n nfin=1 $ minimum, static
-N98 kickb sense vdd vdd pmos_lvt L=20n nfin=1 $ minimum, static
+N97 kickb sense vss vss nmos_lvt L=160n nfin=1 $ long, at minimum length the operating point at slow-cold and trim 0 failed
+N98 kickb sense vdd vdd pmos_lvt L=160n nfin=1 $ same as N97
 N95 na kickb kick vdd pmos_lvt L=160n nfin=1 $ kick, long for low leakage into na, and at L=40n the operating point at slow-cold failed
 N96 kick enb vdd vdd pmos_lvt L=160n nfin=1 $ stops the kick while en is low, so it never fights N2
 
