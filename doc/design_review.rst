@@ -218,6 +218,11 @@ The first closed loop (three corners, two-run form) was read again as a design r
      - Serious
      - CI prints its CPU total. Run 1's stand-in joins the oscillator and dividers and emits ``div_r`` edges from the integrated frequency, the vco bench reads its control voltages in one transient a band, and the DTC sweep steps the code every reference period in one transient.
      - The CPU total printed by ``.ci/run``, and each bench's CPU time on its standard error.
+   * - L9
+     - The pump's reference loop had a state with no current, started through a 5 Mohm resistor in about 200 ns, and had no operating point that ngspice found by itself at ff and trim 0, at slow-cold, at fast-hot in the bbpd bench's charge run and in the loop bench's bias deck with the wire load doubled.
+     - Serious
+     - A copy of the sink diode and a feedback device set ``pbias`` through a PMOS diode, and a skewed inverter on ``nbias`` lifts the loop while no current flows and then switches itself off. The charge runs no longer start from guesses.
+     - The cp bench at tt, ss and ff and with the wire load doubled, the bbpd bench at fast-hot, and the loop bench's bias deck at every trim (commit be7025c). The start-up time is measured by hand only.
 
 Changes from the logic bench and the model
 ------------------------------------------

@@ -23,9 +23,10 @@ N20 nbias nbias vss vss nmos_lvt L=480n nfin=6 $ sink diode, same L and density 
 * N18 compares the sink diode's density at vref with the current that N90 copies from
 * pbias, and N91 turns the difference at na back into pbias through the diode N92. na
 * is the only high-impedance node of the loop and sits at the diode voltage, so N18
-* sees the drain voltage of N20. The loop has a transconductance of about 70 uS from
-* na, so Cn puts its crossing near 50 MHz, well below the pole of pbias (N92 and
-* the tail gates, about 400 MHz).
+* sees the drain voltage of N20. From na the loop has a transconductance of about
+* 70 uS, so Cn puts its crossing near 100 MHz, below the pole of pbias (N92 against
+* the tail gates). From the supply ramp it settles without ringing at tt, ss, ff,
+* slow-cold and fast-hot.
 N18 na vref vss vss nmos_lvt L=480n nfin=2 $ copy of the sink diode at a third of its current
 N90 na pbias vdd vdd pmos_lvt L=160n nfin=2 $ a third of N1, same density as N18
 N91 pbias na vss vss nmos_lvt L=480n nfin=6 $ feedback, same density as the sink diode, so na sits at its voltage
