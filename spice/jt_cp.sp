@@ -36,14 +36,12 @@ Cn na vss {100f*cscale} $ dominant pole of the reference loop
 * start-up
 * With no current nbias and vref sit at vss and na floats, so the loop also balances
 * there, and from a low na it climbs out only on subthreshold currents. A skewed
-* inverter senses nbias and lifts na until nbias passes about 0.22 V, well below its
-* running level (0.32 to 0.44 V), and then stays off.
+* inverter senses nbias and lifts na through a follower until nbias passes about
+* 0.22 V, well below its running level (0.32 to 0.44 V), and then stays off.
 N93 sense nbias vdd vdd pmos_sram L=480n nfin=1 $ weak pull-up, under 0.5 uA while running
 N94 sense nbias vss vss nmos_lvt L=160n nfin=4 $ strong pull-down sets the switch point near 0.22 V
-N97 kickb sense vss vss nmos_lvt L=160n nfin=1 $ long, at minimum length the operating point at slow-cold and trim 0 failed
-N98 kickb sense vdd vdd pmos_lvt L=160n nfin=1 $ same as N97
-N95 na kickb kick vdd pmos_lvt L=160n nfin=1 $ kick, long for low leakage into na, and at L=40n the operating point at slow-cold failed
-N96 kick enb vdd vdd pmos_lvt L=160n nfin=1 $ stops the kick while en is low, so it never fights N2
+N95 na sense kick vss nmos_lvt L=40n nfin=1 $ kick, lifts na to about a threshold below vdd, twice minimum length for low leakage
+N96 kick en vdd vss nmos_lvt L=40n nfin=1 $ stops the kick while en is low, so it never fights N2
 
 * enable
 N22 enb en vss vss nmos_lvt L=20n nfin=1 $ minimum, static
@@ -155,7 +153,6 @@ Cw_na na vss {cwire}
 Cw_pbias pbias vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_sense sense vss {cwire}
-Cw_kickb kickb vss {cwire}
 Cw_kick kick vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_t1b t1b vss {cwire}
