@@ -44,7 +44,7 @@ Run 1, settling
 Run 2, transistors
    One run of 11 reference cycles on transistors alone, started from the preset control voltage with the divider 10 ps late of the pump's balance point, which the loop bench reads from the charge curve of the PFD and pump at the preset trim before either run. Nothing in run 2 comes from run 1, so the two runs go side by side, and the loop bench's wall time is run 1's. Halfway through the ten judged cycles the reference edges move 20 ps later, so that the divider is then as far early. Every band switch node of the oscillator starts at 0.54 VDD, near its running level, because from 0 V the nodes of the off capacitors took about 5 ns to settle and the ring ran fast until then. One short prelude on transistors then measures the oscillator's frequency and moves the start of ``vctrl`` and the R-C1 node once, so that the oscillator runs at 6.45 GHz from the first cycle. Run 2 gives the count check, the supply power over the judged cycles, and the sign check of the correction. Each cycle's pump charge is C1 dv(zero) + C2 dv(vctrl), averaged over six oscillator periods. The balance point is fitted from the judged cycles, and every cycle more than 2 ps from it must carry charge of the sign that reduces its error (project row correction_sign).
 
-Both runs start the pump's reference and the detector's reset bias at their operating points at the corner, found by an operating point of the pump and detector, as they are when the loop is preset. From the supply ramp alone the pump reaches its full current 19 ns after the ramp begins at tt and 52 ns at ss (see `Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)`_), and the runs start from the operating points so that no cycle is lost to it.
+Both runs start the pump's reference and the detector's reset bias at their operating points at the corner, found by an operating point of the pump and detector, as they are when the loop is preset. From the supply ramp alone the pump reaches its full current 26 ns after the ramp begins at tt and 52 ns at ss (see `Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)`_), and the runs start from the operating points so that no cycle is lost to it.
 
 Agreement
    The bench then runs the loop model from the same 200 ps step, with the preset band's fine curve, the DTC table and the pump's charge curve at the preset trim measured at the corner, and compares it with run 1 cycle by cycle as 100 x rms(model - transistors) / rms(transistors) (row agreement).
@@ -341,33 +341,33 @@ Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's mod
 Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The PFD is a nine-NAND tristate detector whose reset path holds a starved stage. The starving device mirrors a diode fed from vdd through a resistor, so its current follows the resistor and not the threshold, and the up and down overlap stays between 32 and 49 ps over the corners and their crossings. The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, so Icp x R holds within 1% over the corners. A copy of the sink diode compares that current with a copy of the source mirror's, and a feedback device closes the loop through a PMOS diode on ``pbias``. The loop has exactly one operating point, because a skewed inverter on ``nbias`` lifts the loop's only high-impedance node while the reference carries no current and switches itself off well below the running level. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
+The PFD is a nine-NAND tristate detector whose reset path holds a starved stage. The starving device mirrors a diode fed from vdd through a resistor, so its current follows the resistor and not the threshold, and the up and down overlap stays between 32 and 49 ps over the corners and their crossings. The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, so Icp x R holds within 1% over the corners. A copy of the sink diode compares that current with a copy of the source mirror's, and a feedback device closes the loop through a PMOS diode on ``pbias``. The loop has exactly one operating point, because a skewed inverter on ``nbias`` lifts the loop's only high-impedance node through a follower while the reference carries no current and switches itself off well below the running level. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
 
 The cp bench measures the currents from static sweeps of ``out`` and the net pump charge per reference cycle against the phase offset at the PFD inputs, from -20 to +20 ps, with the PFD and pump on transistors and the edges a reference period apart. The balance point is where that charge crosses zero.
 
-The pump's start-up was measured by hand on the pump alone (commit be7025c), with ``out`` held at 0.5 VDD, trim 0, up on and a 1 ns supply ramp. The table gives the time at which the current comes within 2% of its final value, from the start of the ramp with ``en`` high, and from a rising edge of ``en`` 20 ns later. At ff the current overshoots by 20% for a few ns after ``en`` rises, and it does not ring in any case.
+The pump's start-up was measured by hand on the pump alone (commit cdcf531), with ``out`` held at 0.5 VDD, trim 0, up on and a 1 ns supply ramp. The table gives the time at which the current comes within 2% of its final value, from the start of the ramp with ``en`` high, and from a rising edge of ``en`` 20 ns later. The current neither overshoots nor rings in any case.
 
-.. list-table:: Pump start-up, hand runs of the pump alone at commit be7025c
+.. list-table:: Pump start-up, hand runs of the pump alone at commit cdcf531
    :header-rows: 1
 
    * - Case
      - From the supply ramp (ns)
      - From ``en`` (ns)
    * - tt
-     - 19.2
-     - 14.6
+     - 26.4
+     - 15.4
    * - ss
-     - 51.7
-     - 47.6
+     - 52.3
+     - 41.5
    * - ff
-     - 5.4
+     - 9.8
      - 5.0
    * - slow-cold
-     - 33.0
-     - 23.8
+     - 64.9
+     - 35.2
    * - fast-hot
-     - 10.4
-     - 7.6
+     - 11.9
+     - 7.0
 
 .. list-table:: cp and lf benches (make crossings at commit 9a5bb84, normal corners)
    :header-rows: 1

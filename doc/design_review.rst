@@ -221,8 +221,8 @@ The first closed loop (three corners, two-run form) was read again as a design r
    * - L9
      - The pump's reference loop had a state with no current, started through a 5 Mohm resistor in about 200 ns, and had no operating point that ngspice found by itself at ff and trim 0, at slow-cold, at fast-hot in the bbpd bench's charge run and in the loop bench's bias deck with the wire load doubled.
      - Serious
-     - A copy of the sink diode and a feedback device set ``pbias`` through a PMOS diode, and a skewed inverter on ``nbias`` lifts the loop while no current flows and then switches itself off. The charge runs no longer start from guesses.
-     - The cp bench at tt, ss and ff and with the wire load doubled, the bbpd bench at fast-hot, and the loop bench's bias deck at every trim (commit be7025c). The start-up time is measured by hand only.
+     - A copy of the sink diode and a feedback device set ``pbias`` through a PMOS diode, and a skewed inverter on ``nbias`` lifts the loop through a follower while no current flows and then switches itself off. The charge runs no longer start from guesses.
+     - The cp bench at tt, ss, ff, slow-cold and fast-hot and with the wire load doubled, the bbpd bench at fast-hot, and the loop bench's bias deck at every trim at ff with the wire load doubled (commit cdcf531). The start-up time is measured by hand only, and the operating point at trim 0 stays fragile when slow and cold (``signoff/pending``, pump_operating_point).
 
 Changes from the logic bench and the model
 ------------------------------------------
