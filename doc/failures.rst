@@ -127,7 +127,7 @@ No operating point for the pump at fast-hot
    With the mirror bias the bbpd bench's charge run at pump trim 0 stopped at its first time point at fast-hot. Gmin stepping failed, and source stepping then failed with nan on every node. The pump alone fails gmin stepping there as well, and whether source stepping then succeeds changed with the detector's sizing (it succeeded with the divider bias and with a 28-fin starving device), so the operating point of the pump's reference loop is fragile at that crossing. Fix: a charge run that stops at its first time point runs again with starting guesses for the reference loop (``pbias`` at vdd - 0.3 V, ``nbias`` and ``vref`` at 0.37 V), from which it converged. This is a workaround and not a cure, because the same guesses did not rescue the deck with the divider bias (hand runs of the trim-0 charge deck at fast-hot, 2026-12-21).
 
 Reference loop with a fragile operating point and a slow start
-   The amplifier of the pump's reference fed ``pbias`` back negatively through Rref and positively through the sink diode, and with no current its tail was off, so the loop also balanced with every node at a rail. ngspice found no operating point for the pump alone at trim 0 at ff, at slow-cold and with RC 0.8 at -40 C (every stepping method failed with nan on every node), the loop bench's bias deck stopped at ``xcp.vref`` at ff with the wire load doubled, and the 5 Mohm start-up resistor on the 100 fF pole took about 200 ns to start the pump after the supply ramp. A start-up inverter that pulled ``pbias`` down did not cure the operating point. Fix: a copy of the sink diode (N18) compares the current at ``vref`` with a copy of the source mirror's (N90), and a feedback device (N91) drives ``pbias`` through a PMOS diode (N92), so the loop's only high-impedance node is ``na``, with 100 fF on it. A skewed inverter on ``nbias`` lifts ``na`` through an NMOS follower while no current flows and turns off near 0.22 V. A kick into ``pbias`` instead had left ``na`` at vss and the pump relaxing on and off for over 100 ns. A PMOS kick behind a second inverter left the operating point fragile at slow-cold and trim 0: the flavour or length of one start-up device moved the failure between the bias deck and the cp bench's level sweeps with up or dn on. The cp bench now runs at tt, ss, ff, slow-cold and fast-hot and with the wire load doubled, the charge runs need no starting guesses (bbpd bench at fast-hot), and the loop bench's bias deck finds its operating point at every trim and at 0.3, 0.5 and 0.7 VDD at tt, ss and ff with the wire load doubled and at fast-hot (commit cdcf531). The operating point is still fragile at trim 0 when cold and slow. The bias deck fails there at 0.3 and 0.7 VDD at slow-cold, a case that no bench runs, and the pump alone with up on fails at ss with RC 0.8 and -40 C. Removing a stray capacitor on a node that drives nothing moved the bias deck at slow-cold from passing to failing. The pump reaches its current 26 ns after the supply ramp begins at tt and 52 ns at ss, with no overshoot.
+   The amplifier of the pump's reference fed ``pbias`` back negatively through Rref and positively through the sink diode, and with no current its tail was off, so the loop also balanced with every node at a rail. ngspice found no operating point for the pump alone at trim 0 at ff, at slow-cold and with RC 0.8 at -40 C (every stepping method failed with nan on every node), the loop bench's bias deck stopped at ``xcp.vref`` at ff with the wire load doubled, and the 5 Mohm start-up resistor on the 100 fF pole took about 200 ns to start the pump after the supply ramp. A start-up inverter that pulled ``pbias`` down did not cure the operating point. Fix: a copy of the sink diode (N18) compares the current at ``vref`` with a copy of the source mirror's (N90), and a feedback device (N91) drives ``pbias`` through a PMOS diode (N92), so the loop's only high-impedance node is ``na``, with 100 fF on it. A skewed inverter on ``nbias`` lifts ``na`` through an NMOS follower while no current flows and turns off near 0.22 V. A kick into ``pbias`` instead had left ``na`` at vss and the pump relaxing on and off for over 100 ns. A PMOS kick behind a second inverter left the operating point fragile at slow-cold and trim 0: the flavour or length of one start-up device moved the failure between the bias deck and the cp bench's level sweeps with up or dn on. The cp bench now runs at tt, ss, ff, slow-cold and fast-hot and with the wire load doubled, the charge runs need no starting guesses (bbpd bench at fast-hot), and the loop bench's bias deck finds its operating point at every trim and at 0.3, 0.5 and 0.7 VDD at tt, ss and ff with the wire load doubled and at fast-hot (commit cdcf531). The loop bench at ff with the wire load doubled passed its preset and bias steps (``pbias`` at 0.3722 V at trim 3) and was stopped in its runs. The operating point is still fragile at trim 0 when cold and slow. The bias deck fails there at 0.3 and 0.7 VDD at slow-cold, a case that no bench runs, and the pump alone with up on fails at ss with RC 0.8 and -40 C. Removing a stray capacitor on a node that drives nothing moved the bias deck at slow-cold from passing to failing. The pump reaches its current 26 ns after the supply ramp begins at tt and 52 ns at ss, with no overshoot.
 
 Force settling too slow at ss
    An 8 kohm ladder behind 8-fin transmission gates took 1.4 us to settle C1. Fix: a 4.8 kohm ladder and 40-fin pass gates, which settle in 515 ns at ss.
