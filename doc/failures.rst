@@ -129,6 +129,9 @@ No operating point for the pump at fast-hot
 Reset overlap at twice the wire load
    With the mirror bias the overlap read 39.6, 48.4 and 32.1 ps at tt, ss and ff, but with the wire load doubled to 0.3 fF, which stands in for layout on this kit, it read 49.6, 62.7 and 39.1 ps, so ss missed its 50 ps. Cause: the reset path was built from near-minimum gates, whose own capacitance is small against 0.15 fF of wire, and its starved stage drove the heavy ``rstd`` net at about 17 uA. With the starved stage shorted out, 0.15 fF more on every net still added 8.7 ps at tt (hand runs of the cp bench's aligned cycles, 2026-12-22). Fix: the four-high reset gate has 8 fins, the inverter behind it 4 and 6, the starved switch 6, and the pull-ups of ``upb`` and ``dnb`` on ``rstd`` 4. The starved stage runs at 23.5 times a 3.0 uA diode and its delay is set by a 26-fin gate capacitor of 100 nm length on ``rstd``, so the wire is a small part of that net's load. The diode takes 1.9 uA from a 227 kohm resistor and 1.2 uA from a long PMOS, because with the resistor alone the larger starved delay spread from 32.6 ps at ss with resistors 20% low to 50.4 ps at ff with them 20% high in the same hand runs. The overlap now reads 38.9, 42.5 and 33.7 ps at tt, ss and ff, 41.1, 45.5 and 35.2 ps with the doubled wire load, and 34.5 to 42.8 ps at the five crossings (cp bench, ``signoff sim`` at commit 049dcd1).
 
+Reference loop with a fragile operating point and a slow start
+   The amplifier of the pump's reference fed ``pbias`` back negatively through Rref and positively through the sink diode, and with no current its tail was off, so the loop also balanced with every node at a rail. ngspice found no operating point for the pump alone at trim 0 at ff, at slow-cold and with RC 0.8 at -40 C (every stepping method failed with nan on every node), the loop bench's bias deck stopped at ``xcp.vref`` at ff with the wire load doubled, and the 5 Mohm start-up resistor on the 100 fF pole took about 200 ns to start the pump after the supply ramp. A start-up inverter that pulled ``pbias`` down did not cure the operating point. Fix: a copy of the sink diode (N18) compares the current at ``vref`` with a copy of the source mirror's (N90), and a feedback device (N91) drives ``pbias`` through a PMOS diode (N92), so the loop's only high-impedance node is ``na``, with 100 fF on it. A skewed inverter on ``nbias`` lifts ``na`` through an NMOS follower while no current flows and turns off near 0.22 V. A kick into ``pbias`` instead had left ``na`` at vss and the pump relaxing on and off for over 100 ns. A PMOS kick behind a second inverter left the operating point fragile at slow-cold and trim 0: the flavour or length of one start-up device moved the failure between the bias deck and the cp bench's level sweeps with up or dn on. The cp bench now runs at tt, ss, ff, slow-cold and fast-hot and with the wire load doubled, the charge runs need no starting guesses (bbpd bench at fast-hot), and the loop bench's bias deck finds its operating point at every trim and at 0.3, 0.5 and 0.7 VDD at tt, ss and ff with the wire load doubled and at fast-hot (commit cdcf531). The loop bench at ff with the wire load doubled passed its preset and bias steps (``pbias`` at 0.3722 V at trim 3) and was stopped in its runs. The operating point is still fragile at trim 0 when cold and slow. The bias deck fails there at 0.3 and 0.7 VDD at slow-cold, a case that no bench runs, and the pump alone with up on fails at ss with RC 0.8 and -40 C. Removing a stray capacitor on a node that drives nothing moved the bias deck at slow-cold from passing to failing. The pump reaches its current 26 ns after the supply ramp begins at tt and 52 ns at ss, with no overshoot.
+
 Force settling too slow at ss
    An 8 kohm ladder behind 8-fin transmission gates took 1.4 us to settle C1. Fix: a 4.8 kohm ladder and 40-fin pass gates, which settle in 515 ns at ss.
 
