@@ -109,8 +109,7 @@ UNSHIFTED = 1e6
 
 # The loop starts with the pump's reference and the detector's reset bias at their operating
 # points, as they are when the loop is preset. From the supply ramp alone the pump's reference
-# starts through its 5 Mohm start-up resistor on the 100 fF pole, in hundreds of ns: at tt pbias
-# was still at 0.692 V 3 ns in, so for about 200 ns the pump gave at most about 1 fC a cycle.
+# reaches its current in 26 ns at tt and 52 ns at ss, which the settling run would spend on the ramp.
 BIAS_DECK = """* jabtick loop bias points
 {includes}
 vsupply vdd 0 {{vdd}}
