@@ -485,7 +485,7 @@ Crossings
 
 The block benches also run at the crossings of the corner ranges: slow-cold (ss, vdd 0.665 V, -40 C) and fast-hot (ff, vdd 0.735 V, 125 C), both with the resistor and capacitor spread of their process corner, and fast-hot at the low supply (ff, 0.665 V, 125 C). Two more cases put the passives against the transistors: ss with resistors and capacitors 20% low (RC 0.8) and ff with them 20% high (RC 1.2). You run them with ``make crossings``, which writes the table below from the logs of ``signoff sim``.
 
-Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The table is of commit 9a5bb84, before the reset path was widened for twice the wire load. Since then the cp and bbpd benches ran again at the crossings (``signoff sim`` at commit 049dcd1): the reset overlap reads 34.5 to 42.8 ps, at least 3.7 ps inside 30 to 50 ps, and the detector's trim margin, the thinnest margin that is met, 0.74 ps at fast-hot and 1.47 ps with RC 1.2.
+Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%, and 14.9% with the redesigned reference at commit cdcf531), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The table is of commit 9a5bb84, before the reset path was widened for twice the wire load. Since then the cp and bbpd benches ran again at the crossings (``signoff sim`` at commit 049dcd1): the reset overlap reads 34.5 to 42.8 ps, at least 3.7 ps inside 30 to 50 ps, and the detector's trim margin, the thinnest margin that is met, 0.74 ps at fast-hot and 1.47 ps with RC 1.2.
 
 Two benches need a second start in some of these cases. At slow-cold the vco bench starts 64 of its 70 runs from a second ring start, and with RC 1.2 eleven of the bbpd bench's detector probes run under damped trap, because they stopped at their first or an early time point otherwise (see the design failures).
 
