@@ -8,11 +8,11 @@ N3 clkp clkn vss vss nmos_lvt L=20n nfin=3 $ turns the tail on, small so that th
 N4 clkp clkn vdd vdd pmos_lvt L=20n nfin=4 $ drives the tail, its dummy and four precharge gates
 
 * trim the offset
-N49 trim0 clkn trim0 vss nmos_lvt L=20n nfin=9 $ gate capacitor of the LSB, about 1.6 ps at tt and 1.4 ps at ff, so the span covers the pump's balance over mismatch seeds at ff with 5 ps to spare
-N50 trim1 clkn trim1 vss nmos_lvt L=20n nfin=17 $ gate capacitors in place of MIM ones, because their charge below mid-rail falls at ss and rises at ff, so the step moves under 15% over the corners instead of 2.8 times
-N51 trim2 clkn trim2 vss nmos_lvt L=20n nfin=34 $ as N50, and under twice N50 because an off switch leaves the gate in series with the floating node, which weighs least on the largest
-N52 trim3 clkn trim3 vss nmos_lvt L=20n nfin=68 $ as N51
-N5 trim0 os0 vss vss nmos_lvt L=20n nfin=3 $ about one switch fin for four gate fins, so on-resistance times capacitance stays well under the edge
+N49 trim0 clkn trim0 vss nmos_lvt L=20n nfin=9 $ LSB gate capacitor, about 2 ps at every corner, so that 15 steps span the pump's balance over mismatch seeds at ff with room on both sides
+N50 trim1 clkn trim1 vss nmos_lvt L=20n nfin=17 $ under twice N49, because an off switch leaves the gate in series with its floating node, which weighs most on the smallest bit
+N51 trim2 clkn trim2 vss nmos_lvt L=20n nfin=34 $ twice N50
+N52 trim3 clkn trim3 vss nmos_lvt L=20n nfin=68 $ twice N51
+N5 trim0 os0 vss vss nmos_lvt L=20n nfin=3 $ one switch fin to three or four gate fins, so on-resistance times capacitance stays well under the edge
 N6 trim1 os1 vss vss nmos_lvt L=20n nfin=5 $ as N5
 N7 trim2 os2 vss vss nmos_lvt L=20n nfin=10 $ as N5
 N8 trim3 os3 vss vss nmos_lvt L=20n nfin=20 $ as N5
@@ -23,7 +23,7 @@ N10 dly1 d vdd vdd pmos_lvt L=20n nfin=2 $ same input load as the clock buffer
 N11 dly2 dly1 vss vss nmos_lvt L=20n nfin=2 $ sets the data delay that matches the StrongARM integration time
 N12 dly2 dly1 vdd vdd pmos_lvt L=20n nfin=2 $ sets the data delay that matches the StrongARM integration time
 
-* copy the clock buffer at code 8
+* copy the clock buffer at code 6, and shift it two codes later
 N13 dn dly2 vss vss nmos_lvt L=20n nfin=2 $ copy of N1
 N14 dn dly2 vdd vdd pmos_lvt L=20n nfin=2 $ copy of N2
 N15 dp dn vss vss nmos_lvt L=20n nfin=3 $ copy of N3
@@ -33,9 +33,10 @@ N54 replica1 dn replica1 vss nmos_lvt L=20n nfin=17 $ copy of N50
 N55 replica2 dn replica2 vss nmos_lvt L=20n nfin=34 $ copy of N51
 N56 replica3 dn replica3 vss nmos_lvt L=20n nfin=68 $ copy of N52
 N17 replica0 vss vss vss nmos_lvt L=20n nfin=3 $ copy of N5, held off
-N18 replica1 vss vss vss nmos_lvt L=20n nfin=5 $ copy of N6, held off
-N19 replica2 vss vss vss nmos_lvt L=20n nfin=10 $ copy of N7, held off
-N20 replica3 vdd vss vss nmos_lvt L=20n nfin=20 $ copy of N8, held on so the replica sits at code 8, which puts the middle of the span near -1 ps at ff, the middle of the pump's balance over mismatch seeds
+N18 replica1 vdd vss vss nmos_lvt L=20n nfin=5 $ copy of N6, held on
+N19 replica2 vdd vss vss nmos_lvt L=20n nfin=10 $ copy of N7, held on
+N20 replica3 vss vss vss nmos_lvt L=20n nfin=20 $ copy of N8, held off
+N57 vss dn vss vss nmos_lvt L=20n nfin=17 $ fixed copy of N50 with its switch on, which moves the replica to about code 8 and the span's middle to about -1 ps at ff, the middle of the pump's balance over mismatch seeds
 N21 vss clkn vss vss nmos_lvt L=20n nfin=8 $ matches the load of N24 on dn
 N22 vss clkp vss vss nmos_lvt L=20n nfin=4 $ with the tail, matches the load of N25 on dp
 N23 vdd dp vdd vdd pmos_lvt L=20n nfin=4 $ matches the four precharge gates on clkp
