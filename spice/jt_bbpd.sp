@@ -6,17 +6,17 @@ N1 clkn clk vss vss nmos_lvt L=20n nfin=2 $ small load on the shared ref_d net, 
 N2 clkn clk vdd vdd pmos_lvt L=20n nfin=2 $ small load on the shared ref_d net, same as the data input
 N3 clkb clkn vss vss nmos_lvt L=20n nfin=3 $ small, so that the trim capacitors on clkn set the delay
 N4 clkb clkn vdd vdd pmos_lvt L=20n nfin=4 $ small, so that the trim capacitors on clkn set the delay
-N58 clkc clkb vss vss nmos_lvt L=20n nfin=3 $ sharpens the slow edge of clkn, because a tail turned on by it stopped probes at ff and code 15 with a time step too small
+N58 clkc clkb vss vss nmos_lvt L=20n nfin=3 $ sharpens the slow edge of clkn, so the tail sees the same edge at every trim code
 N59 clkc clkb vdd vdd pmos_lvt L=20n nfin=4 $ as N58
 N60 clkp clkc vss vss nmos_lvt L=20n nfin=6 $ turns the tail on with a sharp edge
 N61 clkp clkc vdd vdd pmos_lvt L=20n nfin=8 $ drives the tail, its dummy and four precharge gates
 
 * trim the offset
-N49 trim0 clkn trim0 vss nmos_lvt L=20n nfin=11 $ LSB gate capacitor, about 2 ps at every corner, so that 15 steps span the pump's balance over mismatch seeds at ff with room on both sides
-N50 trim1 clkn trim1 vss nmos_lvt L=20n nfin=20 $ under twice N49, because an off switch leaves the gate in series with its floating node, which weighs most on the smallest bit
-N51 trim2 clkn trim2 vss nmos_lvt L=20n nfin=40 $ twice N50
-N52 trim3 clkn trim3 vss nmos_lvt L=20n nfin=80 $ twice N51
-N5 trim0 os0 vss vss nmos_lvt L=20n nfin=4 $ one switch fin to three or four gate fins, so on-resistance times capacitance stays well under the edge
+N49 trim0 clkn trim0 vss nmos_lvt L=40n nfin=6 $ LSB gate capacitor, about 2.5 ps at every corner, so that 15 steps span the pump's balance over mismatch seeds at ff with room on both sides and stay under 3 ps at ss
+N50 trim1 clkn trim1 vss nmos_lvt L=40n nfin=12 $ gate capacitors rather than MIM, because their step moves under 20% over the corners where a MIM capacitor's moved 2.8 times, and at L = 40n because at 20n they stopped ff probes with a time step too small
+N51 trim2 clkn trim2 vss nmos_lvt L=40n nfin=24 $ twice N50
+N52 trim3 clkn trim3 vss nmos_lvt L=40n nfin=48 $ twice N51
+N5 trim0 os0 vss vss nmos_lvt L=20n nfin=4 $ one switch fin to two gate fins, so on-resistance times capacitance stays well under the edge
 N6 trim1 os1 vss vss nmos_lvt L=20n nfin=6 $ as N5
 N7 trim2 os2 vss vss nmos_lvt L=20n nfin=12 $ as N5
 N8 trim3 os3 vss vss nmos_lvt L=20n nfin=24 $ as N5
@@ -36,15 +36,15 @@ N13 dn dly4 vss vss nmos_lvt L=20n nfin=2 $ copy of N1
 N14 dn dly4 vdd vdd pmos_lvt L=20n nfin=2 $ copy of N2
 N15 dp dn vss vss nmos_lvt L=20n nfin=3 $ copy of N3
 N16 dp dn vdd vdd pmos_lvt L=20n nfin=4 $ copy of N4
-N53 replica0 dn replica0 vss nmos_lvt L=20n nfin=11 $ copy of N49
-N54 replica1 dn replica1 vss nmos_lvt L=20n nfin=20 $ copy of N50
-N55 replica2 dn replica2 vss nmos_lvt L=20n nfin=40 $ copy of N51
-N56 replica3 dn replica3 vss nmos_lvt L=20n nfin=80 $ copy of N52
+N53 replica0 dn replica0 vss nmos_lvt L=40n nfin=6 $ copy of N49
+N54 replica1 dn replica1 vss nmos_lvt L=40n nfin=12 $ copy of N50
+N55 replica2 dn replica2 vss nmos_lvt L=40n nfin=24 $ copy of N51
+N56 replica3 dn replica3 vss nmos_lvt L=40n nfin=48 $ copy of N52
 N17 replica0 vss vss vss nmos_lvt L=20n nfin=4 $ copy of N5, held off
 N18 replica1 vdd vss vss nmos_lvt L=20n nfin=6 $ copy of N6, held on
 N19 replica2 vdd vss vss nmos_lvt L=20n nfin=12 $ copy of N7, held on
 N20 replica3 vss vss vss nmos_lvt L=20n nfin=24 $ copy of N8, held off
-N57 vss dn vss vss nmos_lvt L=20n nfin=8 $ fixed gate capacitor worth about one code, which moves the span's middle to about +3 ps at ff, the middle of the pump's balance over mismatch seeds
+N57 vss dn vss vss nmos_lvt L=40n nfin=5 $ fixed gate capacitor worth about one code, which puts the span's middle near +3 ps at ff, the middle of the pump's balance over mismatch seeds
 N21 vss clkn vss vss nmos_lvt L=20n nfin=8 $ matches the load of N24 on dn
 N22 vss clkp vss vss nmos_lvt L=20n nfin=4 $ with the tail, matches the load of N25 on dp
 N23 vdd dp vdd vdd pmos_lvt L=20n nfin=4 $ matches the four precharge gates on clkp
