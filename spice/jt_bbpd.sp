@@ -4,19 +4,15 @@
 * buffer the clock
 N1 clkn clk vss vss nmos_lvt L=20n nfin=2 $ small load on the shared ref_d net, same as the data input
 N2 clkn clk vdd vdd pmos_lvt L=20n nfin=2 $ small load on the shared ref_d net, same as the data input
-N3 clkb clkn vss vss nmos_lvt L=20n nfin=3 $ small, so that the trim capacitors on clkn set the delay
-N4 clkb clkn vdd vdd pmos_lvt L=20n nfin=4 $ small, so that the trim capacitors on clkn set the delay
-N58 clkc clkb vss vss nmos_lvt L=20n nfin=3 $ sharpens the slow edge of clkn, so the tail sees the same edge at every trim code
-N59 clkc clkb vdd vdd pmos_lvt L=20n nfin=4 $ as N58
-N60 clkp clkc vss vss nmos_lvt L=20n nfin=6 $ turns the tail on with a sharp edge
-N61 clkp clkc vdd vdd pmos_lvt L=20n nfin=8 $ drives the tail, its dummy and four precharge gates
+N3 clkp clkn vss vss nmos_lvt L=20n nfin=3 $ turns the tail on, small so that the trim capacitors on clkn set the delay
+N4 clkp clkn vdd vdd pmos_lvt L=20n nfin=4 $ drives the tail, its dummy and four precharge gates
 
 * trim the offset
-N49 trim0 clkn trim0 vss nmos_lvt L=40n nfin=6 $ LSB gate capacitor, about 2.5 ps at every corner, so that 15 steps span the pump's balance over mismatch seeds at ff with room on both sides and stay under 3 ps at ss
-N50 trim1 clkn trim1 vss nmos_lvt L=40n nfin=12 $ gate capacitors rather than MIM, because their step moves under 20% over the corners where a MIM capacitor's moved 2.8 times, and at L = 40n because at 20n they stopped ff probes with a time step too small
+N49 trim0 clkn trim0 vss nmos_lvt L=40n nfin=7 $ LSB gate capacitor, about 2.5 ps at every corner, so that 15 steps span the pump's balance over mismatch seeds at ff with room on both sides and stay under 3 ps at ss
+N50 trim1 clkn trim1 vss nmos_lvt L=40n nfin=12 $ gate capacitors rather than MIM, because their step moves under 20% over the corners where a MIM capacitor's moved 2.8 times, and at L = 40n because at 20n the detector's probes at ff stopped with a time step too small
 N51 trim2 clkn trim2 vss nmos_lvt L=40n nfin=24 $ twice N50
 N52 trim3 clkn trim3 vss nmos_lvt L=40n nfin=48 $ twice N51
-N5 trim0 os0 vss vss nmos_lvt L=20n nfin=4 $ one switch fin to two gate fins, so on-resistance times capacitance stays well under the edge
+N5 trim0 os0 vss vss nmos_lvt L=20n nfin=4 $ about one switch fin to two gate fins, so on-resistance times capacitance stays well under the edge
 N6 trim1 os1 vss vss nmos_lvt L=20n nfin=6 $ as N5
 N7 trim2 os2 vss vss nmos_lvt L=20n nfin=12 $ as N5
 N8 trim3 os3 vss vss nmos_lvt L=20n nfin=24 $ as N5
@@ -27,16 +23,12 @@ N10 dly1 d vdd vdd pmos_lvt L=20n nfin=2 $ same input load as the clock buffer
 N11 dly2 dly1 vss vss nmos_lvt L=20n nfin=2 $ sets the data delay that matches the StrongARM integration time
 N12 dly2 dly1 vdd vdd pmos_lvt L=20n nfin=2 $ sets the data delay that matches the StrongARM integration time
 
-* copy the clock path at code 6, and shift it about one code later
-N62 dly3 dly2 vss vss nmos_lvt L=20n nfin=3 $ copy of N58, for the two stages that sharpen the clock
-N63 dly3 dly2 vdd vdd pmos_lvt L=20n nfin=4 $ copy of N59
-N64 dly4 dly3 vss vss nmos_lvt L=20n nfin=3 $ copy of N58
-N65 dly4 dly3 vdd vdd pmos_lvt L=20n nfin=4 $ copy of N59
-N13 dn dly4 vss vss nmos_lvt L=20n nfin=2 $ copy of N1
-N14 dn dly4 vdd vdd pmos_lvt L=20n nfin=2 $ copy of N2
+* copy the clock buffer at code 6, and shift it about one code later
+N13 dn dly2 vss vss nmos_lvt L=20n nfin=2 $ copy of N1
+N14 dn dly2 vdd vdd pmos_lvt L=20n nfin=2 $ copy of N2
 N15 dp dn vss vss nmos_lvt L=20n nfin=3 $ copy of N3
 N16 dp dn vdd vdd pmos_lvt L=20n nfin=4 $ copy of N4
-N53 replica0 dn replica0 vss nmos_lvt L=40n nfin=6 $ copy of N49
+N53 replica0 dn replica0 vss nmos_lvt L=40n nfin=7 $ copy of N49
 N54 replica1 dn replica1 vss nmos_lvt L=40n nfin=12 $ copy of N50
 N55 replica2 dn replica2 vss nmos_lvt L=40n nfin=24 $ copy of N51
 N56 replica3 dn replica3 vss nmos_lvt L=40n nfin=48 $ copy of N52
@@ -82,8 +74,6 @@ N48 qb q vss vss nmos_lvt L=20n nfin=1 $ minimum
 
 * add wire loads
 Cw_clkn clkn vss {cwire}
-Cw_clkb clkb vss {cwire}
-Cw_clkc clkc vss {cwire}
 Cw_clkp clkp vss {cwire}
 Cw_trim0 trim0 vss {cwire}
 Cw_trim1 trim1 vss {cwire}
@@ -91,8 +81,6 @@ Cw_trim2 trim2 vss {cwire}
 Cw_trim3 trim3 vss {cwire}
 Cw_dly1 dly1 vss {cwire}
 Cw_dly2 dly2 vss {cwire}
-Cw_dly3 dly3 vss {cwire}
-Cw_dly4 dly4 vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_dp dp vss {cwire}
 Cw_replica0 replica0 vss {cwire}
