@@ -406,11 +406,13 @@ Bang-bang detector and output buffer (jt_bbpd, jt_outbuf)
 
 .. _Bang-bang detector:
 
-A StrongARM sense amplifier compares ``div_r`` with its inverted copy when ``ref_d`` rises, and a NOR latch holds the decision for the whole reference period. A 4-bit capacitor trim on the clock inverter moves the decision point, and the data path copies the clock path so that the decision point tracks over corners. The output buffer is a non-inverting four-stage chain into 50 fF.
+A StrongARM sense amplifier compares ``div_r`` with its inverted copy when ``ref_d`` rises, and a NOR latch holds the decision for the whole reference period. A 4-bit trim of gate capacitors on the clock inverter moves the decision point by about 2.6 ps a code, and the data path copies the clock path at code 6, so that the decision point tracks over corners. A fixed gate capacitor on the data side moves the copy about one code later, which puts the middle of the span near +3 ps at ff.
+
+The trim capacitors are lvt devices at L = 40 nm (7, 12, 24 and 48 fins) whose channel side a switch ties to vss. A MIM trim's step follows the clock inverter's drive and the capacitor spread, so its span was 2.8 times wider at ss than at ff. A gate capacitor carries no capacitor spread, and the span of the gate trim moves by under 6% over the corners, so it can be wide enough at ff, where mismatch spreads the pump's balance point most, while its steps stay near 3 ps or less at ss.
 
 The bbpd bench first measures the pump's balance points at pump trims 0 and 7 through the cp bench's charge curve, then bisects the detector's decision point at trim codes 0 and 15 with the test edge a reference period after the priming edge. ``make bbpd-sweep`` bisects every code. The trim margin is how far the balance points lie inside the span of the trim.
 
-.. list-table:: bbpd bench (signoff run of commit 83286a3, and the trim margin from make crossings at commit 9a5bb84)
+.. list-table:: bbpd bench (``signoff sim`` of commit 578e413)
    :header-rows: 1
 
    * - Figure
@@ -419,24 +421,29 @@ The bbpd bench first measures the pump's balance points at pump trims 0 and 7 th
      - ff
      - Limit
    * - Decision point at trim 0 (ps, ``div_r`` minus ``ref_d``)
-     - -9.2
-     - -15.4
-     - -5.0
+     - -16.3
+     - -16.9
+     - -16.4
      -
    * - Trim range, code 0 to 15 (ps)
-     - 26.8
-     - 43.9
-     - 15.5
+     - 39.0
+     - 40.8
+     - 38.7
      -
    * - Balance points inside the trim span by (ps)
-     - 7.5
-     - 14.5
-     - 2.6
+     - 14.6
+     - 16.0
+     - 13.9
      - at least 0 (project row)
+   * - Hysteresis (ps)
+     - -0.01
+     - 0
+     - 0
+     -
    * - Clock to output (ps)
-     - 47.4
-     - 63.1
-     - 36.7
+     - 47.9
+     - 63.5
+     - 37.5
      -
    * - Output buffer power at 6.5 GHz (mW)
      - 0.24
@@ -449,7 +456,11 @@ The bbpd bench first measures the pump's balance points at pump trims 0 and 7 th
      - 4.5
      -
 
-A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms. That run is not a bench, and its seed repeatability was not checked. At the crossings the balance points lie 19.7 ps (slow-cold) and 1.2 ps (fast-hot) inside the trim span (see Crossings below).
+Not every code was bisected on this trim. Hand runs of the clock buffer alone, which time the tail's edge at each of the 16 codes (2026-12-22), gave a monotonic trim whose steps lie within 15% of their mean at every corner. With the mean steps of 2.6, 2.7 and 2.6 ps that the bench's ends give at tt, ss and ff, the largest step is near 3.0 ps at ss. At tt 11 of the bench's probes at code 0 and its clock-to-q probe stopped with a time step too small at every stop time and ran under damped trap.
+
+The spur bench draws 10 mV threshold offsets into the PFD, the pump and the detector over seeds 1 to 6. At ff it puts the pump's balance between -3.1 and +14.8 ps, and at every seed the mismatched detector's codes 0 and 15 decide on either side of it, at least 4.7 ps inside the span (project row mismatch_trim_span, ``signoff sim`` of commit 578e413).
+
+A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms on the MIM trim. That run is not a bench, and its seed repeatability was not checked. The crossings have not been run on this trim.
 
 Crossings
 ~~~~~~~~~

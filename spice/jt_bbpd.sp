@@ -8,8 +8,8 @@ N3 clkp clkn vss vss nmos_lvt L=20n nfin=3 $ turns the tail on, small so that th
 N4 clkp clkn vdd vdd pmos_lvt L=20n nfin=4 $ drives the tail, its dummy and four precharge gates
 
 * trim the offset
-N49 trim0 clkn trim0 vss nmos_lvt L=40n nfin=7 $ LSB gate capacitor, about 2.5 ps at every corner, so that 15 steps span the pump's balance over mismatch seeds at ff with room on both sides and stay under 3 ps at ss
-N50 trim1 clkn trim1 vss nmos_lvt L=40n nfin=12 $ gate capacitors rather than MIM, because their step moves under 20% over the corners where a MIM capacitor's moved 2.8 times, and at L = 40n because at 20n the detector's probes at ff stopped with a time step too small
+N49 trim0 clkn trim0 vss nmos_lvt L=40n nfin=7 $ LSB gate capacitor, about 2.6 ps at every corner, so that 15 steps span the pump's balance over mismatch seeds at ff with room on both sides while the largest step at ss stays near 3 ps
+N50 trim1 clkn trim1 vss nmos_lvt L=40n nfin=12 $ gate capacitors rather than MIM, because their span moves under 6% over the corners where a MIM trim's moved 2.8 times, and at L = 40n because at 20n the detector's probes at ff stopped with a time step too small
 N51 trim2 clkn trim2 vss nmos_lvt L=40n nfin=24 $ twice N50
 N52 trim3 clkn trim3 vss nmos_lvt L=40n nfin=48 $ twice N51
 N5 trim0 os0 vss vss nmos_lvt L=20n nfin=4 $ about one switch fin to two gate fins, so on-resistance times capacitance stays well under the edge
