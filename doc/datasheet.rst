@@ -460,7 +460,7 @@ Not every code was bisected on this trim. Hand runs of the clock buffer alone, w
 
 The spur bench draws 10 mV threshold offsets into the PFD, the pump and the detector over seeds 1 to 6. At ff it puts the pump's balance between -3.1 and +14.8 ps, and at every seed the mismatched detector's codes 0 and 15 decide on either side of it, at least 4.7 ps inside the span (project row mismatch_trim_span, ``signoff sim`` of commit 578e413).
 
-A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms on the MIM trim. That run is not a bench, and its seed repeatability was not checked. The crossings have not been run on this trim.
+A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms on the MIM trim. That run is not a bench, and its seed repeatability was not checked. At the crossings the balance points lie 18.8 ps (slow-cold) and 12.2 ps (fast-hot) inside the trim span, and 10.0 ps at ff with resistors and capacitors 20% high, where the trim range stays at 38.7 ps (bbpd bench, ``signoff sim`` of commit 578e413 with ``--at``). The other crossings were not run on this trim.
 
 Crossings
 ~~~~~~~~~
