@@ -458,7 +458,7 @@ The bbpd bench first measures the pump's balance points at pump trims 0 and 7 th
 
 Not every code was bisected on this trim. Hand runs of the clock buffer alone, which time the tail's edge at each of the 16 codes (2026-12-22), gave a monotonic trim whose steps lie within 15% of their mean at every corner. With the mean steps of 2.6, 2.7 and 2.6 ps that the bench's ends give at tt, ss and ff, the largest step is near 3.0 ps at ss. At tt 11 of the bench's probes at code 0 and its clock-to-q probe stopped with a time step too small at every stop time and ran under damped trap.
 
-The spur bench draws 10 mV threshold offsets into the PFD, the pump and the detector over seeds 1 to 6. At ff it puts the pump's balance between -3.1 and +14.8 ps, and at every seed the mismatched detector's codes 0 and 15 decide on either side of it, at least 4.7 ps inside the span (project row mismatch_trim_span, ``signoff sim`` of commit 578e413).
+The spur bench draws 10 mV threshold offsets into the PFD, the pump and the detector over seeds 1 to 6. It puts the pump's balance between -1.4 and +13.0 ps at tt, +1.3 and +13.7 ps at ss and -3.1 and +14.8 ps at ff, and at every seed and corner the mismatched detector's codes 0 and 15 decide on either side of it, at least 6.4, 5.8 and 4.7 ps inside the span (project row mismatch_trim_span, ``signoff sim`` of commit 578e413).
 
 A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms on the MIM trim. That run is not a bench, and its seed repeatability was not checked. At the crossings the balance points lie 18.8 ps (slow-cold) and 12.2 ps (fast-hot) inside the trim span, and 10.0 ps at ff with resistors and capacitors 20% high, where the trim range stays at 38.7 ps (bbpd bench, ``signoff sim`` of commit 578e413 with ``--at``). The other crossings were not run on this trim.
 

@@ -167,7 +167,7 @@ The block benches and the first loop runs showed the plan wrong in the places be
      - The spur bench at ff found the pump's balance point outside the detector's trim span at mismatch seed 6 (-9.8 ps against -7.5 to +7.5 ps). The MIM trim's span was 2.8 times wider at ss than at ff, so it could not widen at ff without steps near 5 ps at ss.
      - Serious
      - The trim capacitors are 40 nm gate capacitors, whose span moves by under 6% over the corners, and the data path's copy sits about one code later, so the span runs from about -16 to +22 ps at every corner.
-     - The bbpd bench (project row bbpd_trim_span) at tt, ss and ff, 14.6, 16.0 and 13.9 ps, and the spur bench (project row mismatch_trim_span) at ff. There no seed lies outside the span, and the nearest lies 4.7 ps inside it (commit 578e413).
+     - The bbpd bench (project row bbpd_trim_span) at tt, ss and ff, 14.6, 16.0 and 13.9 ps, and the spur bench (project row mismatch_trim_span) at tt, ss and ff, where no seed lies outside the span and the nearest lies 6.4, 5.8 and 4.7 ps inside it (commit 578e413).
 
 Findings of the review of the first loop
 ----------------------------------------

@@ -115,7 +115,7 @@ Probes stop at ff with large passives
    At ff with the resistors and capacitors 20% high, which puts the passives against the transistors, every probe of the detector at trim code 15 stopped with a time step too small at ``clk_gate`` about 0.37 ns in, after the clock's first falling edge, at all three stop times. With a 10 ps step limit in place of 50 ps the same probe stopped sooner, at 0.13 ns (hand runs of the probe deck, 2026-12-21). The cause was not found. Fix: a probe that stops at every stop time runs once more under trap damped to xmu 0.4, as the divider bench does, and there every code-15 probe then ran (make crossings at commit 9a5bb84).
 
 Trim span missed the balance under mismatch
-   The spur bench at ff found the pump's balance point outside the trim span at mismatch seed 6 (balance -9.8 ps, codes 0 and 15 deciding at -7.5 and +7.5 ps, commit b2c28a8). Cause: the step of the MIM trim capacitors followed the clock inverter's drive and the capacitor spread, so the span was 2.8 times wider at ss than at ff (43.9 against 15.5 ps) and narrowest at ff, where mismatch spreads the pump's balance widest. Widening it at ff alone would have put the step near 5 ps at ss. After the PFD's reset stage was biased through a resistor (commit b982425), the spur bench put the balance at ff between -3.1 and +14.8 ps over the seeds, so the span must also sit later. Fix: the trim capacitors are gate capacitors of lvt devices at L = 40 nm (7, 12, 24 and 48 fins), and the data path's copy sits at code 6 with a fixed 5-fin gate capacitor on ``dn``. Hand runs of the clock buffer alone (the tail's edge at every code, 2026-12-22) gave spans of 28.1, 26.6 and 26.5 ps at ff, tt and ss against 12.0, 20.9 and 33.4 ps for the MIM trim. At L = 20 nm with the bits two fins wider, the bbpd bench's probes at ff and code 15 stopped with a time step too small about 60 ps after the priming clock edge, under damped trap too, while the same deck with MIM capacitors of the same size ran. At 40 nm no probe of the bbpd bench stopped at ff, while at tt 11 probes at code 0 ran only under damped trap. Two inverters that sharpened the clock into the tail did not cure the stops and added 6 to 8 ps of clock-to-q, so they were dropped. The bbpd bench (commit 578e413) then gives spans of 39.0, 40.8 and 38.7 ps at tt, ss and ff with 14.6, 16.0 and 13.9 ps of trim margin and clock-to-q within 0.8 ps of the MIM trim's, and the spur bench at ff puts every seed's balance at least 4.7 ps inside the span (seed 2, balance +14.8 ps, code 15 deciding at +19.5 ps).
+   The spur bench at ff found the pump's balance point outside the trim span at mismatch seed 6 (balance -9.8 ps, codes 0 and 15 deciding at -7.5 and +7.5 ps, commit b2c28a8). Cause: the step of the MIM trim capacitors followed the clock inverter's drive and the capacitor spread, so the span was 2.8 times wider at ss than at ff (43.9 against 15.5 ps) and narrowest at ff, where mismatch spreads the pump's balance widest. Widening it at ff alone would have put the step near 5 ps at ss. After the PFD's reset stage was biased through a resistor (commit b982425), the spur bench put the balance at ff between -3.1 and +14.8 ps over the seeds, so the span must also sit later. Fix: the trim capacitors are gate capacitors of lvt devices at L = 40 nm (7, 12, 24 and 48 fins), and the data path's copy sits at code 6 with a fixed 5-fin gate capacitor on ``dn``. Hand runs of the clock buffer alone (the tail's edge at every code, 2026-12-22) gave spans of 28.1, 26.6 and 26.5 ps at ff, tt and ss against 12.0, 20.9 and 33.4 ps for the MIM trim. At L = 20 nm with the bits two fins wider, the bbpd bench's probes at ff and code 15 stopped with a time step too small about 60 ps after the priming clock edge, under damped trap too, while the same deck with MIM capacitors of the same size ran. At 40 nm no probe of the bbpd bench stopped at ff, while at tt 11 probes at code 0 ran only under damped trap. Two inverters that sharpened the clock into the tail did not cure the stops and added 6 to 8 ps of clock-to-q, so they were dropped. The bbpd bench (commit 578e413) then gives spans of 39.0, 40.8 and 38.7 ps at tt, ss and ff with 14.6, 16.0 and 13.9 ps of trim margin and clock-to-q within 0.8 ps of the MIM trim's, and the spur bench puts every seed's balance at least 6.4, 5.8 and 4.7 ps inside the span at tt, ss and ff (at ff seed 2, balance +14.8 ps, code 15 deciding at +19.5 ps).
 
 Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)
 -------------------------------------------------------
