@@ -435,11 +435,13 @@ Bang-bang detector and output buffer (jt_bbpd, jt_outbuf)
 
 .. _Bang-bang detector:
 
-A StrongARM sense amplifier compares ``div_r`` with its inverted copy when ``ref_d`` rises, and a NOR latch holds the decision for the whole reference period. A 4-bit capacitor trim on the clock inverter moves the decision point, and the data path copies the clock path so that the decision point tracks over corners. The output buffer is a non-inverting four-stage chain into 50 fF.
+A StrongARM sense amplifier compares ``div_r`` with its inverted copy when ``ref_d`` rises, and a NOR latch holds the decision for the whole reference period. A 4-bit trim of gate capacitors on the clock inverter moves the decision point by about 2.6 ps a code, and the data path copies the clock path at code 6, so that the decision point tracks over corners. A fixed gate capacitor on the data side moves the copy about one code later, which puts the middle of the span near +3 ps at ff.
+
+The trim capacitors are lvt devices at L = 40 nm (7, 12, 24 and 48 fins) whose channel side a switch ties to vss. A MIM trim's step follows the clock inverter's drive and the capacitor spread, so its span was 2.8 times wider at ss than at ff. A gate capacitor carries no capacitor spread, and the span of the gate trim moves by under 6% over the corners, so it can be wide enough at ff, where mismatch spreads the pump's balance point most, while its steps stay near 3 ps or less at ss.
 
 The bbpd bench first measures the pump's balance points at pump trims 0 and 7 through the cp bench's charge curve, then bisects the detector's decision point at trim codes 0 and 15 with the test edge a reference period after the priming edge. ``make bbpd-sweep`` bisects every code. The trim margin is how far the balance points lie inside the span of the trim.
 
-.. list-table:: bbpd bench (signoff run of commit 83286a3, and the trim margin from make crossings at commit 9a5bb84)
+.. list-table:: bbpd bench (``signoff sim`` of commit 578e413)
    :header-rows: 1
 
    * - Figure
@@ -448,24 +450,29 @@ The bbpd bench first measures the pump's balance points at pump trims 0 and 7 th
      - ff
      - Limit
    * - Decision point at trim 0 (ps, ``div_r`` minus ``ref_d``)
-     - -9.2
-     - -15.4
-     - -5.0
+     - -16.3
+     - -16.9
+     - -16.4
      -
    * - Trim range, code 0 to 15 (ps)
-     - 26.8
-     - 43.9
-     - 15.5
+     - 39.0
+     - 40.8
+     - 38.7
      -
    * - Balance points inside the trim span by (ps)
-     - 7.5
-     - 14.5
-     - 2.6
+     - 14.6
+     - 16.0
+     - 13.9
      - at least 0 (project row)
+   * - Hysteresis (ps)
+     - -0.01
+     - 0
+     - 0
+     -
    * - Clock to output (ps)
-     - 47.4
-     - 63.1
-     - 36.7
+     - 47.9
+     - 63.5
+     - 37.5
      -
    * - Output buffer power at 6.5 GHz (mW)
      - 0.24
@@ -478,14 +485,18 @@ The bbpd bench first measures the pump's balance points at pump trims 0 and 7 th
      - 4.5
      -
 
-A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms. That run is not a bench, and its seed repeatability was not checked. At the crossings the balance points lie 19.7 ps (slow-cold) and 1.2 ps (fast-hot) inside the trim span (see Crossings below).
+Not every code was bisected on this trim. Hand runs of the clock buffer alone, which time the tail's edge at each of the 16 codes (2026-12-22), gave a monotonic trim whose steps lie within 15% of their mean at every corner. With the mean steps of 2.6, 2.7 and 2.6 ps that the bench's ends give at tt, ss and ff, the largest step is near 3.0 ps at ss. At tt 11 of the bench's probes at code 0 and its clock-to-q probe stopped with a time step too small at every stop time and ran under damped trap.
+
+The spur bench draws 10 mV threshold offsets into the PFD, the pump and the detector over seeds 1 to 6. It puts the pump's balance between -1.4 and +13.0 ps at tt, +1.3 and +13.7 ps at ss and -3.1 and +14.8 ps at ff, and at every seed and corner the mismatched detector's codes 0 and 15 decide on either side of it, at least 6.4, 5.8 and 4.7 ps inside the span (project row mismatch_trim_span, ``signoff sim`` of commit 578e413).
+
+A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms on the MIM trim. That run is not a bench, and its seed repeatability was not checked. At the crossings the balance points lie 18.8 ps (slow-cold) and 12.2 ps (fast-hot) inside the trim span, and 10.0 ps at ff with resistors and capacitors 20% high, where the trim range stays at 38.7 ps (bbpd bench, ``signoff sim`` of commit 578e413 with ``--at``). The other crossings were not run on this trim.
 
 Crossings
 ~~~~~~~~~
 
 The block benches also run at the crossings of the corner ranges: slow-cold (ss, vdd 0.665 V, -40 C) and fast-hot (ff, vdd 0.735 V, 125 C), both with the resistor and capacitor spread of their process corner, and fast-hot at the low supply (ff, 0.665 V, 125 C). Two more cases put the passives against the transistors: ss with resistors and capacitors 20% low (RC 0.8) and ff with them 20% high (RC 1.2). You run them with ``make crossings``, which writes the table below from the logs of ``signoff sim``.
 
-Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%, and 14.9% with the redesigned reference at commit cdcf531), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The table is of commit 9a5bb84, before the reset path was widened for twice the wire load. Since then the cp and bbpd benches ran again at the crossings (``signoff sim`` at commit 049dcd1): the reset overlap reads 34.5 to 42.8 ps, at least 3.7 ps inside 30 to 50 ps, and the detector's trim margin, the thinnest margin that is met, 0.74 ps at fast-hot and 1.47 ps with RC 1.2.
+Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%, and 14.9% with the redesigned reference at commit cdcf531), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The table is of commit 9a5bb84, before the reset path was widened for twice the wire load. Since then the cp and bbpd benches ran again at the crossings (``signoff sim`` at commit 049dcd1): the reset overlap reads 34.5 to 42.8 ps, at least 3.7 ps inside 30 to 50 ps. With the detector's gate-capacitor trim (``signoff sim`` at commit 578e413) its trim margin reads 12.15 ps at fast-hot, 18.75 ps at slow-cold and 10.03 ps with RC 1.2.
 
 Two benches need a second start in some of these cases. At slow-cold the vco bench starts 64 of its 70 runs from a second ring start, and with RC 1.2 eleven of the bbpd bench's detector probes run under damped trap, because they stopped at their first or an early time point otherwise (see the design failures).
 

@@ -168,6 +168,11 @@ The block benches and the first loop runs showed the plan wrong in the places be
      - Serious
      - The reset path's gates are wider, and its starved stage runs at a higher current into a gate capacitor on ``rstd``. The stage's diode takes its current from a resistor and a long PMOS together, so neither the resistor spread nor the process alone sets the overlap.
      - The cp bench (project row pfd_overlap) at tt, ss and ff, 38.9, 42.5 and 33.7 ps, and 41.1, 45.5 and 35.2 ps with twice the wire load, and at the five crossings 34.5 to 42.8 ps (``signoff sim`` at commit 049dcd1).
+   * - M7
+     - The spur bench at ff found the pump's balance point outside the detector's trim span at mismatch seed 6 (-9.8 ps against -7.5 to +7.5 ps). The MIM trim's span was 2.8 times wider at ss than at ff, so it could not widen at ff without steps near 5 ps at ss.
+     - Serious
+     - The trim capacitors are 40 nm gate capacitors, whose span moves by under 6% over the corners, and the data path's copy sits about one code later, so the span runs from about -16 to +22 ps at every corner.
+     - The bbpd bench (project row bbpd_trim_span) at tt, ss and ff, 14.6, 16.0 and 13.9 ps, and the spur bench (project row mismatch_trim_span) at tt, ss and ff, where no seed lies outside the span and the nearest lies 6.4, 5.8 and 4.7 ps inside it (commit 578e413).
 
 Findings of the review of the first loop
 ----------------------------------------
