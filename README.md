@@ -20,7 +20,7 @@ jabtick is a fractional-N clock PLL with DTC cancellation on the ASAP7 predictiv
 
 Each figure names its row of the specification, its corner, the run that made it and its source. The full tables are in `doc/datasheet.rst`.
 
-Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run` of commit d5d8621 on a clean clone with an empty HOME, at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2, beside it, is ten cycles on transistors alone from 10 ps late of the pump's balance point at the preset trim, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise at the plan's budget values.
+Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run` of commit d5d8621 on a clean clone with an empty HOME, at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2, beside it, is ten cycles on transistors alone from 10 ps late of the pump's balance point at the preset trim, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise from the model bench's own device-noise estimates (sensitivities from charge kicks and `.noise` at the bias points, since ngspice has no periodic noise analysis). The spur bench puts a 10 mV threshold offset on every device of the detector, pump and bang-bang detector over fixed seeds.
 
 | Row | Figure | tt | ss | ff | Limit | Run and source |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run
 | pfd_overlap (project) | up and down overlap (ps) | 38.3 | 40.7 | 35.0 | 30 to 50 | cp bench, transistors |
 | bbpd_trim_span (project) | pump balance points inside the detector's trim span by (ps) | 7.5 | 14.3 | 2.5 | at least 0 | bbpd bench, transistors |
 
-The reference spur, the jitter from device noise, the monitor and the logic's flow are not built yet. Power at ss and ff is printed for the record: the limit holds at tt. The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
+The monitor and the logic's flow are not built yet. Power at ss and ff is printed for the record: the limit holds at tt. The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
