@@ -108,6 +108,7 @@ cw_os0 os0 vss {cwire}
 * Start the pump's reference and the detector's reset bias at their operating points. The
 * reference gate's pole capacitor returns to vdd, so it starts that far below too.
 .ic v(xloop.xcp.pbias)={pump_bias_start-vdd} v(xloop.xpfd.vbias)={reset_bias_start}
+.ic v(xloop.xcp.na)={pump_loop_start} v(xloop.xcp.nbias)={pump_sink_start} v(xloop.xcp.vref)={pump_reference_start}
 
 * Run trap with the bench's step limit. The bench writes the .save line of the nets it measures,
 * and the shunt on every node where a run needs it.

@@ -445,6 +445,7 @@ def test_decks_shift_the_reference_only_when_asked_and_govern_only_the_settling_
     netlist = cells() + (loop.spice.ROOT / "spice" / "jt_vco.sp").read_text()
     plain = loop.deck(corner, loop.transistor_form(netlist), {"reference_delay": 1e-9})
     assert ".ic v(xloop.xcp.pbias)={pump_bias_start-vdd} v(xloop.xpfd.vbias)={reset_bias_start}" in plain
+    assert ".ic v(xloop.xcp.na)={pump_loop_start} v(xloop.xcp.nbias)={pump_sink_start}" in plain
     assert "v(xloop.xvco.sw10)={0.54*vdd}" in plain and "v(xloop.xvco.sw35)={0.54*vdd}" in plain
     assert "reference_pulses=1000000 " in plain and "reference_shift=0 " in plain
     assert "pre_osdi" not in plain and "ngovernor" not in plain
@@ -510,8 +511,12 @@ def test_logic_library_is_built_once_for_each_set_of_presets(tmp_path, monkeypat
 
 
 def test_bias_points_read_from_the_operating_point():
-    log = "v(xcp.pbias) = 3.5193119405e-01\nv(xpfd.vbias) = 2.4500000000e-01\n"
-    assert loop.read_bias(log, 0.7) == pytest.approx({"pump_bias": 0.35193119405, "reset_bias": 0.245})
+    log = ("v(xcp.pbias) = 3.5193119405e-01\nv(xpfd.vbias) = 2.4500000000e-01\nv(xcp.na) = 3.81e-01\n"
+           "v(xcp.nbias) = 3.79e-01\nv(xcp.vref) = 3.77e-01\n")
+    assert loop.read_bias(log, 0.7) == pytest.approx({"pump_bias": 0.35193119405, "reset_bias": 0.245,
+                                                      "pump_loop": 0.381, "pump_sink": 0.379, "pump_reference": 0.377})
+    with pytest.raises(BenchError, match="xcp.na"):
+        loop.read_bias(log.replace("3.81e-01", "1.0e-02"), 0.7)
     with pytest.raises(BenchError):
         loop.read_bias(log.replace("3.5193119405e-01", "6.9500000000e-01"), 0.7)
     with pytest.raises(BenchError):

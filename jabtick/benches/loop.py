@@ -109,7 +109,8 @@ UNSHIFTED = 1e6
 
 # The loop starts with the pump's reference and the detector's reset bias at their operating
 # points, as they are when the loop is preset. From the supply ramp alone the pump's reference
-# reaches its current in 26 ns at tt and 52 ns at ss, which the settling run would spend on the ramp.
+# reaches its current in 26 ns at tt and 52 ns at ss, which the settling run would spend on the ramp,
+# so every node of its reference loop starts at its operating point.
 BIAS_DECK = """* jabtick loop bias points
 {includes}
 vsupply vdd 0 {{vdd}}
@@ -122,7 +123,7 @@ cdn dn vss 1f
 .options rshunt=1e12
 .control
 op
-print v(xcp.pbias) v(xpfd.vbias)
+print v(xcp.pbias) v(xpfd.vbias) v(xcp.na) v(xcp.nbias) v(xcp.vref)
 .endc
 .end
 """
@@ -379,13 +380,18 @@ def bias_points(corner, folder, trim, vctrl):
 
 
 def read_bias(log, vdd):
-    found = spice.measures(log, ["v(xcp.pbias)", "v(xpfd.vbias)"])
-    pump, reset = found["v(xcp.pbias)"][-1], found["v(xpfd.vbias)"][-1]
+    names = ["v(xcp.pbias)", "v(xpfd.vbias)", "v(xcp.na)", "v(xcp.nbias)", "v(xcp.vref)"]
+    found = {name: values[-1] for name, values in spice.measures(log, names).items()}
+    pump, reset = found["v(xcp.pbias)"], found["v(xpfd.vbias)"]
     if not 0.2 * vdd < pump < 0.8 * vdd:
         raise BenchError(f"the pump's reference gate sits at {pump:.3f} V, so its reference did not start")
     if not 0.1 * vdd < reset < 0.9 * vdd:
         raise BenchError(f"the detector's reset bias sits at {reset:.3f} V")
-    return {"pump_bias": float(pump), "reset_bias": float(reset)}
+    for name in names[2:]:
+        if not 0.1 * vdd < found[name] < 0.9 * vdd:
+            raise BenchError(f"the pump's reference node {name} sits at {found[name]:.3f} V, so its reference did not start")
+    return {"pump_bias": float(pump), "reset_bias": float(reset), "pump_loop": float(found["v(xcp.na)"]),
+            "pump_sink": float(found["v(xcp.nbias)"]), "pump_reference": float(found["v(xcp.vref)"])}
 
 
 def deck(corner, form, parameters):
@@ -473,7 +479,9 @@ def stand_in_parameters(settings):
     ignore, and the bias points that every run starts from."""
     return {"vco_f0": N_F * REFERENCE, "vco_kvco": settings["kvco"], "vco_v0": settings["vctrl"],
             "dtc_offset": settings["offset"], "dtc_lsb": settings["lsb"],
-            "pump_bias_start": settings["pump_bias"], "reset_bias_start": settings["reset_bias"]}
+            "pump_bias_start": settings["pump_bias"], "reset_bias_start": settings["reset_bias"],
+            "pump_loop_start": settings["pump_loop"], "pump_sink_start": settings["pump_sink"],
+            "pump_reference_start": settings["pump_reference"]}
 
 
 def chosen_stand_ins(text):
