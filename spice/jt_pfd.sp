@@ -71,7 +71,22 @@ N49 rst1 rst vss vss nmos_lvt L=20n nfin=4 $ drives the starved switch and the r
 N50 rst1 rst vdd vdd pmos_lvt L=20n nfin=6 $ rising edge starts the delay, wider than N49 for the same reason
 N51 rstd rst1 rstd_s vss nmos_lvt L=20n nfin=6 $ switch of the starved stage, wide so that N57 alone sets the current
 N52 rstd rst1 vdd vdd pmos_lvt L=20n nfin=3 $ fast release of the reset
-N57 rstd_s vbias vss vss nmos_lvt L=20n nfin=47 $ starving device at 23.5 times the diode current, which centres the overlap near 39 ps over the corners at both wire loads
+* The starving current source and its diode are each split into separate devices, because each
+* device carries its own threshold offset, and the overlap follows the offset difference of the two
+* sides. Thirteen against sixteen devices bring that difference to about a quarter of one pair's.
+N57_1 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ starving device, 26 fins in all at 1.6 times the diode current, which centres the overlap near 42 ps over the corners at both wire loads
+N57_2 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_3 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_4 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_5 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_6 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_7 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_8 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_9 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_10 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_11 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_12 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
+N57_13 rstd_s vbias vss vss nmos_lvt L=20n nfin=2 $ same as N57_1
 N59 vss rstd vss vss nmos_lvt L=100n nfin=26 $ gate capacitance that sets the delay with N57, so the wire on rstd is a small part of its load
 
 * starving bias
@@ -79,10 +94,30 @@ N59 vss rstd vss vss nmos_lvt L=100n nfin=26 $ gate capacitance that sets the de
 * when hot, which offsets the slower gates of ss at 125 C. The one from N60 follows
 * the transistors and holds the delay where the resistor spread runs against the
 * process (ss with resistors 20% low, ff with them 20% high). With R1 alone those
-* two crossings set the spread of the overlap.
-R1 vdd vbias {227k*rscale} $ 1.9 uA into the diode at tt (vbias 0.27 V)
-N60 vbias vss vdd vdd pmos_rvt L=1920n nfin=2 $ 1.2 uA at tt, long so that its share of the diode current is about 0.4
-N58 vbias vbias vss vss nmos_lvt L=20n nfin=2 $ diode of the mirror, 3.0 uA at tt
+* two crossings set the spread of the overlap. R1 and N60 are sized for sixteen times
+* the current of a two-fin diode, so the mirror runs at twice the current a fin and
+* further above threshold, where an offset moves its current less.
+R1 vdd vbias {14.19k*rscale} $ share of the diode current that follows the resistor
+N60_1 vbias vss vdd vdd pmos_rvt L=1920n nfin=8 $ long, so that its share of the diode current is about 0.4
+N60_2 vbias vss vdd vdd pmos_rvt L=1920n nfin=8 $ same as N60_1
+N60_3 vbias vss vdd vdd pmos_rvt L=1920n nfin=8 $ same as N60_1
+N60_4 vbias vss vdd vdd pmos_rvt L=1920n nfin=8 $ same as N60_1
+N58_1 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ diode of the mirror, one of sixteen
+N58_2 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_3 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_4 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_5 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_6 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_7 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_8 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_9 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_10 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_11 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_12 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_13 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_14 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_15 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
+N58_16 vbias vbias vss vss nmos_lvt L=20n nfin=1 $ same as N58_1
 C1 vbias vss {20f*cscale} $ holds vbias against kicks from the starving gate
 
 * output drivers
