@@ -345,7 +345,7 @@ The PFD is a nine-NAND tristate detector whose reset path holds a starved stage.
 
 The cp bench measures the currents from static sweeps of ``out`` and the net pump charge per reference cycle against the phase offset at the PFD inputs, from -20 to +20 ps, with the PFD and pump on transistors and the edges a reference period apart. The balance point is where that charge crosses zero.
 
-.. list-table:: cp and lf benches (make crossings at commit 9a5bb84, normal corners, and for the overlap and balance point rows the cp bench by ``signoff sim`` at commit 049dcd1)
+.. list-table:: cp and lf benches (make crossings at commit 9a5bb84, normal corners, and for the overlap and balance point rows the cp bench by ``signoff sim`` at commit 153b4e5)
    :header-rows: 1
 
    * - Figure
@@ -374,19 +374,19 @@ The cp bench measures the currents from static sweeps of ``out`` and the net pum
      - 4.2
      - at most 10 (project row)
    * - Up and down overlap (ps)
-     - 38.9
-     - 42.5
-     - 33.7
+     - 41.5
+     - 44.4
+     - 37.1
      - 30 to 50 (project row)
    * - Up and down overlap, twice the wire load (ps)
-     - 41.1
-     - 45.5
-     - 35.2
+     - 43.7
+     - 47.5
+     - 38.6
      - 30 to 50 (project row)
    * - Balance point at trim 4 (ps, ``div_r`` minus ``ref_d``)
      - +0.08
-     - +0.82
-     - -0.78
+     - +0.84
+     - -0.82
      -
    * - Force settling to 1 mV (ns)
      - 433

@@ -274,7 +274,7 @@ The device-noise benches, their use in the loop model, the spur bench, the cross
    * - N1
      - The reset delay's starving device and its diode run near threshold, so the up and dn overlap follows their offset difference. With the spur bench's seeds at 10 mV a device the cp charge deck read 41.0 to 52.4 ps at ss and 23.9 to 38.2 ps at ff, against 30 to 50 ps, and no bench judged the overlap under mismatch.
      - Serious
-     - N1_FIX
+     - The starving device is split into 13 devices of 2 fins and its diode into 16 of 1 fin, each with its own offset, and the diode runs at twice the current a fin, so the offset difference is about a quarter of one pair's. In lock the spur bench read 39.5 to 43.5 ps at ss (seeds none and 1 to 5) and 33.5 to 37.4 ps at ff (seeds none, 1 and 2), ``signoff sim`` at commit 153b4e5. It stopped at ss seed 6 on the pump's dummy node and at ff seed 3 in the detector's balance probe, and the cp charge deck read those draws by hand at 32.0 to 39.0 ps at ff and 39.7 to 45.8 ps at ss. The mismatch trim span missed by 2.0 ps at ff seed 1, where the new draws put the pump's balance point at -3.54 ps.
      - Project row ``mismatch_overlap``: the spur bench reads the overlap in its lock runs at every seed and corner.
    * - N2
      - The noise steps add about 230 s of CPU to each model bench run, which the DTC fault runs again, and the spur bench about 1,000 s over three corners, on top of a CI that is already over its CPU aim. The oscillator run at N.f 20.0 started from a 6.45 GHz guess and ran twice, 108 s against 57 s.
