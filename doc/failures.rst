@@ -160,7 +160,7 @@ Balance point set by the time step
    With a 5 ps step limit the balance point moved between 2.7 and 4.3 ps with the integration method, because the limit also held during the 30 ps edges. Fix: the charge curve holds the step to 1 ps from 10 ps before each rising input edge to 200 ps after it and around each falling edge, and to 10 ps elsewhere. That run agrees within 0.002 ps with 0.5 ps windows and with a 1 ps step throughout, in a third of the time of the latter.
 
 Reset overlap under threshold mismatch
-   With the reset path built for twice the wire load, the overlap followed the threshold offset difference of the starving device and its diode, which ran near threshold. Over the spur bench's seeds 1 to 6 at 10 mV a device it read 32.7 to 53.4 ps at ss and 23.9 to 47.7 ps at ff in lock, and the cp charge deck read 31.2 and 54.6 ps at tt with the two devices at +10 and -10 mV and the other way round. Cause: in this kit a threshold offset does not shrink with the device, so one wide starving device and one diode carry one offset each. Fix: the starving device is 13 devices of 2 fins and the diode 16 devices of 1 fin, each with its own offset, which brings the offset difference to about a quarter of one pair's. The resistor and the long PMOS carry 16 times their former current, so the diode runs at twice the current a fin and further above threshold. With 8 and 8 devices at the former density the cp charge deck still read 29.3 ps at ff with the spur bench's draws of seed 2 (hand runs, 2026-12-22). In lock the spur bench then read 39.5 to 43.5 ps at ss over seeds none and 1 to 5, and 33.5 to 37.4 ps at ff over seeds none, 1 and 2 (``signoff sim`` at commit 153b4e5). It stopped at ss seed 6 on the pump's dummy node and at ff seed 3 with a time step too small at ``clk_gate`` in the detector's balance probe, so the cp charge deck read the draws by hand: 36.2 to 43.4 ps at tt and 39.7 to 45.8 ps at ss over seeds 1 to 6, and 32.0 to 39.0 ps at ff over seeds 2 to 6, where seed 1 stopped at the deck's ``ref_in`` (2026-12-22). Without mismatch the cp bench reads 41.5, 44.4 and 37.1 ps at tt, ss and ff, 43.7, 47.5 and 38.6 ps with the doubled wire load, and 36.7 to 44.9 ps at the five crossings (``signoff sim`` at commit 153b4e5).
+   With the reset path built for twice the wire load, the overlap followed the threshold offset difference of the starving device and its diode, which ran near threshold. Over the spur bench's seeds 1 to 6 at 10 mV a device it read 32.7 to 53.4 ps at ss and 23.9 to 47.7 ps at ff in lock, and the cp charge deck read 31.2 and 54.6 ps at tt with the two devices at +10 and -10 mV and the other way round. Cause: in this kit a threshold offset does not shrink with the device, so one wide starving device and one diode carry one offset each. Fix: the starving device is 13 devices of 2 fins and the diode 16 devices of 1 fin, each with its own offset, which brings the offset difference to about a quarter of one pair's. The resistor and the long PMOS carry 16 times their former current, so the diode runs at twice the current a fin and further above threshold. With 8 and 8 devices at the former density the cp charge deck still read 29.3 ps at ff with the spur bench's draws of seed 2 (hand runs, 2026-12-22). In lock the spur bench then read 39.5 to 43.5 ps at ss over seeds none and 1 to 5, and 33.5 to 37.4 ps at ff over seeds none, 1 and 2 (``signoff sim`` at commit 153b4e5). It stopped at ss seed 6 on the pump's dummy node and at ff seed 3 with a time step too small at ``clk_gate`` in the detector's balance probe, so the cp charge deck read the draws by hand: 36.2 to 43.4 ps at tt and 39.7 to 45.8 ps at ss over seeds 1 to 6, and 32.0 to 39.0 ps at ff over seeds 2 to 6, where seed 1 stopped at the deck's ``ref_in`` (2026-12-22). The spur bench run by hand at ff read 35.4 ps at seed 4 and stopped at seed 5 on the pump's dummy node and at seed 6 in its lock search. Without mismatch the cp bench reads 41.5, 44.4 and 37.1 ps at tt, ss and ff, 43.7, 47.5 and 38.6 ps with the doubled wire load, and 36.7 to 44.9 ps at the five crossings (``signoff sim`` at commit 153b4e5).
 
 Closed loop
 -----------
