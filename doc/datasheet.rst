@@ -341,7 +341,7 @@ Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's mod
 Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The PFD is a nine-NAND tristate detector whose reset path holds a starved stage. The starving device mirrors a diode fed from vdd through a resistor and a long PMOS together, so neither the resistor spread nor the process alone sets its current, and it discharges a gate capacitor on ``rstd``, so the wire load is a small part of that net's load. The up and down overlap stays between 33.7 and 45.6 ps over the corners, their crossings and twice the wire load (see the table below). The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, so Icp x R holds within 1% over the corners. A copy of the sink diode compares that current with a copy of the source mirror's, and a feedback device closes the loop through a PMOS diode on ``pbias``. The loop has exactly one operating point, because a skewed inverter on ``nbias`` lifts the loop's only high-impedance node through a follower while the reference carries no current and switches itself off well below the running level. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
+The PFD is a nine-NAND tristate detector whose reset path holds a starved stage. The starving device mirrors a diode fed from vdd through a resistor and a long PMOS together, so neither the resistor spread nor the process alone sets its current, and it discharges a gate capacitor on ``rstd``, so the wire load is a small part of that net's load. The up and down overlap stays between 36.7 and 47.5 ps over the corners, their crossings and twice the wire load (see the table below). The mirror is split into thirteen source and sixteen diode devices, so their threshold offsets average out, and under the spur bench's mismatch seeds the overlap stays between 32.0 and 45.8 ps. The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, so Icp x R holds within 1% over the corners. A copy of the sink diode compares that current with a copy of the source mirror's, and a feedback device closes the loop through a PMOS diode on ``pbias``. The loop has exactly one operating point, because a skewed inverter on ``nbias`` lifts the loop's only high-impedance node through a follower while the reference carries no current and switches itself off well below the running level. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
 
 The cp bench measures the currents from static sweeps of ``out`` and the net pump charge per reference cycle against the phase offset at the PFD inputs, from -20 to +20 ps, with the PFD and pump on transistors and the edges a reference period apart. The balance point is where that charge crosses zero.
 
@@ -369,7 +369,7 @@ The pump's start-up was measured by hand on the pump alone (commit cdcf531), wit
      - 11.9
      - 7.0
 
-.. list-table:: cp and lf benches (make crossings at commit 9a5bb84, normal corners, and for the overlap and balance point rows the cp bench by ``signoff sim`` at commit 049dcd1)
+.. list-table:: cp and lf benches (make crossings at commit 9a5bb84, normal corners, and for the overlap and balance point rows the cp bench by ``signoff sim`` at commit 153b4e5)
    :header-rows: 1
 
    * - Figure
@@ -398,19 +398,19 @@ The pump's start-up was measured by hand on the pump alone (commit cdcf531), wit
      - 4.2
      - at most 10 (project row)
    * - Up and down overlap (ps)
-     - 38.9
-     - 42.5
-     - 33.7
+     - 41.5
+     - 44.4
+     - 37.1
      - 30 to 50 (project row)
    * - Up and down overlap, twice the wire load (ps)
-     - 41.1
-     - 45.5
-     - 35.2
+     - 43.7
+     - 47.5
+     - 38.6
      - 30 to 50 (project row)
    * - Balance point at trim 4 (ps, ``div_r`` minus ``ref_d``)
      - +0.08
-     - +0.82
-     - -0.78
+     - +0.84
+     - -0.82
      -
    * - Force settling to 1 mV (ns)
      - 433
@@ -496,7 +496,7 @@ Crossings
 
 The block benches also run at the crossings of the corner ranges: slow-cold (ss, vdd 0.665 V, -40 C) and fast-hot (ff, vdd 0.735 V, 125 C), both with the resistor and capacitor spread of their process corner, and fast-hot at the low supply (ff, 0.665 V, 125 C). Two more cases put the passives against the transistors: ss with resistors and capacitors 20% low (RC 0.8) and ff with them 20% high (RC 1.2). You run them with ``make crossings``, which writes the table below from the logs of ``signoff sim``.
 
-Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%, and 14.9% with the redesigned reference at commit cdcf531), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The table is of commit 9a5bb84, before the reset path was widened for twice the wire load. Since then the cp and bbpd benches ran again at the crossings (``signoff sim`` at commit 049dcd1): the reset overlap reads 34.5 to 42.8 ps, at least 3.7 ps inside 30 to 50 ps. With the detector's gate-capacitor trim (``signoff sim`` at commit 578e413) its trim margin reads 12.15 ps at fast-hot, 18.75 ps at slow-cold and 10.03 ps with RC 1.2.
+Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%, and 14.9% with the redesigned reference at commit cdcf531), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The table is of commit 9a5bb84, before the reset path was widened for twice the wire load. Since then the cp and bbpd benches ran again at the crossings (``signoff sim`` at commit 153b4e5, with the split reset mirror): the reset overlap reads 36.7 to 44.9 ps. With the detector's gate-capacitor trim (``signoff sim`` at commit 578e413) its trim margin reads 12.15 ps at fast-hot, 18.75 ps at slow-cold and 10.03 ps with RC 1.2.
 
 Two benches need a second start in some of these cases. At slow-cold the vco bench starts 64 of its 70 runs from a second ring start, and with RC 1.2 eleven of the bbpd bench's detector probes run under damped trap, because they stopped at their first or an early time point otherwise (see the design failures).
 
