@@ -136,14 +136,18 @@ N38 dum dns ptail vdd pmos_lvt L=20n nfin=20 $ same as N37 so ptail sees one loa
 
 * dummy buffer
 * A two-stage amplifier holds dum at out, so each tail's drain stays at out while
-* it is steered away. The off currents of the two tails cancel in dum.
+* it is steered away. The off currents of the two tails cancel in dum only up to
+* their mismatch, and the second stage can pull up no more than the current of N88.
+* The load is therefore sized to carry the sink tail's excess over the source tail
+* with the pump idle, which reached 17 uA at ff with all legs on over the mismatch
+* seeds. With 4 fins a larger excess held dum near vss, the only operating point.
 N82 btail pbias vdd vdd pmos_lvt L=160n nfin=2 $ 1.4 uA from pbias
 N83 bx dum btail vdd pmos_slvt L=40n nfin=4 $ input pair, low threshold for headroom up to 0.6 vdd
 N84 bo out btail vdd pmos_slvt L=40n nfin=4 $ same as N83
 N85 bx bx vss vss nmos_lvt L=160n nfin=1 $ mirror load
 N86 bo bx vss vss nmos_lvt L=160n nfin=1 $ same as N85
-N87 dum bo vss vss nmos_lvt L=160n nfin=4 $ second stage, four times N85 to match N88 with no offset
-N88 dum pbias vdd vdd pmos_lvt L=160n nfin=4 $ 2.7 uA load from pbias
+N87 dum bo vss vss nmos_lvt L=160n nfin=32 $ second stage, 32 times N85 to match N88 with no offset
+N88 dum pbias vdd vdd pmos_lvt L=160n nfin=32 $ 22 uA load from pbias at tt
 Cc bo dum {100f*cscale} $ Miller compensation
 Cd dum vss {100f*cscale} $ holds dum against the tail current while only one side is steered
 
