@@ -311,3 +311,8 @@ The device-noise benches, their use in the loop model, the spur bench, the cross
      - Low
      - The datasheet states each left-out source with its bound (six inverter stages stay under about 30 fs in the band). The trim-span row counts seeds whose direct probes at the balance point fail to straddle, not the bisected margin.
      - The datasheet's jitter section and the row ``mismatch_trim_span``.
+   * - N7
+     - With the pump idle the dummy buffer could pull ``dum`` up by only its 2.7 uA load, while the sink tail's excess over the source tail reached 11.5 uA at ff, trim 4 and mismatch seed 1. The only operating point then held ``dum`` near vss, and the pump's first switching cycles put charge on the filter. The spur bench failed at ff with the node 256 mV below ``vctrl``.
+     - Serious
+     - The buffer's load and second stage have 32 fins (22 uA at tt), above the largest excess of 17 uA (ff, all legs on, seeds 1 to 6).
+     - The spur bench's check of the dummy node at every seed, and a run of the pump alone from the supply ramp.

@@ -162,6 +162,9 @@ Pump mirrors in weak inversion, trim at its floor
 Bias loop without an operating point at ff
    With a PMOS input pair the reference amplifier had no headroom at ff and -40 C, and ngspice found no operating point. Fix: an NMOS input pair. Both cp decks carry a 1 Gohm shunt on every node, because at ff Newton did not settle ``dum`` while the buffer drives it toward a rail against a latched tail, and the charge curve stopped with a time step too small. The bench adds back the 1.5 aC a cycle that the shunt on ``out`` draws.
 
+Dummy node held near vss with the pump idle
+   With the pump idle both tails are steered into ``dum``, and the buffer's second stage can pull it up by no more than the current of its load N88 (2.7 uA at tt, 3.4 uA at ff with 4 fins). With 10 mV of threshold offset a device, the sink tail's excess over the source tail reached 11.5 uA at ff, trim 4 and mismatch seed 1, and 17 uA at ff with all legs on and seed 3. The operating point then lay with ``dum`` near vss and the sink tail in triode (103 mV at ff, seed 1, from any nodeset), and the spur bench failed at ff with the node 256 mV below ``vctrl``. Fix: N87 and N88 have 32 fins, so the load carries 22 uA at tt, and ``dum`` settles within 15 mV of ``out`` from a nodeset at vss at tt and ff with seeds 1, 3 and 6 and all legs on. The spur bench at ss then ran every seed, and at ff the lock runs of every seed passed the check of the dummy node (commit 52a82a5). The cp bench's figures moved by at most 0.12 points of mismatch (1.77% against 1.65% at ss) and 0.03 ps of offset, and its power rose from 0.040 to 0.053 mW at tt.
+
 Balance point set by the time step
    With a 5 ps step limit the balance point moved between 2.7 and 4.3 ps with the integration method, because the limit also held during the 30 ps edges. Fix: the charge curve holds the step to 1 ps from 10 ps before each rising input edge to 200 ps after it and around each falling edge, and to 10 ps elsewhere. That run agrees within 0.002 ps with 0.5 ps windows and with a 1 ps step throughout, in a third of the time of the latter.
 
