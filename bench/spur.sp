@@ -64,15 +64,12 @@ Rtick tick 0 1k
 * the first step failed at ff with no mismatch.
 .option rshunt=1e9
 
-* filter nodes and the detector start at the lock point, and the pump's dummy node near it
+* filter nodes and the detector start at the lock point
 * The detector's latches hold either state with both inputs low. At ff with one mismatch seed the
 * solver took one with dn set, which put some 40 fC on the filter before the first edge, so both
-* output gates start high. The dummy node has two operating points with the pump idle. At ss with
-* another seed the solver took the one at 6 mV, from which the node took some ten cycles to reach
-* out. The nodeset leads it to the one near out, where it sits in lock, when the solver converges
-* without source stepping, and the bench checks the node against out.
+* output gates start high. The pump's dummy node is left to its own operating point, which the
+* bench checks against out.
 .ic v(vctrl)={vstart} v(xlf.zero)={vstart} v(xpfd.upb)={vdd} v(xpfd.dnb)={vdd}
-.nodeset v(xcp.dum)={vstart}
 
 .tran {tstep} {tstop} 0 {tmax}
 .control

@@ -290,3 +290,35 @@ def test_lock_figures_read_the_overlap_of_up_and_dn():
     table[:, 8] = 0.0
     with pytest.raises(BenchError, match="never overlap"):
         spur.lock_figures(SimpleNamespace(vdd=vdd), table, edges, offset, (37e-12, 1.5e-12), 2)
+
+
+def test_lock_figures_refuse_a_dummy_node_away_from_vctrl():
+    from types import SimpleNamespace
+    from jabtick.benches import cp
+
+    vdd, offset, overlap = 0.7, 3e-12, 38e-12
+    edges = cp.FIRST_EDGE + spur.PERIOD * np.arange(4)
+    time = np.arange(0.0, edges[-1] + spur.PERIOD - cp.LEAD + 0.1e-9, 0.5e-12)
+
+    def pulses(starts, width):
+        wave = np.zeros_like(time)
+        for start in starts:
+            wave[(time >= start) & (time < start + width)] = vdd
+        return wave
+
+    # dummy node 60 mV off passes, 120 mV off fails on either side
+    reference, divider = pulses(edges, 2e-9), pulses(edges + offset, 2e-9)
+    up, down = pulses(edges, offset + overlap), pulses(edges + offset, overlap)
+    vctrl = 0.35 + 1e-6 * np.sin(2 * np.pi * 250e6 * time)
+    table = np.column_stack([time, vctrl, vctrl, reference, divider, np.zeros_like(time), vctrl - 0.06, up, down])
+    spur.lock_figures(SimpleNamespace(vdd=vdd), table, edges, offset, (37e-12, 1.5e-12), 2)
+    for shift in (-0.12, 0.12):
+        table[:, 6] = vctrl + shift
+        with pytest.raises(BenchError, match=re.escape(f"dummy node sits {shift * 1e3:+.0f} mV from vctrl")):
+            spur.lock_figures(SimpleNamespace(vdd=vdd), table, edges, offset, (37e-12, 1.5e-12), 2)
+
+
+def test_lock_deck_leaves_the_dummy_node_to_the_pump():
+    text = spur.DECK.read_text()
+    assert not re.search(r"(?im)^\.nodeset.*xcp\.dum", text)
+    assert "wrdata spur.txt" in text

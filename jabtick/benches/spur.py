@@ -53,8 +53,8 @@ READ = 2
 PERIODIC_DB = 0.5
 COLUMNS = 8
 
-# The dummy node's lower operating point lies some 0.3 V below out. The upper one lay up to 31 mV from
-# out with mismatch (ff, seed 4).
+# The dummy node sat up to 13 mV from out with mismatch (ff, seed 1). Where the buffer's load cannot
+# carry the tails' mismatch, it lies some 0.26 V below out.
 DUMMY_LIMIT = 0.1
 
 
