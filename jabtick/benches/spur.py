@@ -39,9 +39,12 @@ ATTEMPTS = 4
 
 # Detector: halvings of the bbpd bench's 96 ps bracket, 3 ps in the end. At ff some mismatched detectors
 # stop with a time step too small 0.35 ns into a probe, whatever the stop time. Each seed that met it ran
-# in one of these forms (shunt on every node, tmax, gmin), and none ran in all of them.
+# in one of these forms (shunt on every node, tmax, gmin, trap damped to the bbpd bench's xmu), and none
+# ran in all of them. With the gate-capacitor trim, seed 4 at ff stopped at clk_gate in the first four and
+# ran under damped trap.
 BISECT_STEPS = 5
-PROBE_FORMS = ((None, bbpd.TMAX, None), (None, 20e-12, None), (1e12, bbpd.TMAX, None), (1e12, bbpd.TMAX, 1e-15))
+PROBE_FORMS = ((None, bbpd.TMAX, None, None), (None, bbpd.TMAX, None, bbpd.DAMPED_XMU), (None, 20e-12, None, None),
+               (1e12, bbpd.TMAX, None, None), (1e12, bbpd.TMAX, 1e-15, None), (1e12, 20e-12, 1e-15, bbpd.DAMPED_XMU))
 
 # Lock run: started at the lock voltage, vctrl repeats from the second cycle on when the net charge is
 # nil, and two cycles are read after two. A drift over the read cycles is taken out as a straight line.
@@ -304,13 +307,14 @@ def lock(corner, folder, copies, trim, vstart, capacitors):
 def probe(corner, folder, copies, name, offset, code):
     """Run one detector probe with d at the offset and q primed high, and return its (pin offset, q high).
     A probe that stops with a time step too small runs again in the next of PROBE_FORMS."""
-    for attempt, (shunt, tmax, gmin) in enumerate(PROBE_FORMS):
+    for attempt, (shunt, tmax, gmin, xmu) in enumerate(PROBE_FORMS):
         deck = with_copies(bbpd.deck(corner, offset=offset, code=code, prime=1), copies, CELLS[2:])
         deck, count = re.subn(r"(?m)^(\.param outbuf=.*\s)tmax=\S+", rf"\g<1>tmax={tmax:.4g}", deck)
         if count != 1:
             raise BenchError("the bbpd deck has no tmax on its parameter line")
         title, body = deck.split("\n", 1)
-        options = (f" rshunt={shunt:g}" if shunt else "") + (f" gmin={gmin:g}" if gmin else "")
+        options = (f" rshunt={shunt:g}" if shunt else "") + (f" gmin={gmin:g}" if gmin else "") \
+            + (f" xmu={xmu:g}" if xmu else "")
         deck = f"{title}\n.options{options}\n{body}" if options else deck
         try:
             return bbpd.decision(spice.run(deck, folder, name), corner.vdd, 1)
