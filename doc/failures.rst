@@ -195,6 +195,9 @@ Joined stand-in stopped trap while moving a target
 The settling run could not take longer steps
    With jt_vco_mmd in place of the oscillator and divider, the settling run still stopped with a time step too small at tt: inside the DTC at the first reference edge with a 25 ps or 10 ps step limit, at 26 ns with 5 ps, and with the DTC stand-in at a logic edge. Swapping the detector, pump or filter for stand-ins did not move the stop. Fix: none yet. The settling run keeps the 2 ps limit and the 1 Tohm shunt, so the joined stand-in saves only the work of the oscillator edges.
 
+Agreement lost with the pump's new reference
+   With the pump's redesigned reference the loop bench's agreement read 15.97% at tt and 9.65% at ff, and 38.05% at ss, with twice the wire load (``signoff sim`` at commit 9b1f94f), against 4.26, 7.50 and 5.21% before. Cause: the loop deck starts with ``uic`` and set only the reference gate ``pbias`` and the detector's reset bias to their operating points, and the new reference's other nodes (``na``, ``nbias``, ``vref``) started at vss. The reference then took 26 ns at tt and 52 ns at ss to reach its current, while the model's pump runs at full current from the first cycle. Fix: the bias deck reads every node of the reference loop, and the loop deck starts each at its operating point. The agreement then read 3.38% at tt and 4.11% at ss (``signoff sim`` at commit 469043d).
+
 Logic and co-simulation
 -----------------------
 
