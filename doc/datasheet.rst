@@ -693,7 +693,7 @@ The bench's vdd is ideal. Its detector, pump and filter draw at most 3.9 uA at 2
 Doubled wire load
 -----------------
 
-On ASAP7 no analog block is drawn, so the layout step is the wire load: every bench and the model run again with 0.3 fF on every local net instead of 0.15 fF, and the table gives each row's figure and margin at both loads. Sign-off stays at the locked 0.15 fF. You run it with ``make wire``, which writes the table from the logs of ``signoff sim``.
+On ASAP7 no analog block is drawn, so the layout step is the wire load: every bench and the model run again with 0.3 fF on every local net instead of 0.15 fF, and the table gives each row's figure and margin at both loads. Sign-off stays at the locked 0.15 fF. You run it with ``make wire``, which writes the table from the logs of ``signoff sim``. The table's run was made in parts: the vco, dtc, mmd and lf benches at commit 90c2960, whose blocks have not changed since, the loop, cp, bbpd and model benches at commit eb50fe0, after the reset path, the pump's reference and dummy load and the detector's trim were redesigned, and the spur bench after them. The figures at 0.15 fF are those of the clean-clone CI run that the table names.
 
 .. include:: wire.rst
 
