@@ -130,7 +130,7 @@ Run time
    * - CPU time scaled to 0.6 us
      - 44.8 minutes
 
-44.8 minutes is over the 25 minutes a corner that the plan allows for the whole run, and over the specification's 30 minutes, so the loop bench uses the two-run form. With a 2 ps maximum step run 1 took about 305,000 steps and 3,200 to 3,600 s of CPU a sign on a loaded machine (commit b643045). Under the step governor it takes 86,641 to 147,001 steps and 1133 to 1522 s a corner, and run 2, beside it, 625 to 717 s after one prelude (clean-clone ``.ci/run`` of commit d5d8621). Every command bench prints its CPU time, simulations included, as its last line. In that run, summed over tt, ss and ff, the loop bench took 6038 s of CPU, the model bench 1391 s, the mmd bench 1273 s, the dtc bench 624 s, the vco bench 581 s, the bbpd bench 430 s, the cp bench 268 s and the lf bench 7 s, and the logic bench 563 s once. The faults reran the vco bench (739 s), the model bench with the DTC fault (1621 s) and the logic bench (604 s). The whole ``.ci/run`` took 243.0 CPU minutes and 51 minutes of wall time on 8 cores, against the aims of 150 CPU minutes and 45 minutes (listed as ci_cpu in ``signoff/pending``).
+44.8 minutes is over the 25 minutes a corner that the plan allows for the whole run, and over the specification's 30 minutes, so the loop bench uses the two-run form. With a 2 ps maximum step run 1 took about 305,000 steps and 3,200 to 3,600 s of CPU a sign on a loaded machine (commit b643045). Under the step governor it takes 86,641 to 147,001 steps and 1133 to 1522 s a corner, and run 2, beside it, 625 to 717 s after one prelude (clean-clone ``.ci/run`` of commit d5d8621). Every command bench prints its CPU time, simulations included, as its last line. In the clean-clone ``.ci/run`` of commit f756370, summed over tt, ss and ff, the loop bench took 3512 s of CPU, the spur bench 1528 s, the model bench 1395 s, the mmd bench 529 s, the dtc bench 261 s, the vco bench 245 s, the bbpd bench 239 s, the cp bench 132 s and the lf bench 3 s. The faults reran the vco bench (394 s) and the model bench with the DTC fault (1532 s). The whole ``.ci/run`` took 176.1 CPU minutes and 51 minutes of wall time on 8 cores, beside the doubled-wire-load runs for most of that time, against the aims of 150 CPU minutes and 45 minutes (listed as ci_cpu in ``signoff/pending``).
 
 .. figure:: plots/tuning_curves.png
 
@@ -509,7 +509,7 @@ The loop model (``jabtick.model``, described in ``doc/model.rst``) runs the loop
 
 Bandwidth is the unity-gain frequency of the sampled open loop at the model's lock point after the pump trim that the sequencer's twin chooses. A small phase modulation in the time-domain model checks it, and the bench fails when the two differ by more than 10% or 5 degrees.
 
-.. list-table:: model bench at N.f = 20.0, 25.8 and 26.0: band, trim, bandwidth (linear, modulation) and phase margin (signoff run in the clean-clone ``.ci/run`` of commit d5d8621)
+.. list-table:: model bench at N.f = 20.0, 25.8 and 26.0: band, trim, bandwidth (linear, modulation) and phase margin (signoff run in the clean-clone CI run of commit f756370)
    :header-rows: 1
 
    * - Corner
@@ -517,21 +517,21 @@ Bandwidth is the unity-gain frequency of the sampled open loop at the model's lo
      - N.f = 25.8
      - N.f = 26.0
    * - tt
-     - 28, 4: 4.70 / 4.61 MHz, 67.4 deg
-     - 19, 5: 4.37 / 4.29 MHz, 67.4 deg
-     - 18, 4: 4.69 / 4.56 MHz, 67.4 deg
+     - 28, 4: 4.83 / 4.69 MHz, 67.3 deg
+     - 19, 5: 4.51 / 4.37 MHz, 67.4 deg
+     - 18, 4: 4.83 / 4.61 MHz, 67.3 deg
    * - ss
-     - 10, 6: 5.58 / 5.50 MHz, 64.1 deg
-     - 5, 6: 4.58 / 4.55 MHz, 66.0 deg
-     - 5, 6: 4.27 / 4.19 MHz, 66.6 deg
+     - 10, 6: 5.83 / 5.67 MHz, 63.6 deg
+     - 5, 6: 4.79 / 4.67 MHz, 65.7 deg
+     - 5, 6: 4.46 / 4.28 MHz, 66.3 deg
    * - ff
-     - 63, 4: 6.22 / 6.08 MHz, 66.9 deg
-     - 48, 4: 4.20 / 4.11 MHz, 64.5 deg
-     - 47, 4: 4.46 / 4.35 MHz, 65.1 deg
+     - 63, 4: 6.34 / 6.08 MHz, 66.9 deg
+     - 48, 4: 4.28 / 4.11 MHz, 64.7 deg
+     - 47, 4: 4.54 / 4.35 MHz, 65.2 deg
 
 The trim rule's constant K = 823 keeps the chosen trims at 4 to 6 over the corners, with at least one code of room on both sides (project row trim_room). The fractional spur is the worst line over 487 fraction words after the LMS has converged from gain 0: words 1 to 64 and 17 to 400 above an integer, 65472 to 65535 below one, words at the outer end of the hold region, the words of the three N.f values, and 16 ordinary words.
 
-.. list-table:: model bench, fractional spur
+.. list-table:: model bench, fractional spur, with the device noise while the LMS trains
    :header-rows: 1
 
    * - Figure
@@ -540,14 +540,14 @@ The trim rule's constant K = 823 keeps the chosen trims at 4 to 6 over the corne
      - ff
      - Limit
    * - Worst line (dBc)
-     - -42.5
-     - -39.6
-     - -45.1
+     - -37.2
+     - -40.9
+     - -46.2
      - at most -35
    * - Run
-     - clean-clone CI of commit d5d8621
-     - clean-clone CI of commit d5d8621
-     - clean-clone CI of commit d5d8621
+     - clean-clone CI run of commit f756370
+     - clean-clone CI run of commit f756370
+     - clean-clone CI run of commit f756370
      -
 
 ``make bench-model`` runs the same loop in numba and in plain Python side by side. On 2026-12-20, on a loaded machine, numba ran 259,793 reference cycles per CPU second and plain Python 2,546, a ratio of 102, with identical edges.
@@ -562,7 +562,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The loop model shapes a PFD source by G / (1 + G) and the oscillator's phase by 1 / (1 + G), with G the sampled open-loop gain at the sequencer's band and trim, and integrates from 10 kHz to 125 MHz (``jabtick.model.noise``). The row is judged at N.f 20.0 and 25.8. The jitter counts random device noise alone. The DTC's residual after the LMS is deterministic and is judged by the fractional-spur row. Some sources are not modelled: the oscillator's output tap and ``ck`` buffer, ``jt_outbuf`` and the divider's clock buffers (an nfin=2 inverter adds 39 fs an edge at tt, so six such stages stay under about 30 fs in the band), the PFD's core gates after its input inverters, the pump's switching edges (its deck is static), and the reference source, which is ideal. The pump's and the filter resistor's noise are referred to the PFD through the pump's charge slope at its balance point, which the loop gain also uses.
 
-.. list-table:: model bench, integrated jitter from 10 kHz to 125 MHz (signoff sim of the model bench at commit c0d1ba3)
+.. list-table:: model bench, integrated jitter from 10 kHz to 125 MHz (clean-clone CI run of commit f756370)
    :header-rows: 1
 
    * - Figure
@@ -571,14 +571,14 @@ The loop model shapes a PFD source by G / (1 + G) and the oscillator's phase by 
      - ff
      - Limit
    * - Jitter at N.f 20 (ps rms)
-     - 0.75
-     - 0.86
      - 0.66
+     - 0.76
+     - 0.58
      - at most 5 (stretch 4)
    * - Jitter at N.f 25.8 (ps rms)
-     - 0.66
-     - 0.81
-     - 0.56
+     - 0.58
+     - 0.72
+     - 0.49
      - at most 5 (stretch 4)
    * - Oscillator L(1 MHz) at N.f 25.8 (dBc/Hz)
      - -96.3
@@ -586,7 +586,7 @@ The loop model shapes a PFD source by G / (1 + G) and the oscillator's phase by 
      - -99.0
      -
 
-.. list-table:: model bench, sources at N.f 25.8 and their share of the jitter's square (signoff sim of the model bench at commit c0d1ba3)
+.. list-table:: model bench, sources at N.f 25.8 and their share of the jitter's square (clean-clone CI run of commit f756370)
    :header-rows: 1
 
    * - Source
@@ -594,62 +594,62 @@ The loop model shapes a PFD source by G / (1 + G) and the oscillator's phase by 
      - ss
      - ff
    * - reference path
-     - 327 fs an edge, 1.9%
-     - 676 fs an edge, 5.1%
-     - 147 fs an edge, 0.5%
+     - 327 fs an edge, 2.4%
+     - 676 fs an edge, 6.9%
+     - 147 fs an edge, 0.7%
    * - pfd reference input
      - 39 fs an edge, 0.0%
      - 79 fs an edge, 0.1%
      - 25 fs an edge, 0.0%
    * - divider retime
-     - 119 fs an edge, 0.2%
-     - 200 fs an edge, 0.4%
-     - 76 fs an edge, 0.1%
+     - 119 fs an edge, 0.3%
+     - 200 fs an edge, 0.6%
+     - 76 fs an edge, 0.2%
    * - pfd divider input
      - 45 fs an edge, 0.0%
      - 76 fs an edge, 0.1%
      - 31 fs an edge, 0.0%
    * - pump on
-     - 493 fs an edge, 3.9%
-     - 572 fs an edge, 3.4%
-     - 422 fs an edge, 4.2%
+     - 449 fs an edge, 4.2%
+     - 450 fs an edge, 2.9%
+     - 429 fs an edge, 5.5%
    * - pump off
      - 1 fs an edge, 0.0%
-     - 4 fs an edge, 0.0%
+     - 3 fs an edge, 0.0%
      - 1 fs an edge, 0.0%
    * - filter resistor
-     - 2284 fs an edge, 70.2%
-     - 2490 fs an edge, 56.9%
-     - 2118 fs an edge, 79.2%
+     - 1902 fs an edge, 63.8%
+     - 1981 fs an edge, 49.3%
+     - 1815 fs an edge, 73.6%
    * - vco ring white
-     - -98.5 dBc/Hz at 1 MHz, 17.6%
-     - -94.9 dBc/Hz at 1 MHz, 27.2%
-     - -101.8 dBc/Hz at 1 MHz, 11.5%
+     - -98.5 dBc/Hz at 1 MHz, 21.8%
+     - -94.9 dBc/Hz at 1 MHz, 32.2%
+     - -101.8 dBc/Hz at 1 MHz, 14.5%
    * - vco ring flicker
-     - -102.6 dBc/Hz at 1 MHz, 2.0%
-     - -101.9 dBc/Hz at 1 MHz, 1.7%
-     - -103.9 dBc/Hz at 1 MHz, 1.9%
+     - -102.6 dBc/Hz at 1 MHz, 2.4%
+     - -101.9 dBc/Hz at 1 MHz, 1.8%
+     - -103.9 dBc/Hz at 1 MHz, 2.4%
    * - vco header
-     - -105.7 dBc/Hz at 1 MHz, 2.8%
-     - -102.9 dBc/Hz at 1 MHz, 3.8%
-     - -108.3 dBc/Hz at 1 MHz, 1.9%
+     - -105.7 dBc/Hz at 1 MHz, 3.4%
+     - -102.9 dBc/Hz at 1 MHz, 4.5%
+     - -108.3 dBc/Hz at 1 MHz, 2.4%
    * - vco band bank
-     - -109.8 dBc/Hz at 1 MHz, 1.3%
-     - -107.9 dBc/Hz at 1 MHz, 1.3%
-     - -114.7 dBc/Hz at 1 MHz, 0.6%
+     - -109.8 dBc/Hz at 1 MHz, 1.6%
+     - -107.9 dBc/Hz at 1 MHz, 1.6%
+     - -114.7 dBc/Hz at 1 MHz, 0.7%
 
-A PFD source is given as the rms jitter an edge of its white part, and the filter resistor's as its white level above the R-C1 zero. The filter resistor dominates at every corner. Its noise is set by R and the pump current, and a larger current with a smaller R would lower it, at the cost of the pump's compliance and the loop's trim range. The detector's own input-referred noise, 279, 516, 151 fs rms at tt, ss and ff, acts on the calibration and not on the loop's phase.
+A PFD source is given as the rms jitter an edge of its white part, and the filter resistor's as its white level above the R-C1 zero. The filter resistor dominates at every corner. Its noise is set by R and the pump current, and a larger current with a smaller R would lower it, at the cost of the pump's compliance and the loop's trim range. The detector's own input-referred noise, 321, 462, 232 fs rms at tt, ss and ff, acts on the calibration and not on the loop's phase.
 
 .. figure:: plots/phase_noise.png
 
-   Output phase noise by source at tt, N.f 25.8, from the model bench's device-noise estimates (signoff sim of the model bench at commit c0d1ba3).
+   Output phase noise by source at tt, N.f 25.8, from the model bench's device-noise estimates (clean-clone CI run of commit f756370).
 
 Reference spur
 --------------
 
 The spur bench (``jabtick.benches.spur``) puts the detector and pump as transistors in lock into the loop filter, with ``vctrl`` loaded by a copy of the oscillator's header and its always-on device. The divider edge sits at the offset where the pump's net charge a cycle is zero, found on the lock deck itself for each seed, at the highest trim that the sequencer can choose at N.f 20.0, 25.8 and 26.0. The ripple of ``vctrl`` at 250 MHz to 1.25 GHz becomes FM sidebands through the larger oscillator gain of the 6.45 GHz and 5.0 GHz bands, measured in the same bench, and the worst harmonic sets the figure. Every device of ``jt_pfd``, ``jt_cp`` and ``jt_bbpd`` gets a threshold offset drawn from N(0, 10 mV) by seed (``DELVTRAND``, seeds 1 to 6, and a run with none). With the same seeds the bench checks that codes 0 and 15 of the detector's offset trim decide on either side of the pump's balance point (project row ``mismatch_trim_span``).
 
-.. list-table:: spur bench over seeds none and 1 to 6 (signoff sim of the spur bench at commit b2c28a8, which checked the trim without printing a count)
+.. list-table:: spur bench over seeds none and 1 to 6 (clean-clone CI run of commit f756370)
    :header-rows: 1
 
    * - Figure
@@ -658,9 +658,9 @@ The spur bench (``jabtick.benches.spur``) puts the detector and pump as transist
      - ff
      - Limit
    * - Worst reference spur (dBc)
-     - -88.5
-     - -86.1
-     - -84.3
+     - -85.0
+     - -85.4
+     - -84.0
      - at most -35
    * - Oscillator gain taken (GHz/V)
      - 5.20
@@ -668,32 +668,37 @@ The spur bench (``jabtick.benches.spur``) puts the detector and pump as transist
      - 5.12
      -
    * - Pump balance point over the seeds (ps)
-     - -1.8 to +6.1
-     - -0.3 to +6.1
-     - -9.8 to +7.7
+     - -16.2 to +11.2
+     - -9.3 to +8.9
+     - -22.2 to +13.3
      -
    * - Detector decision at code 0 (ps)
-     - -10.5 to -7.5
      - -19.5 to -13.5
-     - -7.5 to -4.5
+     - -19.6 to -13.5
+     - -19.5 to -13.5
      -
    * - Detector decision at code 15 (ps)
-     - +13.5 to +19.5
-     - +22.5 to +31.5
-     - +7.5 to +10.5
+     - +16.4 to +28.5
+     - +16.5 to +31.5
+     - +19.4 to +25.5
      -
    * - Seeds whose trim misses the balance
      - 0
      - 0
-     - 1 (seed 6)
+     - 1
      - 0
+   * - Up and dn overlap in lock over the seeds (ps)
+     - 34.2 to 41.3
+     - 38.3 to 44.5
+     - 30.3 to 37.5
+     - 30 to 50
 
 The bench's vdd is ideal. Its detector, pump and filter draw at most 3.9 uA at 250 MHz from vdd, and the oscillator pushes 13 to 15 MHz per mV of vdd, so a supply impedance of about 150 ohm at 250 MHz would bring that line to -35 dBc. No figure of the specification states the supply impedance, and the finding stays open. The 1 GHz line is partly an artefact of the bench's time step (14 uV against 0.5 uV at a step four times finer, by hand at tt with no mismatch), so where it sets the figure the figure is up to about 6 dB pessimistic.
 
 Doubled wire load
 -----------------
 
-On ASAP7 no analog block is drawn, so the layout step is the wire load: every bench and the model run again with 0.3 fF on every local net instead of 0.15 fF, and the table gives each row's figure and margin at both loads. Sign-off stays at the locked 0.15 fF. You run it with ``make wire``, which writes the table from the logs of ``signoff sim``. The table's run was made in parts: the vco, dtc, mmd and lf benches at commit 90c2960, whose blocks have not changed since, the loop, cp, bbpd and model benches at commit eb50fe0, after the reset path, the pump's reference and dummy load and the detector's trim were redesigned, and the spur bench after them. The figures at 0.15 fF are those of the clean-clone CI run that the table names.
+On ASAP7 no analog block is drawn, so the layout step is the wire load: every bench and the model run again with 0.3 fF on every local net instead of 0.15 fF, and the table gives each row's figure and margin at both loads. Sign-off stays at the locked 0.15 fF. You run it with ``make wire``, which writes the table from the logs of ``signoff sim``. The table's run was made in parts: the vco, dtc, mmd and lf benches at commit 90c2960, whose blocks have not changed since, the loop, cp, bbpd and model benches at commit eb50fe0, after the reset path, the pump's reference and dummy load and the detector's trim were redesigned, and the spur bench after them. The figures at 0.15 fF are those of the clean-clone CI run that the table names. Every row that is met at 0.15 fF is met at 0.3 fF except the detector's trim span under mismatch at tt, where one seed falls outside it (the row already misses at ff at both loads). The reset overlap moves by 1.5 to 3 ps and the loop's lock and agreement rows stay met at every corner.
 
 .. include:: wire.rst
 

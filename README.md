@@ -20,7 +20,7 @@ jabtick is a fractional-N clock PLL with DTC cancellation on the ASAP7 predictiv
 
 Each figure names its row of the specification, its corner, the run that made it and its source. The full tables are in `doc/datasheet.rst`.
 
-Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run` of commit d5d8621 on a clean clone with an empty HOME, at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2, beside it, is ten cycles on transistors alone from 10 ps late of the pump's balance point at the preset trim, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise from the model bench's own device-noise estimates (sensitivities from charge kicks and `.noise` at the bias points, since ngspice has no periodic noise analysis). The spur bench puts a 10 mV threshold offset on every device of the detector, pump and bang-bang detector over fixed seeds.
+Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run` of commit f756370 on a clean clone with an empty HOME, at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2, beside it, is ten cycles on transistors alone from 10 ps late of the pump's balance point at the preset trim, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise from the model bench's own device-noise estimates (sensitivities from charge kicks and `.noise` at the bias points, since ngspice has no periodic noise analysis). The spur bench puts a 10 mV threshold offset on every device of the detector, pump and bang-bang detector over fixed seeds.
 
 | Row | Figure | tt | ss | ff | Limit | Run and source |
 |---|---|---|---|---|---|---|
@@ -29,23 +29,27 @@ Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run
 | band_overlap | least adjacent overlap (%) | 13.5 | 8.9 | 15.2 | at least 3 | vco bench, transistors |
 | dtc_range | DTC range (ps) | 518.9 | 1005.6 | 257.2 | at least 220 | dtc bench, transistors |
 | divider | wrong divider periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
-| lock_typical, lock | phase error, worst of the last 10 cycles of run 1 (ps) | 3.57 (late) | 11.42 (early) | 3.39 (late) | at most 20 | loop bench run 1, joined stand-in oscillator and divider |
+| lock_typical, lock | phase error, worst of the last 10 cycles of run 1 (ps) | 4.11 | 10.96 | 3.92 | at most 20 | loop bench run 1, joined stand-in oscillator and divider |
 | lock_count | wrong divider periods in run 2 | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
-| power | loop power in run 2 (mW) | 5.74 | 3.60 | 9.46 | at most 32 at tt | loop bench run 2, transistors |
-| agreement | model against run 1, rms (%) | 4.26 | 5.21 | 7.50 | at most 20 | loop bench, model against run 1 |
+| power | loop power in run 2 (mW) | 5.79 |  |  | at most 32 at tt | loop bench run 2, transistors |
+| agreement | model against run 1, rms (%) | 3.96 | 2.73 | 3.31 | at most 20 | loop bench, model against run 1 |
 | correction_sign (project) | cycles of run 2 whose charge has the wrong sign | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
-| bandwidth | unity-gain frequency, least and largest over N.f = 20.0, 25.8, 26.0 (MHz) | 4.37, 4.70 | 4.26, 5.58 | 4.20, 6.22 | 3 to 8 | model bench, model |
-| phase_margin | least phase margin over the three N.f (deg) | 67.4 | 64.1 | 64.5 | at least 50 | model bench, model |
-| frac_spur | worst line over 487 fraction words after LMS from gain 0 (dBc) | -42.5 | -39.6 | -45.1 | at most -35 | model bench, model |
-| logic_bench | failed cases, listed misses apart | 0 | | | 0 | logic bench, RTL in Icarus around the model |
-| logic_reset | outputs unknown after reset | 0 | | | 0 | logic bench, RTL in Icarus |
+| ref_spur | worst reference spur over mismatch seeds none and 1 to 6 (dBc) | -85.0 | -85.4 | -84.0 | at most -35 | spur bench, transistors |
+| mismatch_trim_span (project) | seeds whose detector trim misses the pump's balance | 0 | 0 | 1 | 0 | spur bench, transistors |
+| mismatch_overlap (project) | up and dn overlap in lock over the seeds, least and largest (ps) | 34.2, 41.3 | 38.3, 44.5 | 30.3, 37.5 | 30 to 50 | spur bench, transistors |
+| jitter, jitter_stretch | integrated jitter 10 kHz to 125 MHz, worst of N.f = 20.0 and 25.8 (ps rms) | 0.66 | 0.76 | 0.58 | at most 5 (stretch 4) | model bench, model with device-noise estimates |
+| bandwidth | unity-gain frequency, least and largest over N.f = 20.0, 25.8, 26.0 (MHz) | 4.51, 4.83 | 4.46, 5.83 | 4.28, 6.34 | 3 to 8 | model bench, model |
+| phase_margin | least phase margin over the three N.f (deg) | 67.3 | 63.6 | 64.7 | at least 50 | model bench, model |
+| frac_spur | worst line over 487 fraction words after LMS from gain 0 (dBc) | -37.2 | -40.9 | -46.2 | at most -35 | model bench, model with device noise while the LMS trains |
+| logic_bench | failed cases, listed misses apart | 0 |  |  | 0 | logic bench, RTL in Icarus around the model |
+| logic_reset | outputs unknown after reset | 0 |  |  | 0 | logic bench, RTL in Icarus |
 | lms_settles (project) | fraction words whose DTC gain still moves after 2,000,000 cycles | 0 | 0 | 0 | 0 | model bench, model |
 | trim_room (project) | least room of the chosen pump trim to code 0 or 7 | 2 | 1 | 3 | at least 1 | model bench, model |
 | force_settle (project) | force settling (ns) | 433 | 641 | 264 | at most 1000 | lf bench, transistors |
 | divider_high_time, divider_low_time (project) | least high and low time of div_r (ps) | 1064, 1069 | 1064, 1069 | 1065, 1068 | at least 1000 | mmd bench, transistors |
 | pump_compliance (project) | pump current change at 0.3 and 0.7 VDD (%) | 5.4 | 8.9 | 4.2 | at most 10 | cp bench, transistors |
-| pfd_overlap (project) | up and down overlap (ps) | 38.3 | 40.7 | 35.0 | 30 to 50 | cp bench, transistors |
-| bbpd_trim_span (project) | pump balance points inside the detector's trim span by (ps) | 7.5 | 14.3 | 2.5 | at least 0 | bbpd bench, transistors |
+| pfd_overlap (project) | up and down overlap (ps) | 41.5 | 44.4 | 37.1 | 30 to 50 | cp bench, transistors |
+| bbpd_trim_span (project) | pump balance points inside the detector's trim span by (ps) | 14.1 | 15.5 | 13.3 | at least 0 | bbpd bench, transistors |
 
 The monitor and the logic's flow are not built yet. Power at ss and ff is printed for the record: the limit holds at tt. The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
 
