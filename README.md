@@ -51,7 +51,7 @@ Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run
 | pfd_overlap (project) | up and down overlap (ps) | 41.5 | 44.4 | 37.1 | 30 to 50 | cp bench, transistors |
 | bbpd_trim_span (project) | pump balance points inside the detector's trim span by (ps) | 14.1 | 15.5 | 13.3 | at least 0 | bbpd bench, transistors |
 
-The monitor and the logic's flow are not built yet. Power at ss and ff is printed for the record: the limit holds at tt. The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
+The monitor and the logic's flow are not built yet. The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
