@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from jabtick import device_noise, spice
+from jabtick.benches.loop import spice_value
 from jabtick.corner import BenchError, from_environment
 from jabtick.model.noise import PFD, Source
 
@@ -117,17 +118,6 @@ class EdgePath:
 
 # Parsing the netlist
 
-def _value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text.strip())
-    if not match:
-        raise BenchError(f"'{text}' is not a number")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    unit = match.group(2).lower()
-    if unit not in scale:
-        raise BenchError(f"'{text}' has an unknown unit")
-    return float(match.group(1)) * scale[unit]
-
-
 def subcircuit_devices(netlist, cell, instance, connections, group):
     """The devices of a subcircuit of the netlist text as placed by instance with the given port nets."""
     pattern = re.compile(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends\b")
@@ -154,7 +144,7 @@ def subcircuit_devices(netlist, cell, instance, connections, group):
         if "l" not in parameters or "nfin" not in parameters:
             raise BenchError(f"{cell}: device {words[0]} has no L or nfin")
         devices.append(Device(f"{instance}.{words[0].lower()}", net(words[1]), net(words[2]), net(words[3]),
-                              net(words[4]), words[5].lower(), _value(parameters["l"]),
+                              net(words[4]), words[5].lower(), spice_value(parameters["l"], {}),
                               int(parameters["nfin"]), group))
     if not devices:
         raise BenchError(f"{cell} holds no devices")
@@ -169,7 +159,7 @@ def deck_devices(text, group):
         if words and words[0].lower().startswith("ncopy"):
             parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
             devices.append(Device(words[0].lower(), *[word.lower() for word in words[1:5]], words[5].lower(),
-                                  _value(parameters["l"]), int(parameters["nfin"]), group))
+                                  spice_value(parameters["l"], {}), int(parameters["nfin"]), group))
     return devices
 
 

@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import re
 import time
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 from jabtick import device_noise, spice
 from jabtick import measure as timing
 from jabtick.benches import vco
+from jabtick.benches.loop import spice_value
 from jabtick.corner import BenchError, from_environment
 from jabtick.model.noise import VCO, Source
 
@@ -79,15 +79,6 @@ class Result:
 
 # Cell netlist
 
-def value_of(text):
-    """A SPICE number with an engineering suffix."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?", text.strip().lower())
-    if not match:
-        raise BenchError(f"'{text}' is not a number")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def transistors(text, cell="jt_vco"):
     """The device lines of one subcircuit, with their ports."""
     found, ports, inside = [], None, False
@@ -107,7 +98,7 @@ def transistors(text, cell="jt_vco"):
             if len(words) < 6 or "l" not in settings or "nfin" not in settings:
                 raise BenchError(f"device line '{line.strip()}' has no length or fins")
             found.append(Transistor(words[0], *(word.lower() for word in words[1:6]),
-                                    value_of(settings["l"]), int(value_of(settings["nfin"]))))
+                                    spice_value(settings["l"], {}), int(spice_value(settings["nfin"], {}))))
     if ports is None or not found:
         raise BenchError(f"no subcircuit {cell} with devices in the netlist")
     return ports, found
