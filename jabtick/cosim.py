@@ -11,7 +11,7 @@ from jabtick.spice import ROOT, progress
 
 VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
 LOGIC_SOURCES = ("rtl/jt_accum.sv", "rtl/jt_lms.sv", "rtl/jt_lockdet.sv", "rtl/jt_seq.sv", "rtl/jt_regs.sv",
-                 "rtl/jt_handshake.sv", "rtl/jt_logic.sv", "bench/cosim/jt_loop_cosim.v")
+                 "rtl/jt_handshake.sv", "rtl/jt_count.sv", "rtl/jt_logic.sv", "bench/cosim/jt_loop_cosim.v")
 DIVIDER_SOURCE = "bench/cosim/jt_mmd_model.v"
 VCO_MMD_SOURCE = "bench/cosim/jt_vco_mmd_model.v"
 

@@ -13,7 +13,10 @@ module jt_logic #(
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
+    input  logic        clk_smp,
     input  logic        bb,
+    input  logic        sample_x,
+    input  logic        sample_y,
     input  logic        rst_n,
     input  logic [3:0]  addr,
     input  logic [31:0] wdata,
@@ -28,7 +31,8 @@ module jt_logic #(
     output logic [3:0]  os,
     output logic        lock,
     output logic        cal_fail,
-    output logic        search_fail
+    output logic        search_fail,
+    output logic        swap
 );
 
     localparam int RESET_CODE = ((GAIN + 512) >> 10) > 127 ? 127 : ((GAIN + 512) >> 10);
@@ -49,6 +53,13 @@ module jt_logic #(
     logic [2:0]  trim;
     logic [16:0] gain_ref;
     logic        cal_fail_ref;
+    logic        monitor_start;
+    logic        monitor_done;
+    logic [23:0] total;
+    logic [23:0] count00;
+    logic [23:0] count01;
+    logic [23:0] count10;
+    logic [23:0] count11;
 
     jt_regs #(
         .N_INTEGER(N), .N_FRACTION(FRACTION), .PRESET(PRESET), .BAND(BAND), .TRIM(TRIM),
@@ -70,6 +81,9 @@ module jt_logic #(
         .preset_gain  (preset_gain),
         .preset_os    (preset_os),
         .mu_shift     (mu_shift),
+        .monitor_start (monitor_start),
+        .swap         (swap),
+        .total        (total),
         .lock         (lock),
         .loss         (loss),
         .cal_fail     (cal_fail_ref),
@@ -77,7 +91,28 @@ module jt_logic #(
         .search_done  (search_done),
         .band         (band),
         .trim         (trim),
-        .gain         (gain_ref)
+        .gain         (gain_ref),
+        .monitor_done (monitor_done),
+        .count00      (count00),
+        .count01      (count01),
+        .count10      (count10),
+        .count11      (count11)
+    );
+
+    // monitor counters
+    jt_count counters (
+        .clk_ref  (clk_ref),
+        .clk_smp  (clk_smp),
+        .rst_n    (rst_n),
+        .start    (monitor_start),
+        .total    (total),
+        .sample_x (sample_x),
+        .sample_y (sample_y),
+        .done     (monitor_done),
+        .count00  (count00),
+        .count01  (count01),
+        .count10  (count10),
+        .count11  (count11)
     );
 
     // sequencer

@@ -28,6 +28,9 @@ module jt_regs #(
     output logic [16:0] preset_gain,
     output logic [3:0]  preset_os,
     output logic [3:0]  mu_shift,
+    output logic        monitor_start,
+    output logic        swap,
+    output logic [23:0] total,
     input  logic        lock,
     input  logic        loss,
     input  logic        cal_fail,
@@ -35,16 +38,27 @@ module jt_regs #(
     input  logic        search_done,
     input  logic [5:0]  band,
     input  logic [2:0]  trim,
-    input  logic [16:0] gain
+    input  logic [16:0] gain,
+    input  logic        monitor_done,
+    input  logic [23:0] count00,
+    input  logic [23:0] count01,
+    input  logic [23:0] count10,
+    input  logic [23:0] count11
 );
 
-    localparam logic [3:0] NF_REGISTER      = 4'h0;
-    localparam logic [3:0] CONTROL_REGISTER = 4'h1;
-    localparam logic [3:0] PRESET_REGISTER = 4'h2;
-    localparam logic [3:0] GAIN_REGISTER   = 4'h3;
-    localparam logic [3:0] STATUS_REGISTER  = 4'h4;
-    localparam logic [3:0] CHOSEN_REGISTER  = 4'h5;
+    localparam logic [3:0] NF_REGISTER        = 4'h0;
+    localparam logic [3:0] CONTROL_REGISTER   = 4'h1;
+    localparam logic [3:0] PRESET_REGISTER    = 4'h2;
+    localparam logic [3:0] GAIN_REGISTER      = 4'h3;
+    localparam logic [3:0] STATUS_REGISTER    = 4'h4;
+    localparam logic [3:0] CHOSEN_REGISTER    = 4'h5;
     localparam logic [3:0] GAIN_USED_REGISTER = 4'h6;
+    localparam logic [3:0] MONITOR_REGISTER   = 4'h7;
+    localparam logic [3:0] TOTAL_REGISTER     = 4'h8;
+    localparam logic [3:0] COUNT00_REGISTER   = 4'h9;
+    localparam logic [3:0] COUNT01_REGISTER   = 4'hA;
+    localparam logic [3:0] COUNT10_REGISTER   = 4'hB;
+    localparam logic [3:0] COUNT11_REGISTER   = 4'hC;
 
     // keep loss of lock until it is cleared
     logic loss_seen;
@@ -59,13 +73,17 @@ module jt_regs #(
             preset_trim  <= 3'(TRIM);
             preset_gain  <= 17'(GAIN);
             preset_os    <= 4'(OS);
-            mu_shift     <= 4'(MU_SHIFT);
-            goal_write   <= 1'b0;
-            preset_write <= 1'b0;
-            loss_seen    <= 1'b0;
+            mu_shift      <= 4'(MU_SHIFT);
+            swap          <= 1'b0;
+            total         <= 24'd0;
+            goal_write    <= 1'b0;
+            preset_write  <= 1'b0;
+            monitor_start <= 1'b0;
+            loss_seen     <= 1'b0;
         end else begin
-            goal_write   <= we && addr == NF_REGISTER;
-            preset_write <= we && (addr == PRESET_REGISTER || addr == GAIN_REGISTER);
+            goal_write    <= we && addr == NF_REGISTER;
+            preset_write  <= we && (addr == PRESET_REGISTER || addr == GAIN_REGISTER);
+            monitor_start <= we && addr == MONITOR_REGISTER && wdata[0];
 
             if (loss)
                 loss_seen <= 1'b1;
@@ -96,6 +114,10 @@ module jt_regs #(
                     end
                     GAIN_REGISTER:
                         preset_gain <= wdata[16:0];
+                    MONITOR_REGISTER:
+                        swap <= wdata[1];
+                    TOTAL_REGISTER:
+                        total <= wdata[23:0];
                     default: ;
                 endcase
         end
@@ -107,14 +129,20 @@ module jt_regs #(
             rdata <= 32'd0;
         else
             case (addr)
-                NF_REGISTER:      rdata <= {11'd0, n_integer, n_fraction};
-                CONTROL_REGISTER: rdata <= {24'd0, mu_shift, 3'd0, preset};
-                PRESET_REGISTER: rdata <= {12'd0, preset_os, 5'd0, preset_trim, 2'd0, preset_band};
-                GAIN_REGISTER:   rdata <= {15'd0, preset_gain};
-                STATUS_REGISTER:  rdata <= {27'd0, search_done, search_fail, cal_fail, loss_seen, lock};
-                CHOSEN_REGISTER:  rdata <= {21'd0, trim, 2'd0, band};
+                NF_REGISTER:        rdata <= {11'd0, n_integer, n_fraction};
+                CONTROL_REGISTER:   rdata <= {24'd0, mu_shift, 3'd0, preset};
+                PRESET_REGISTER:    rdata <= {12'd0, preset_os, 5'd0, preset_trim, 2'd0, preset_band};
+                GAIN_REGISTER:      rdata <= {15'd0, preset_gain};
+                STATUS_REGISTER:    rdata <= {27'd0, search_done, search_fail, cal_fail, loss_seen, lock};
+                CHOSEN_REGISTER:    rdata <= {21'd0, trim, 2'd0, band};
                 GAIN_USED_REGISTER: rdata <= {15'd0, gain};
-                default: rdata <= 32'd0;
+                MONITOR_REGISTER:   rdata <= {23'd0, monitor_done, 6'd0, swap, 1'b0};
+                TOTAL_REGISTER:     rdata <= {8'd0, total};
+                COUNT00_REGISTER:   rdata <= {8'd0, count00};
+                COUNT01_REGISTER:   rdata <= {8'd0, count01};
+                COUNT10_REGISTER:   rdata <= {8'd0, count10};
+                COUNT11_REGISTER:   rdata <= {8'd0, count11};
+                default:            rdata <= 32'd0;
             endcase
     end
 

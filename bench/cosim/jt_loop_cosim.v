@@ -38,15 +38,20 @@ module jt_loop_cosim #(
     logic        lock;
     logic        cal_fail;
     logic        search_fail;
+    logic        swap;
 
     // Start in preset mode with the bus idle. The loop bench's reference has no edge before
-    // the loop starts, so the presets act as straps.
+    // the loop starts, so the presets act as straps. The monitor's inputs are held low and
+    // swap is left open, so the two vectors stay as they are.
     jt_logic #(
         .PRESET(1'b1), .BAND(BAND), .TRIM(TRIM), .GAIN(GAIN), .OS(OS), .N(N), .FRACTION(FRACTION)
     ) logic_top (
         .clk_ref     (inputs[3]),
         .clk_div     (inputs[2]),
+        .clk_smp     (1'b0),
         .bb          (inputs[1]),
+        .sample_x    (1'b0),
+        .sample_y    (1'b0),
         .rst_n       (inputs[0]),
         .addr        (4'd0),
         .wdata       (32'd0),
@@ -61,12 +66,13 @@ module jt_loop_cosim #(
         .os          (os),
         .lock        (lock),
         .cal_fail    (cal_fail),
-        .search_fail (search_fail)
+        .search_fail (search_fail),
+        .swap        (swap)
     );
 
     assign outputs = {p, code, band, t, en, force_level, os};
 
     logic unused;
-    assign unused = ^{rdata, lock, cal_fail, search_fail};
+    assign unused = ^{rdata, lock, cal_fail, search_fail, swap};
 
 endmodule

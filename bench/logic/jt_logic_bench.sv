@@ -34,7 +34,10 @@ module jt_logic_bench (
     jt_logic dut (
         .clk_ref     (clk_ref),
         .clk_div     (clk_div),
+        .clk_smp     (1'b0),
         .bb          (bb),
+        .sample_x    (1'b0),
+        .sample_y    (1'b0),
         .rst_n       (rst_n),
         .addr        (addr),
         .wdata       (wdata),
@@ -49,7 +52,8 @@ module jt_logic_bench (
         .os          (os),
         .lock        (lock),
         .cal_fail    (cal_fail),
-        .search_fail (search_fail)
+        .search_fail (search_fail),
+        .swap        ()
     );
 
     assign outputs = {search_fail, cal_fail, lock, p, code, band, t, en, force_level, os};

@@ -10,16 +10,24 @@ from jabtick import spice
 from jabtick.corner import BenchError
 
 RTL = spice.ROOT / "rtl"
-OUTPUTS = ("p", "code", "band", "t", "en", "force_level", "os", "lock", "cal_fail", "search_fail", "rdata")
+OUTPUTS = ("p", "code", "band", "t", "en", "force_level", "os", "lock", "cal_fail", "search_fail", "rdata",
+           "swap")
+REGISTERS = tuple(range(13))
 MODES = {"preset": 1, "search": 0}
 
 # Reset falls after time zero, so that every flop sees the edge, and the clocks run for
-# 300 reference cycles after it, past the first band's settling.
+# 300 reference cycles after it, past the first band's settling. A monitor run of 100 samples
+# is started on the way, so that the counts are read after done and not as the zeros of reset.
 RESET_BENCH = """`timescale 1ps/1ps
 module reset_bench;
     logic        clk_ref = 1'b0;
     logic        clk_div = 1'b0;
+    logic        clk_smp = 1'b0;
+    logic        delayed;
     logic        rst_n = 1'b1;
+    logic [3:0]  addr = 4'd0;
+    logic [31:0] wdata = 32'd0;
+    logic        we = 1'b0;
     logic [31:0] rdata;
     logic [3:0]  p;
     logic [6:0]  code;
@@ -31,15 +39,28 @@ module reset_bench;
     logic        lock;
     logic        cal_fail;
     logic        search_fail;
+    logic        swap;
 
     jt_logic #(.PRESET(1'b{preset})) logic_top (
-        .clk_ref(clk_ref), .clk_div(clk_div), .bb(1'b0), .rst_n(rst_n), .addr(4'd0), .wdata(32'd0),
-        .we(1'b0), .rdata(rdata), .p(p), .code(code), .band(band), .t(t), .en(en),
-        .force_level(force_level), .os(os), .lock(lock), .cal_fail(cal_fail), .search_fail(search_fail)
+        .clk_ref(clk_ref), .clk_div(clk_div), .clk_smp(clk_smp), .bb(1'b0), .sample_x(clk_ref),
+        .sample_y(delayed), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata), .p(p),
+        .code(code), .band(band), .t(t), .en(en), .force_level(force_level), .os(os), .lock(lock),
+        .cal_fail(cal_fail), .search_fail(search_fail), .swap(swap)
     );
+
+    // sample clock and the stimulus through a delay
+    always #615 clk_smp = !clk_smp;
+    assign #100 delayed = clk_ref;
 
     task automatic sample(input string when);
 {samples}
+    endtask
+
+    task automatic cycle();
+        #1938 clk_div = 1'b1;
+        #62 clk_ref = 1'b1;
+        #1938 clk_div = 1'b0;
+        #62 clk_ref = 1'b0;
     endtask
 
     initial begin
@@ -47,13 +68,26 @@ module reset_bench;
         #1000 sample("in_reset");
         rst_n = 1'b1;
         #500 sample("released");
-        repeat (300) begin
-            #1938 clk_div = 1'b1;
-            #62 clk_ref = 1'b1;
-            #1938 clk_div = 1'b0;
-            #62 clk_ref = 1'b0;
-        end
+
+        // write TOTAL, then swap and start
+        we = 1'b1;
+        addr = 4'd8;
+        wdata = 32'd100;
+        cycle();
+        addr = 4'd7;
+        wdata = 32'd3;
+        cycle();
+        we = 1'b0;
+        addr = 4'd0;
+        repeat (298) cycle();
         sample("running");
+
+        // read every register
+        for (int address = 0; address < {registers}; address++) begin
+            addr = 4'(address);
+            cycle();
+            $display("read %0d %b", address, rdata);
+        end
         $finish;
     end
 endmodule
@@ -65,19 +99,28 @@ SAMPLES = ("in_reset", "released", "running")
 def testbench(preset):
     """Verilog of the reset testbench for one mode."""
     lines = "\n".join(f'        $display("sample %s {name} %b", when, {name});' for name in OUTPUTS)
-    return RESET_BENCH.replace("{preset}", str(int(preset))).replace("{samples}", lines)
+    return (RESET_BENCH.replace("{preset}", str(int(preset))).replace("{samples}", lines)
+            .replace("{registers}", str(len(REGISTERS))))
 
 
 def unknown_outputs(log):
-    """Outputs with an x or z bit in any sample of the log, which must hold every output at every sample."""
+    """Outputs and register reads with an x or z bit in the log, which must hold every output at every
+    sample and one read of every register."""
     read = {}
     for when, name, bits in re.findall(r"(?m)^sample (\w+) (\w+) (\S+)$", log):
         if (when, name) in read:
             raise BenchError(f"{name} was sampled twice at {when}")
+        read[when, name] = bits
+    for address, bits in re.findall(r"(?m)^read (\d+) (\S+)$", log):
+        if ("read", f"register {address}") in read:
+            raise BenchError(f"register {address} was read twice")
+        read["read", f"register {address}"] = bits
+    for (when, name), bits in read.items():
         if not re.fullmatch(r"[01xzXZ]+", bits):
             raise BenchError(f"{name} at {when} reads '{bits}', not bits")
-        read[when, name] = bits
-    missing = [f"{name} at {when}" for when in SAMPLES for name in OUTPUTS if (when, name) not in read]
+    expected = [(when, name) for when in SAMPLES for name in OUTPUTS]
+    expected += [("read", f"register {address}") for address in REGISTERS]
+    missing = [f"{name} at {when}" for when, name in expected if (when, name) not in read]
     if missing:
         raise BenchError(f"the log holds no {', '.join(missing[:3])}")
     return sorted({name for (_, name), bits in read.items() if re.search(r"[xzXZ]", bits)})

@@ -49,7 +49,10 @@ module logic_bench #(
     jt_logic #(.PRESET(PRESET)) logic_top (
         .clk_ref     (clk_ref),
         .clk_div     (clk_div),
+        .clk_smp     (1'b0),
         .bb          (1'b0),
+        .sample_x    (1'b0),
+        .sample_y    (1'b0),
         .rst_n       (rst_n),
         .addr        (addr),
         .wdata       (wdata),
@@ -64,7 +67,8 @@ module logic_bench #(
         .os          (os),
         .lock        (lock),
         .cal_fail    (cal_fail),
-        .search_fail (search_fail)
+        .search_fail (search_fail),
+        .swap        ()
     );
 
 endmodule

@@ -6,7 +6,8 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from bus import read, write
 
-OUTPUTS = ("p", "code", "band", "t", "en", "force_level", "os", "lock", "cal_fail", "search_fail", "rdata")
+OUTPUTS = ("p", "code", "band", "t", "en", "force_level", "os", "lock", "cal_fail", "search_fail", "rdata",
+           "swap")
 
 
 def unknown(dut):
@@ -16,7 +17,10 @@ def unknown(dut):
 async def reset(dut):
     dut.clk_ref.value = 0
     dut.clk_div.value = 0
+    dut.clk_smp.value = 0
     dut.bb.value = 0
+    dut.sample_x.value = 0
+    dut.sample_y.value = 0
     dut.addr.value = 0
     dut.wdata.value = 0
     dut.we.value = 0
