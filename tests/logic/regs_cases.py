@@ -6,7 +6,8 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from bus import read, write
 
-STATUS_INPUTS = dict(lock=1, loss=0, cal_fail=1, search_fail=0, search_done=1, band=45, trim=5, gain=70000)
+STATUS_INPUTS = dict(lock=1, loss=0, cal_fail=1, search_fail=0, search_done=1, band=45, trim=5, gain=70000,
+                     monitor_done=1, count00=0xA00001, count01=0x0B0002, count10=0x00C003, count11=0xFFFFFF)
 
 
 async def start(dut):
@@ -98,4 +99,61 @@ async def status_and_sticky_loss(dut):
     assert (await read(dut, 4)) & 2 == 2
     await write(dut, 4, 2)
     assert (await read(dut, 4)) & 2 == 0
-    assert await read(dut, 9) == 0
+    assert await read(dut, 13) == 0
+    assert await read(dut, 15) == 0
+
+
+@cocotb.test()
+async def monitor_registers(dut):
+    await start(dut)
+
+    # read the reset values and the counts
+    assert await read(dut, 7) == 1 << 8
+    assert await read(dut, 8) == 0
+    counts = [await read(dut, address) for address in (9, 10, 11, 12)]
+    dut._log.info(f"COUNT00 to COUNT11: {[hex(count) for count in counts]}")
+    assert counts == [STATUS_INPUTS[name] for name in ("count00", "count01", "count10", "count11")]
+
+    # write swap and TOTAL, and find the counts read-only
+    await write(dut, 7, 0xFFFF_FFFE)
+    assert await read(dut, 7) == (1 << 8) | 2
+    assert int(dut.swap.value) == 1
+    await write(dut, 8, 0xFFAB_CDEF)
+    assert await read(dut, 8) == 0xAB_CDEF
+    assert int(dut.total.value) == 0xAB_CDEF
+    await write(dut, 9, 0)
+    assert await read(dut, 9) == STATUS_INPUTS["count00"]
+    await Timer(1, unit="ps")
+    dut.monitor_done.value = 0
+    assert await read(dut, 7) == 2
+    await Timer(1, unit="ps")
+    dut.monitor_done.value = 1
+    await write(dut, 7, 0)
+    assert await read(dut, 7) == 1 << 8
+    assert int(dut.swap.value) == 0
+
+
+@cocotb.test()
+async def start_pulse(dut):
+    await start(dut)
+    await RisingEdge(dut.clk_ref)
+
+    # pulse start once for a write with bit 0 set
+    for data, pulses in [(1, 1), (3, 1), (2, 0), (0xFFFF_FFFE, 0)]:
+        dut.addr.value = 7
+        dut.wdata.value = data
+        dut.we.value = 1
+        await RisingEdge(dut.clk_ref)
+        dut.we.value = 0
+        seen = 0
+        for _ in range(3):
+            await ReadOnly()
+            seen += int(dut.monitor_start.value)
+            await RisingEdge(dut.clk_ref)
+        dut._log.info(f"MONITOR write {data:#x}: {seen} start pulses")
+        assert seen == pulses
+
+    # never pulse start for a write elsewhere
+    await write(dut, 8, 1)
+    await ReadOnly()
+    assert int(dut.monitor_start.value) == 0

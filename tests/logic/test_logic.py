@@ -29,6 +29,8 @@ def run_cases(folder, top, module, parameters=None, extra=()):
                                      FRACTION=16384)),
     ("jt_logic", "logic_cases", dict(PRESETS, PRESET=0)),
     ("jt_regs", "regs_cases", None),
+    ("jt_count", "count_cases", None),
+    ("jt_logic", "monitor_cases", dict(PRESETS, PRESET=1)),
     ("jt_lms", "lms_cases", None),
     ("jt_lockdet", "lockdet_cases", None),
 ])
