@@ -25,7 +25,7 @@ The parameters `RESET_P` and `RESET_CODE` set p and the code held in reset, beca
 
 ## Co-simulation
 
-`bench/cosim/jt_loop_cosim.v` wraps `jt_logic` in preset mode, with the bus idle, in one input vector and one output vector, because vlnggen orders the ports of the top by itself. d_cosim maps the first net of a bracket list to the most significant bit, so the instance is written in this order:
+`bench/cosim/jt_loop_cosim.v` wraps `jt_logic` in preset mode, with the bus idle and the monitor's inputs held low, in one input vector and one output vector, because vlnggen orders the ports of the top by itself. d_cosim maps the first net of a bracket list to the most significant bit, so the instance is written in this order:
 
 | Vector | Nets, first to last |
 |---|---|
@@ -37,7 +37,7 @@ You build the library with `jabtick.cosim.build(folder, band=..., trim=..., gain
 ```
 ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- --top-module jt_loop_cosim -Wno-fatal -GGAIN=52920 ... \
     rtl/jt_accum.sv rtl/jt_lms.sv rtl/jt_lockdet.sv rtl/jt_seq.sv rtl/jt_regs.sv rtl/jt_handshake.sv \
-    rtl/jt_logic.sv bench/cosim/jt_loop_cosim.v
+    rtl/jt_count.sv rtl/jt_logic.sv bench/cosim/jt_loop_cosim.v
 ```
 
 in the folder and returns `jt_loop_cosim.so`. The keywords set the reset values of the registers (see `jt_logic` below). The command `python -m jabtick.cosim FOLDER` does the same with the defaults. Join the library with bridges of 10 ps delay and edges, with `out_low` 0 and `out_high` at VDD, and give d_cosim `delay=10p`.
@@ -48,6 +48,7 @@ Note these hazards when you write a deck around it:
 - Two d_cosim instances in one run must have different `irreversible` values, or ngspice crashes at the first step.
 - Two Verilator libraries in one run share their class names, so a second co-simulated model (the divider stand-in) runs on Icarus instead.
 - adc_bridge reports an edge at the first time point past its threshold, which adds up to one time step of jitter. The logic only sets p and the code from `clk_div`, well before either is used, so that jitter does not reach the loop.
+- `clk_smp`, `sample_x` and `sample_y` are tied low and `swap` is left open, so the monitor's counters never run in the loop bench and the two vectors keep the widths above.
 
 ## Tests
 
@@ -125,13 +126,15 @@ The `jt_lms` and `jt_lockdet` cases in `tests/logic` check the RTL against the t
 
 ## jt_logic
 
-`jt_logic` joins the blocks above. The register block feeds N.f and the presets to the sequencer, and through a request and acknowledge handshake (`jt_handshake`) to the accumulator and the LMS in the `clk_div` domain. The sequencer's count mode and LMS run bit cross into `clk_div` through two flops each. The gain and `cal_fail` cross back to the status registers through a second handshake. The accumulator adds the LMS's `fraction_used`, and its gain is the LMS output. In count mode the accumulator holds and the divider runs at modulus 16.
+`jt_logic` joins the blocks above. The register block feeds N.f and the presets to the sequencer, and through a request and acknowledge handshake (`jt_handshake`) to the accumulator and the LMS in the `clk_div` domain. The sequencer's count mode and LMS run bit cross into `clk_div` through two flops each. The gain and `cal_fail` cross back to the status registers through a second handshake. The accumulator adds the LMS's `fraction_used`, and its gain is the LMS output. In count mode the accumulator holds and the divider runs at modulus 16. The monitor's counters (`jt_count`) take their start and total from the register block and return done and the counts to it.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
 | clk_ref | in | 1 | reference, 250 MHz |
 | clk_div | in | 1 | retimed divider output |
+| clk_smp | in | 1 | sample clock from `jt_tspc8`, 625 to 812.5 MHz |
 | bb | in | 1 | bang-bang detector output |
+| sample_x, sample_y | in | 1 each | q outputs of the two `jt_sampler` flops, on the crossbar's outputs x and y |
 | rst_n | in | 1 | asynchronous reset, active low |
 | addr | in | 4 | register address |
 | wdata | in | 32 | write data |
@@ -147,6 +150,7 @@ The `jt_lms` and `jt_lockdet` cases in `tests/logic` check the RTL against the t
 | lock | out | 1 | lock from `jt_lockdet` |
 | cal_fail | out | 1 | the DTC gain sat at its top |
 | search_fail | out | 1 | the band search found no band |
+| swap | out | 1 | `sel` of `jt_swap`, 0 for x = a (input of the delay under test) and y = b (its output), 1 for x = b and y = a |
 
 The parameters set the reset values of the registers and of the blocks that hold presets. In the loop bench the reference has no edge before the loop starts, so no register can be written in time, and the presets act as straps: `PRESET = 1` starts the logic in preset mode with the pump on, the filter released, band, trim and offset trim at the parameters, p at N - 16 and the DTC code at the rounded gain. `jt_loop_cosim` sets `PRESET` to 1.
 
@@ -222,8 +226,57 @@ The register block holds N.f, the mode and the presets, and reads back the statu
 | 5 | CHOSEN | 5:0 | RO | | band in use |
 | 5 | CHOSEN | 10:8 | RO | | pump trim in use |
 | 6 | GAIN_USED | 16:0 | RO | GAIN | DTC gain in use, from the LMS |
+| 7 | MONITOR | 0 | WO | 0 | start, a 1 clears the counters and starts a run, reads 0 |
+| 7 | MONITOR | 1 | RW | 0 | swap |
+| 7 | MONITOR | 8 | RO | 0 | done, the last run has reached its total |
+| 8 | TOTAL | 23:0 | RW | 0 | sample total at which counting stops |
+| 9 | COUNT00 | 23:0 | RO | 0 | samples with (x, y) = (0, 0), 0 until done |
+| 10 | COUNT01 | 23:0 | RO | 0 | samples with (x, y) = (0, 1), 0 until done |
+| 11 | COUNT10 | 23:0 | RO | 0 | samples with (x, y) = (1, 0), 0 until done |
+| 12 | COUNT11 | 23:0 | RO | 0 | samples with (x, y) = (1, 1), 0 until done |
 
-Other addresses and bits read 0. The block's other ports carry the fields above to the sequencer and, through the top's handshake, to the accumulator and the LMS. `goal_write` and `preset_write` pulse for one cycle after a write of N.f and of the preset or gain register.
+Other addresses and bits read 0. The block's other ports carry the fields above to the sequencer and, through the top's handshake, to the accumulator and the LMS. `goal_write` and `preset_write` pulse for one cycle after a write of N.f and of the preset or gain register, and `monitor_start` after a write of MONITOR with bit 0 set. A write of MONITOR always sets swap from bit 1, so give bit 1 with every start.
+
+## jt_count
+
+`jt_count` holds the delay monitor's four 24-bit event counters, one for each pair (sample_x, sample_y) of 00, 01, 10 and 11. On each rising edge of `clk_smp` during a run it registers the pair from the two samplers and adds one to the counter of the pair it registered on the edge before, so the first pair counted is the one sampled on the edge that takes the start. Counting stops when the four counts sum to the total. The counters never wrap, because no count can exceed a total of 24 bits.
+
+To take a count, you write the total to TOTAL, then write MONITOR with bit 0 set and bit 1 at the swap you want, and poll MONITOR until bit 8 (done) is set. Then read COUNT00 to COUNT11, which sum to the total. A start during a run clears the counters and starts again, and a run keeps the total it started with, so write TOTAL before the start. A total of 0 ends the run at once with every count 0. The largest total, 2^24 - 1, takes 20.6 ms at 812.5 MHz and 26.8 ms at 625 MHz. Swap changes as soon as MONITOR is written, several sample clock cycles before the start reaches the counters, so one write can set swap and start.
+
+Start and total cross from `clk_ref` into `clk_smp` through a `jt_handshake`, together with a 3-bit run number that counts the starts. The counters start a run when the run number that arrives differs from the last one taken, so a run always starts with its own total. The run number and the end of the run cross back through a second handshake. `done` is high only when the run that ended is the last one started, so it falls on the reference edge that takes a start.
+
+The counts have no synchronizer of their own. They pass to the outputs only while `done` holds, and they are static then, because the run has ended and a new start drops `done` before it can reach the counters. Give the timing flow a false path from the counter flops (`counts`, on `clk_smp`) to `rdata` (on `clk_ref`) for that reason. The sampler outputs are flops on `clk_smp`, so they need no synchronizer either. They are registered once before the pair is decoded, because a sampler that resolves late would otherwise enable two counters or none, and the sum would no longer match the total.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | reference |
+| clk_smp | in | 1 | sample clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | one-cycle pulse on `clk_ref` that clears the counters and starts a run |
+| total | in | 24 | sample total, on `clk_ref` |
+| sample_x, sample_y | in | 1 each | sampler outputs, timed by `clk_smp` |
+| done | out | 1 | on `clk_ref`, the last run started has reached its total |
+| count00, count01, count10, count11 | out | 24 each | counts by (x, y), 0 while `done` is low |
+
+### Counter dump
+
+The estimator reads the counts of several runs from a text file, the counter dump. A `#` starts a comment and blank lines are ignored. Every other line holds one key and its fields, separated by spaces.
+
+| Key | Fields | Meaning |
+|---|---|---|
+| n_f | N, fraction word | N.f of the runs, as read from NF |
+| stimulus_ns | period | stimulus period in ns, 4 for the reference |
+| record | net, swap, total, COUNT00, COUNT01, COUNT10, COUNT11 | one run, with net `dut` for the samplers on the input and output of the delay under test and `same` for both samplers on one net |
+
+A dump holds one n_f line, one stimulus_ns line, and `dut` records with swap 0 and swap 1. Skew correction needs a `same` record as well. The counts of a record must sum to its total. For example:
+
+```
+n_f 25 52429
+stimulus_ns 4
+record dut 0 1000000 474910 25012 25078 475000
+record dut 1 1000000 474890 25030 25060 475020
+record same 0 1000000 499250 750 750 499250
+```
 
 ## jt_handshake
 
@@ -238,6 +291,8 @@ Other addresses and bits read 0. The block's other ports carry the fields above 
 
 ## Logic bench
 
-The logic bench (`signoff sim signoff/jabtick.toml logic`) runs without corners, because RTL simulation has none. It builds `jt_logic` with Icarus in preset mode and in search mode, samples every output in reset, just after reset and after 300 reference cycles, and prints `unknown_outputs`, the number of outputs with an x or z bit, summed over both modes. It fails when Icarus cannot build or run the testbench.
+The logic bench (`signoff sim signoff/jabtick.toml logic`) runs without corners, because RTL simulation has none. It builds `jt_logic` with Icarus in preset mode and in search mode, samples every output in reset, just after reset and after 300 reference cycles, and then reads every register from 0 to 12. On the way it writes TOTAL and MONITOR to count 100 samples of the reference and its copy 100 ps later, so that the counts are read after done. It prints `unknown_outputs`, the number of outputs and register reads with an x or z bit, summed over both modes. It fails when Icarus cannot build or run the testbench.
 
-The sequencer and register cases in `tests/logic` run `jt_seq` against a behavioural divider clock set from a count table for each band and force level: the force timing, a target bracketed by one band, a target in a 3% overlap, targets between two bands nearer to either, a target below band 63, `search_fail` above 7.3 GHz and past code 0, four trims, the new search on loss of lock and on an N.f outside the band, and preset mode from reset and on entry. Every search is compared with `choose_band` and `choose_trim` on the counts that the sequencer took, including four random tables. The register cases check reset values, read-back, the mu_shift limits, the write pulses and the sticky loss bit. A `jt_logic` case with a behavioural oscillator and divider runs from reset in search mode to lock, checks that the LMS starts, writes N.f = 20.5 and locks again on the twin's band.
+The sequencer and register cases in `tests/logic` run `jt_seq` against a behavioural divider clock set from a count table for each band and force level: the force timing, a target bracketed by one band, a target in a 3% overlap, targets between two bands nearer to either, a target below band 63, `search_fail` above 7.3 GHz and past code 0, four trims, the new search on loss of lock and on an N.f outside the band, and preset mode from reset and on entry. Every search is compared with `choose_band` and `choose_trim` on the counts that the sequencer took, including four random tables. The register cases check reset values, read-back, the mu_shift limits, the write pulses and the sticky loss bit, and the monitor registers with the start pulse.
+
+The `jt_count` cases drive the samplers with seeded random streams of known counts from the edge on which the counters take the start. They check that the counts sum to the total and stay there for 500 more cycles, that each pair is counted exactly, that a start clears a run in progress and a finished one, a total of 0, the total 2^24 - 1 on one counter, and that the counts read 0 until done while the counters move. The `jt_logic` monitor cases check that swap reaches its output, read the counts over the bus after done, and write a counter dump of three runs into the test's folder, whose fields they check against the counts of the streams. A `jt_logic` case with a behavioural oscillator and divider runs from reset in search mode to lock, checks that the LMS starts, writes N.f = 20.5 and locks again on the twin's band.
