@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 WORD_STEPS = 65536
 DIVIDE = 8
 COUNTER_LIMIT = 2**24 - 1
@@ -46,7 +48,8 @@ class Reading:
     skew_s is positive when the x sampler samples later than the y sampler. A swap-0 record then reads
     d + skew on both edges and a swap-1 record d - skew, so the delays are the swap-0 readings less skew_s.
     pair_skew_s is the skew that the two role-swapped records give on their own, (swap 0 - swap 1) / 2.
-    The errors are one standard error of the binomial counts.
+    The errors are one standard error of the binomial counts. The lattice figures are the largest error
+    that the sample phases alone can give a delay of that length, wherever the stimulus edge falls.
     """
     rising_s: float
     falling_s: float
@@ -59,6 +62,8 @@ class Reading:
     falling_error_s: float
     skew_error_s: float
     pair_skew_s: float
+    rising_lattice_s: float
+    falling_lattice_s: float
 
 
 # Dump text
@@ -216,6 +221,49 @@ def largest_gap_s(n_integer, word, total, stimulus_s=4e-9):
     return largest_gap_units(step, size, int(total)) / size * stimulus_s
 
 
+def lattice_error_s(n_integer, word, total, delay_s, stimulus_s=4e-9):
+    """Largest error of a delay reading that the sample phases alone can cause, over every position
+    of the stimulus edge, in seconds.
+
+    A window of the delay's length holds floor or ceil of its length in lattice units, and the count
+    in it is compared with its share of the total at every lattice offset.
+    """
+    step, size = _lattice(n_integer, word)
+    total = int(total)
+    if total < 1:
+        raise EstimatorError(f"a sample total must be positive, not {total}")
+
+    # Count the samples on each lattice phase
+    hits = np.full(size, total // size, dtype=np.int64)
+    hits[np.arange(total % size, dtype=np.int64) * step % size] += 1
+    cumulative = np.concatenate([[0], np.cumsum(np.concatenate([hits, hits]))])
+
+    # Compare every window with its share
+    length = min(max(delay_s / stimulus_s, 0.0), 1.0) * size
+    worst = 0.0
+    for units in {math.floor(length), math.ceil(length)}:
+        windows = cumulative[units:units + size] - cumulative[:size]
+        worst = max(worst, float(np.max(np.abs(windows - total * length / size))))
+    return worst / total * stimulus_s
+
+
+def coverage(size, gap, delays, lattice):
+    """Reasons why the sample phases cannot read the delays within 3%, from the phase set's size, the
+    largest gap and the lattice error of each delay (both dicts keyed by a label that names the delay)."""
+    reasons = []
+    if size <= SMALL_PHASE_SET:
+        reasons.append(f"the phase set has {size} phases, not more than {SMALL_PHASE_SET}")
+    for label, delay in delays.items():
+        if delay <= 0:
+            reasons.append(f"the {label} is not a positive delay")
+        elif gap > GAP_FRACTION * delay:
+            reasons.append(f"the largest phase gap {gap * 1e12:.3g} ps is over {GAP_FRACTION:.0%} of the {label}")
+        elif lattice[label] > GAP_FRACTION * delay:
+            reasons.append(f"the sample phases alone can move the {label} by {lattice[label] * 1e12:.3g} ps, "
+                           f"over {GAP_FRACTION:.0%} of it")
+    return reasons
+
+
 # Delays
 
 def _share(count, total, independent):
@@ -272,19 +320,16 @@ def estimate(dump):
     falling_error = math.hypot(fall0_error * period, correction_error)
 
     # Judge the phase coverage
-    if size <= SMALL_PHASE_SET:
-        reasons.append(f"the phase set has {size} phases, not more than {SMALL_PHASE_SET}")
-    smaller = min(rising, falling)
-    if smaller <= 0:
-        reasons.append(f"the {'rising' if rising <= falling else 'falling'} delay reads {smaller * 1e12:.2f} ps, "
-                       f"not a positive delay")
-    elif gap > GAP_FRACTION * smaller:
-        reasons.append(f"the largest phase gap {gap * 1e12:.3g} ps is over {GAP_FRACTION:.0%} of the "
-                       f"{'rising' if rising <= falling else 'falling'} delay {smaller * 1e12:.2f} ps")
+    delays = {f"rising delay of {rising * 1e12:.2f} ps": rising, f"falling delay of {falling * 1e12:.2f} ps": falling}
+    lattice = {label: lattice_error_s(dump.n_integer, dump.word, least, delay, period)
+               for label, delay in delays.items()}
+    reasons += coverage(size, gap, delays, lattice)
+    rising_lattice, falling_lattice = lattice.values()
 
     return Reading(rising_s=rising, falling_s=falling, skew_s=skew, phase_set=size, largest_gap_s=gap,
                    degenerate=bool(reasons), reasons=tuple(reasons), rising_error_s=rising_error,
-                   falling_error_s=falling_error, skew_error_s=magnitude_error, pair_skew_s=pair)
+                   falling_error_s=falling_error, skew_error_s=magnitude_error, pair_skew_s=pair,
+                   rising_lattice_s=rising_lattice, falling_lattice_s=falling_lattice)
 
 
 # Command line
@@ -297,8 +342,10 @@ def describe(dump, reading, name):
              f"N.f {dump.n_integer} + {dump.word}/{WORD_STEPS} ({n_f:.6f}), stimulus period "
              f"{dump.stimulus_s * 1e9:g} ns, {samples} samples a record",
              "",
-             f"  rising delay   {reading.rising_s * 1e12:9.2f} ps   standard error {reading.rising_error_s * 1e12:.2f} ps",
-             f"  falling delay  {reading.falling_s * 1e12:9.2f} ps   standard error {reading.falling_error_s * 1e12:.2f} ps"]
+             f"  rising delay   {reading.rising_s * 1e12:9.2f} ps   standard error {reading.rising_error_s * 1e12:.2f} ps, "
+             f"lattice bound {reading.rising_lattice_s * 1e12:.3g} ps",
+             f"  falling delay  {reading.falling_s * 1e12:9.2f} ps   standard error {reading.falling_error_s * 1e12:.2f} ps, "
+             f"lattice bound {reading.falling_lattice_s * 1e12:.3g} ps"]
     if math.isnan(reading.skew_s):
         lines.append("  skew                 not measured (no same record)")
     else:
@@ -316,12 +363,43 @@ def describe(dump, reading, name):
     return "\n".join(lines)
 
 
+def describe_fraction(n_integer, word, total, delays_s, stimulus_s):
+    size = phase_set(n_integer, word)
+    gap = largest_gap_s(n_integer, word, total, stimulus_s)
+    delays = {f"delay of {delay * 1e12:g} ps": delay for delay in delays_s}
+    lattice = {edge: lattice_error_s(n_integer, word, total, delay, stimulus_s) for edge, delay in delays.items()}
+    lines = [f"Phase coverage of N.f {n_integer} + {word}/{WORD_STEPS} ({n_integer + word / WORD_STEPS:.6f}) "
+             f"with {total:,} samples of a {stimulus_s * 1e9:g} ns stimulus",
+             "",
+             f"  phase set      {size:>9,}",
+             f"  largest gap    {gap * 1e12:9.3g} ps"]
+    lines += [f"  lattice bound  {lattice[label] * 1e12:9.3g} ps on a {label}" for label in delays]
+    reasons = coverage(size, gap, delays, lattice)
+    lines += ["", "DEGENERATE" if reasons else "Coverage valid"] + [f"  {reason}" for reason in reasons]
+    return "\n".join(lines)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m jabtick.estimator",
-                                     description="Print the delay reading of a monitor counter dump.")
-    parser.add_argument("dump", help="counter dump text file")
+                                     description="Print the delay reading of a monitor counter dump, or the "
+                                                 "phase coverage of a fraction with --fraction.")
+    parser.add_argument("dump", nargs="?", help="counter dump text file")
+    parser.add_argument("--fraction", nargs=2, type=int, metavar=("N", "WORD"),
+                        help="judge the phase coverage of N.f = N + WORD/65536 instead of reading a dump")
+    parser.add_argument("--total", type=int, default=1_000_000, help="sample total for --fraction")
+    parser.add_argument("--delays-ps", type=float, nargs="+", default=[100.0, 80.0],
+                        help="delays whose lattice bound --fraction prints")
+    parser.add_argument("--stimulus-ns", type=float, default=4.0, help="stimulus period for --fraction")
     options = parser.parse_args(arguments)
+    if (options.dump is None) == (options.fraction is None):
+        parser.error("give either a dump or --fraction")
     try:
+        if options.fraction:
+            if not options.stimulus_ns > 0:
+                raise EstimatorError(f"the stimulus period must be positive, not {options.stimulus_ns} ns")
+            print(describe_fraction(*options.fraction, options.total,
+                                    [delay * 1e-12 for delay in options.delays_ps], options.stimulus_ns * 1e-9))
+            return 0
         dump = read(options.dump)
         reading = estimate(dump)
     except EstimatorError as error:
