@@ -80,6 +80,13 @@ bench-model: venv
 loop-design: venv
 	$(PYTHON) -m jabtick.model.design tests/cases/first_loop.json
 
+# Print the delay reading of a monitor counter dump: make monitor DUMP=path
+DUMP ?= tests/cases/monitor_dump.txt
+.PHONY: monitor
+
+monitor: venv
+	$(PYTHON) -m jabtick.estimator $(DUMP)
+
 # Run the block benches at the crossings of the corner ranges and write doc/crossings.rst
 # Slow-cold is ss at the low supply and -40 C, fast-hot is ff at the high supply and 125 C. The other cases
 # are ff at 125 C and the low supply, and the passives spread against the transistors (ss with resistors and
