@@ -856,3 +856,153 @@ Changes from the plan
      - The low-threshold switches leaked about 0.12 uA into C1 at ss and 125 C, a static phase offset of about 14 ps.
    * - The loop bench drives the blocks' logic inputs through 500 ohm and holds its step to 2 ps.
      - Ideal bridge outputs and a 3 ps step stopped trap at ff.
+
+Delay monitor readout
+---------------------
+
+The monitor's two samplers take the input and output of a delay under test at the sample clock, the PLL output divided by 8, while the 4 ns reference drives the delay as its stimulus. Each sample adds one to one of four 24-bit counters, COUNT00 to COUNT11, whose two digits are the (x, y) sampler outputs. The crossbar puts the input on x and the output on y when MONITOR bit 1 (swap) is 0, and the other way round when it is 1. You take a reading by writing the sample total to TOTAL, setting swap, writing 1 to MONITOR bit 0 and waiting for bit 8 (done), once with swap 0 and once with swap 1. A third record with both samplers on one net gives the samplers' skew. You then write the counts into a counter dump, and the estimator (``jabtick.estimator``) turns the dump into delays.
+
+Counter dump
+~~~~~~~~~~~~
+
+A counter dump is a text file. ``#`` starts a comment and blank lines are ignored. Every other line is one of the following.
+
+.. list-table:: Lines of a counter dump
+   :header-rows: 1
+
+   * - Line
+     - Fields
+     - Meaning
+   * - ``n_f N WORD``
+     - two integers
+     - The PLL's N.f, N + WORD/65536, with WORD from 0 to 65535
+   * - ``stimulus_ns PERIOD``
+     - one number
+     - Stimulus period in ns (4 with the 250 MHz reference)
+   * - ``record NET SWAP TOTAL C00 C01 C10 C11``
+     - a name and six integers
+     - One readout. NET is ``dut`` for the samplers on the delay's input and output, or ``same`` for both samplers on one net. SWAP is the MONITOR swap bit, TOTAL the sample total and C00 to C11 the counters.
+
+A dump must hold exactly one ``n_f`` line, one ``stimulus_ns`` line and ``dut`` records with swap 0 and swap 1. ``same`` records at either swap are optional but are needed for the skew correction. The counts of a record must sum to its total, and no count may exceed the counters' 16,777,215. The estimator refuses anything else (an unknown key, a wrong number of fields, a value that is not an integer, a negative value, a sum that does not match, a second line of one kind) with a message that names the file and the line. The example dump of `Reading a dump`_ holds:
+
+.. code-block:: text
+
+   n_f 25 2813
+   stimulus_ns 4
+   record dut 0 1000000 479625 20375 25375 474625
+   record dut 1 1000000 480375 24626 19625 475374
+   record same 0 1000000 499626 374 374 499626
+
+Delays and standard error
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rising delay is the share of samples that find the input high and the output still low, times the stimulus period T. The falling delay uses the samples that find the input low and the output still high ("Random Sampling for On-Chip Characterization of Standard-Cell Propagation Delay", Section 3). The swap bit decides which counter holds each share.
+
+.. list-table:: Counters of each edge
+   :header-rows: 1
+
+   * - Record
+     - Rising delay, (in, out) = (1, 0)
+     - Falling delay, (in, out) = (0, 1)
+   * - ``dut``, swap 0
+     - C10
+     - C01
+   * - ``dut``, swap 1
+     - C01
+     - C10
+
+Each delay comes with the binomial standard error T sqrt(p (1 - p) / n) of its share p (the same reference, Section 5). Only distinct sample phases count as independent samples, so n is the smaller of the total and the phase set. For 100 ps from 1,000,000 samples of 4 ns this is 0.62 ps.
+
+Skew correction
+~~~~~~~~~~~~~~~
+
+The skew s is counted positive when the x sampler samples later than the y sampler. A swap-0 record then reads d + s on both edges and a swap-1 record reads d - s. With both samplers on one net, C01 and C10 each count s/T of the samples whatever its sign, so a ``same`` record gives only the size of the skew. The estimator takes that size from the ``same`` records (pooled when there are two), takes the sign from the ``dut`` pair, (swap 0 - swap 1) / 2 averaged over both edges, and subtracts the signed skew from the swap-0 readings. The pair's own estimate of s is printed beside it as a consistency figure. Without a ``same`` record the swap-0 readings are given uncorrected and the reading is flagged.
+
+Degenerate readings
+~~~~~~~~~~~~~~~~~~~
+
+Each sample moves 8/N.f of a stimulus period, so the sample phases form a lattice whose size, the phase set, is the denominator of 8/N.f in lowest terms. A lattice reads a delay well only if its phases cover the period evenly, and the estimator checks this for every reading. A reading is flagged as degenerate in any of the following cases:
+
+- The phase set has 2,000 phases or fewer. The specification states its accuracy for fractions whose set exceeds 2,000.
+- The largest gap between adjacent phases of the samples taken exceeds 3% of either delay. An edge can lie anywhere within a gap of g without changing a count, so a reading of d is held within 3% only when g is at most 0.03 d.
+- The lattice alone can move either delay by more than 3%. This figure (the lattice bound) is the largest difference between the count in a window of the delay's length and its share of the total, over every position of the stimulus edge.
+- A delay reads zero or less, the skew has no sign because the pair reads no skew at all, or there is no ``same`` record.
+
+The largest gap comes from the three-distance theorem, which the estimator walks with the continued fraction of 8 x 65536 / (65536 N + WORD) in exact integers. The lattice bound is needed besides the gap. When the phases gather in clusters that overlap over part of the period, the gap is a few femtoseconds, but the phases are twice as dense where the clusters overlap.
+
+You can judge a fraction before you take a reading with ``python -m jabtick.estimator --fraction N WORD``, which takes ``--total`` (1,000,000 by default) and ``--delays-ps`` (100 and 80 by default). The table gives its figures for 1,000,000 samples, from that command on commit 36b538d.
+
+.. list-table:: Phase coverage of some fractions at 1,000,000 samples
+   :header-rows: 1
+
+   * - N.f
+     - Phase set
+     - Largest gap
+     - Lattice bound on 100 ps
+     - Lattice bound on 80 ps
+     - Degenerate
+   * - 25 + 2813/65536
+     - 1,641,213
+     - 0.007 ps
+     - 0.008 ps
+     - 0.008 ps
+     - no
+   * - 25 + 52429/65536
+     - 1,690,829
+     - 0.007 ps
+     - 1.08 ps
+     - 1.03 ps
+     - no
+   * - 24 + 1/65536
+     - 1,572,865
+     - 486 ps
+     - 100 ps
+     - 80 ps
+     - yes, gap
+   * - 24 + 2/65536
+     - 786,433
+     - 0.005 ps
+     - 57.3 ps
+     - 45.8 ps
+     - yes, lattice
+   * - 20 + 1/65536
+     - 1,310,721
+     - 0.006 ps
+     - 34.5 ps
+     - 27.6 ps
+     - yes, lattice
+   * - 25 + 32768/65536
+     - 51
+     - 78.4 ps
+     - 56.9 ps
+     - 76.9 ps
+     - yes, set and gap
+   * - 20 + 0/65536
+     - 5
+     - 800 ps
+     - 700 ps
+     - 720 ps
+     - yes, set and gap
+
+At 24 + 1/65536 the phases form three clusters with gaps of 486 ps. At 25 + 52429/65536 they form 129 clusters that overlap four or five deep, so a 100 ps reading can move by 1.08 ps, 1.7 times its standard error, although no rule flags it.
+
+Reading a dump
+~~~~~~~~~~~~~~
+
+``make monitor`` prints the reading of ``tests/cases/monitor_dump.txt``, and ``make monitor DUMP=path`` prints the reading of your own dump. The example dump is synthetic. Its generator, ``tests/cases/monitor_dump.py``, samples a 4 ns square wave with a 100 ps rising and 80 ps falling delay at the sample times k x 8 x 4 ns / N.f, with the x sampler 1.5 ps late. On commit 2077172, ``make monitor`` prints:
+
+.. code-block:: text
+
+   Delay reading of tests/cases/monitor_dump.txt
+   N.f 25 + 2813/65536 (25.042923), stimulus period 4 ns, 1,000,000 samples a record
+
+     rising delay      100.00 ps   standard error 0.63 ps, lattice bound 0.012 ps
+     falling delay      80.00 ps   standard error 0.57 ps, lattice bound 0.008 ps
+     skew               +1.50 ps   standard error 0.05 ps, positive when x samples later than y
+     pair's skew        +1.50 ps   from the role-swapped records alone
+     phase set      1,641,213
+     largest gap      0.00731 ps
+
+   Reading valid
+
+A degenerate reading ends with ``DEGENERATE`` and its reasons in place of ``Reading valid``. Either way the command exits 0. A dump that cannot be read ends it with status 1 and a message that names the file and the line.

@@ -131,7 +131,8 @@ def parse(text, name="dump"):
             counts = tuple(_integer(field, name, number, count_name, high=COUNTER_LIMIT)
                            for field, count_name in zip(fields[4:], COUNT_NAMES))
             if sum(counts) != total:
-                raise EstimatorError(f"{name}, line {number}: the counts sum to {sum(counts)}, not to the total {total}")
+                raise EstimatorError(f"{name}, line {number}: the counts sum to {sum(counts)}, "
+                                     f"not to the total {total}")
             if (net, swap) in records:
                 raise EstimatorError(f"{name}, line {number}: a second {net} record with swap {swap} "
                                      f"(the first is line {records[net, swap].line})")
@@ -165,7 +166,8 @@ def read(path):
 def write(dump):
     lines = [f"n_f {dump.n_integer} {dump.word}", f"stimulus_ns {dump.stimulus_s * 1e9:.12g}"]
     for record in dump.records:
-        lines.append(f"record {record.net} {record.swap} {record.total} " + " ".join(str(count) for count in record.counts))
+        counts = " ".join(str(count) for count in record.counts)
+        lines.append(f"record {record.net} {record.swap} {record.total} {counts}")
     return "\n".join(lines) + "\n"
 
 
@@ -278,11 +280,29 @@ def _edges(record):
     return (c10, c01) if record.swap == 0 else (c01, c10)
 
 
-def estimate(dump):
-    records = {(record.net, record.swap): record for record in dump.records}
+def _check(dump):
+    """Records of a dump built in code, by (net, swap), with the checks that parse makes of a text."""
+    records = {}
+    for record in dump.records:
+        name = f"{record.net} record with swap {record.swap}"
+        if record.net not in NETS or record.swap not in (0, 1):
+            raise EstimatorError(f"a record has net {record.net!r} and swap {record.swap!r}")
+        if len(record.counts) != 4 or any(not isinstance(count, int) or count < 0 for count in record.counts):
+            raise EstimatorError(f"the {name} needs four counts that are integers of 0 or more, not {record.counts}")
+        total = record.total
+        if not isinstance(total, int) or not 1 <= total <= COUNTER_LIMIT or sum(record.counts) != total:
+            raise EstimatorError(f"the {name} has total {total!r} against counts summing to {sum(record.counts)}")
+        if (record.net, record.swap) in records:
+            raise EstimatorError(f"the dump has a second {name}")
+        records[record.net, record.swap] = record
     for swap in (0, 1):
         if ("dut", swap) not in records:
             raise EstimatorError(f"the dump has no dut record with swap {swap}")
+    return records
+
+
+def estimate(dump):
+    records = _check(dump)
     period = dump.stimulus_s
     size = phase_set(dump.n_integer, dump.word)
     least = min(record.total for record in dump.records)
@@ -313,6 +333,7 @@ def estimate(dump):
         skew, magnitude_error = math.nan, math.nan
         reasons.append("no same record, so the skew is not corrected")
 
+    # Subtract the signed skew
     correction, correction_error = (skew, magnitude_error) if same else (0.0, 0.0)
     rising = rise0 * period - correction
     falling = fall0 * period - correction
@@ -342,10 +363,10 @@ def describe(dump, reading, name):
              f"N.f {dump.n_integer} + {dump.word}/{WORD_STEPS} ({n_f:.6f}), stimulus period "
              f"{dump.stimulus_s * 1e9:g} ns, {samples} samples a record",
              "",
-             f"  rising delay   {reading.rising_s * 1e12:9.2f} ps   standard error {reading.rising_error_s * 1e12:.2f} ps, "
-             f"lattice bound {reading.rising_lattice_s * 1e12:.3g} ps",
-             f"  falling delay  {reading.falling_s * 1e12:9.2f} ps   standard error {reading.falling_error_s * 1e12:.2f} ps, "
-             f"lattice bound {reading.falling_lattice_s * 1e12:.3g} ps"]
+             f"  rising delay   {reading.rising_s * 1e12:9.2f} ps   standard error "
+             f"{reading.rising_error_s * 1e12:.2f} ps, lattice bound {reading.rising_lattice_s * 1e12:.3g} ps",
+             f"  falling delay  {reading.falling_s * 1e12:9.2f} ps   standard error "
+             f"{reading.falling_error_s * 1e12:.2f} ps, lattice bound {reading.falling_lattice_s * 1e12:.3g} ps"]
     if math.isnan(reading.skew_s):
         lines.append("  skew                 not measured (no same record)")
     else:

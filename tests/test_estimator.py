@@ -189,6 +189,31 @@ def test_without_a_same_record_the_skew_is_left_in_and_flagged():
     assert reading.degenerate and any("no same record" in reason for reason in reading.reasons)
 
 
+def test_skew_without_a_sign_is_flagged():
+    print("a same record that reads 1.5 ps against a pair that reads no skew")
+    dut = [estimator.Record("dut", 0, TOTAL, (479000, 20000, 25000, 476000)),
+           estimator.Record("dut", 1, TOTAL, (479000, 25000, 20000, 476000)),
+           estimator.Record("same", 0, TOTAL, (499625, 375, 375, 499625))]
+    reading = estimator.estimate(estimator.Dump(*EVEN, PERIOD, tuple(dut)))
+    assert reading.pair_skew_s == 0
+    assert reading.degenerate and "the role-swapped records give no sign for the skew" in reading.reasons
+
+
+@pytest.mark.parametrize("records, says", [
+    ((("dut", 0, 100, (50, 20, 20, 9)), ("dut", 1, 100, (50, 20, 20, 10))), "summing to 99"),
+    ((("dut", 0, 100, (50, 20, 20, 10)), ("dut", 0, 100, (50, 20, 20, 10))), "second dut record with swap 0"),
+    ((("dut", 0, 100, (50, 20, 20, 10)), ("dut", 2, 100, (50, 20, 20, 10))), "swap 2"),
+    ((("dut", 0, 100, (50, 20, 20, 10)), ("dut", 1, 100, (50, 20, 30))), "four counts"),
+    ((("dut", 0, 100, (50, 20, 20, 10)), ("dut", 1, 100, (70, 20, 20, -10))), "four counts"),
+    ((("dut", 0, 100, (50, 20, 20, 10)), ("same", 0, 100, (50, 20, 20, 10))), "no dut record with swap 1"),
+])
+def test_estimate_refuses_a_garbled_dump_built_in_code(records, says):
+    print(f"estimating a dump built in code that should fail with {says!r}")
+    dump = estimator.Dump(*EVEN, PERIOD, tuple(estimator.Record(*fields) for fields in records))
+    with pytest.raises(EstimatorError, match=says):
+        estimator.estimate(dump)
+
+
 # Degenerate readings
 
 def test_three_clusters_are_degenerate():
