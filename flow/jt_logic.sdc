@@ -1,0 +1,43 @@
+# jt_logic constraints
+
+current_design jt_logic
+
+# Clocks
+create_clock -name clk_ref -period 4000 [get_ports clk_ref]
+
+# The retimed divider output runs down to 16 oscillator periods, and the registers on its falling edge
+# get its high time only. The mmd bench's rows divider_high_time and divider_low_time hold both at
+# 1000 ps or more, so a 2000 ps period with a 1000 ps high time covers every mmd run that passes them.
+create_clock -name clk_div -period 2000 -waveform {0 1000} [get_ports clk_div]
+
+# The domains meet only through two-flop synchronizers, gray counts and request and acknowledge
+# handshakes, whose clocks have no fixed phase, so no path between them is timed.
+set_clock_groups -asynchronous -group {clk_ref} -group {clk_div}
+
+# Derate both corners by 5%
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Port loads
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+set_load 2 [all_outputs]
+
+# Register bus
+set_input_delay 1000 -clock clk_ref [get_ports {addr[*] wdata[*] we}]
+set_output_delay 1000 -clock clk_ref [get_ports {rdata[*]}]
+
+# Controls of the analog blocks
+set_output_delay 1000 -clock clk_ref [get_ports {band[*] t[*] en force_level[*] lock cal_fail search_fail}]
+
+# The detector decides on the divider edge and bb is registered on the falling edge, so bb gets half
+# of the high time to settle and the logic the other half.
+set_input_delay 500 -clock clk_div [get_ports bb]
+
+# The modulus and offset trim change on the rising edge and the code on the falling edge, and each
+# must settle within half a divider period of its own edge.
+set_output_delay 1000 -clock clk_div [get_ports {p[*] os[*]}]
+set_output_delay 1000 -clock clk_div -clock_fall [get_ports {code[*]}]
+
+# The reset is asserted and released with no relation to any clock, so its recovery and removal
+# against the clocks are not timed. The flow still buffers the reset net for slew and fanout.
+set_false_path -from [get_ports rst_n]
