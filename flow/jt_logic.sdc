@@ -10,9 +10,12 @@ create_clock -name clk_ref -period 4000 [get_ports clk_ref]
 # 1000 ps or more, so a 2000 ps period with a 1000 ps high time covers every mmd run that passes them.
 create_clock -name clk_div -period 2000 -waveform {0 1000} [get_ports clk_div]
 
+# Time the monitor's sample clock at the top of its 625 to 812.5 MHz range
+create_clock -name clk_smp -period 1230 [get_ports clk_smp]
+
 # The domains meet only through two-flop synchronizers, gray counts and request and acknowledge
-# handshakes, whose clocks have no fixed phase, so no path between them is timed.
-set_clock_groups -asynchronous -group {clk_ref} -group {clk_div}
+# handshakes, and the three clocks have no fixed phase, so no path between them is timed.
+set_clock_groups -asynchronous -group {clk_ref} -group {clk_div} -group {clk_smp}
 
 # Derate both corners by 5%
 set_timing_derate -early 0.95
@@ -27,7 +30,10 @@ set_input_delay 1000 -clock clk_ref [get_ports {addr[*] wdata[*] we}]
 set_output_delay 1000 -clock clk_ref [get_ports {rdata[*]}]
 
 # Controls of the analog blocks
-set_output_delay 1000 -clock clk_ref [get_ports {band[*] t[*] en force_level[*] lock cal_fail search_fail}]
+set_output_delay 1000 -clock clk_ref [get_ports {band[*] t[*] en force_level[*] lock cal_fail search_fail swap}]
+
+# The samplers are flops on clk_smp, so their outputs arrive a clock-to-q and a wire after its edge
+set_input_delay 400 -clock clk_smp [get_ports {sample_x sample_y}]
 
 # The detector decides on the divider edge and bb is registered on the falling edge, so bb gets half
 # of the high time to settle and the logic the other half.
