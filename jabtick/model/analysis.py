@@ -219,6 +219,7 @@ class Run:
         self.gain, self.os, self.mu_shift = int(gain), int(os), int(mu_shift)
         self.lms_state = lms.new_state(reset_gain=int(lms_gain if lms_gain is not None else gain), reset_os=self.os)
         self.lms_from = -1
+        self.counts = np.zeros(0, np.int64)
         self.state = np.zeros(core.FLOATS)
         self.integers = np.zeros(core.INTEGERS, np.int64)
         core.seed(seed)
@@ -230,14 +231,17 @@ class Run:
                              offset, start * blocks.vdd)
 
     def cycles(self, count, lms_from=-1):
-        """Run count reference cycles; the LMS runs from cycle lms_from of this call (never when negative)."""
+        """Run count reference cycles; the LMS runs from cycle lms_from of this call (never when negative).
+
+        The oscillator cycles from the start to each divider edge of the call are left in self.counts."""
         s = self.setup
         errors, deviations = np.zeros(count), np.zeros(count)
         codes, gains = np.zeros(count, np.int64), np.zeros(count, np.int64)
+        self.counts = np.zeros(count, np.int64)
         done, self.bb = core.run(self.state, self.integers, s.figures, s.knots, s.coefficients, s.size, s.dtc,
                                  s.offsets, s.charges, s.current, self.n_integer, self.word, self.gain, self.os,
                                  self.accumulator, self.lms_state, self.mu_shift, lms_from, self.bb, errors,
-                                 deviations, codes, gains)
+                                 deviations, codes, gains, self.counts)
         if done < count:
             unmeasured(self.blocks, codes[done])
             raise BlockError(f"the loop slipped a cycle at cycle {done} (phase error {errors[done] * 1e12:.0f} ps)")

@@ -332,10 +332,11 @@ def start(state, integers, figures, dtc, offsets, charges, current, code, offset
 @numba.njit(cache=True, _nrt=False)
 def run(state, integers, figures, knots, coefficients, size, dtc, offsets, charges, current,
         n_integer, word, gain, os, accumulator, lms_state, mu_shift, lms_from, bb, errors, deviations, codes,
-        gains):
+        gains, counts):
     """Closed loop over len(errors) reference cycles with the logic twins.
 
-    errors: div_r minus its nearest ref_d; deviations: div_r against an ideal clock at N.f x reference.
+    errors: div_r minus its nearest ref_d; deviations: div_r against an ideal clock at N.f x reference;
+    counts: oscillator cycles from the start to each div_r edge.
     The LMS runs from cycle lms_from (never when negative); gain and os are then its outputs.
     """
     cycles = errors.size
@@ -364,6 +365,7 @@ def run(state, integers, figures, knots, coefficients, size, dtc, offsets, charg
                                        charges, current, 16 + accumulator[accum.P], code, 1, 0, os)
         errors[k] = time - nearest
         deviations[k] = time - first - integers[COUNT] * period
+        counts[k] = integers[COUNT]
         gains[k] = gain
         if abs(errors[k]) > 0.5 * figures[PERIOD]:
             return k, bb
