@@ -856,3 +856,55 @@ Changes from the plan
      - The low-threshold switches leaked about 0.12 uA into C1 at ss and 125 C, a static phase offset of about 14 ps.
    * - The loop bench drives the blocks' logic inputs through 500 ohm and holds its step to 2 ps.
      - Ideal bridge outputs and a 3 ps step stopped trap at ff.
+
+Monitor accuracy
+----------------
+
+The monitor row reads a known 100 ps delay from samples that are timed by the loop model's own edges. The model bench runs this read at the end of its run, after it has measured the device-noise sources, and prints ``delay_error_pct``, the worse of the rising and falling errors against 100 ps. It also prints ``delay_error_quiet_pct``, the same read with every noise source off, and ``monitor_phase_set``. The specification's limit is 3% on ``delay_error_pct``.
+
+The loop model runs locked at N.f = 25 + 52429/65536 on the blocks of the corner, from the sequencer's band and trim and the ideal DTC gain, for 20,000 reference cycles before the samples begin. The fraction word is odd, so 8 / N.f has a phase set of 1,690,829. The sample clock is the oscillator divided by 8, so a sample edge falls every 8 oscillator cycles. The model gives the time of each divider edge against an ideal clock at N.f x 250 MHz and the oscillator cycle count at that edge. Each sample edge takes the deviation of the two divider edges on either side, interpolated linearly in oscillator cycles. The samples therefore carry the loop's phase error from one reference cycle to the next. They leave out the oscillator's own phase wander inside one reference cycle and the ripple of vctrl between pump kicks.
+
+The noise of the noisy run is the time-domain form of the device sources that the jitter row integrates at N.f 25.8. Each reference edge of the loop takes the white part of every edge source at the PFD, the pump takes its own and the filter resistor's white noise as charge, and the oscillator takes its white and flicker FM. The stimulus is the 4 ns reference square wave. Each of its rising and falling edges carries its own noise at the model's reference edge figure, which lumps every edge source at the PFD and so overstates the reference's own noise. The stimulus noise is drawn apart from the loop's draws with a fixed seed. The loop's seed is 5 and the stimulus seed is 9.
+
+The delay under test delays both edges by 100 ps. The two samplers are ideal, and y samples 1.5 ps after x. Three records of 1,000,000 samples each are taken from successive stretches of the run, in this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Sampler x
+     - Sampler y
+   * - dut, swap 0
+     - input of the delay under test
+     - output of the delay under test
+   * - dut, swap 1
+     - output of the delay under test
+     - input of the delay under test
+   * - same, swap 0
+     - input of the delay under test
+     - input of the delay under test
+
+The records form a counter dump that the estimator (``jabtick.estimator``) reads exactly as it reads the test chip's. The bench writes both dumps to its corner folder as ``monitor_dump.txt`` and ``monitor_dump_quiet.txt``, so you can read them again with the estimator. A fraction whose phase set is small, such as N.f 24.0 or 20.0, is flagged as degenerate by the estimator, and the bench then fails with the estimator's reasons instead of printing a figure.
+
+The figures below come from ``signoff sim signoff/jabtick.toml model --corner tt`` on commit 7d95d8b. The monitor's step took 1.9 s of CPU. The ss and ff corners were not run for this row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Noise on
+     - Noise off
+   * - Rising delay
+     - 100.310 ps
+     - 100.306 ps
+   * - Falling delay
+     - 99.414 ps
+     - 99.454 ps
+   * - Skew (positive when x samples later)
+     - -1.422 ps
+     - -1.434 ps
+   * - Delay error (``delay_error_pct``, ``delay_error_quiet_pct``)
+     - 0.586%
+     - 0.546%
+
+Most of the error does not come from the noise. 25 + 52429/65536 lies 0.2 of a fraction step from 25.8 = 129/5, where 8 / N.f is 40/129. Over 1,000,000 samples the phases behave as a comb of 129 phases that slides by only 4.7 of its 31 ps spacings, so the comb passes over some phases four times and over others five. On noiseless edges at the ideal N.f clock, with no loop, this fraction reads 100 ps as 99.872 to 100.400 ps, while 25 + 40503/65536 reads 100 ps and 80 ps within 0.006 ps (``tests/test_monitor_model.py`` on commit 7d95d8b). The loop's deterministic phase error at this fraction adds about 0.3% to the read, and the device noise adds 0.04%. When you choose a fraction for the monitor, keep 8 / N.f far from every fraction whose denominator is small against the sample total, because the phase set alone does not show this.

@@ -105,9 +105,9 @@ def test_placement_wraps_into_the_reference_cycle():
 
 # Reading the delays
 
-# Near 25.8 = 129/5 the row's N.f steps through 129 phases that slide only 4.8 of their spacings over
-# 1,000,000 samples, so the phases are covered 4 or 5 times and a noiseless reading carries up to about
-# 1 ps of coverage error. A delay of 100 ps on both edges stays within the binomial error there, and
+# Near 25.8 = 129/5 the row's N.f steps through a comb of 129 phases that slides only 4.7 of its spacings
+# over 1,000,000 samples, so the phases are covered four or five times and a noiseless reading carries up
+# to about 1 ps of coverage error. A delay of 100 ps on both edges stays within the binomial error there, and
 # unequal delays are read on a fraction whose phases are covered evenly.
 UNEVEN = pytest.mark.xfail(strict=True, reason="listed miss: uneven phase coverage of 25 + 52429/65536 "
                                                  "reads 80 ps as 79.1 to 81.0 ps on noiseless edges")
