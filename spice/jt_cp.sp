@@ -8,9 +8,19 @@
 * (0.375 to 0.38 V over the corners), not vdd, and holds over rscale because Rref is
 * the filter's kind of resistor.
 Rref vref vss {91.7k*rscale} $ 4.2 uA at tt, sets trim 0 to 17.5 uA
-N1 vref pbias vdd vdd pmos_lvt L=160n nfin=6 $ feeds Rref, same as N17
-N17 nbias pbias vdd vdd pmos_lvt L=157n nfin=6 $ feeds the sink diode, 3 nm short of N1 to even up and dn against drain voltage
-N20 nbias nbias vss vss nmos_lvt L=480n nfin=6 $ sink diode, same L and density as the sink legs
+N1 vref pbias vdd vdd pmos_lvt L=160n nfin=6 $ feeds Rref, as many fins as N17 and its copies
+N17 nbias pbias vdd vdd pmos_lvt L=157n nfin=1 $ feeds the sink diode, one of six, 3 nm short of N1 to even up and dn against drain voltage
+N97 nbias pbias vdd vdd pmos_lvt L=157n nfin=1 $ same as N17
+N98 nbias pbias vdd vdd pmos_lvt L=157n nfin=1 $ same as N17
+N99 nbias pbias vdd vdd pmos_lvt L=157n nfin=1 $ same as N17
+N100 nbias pbias vdd vdd pmos_lvt L=157n nfin=1 $ same as N17
+N101 nbias pbias vdd vdd pmos_lvt L=157n nfin=1 $ same as N17
+N20 nbias nbias vss vss nmos_lvt L=480n nfin=1 $ sink diode, one of six, same L and density as the sink legs
+N102 nbias nbias vss vss nmos_lvt L=480n nfin=1 $ same as N20
+N103 nbias nbias vss vss nmos_lvt L=480n nfin=1 $ same as N20
+N104 nbias nbias vss vss nmos_lvt L=480n nfin=1 $ same as N20
+N105 nbias nbias vss vss nmos_lvt L=480n nfin=1 $ same as N20
+N106 nbias nbias vss vss nmos_lvt L=480n nfin=1 $ same as N20
 
 * bias density
 * The diodes and every tail leg run at about 0.7 uA a fin at every trim. Single
@@ -18,6 +28,12 @@ N20 nbias nbias vss vss nmos_lvt L=480n nfin=6 $ sink diode, same L and density 
 * 0.14 V) at tt and 10 at ss, so 10 mV of threshold moves a current by 10 to 14%.
 * Long channels keep that density on few fins. A higher density fails the 10%
 * compliance at ss and 0.7 vdd.
+
+* matching
+* In this kit a threshold offset does not shrink with the device, so the copies that
+* set up against dn (N17, the sink diode N20) and the two base legs are each split
+* into equal devices of the same total fins. Each piece takes its own offset, and the
+* up to dn mismatch that they leave falls by the square root of the count.
 
 * reference loop
 * N18 compares the sink diode's density at vref with the current that N90 copies from
@@ -69,7 +85,11 @@ N52 t7b t7 vss vss nmos_lvt L=20n nfin=1 $ same as N40
 N53 t7b t7 vdd vdd pmos_lvt L=20n nfin=1 $ same as N41
 
 * sink tail (up pulls out low)
-N21 ntail nbias vss vss nmos_lvt L=480n nfin=25 $ base leg, 17 uA at tt, 1 fin is 0.7 uA
+N21 ntail nbias vss vss nmos_lvt L=480n nfin=5 $ base leg, one of five, 17 uA at tt in all, 1 fin is 0.7 uA
+N107 ntail nbias vss vss nmos_lvt L=480n nfin=5 $ same as N21
+N108 ntail nbias vss vss nmos_lvt L=480n nfin=5 $ same as N21
+N109 ntail nbias vss vss nmos_lvt L=480n nfin=5 $ same as N21
+N110 ntail nbias vss vss nmos_lvt L=480n nfin=5 $ same as N21
 N3 ntail ng1 vss vss nmos_lvt L=480n nfin=4 $ 25 to 29 fins
 N4 ntail ng2 vss vss nmos_lvt L=480n nfin=5 $ 29 to 34 fins
 N5 ntail ng3 vss vss nmos_lvt L=480n nfin=5 $ 34 to 39 fins
@@ -93,7 +113,11 @@ N66 ng7 t7 nbias vss nmos_lvt L=20n nfin=1 $ same as N54
 N67 ng7 t7b vss vss nmos_lvt L=20n nfin=1 $ same as N55
 
 * source tail (dn pushes out high)
-N19 ptail pbias vdd vdd pmos_lvt L=160n nfin=25 $ base leg, 17 uA at tt
+N19 ptail pbias vdd vdd pmos_lvt L=160n nfin=5 $ base leg, one of five, 17 uA at tt in all
+N111 ptail pbias vdd vdd pmos_lvt L=160n nfin=5 $ same as N19
+N112 ptail pbias vdd vdd pmos_lvt L=160n nfin=5 $ same as N19
+N113 ptail pbias vdd vdd pmos_lvt L=160n nfin=5 $ same as N19
+N114 ptail pbias vdd vdd pmos_lvt L=160n nfin=5 $ same as N19
 N10 ptail pg1 vdd vdd pmos_lvt L=160n nfin=4 $ 25 to 29 fins
 N11 ptail pg2 vdd vdd pmos_lvt L=160n nfin=5 $ 29 to 34 fins
 N12 ptail pg3 vdd vdd pmos_lvt L=160n nfin=5 $ 34 to 39 fins
