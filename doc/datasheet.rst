@@ -341,7 +341,7 @@ Four static-latch 2/3 cells give moduli 16 to 31. ``div`` is the last cell's mod
 Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The PFD is a nine-NAND tristate detector whose reset path holds a starved stage. The starving device mirrors a diode fed from vdd through a resistor and a long PMOS together, so neither the resistor spread nor the process alone sets its current, and it discharges a gate capacitor on ``rstd``, so the wire load is a small part of that net's load. The up and down overlap stays between 36.7 and 47.5 ps over the corners, their crossings and twice the wire load (see the table below). The mirror is split into thirteen source and sixteen diode devices, so their threshold offsets average out, and under the spur bench's mismatch seeds the overlap stays between 32.0 and 45.8 ps. The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, so Icp x R holds within 1% over the corners. A copy of the sink diode compares that current with a copy of the source mirror's, and a feedback device closes the loop through a PMOS diode on ``pbias``. The loop has exactly one operating point, because a skewed inverter on ``nbias`` lifts the loop's only high-impedance node through a follower while the reference carries no current and switches itself off well below the running level. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
+The PFD is a nine-NAND tristate detector whose reset path holds a starved stage. The starving device mirrors a diode fed from vdd through a resistor and a long PMOS together, so neither the resistor spread nor the process alone sets its current, and it discharges a gate capacitor on ``rstd``, so the wire load is a small part of that net's load. The up and down overlap stays between 36.7 and 47.5 ps over the corners, their crossings and twice the wire load (see the table below). The mirror is split into thirteen source and sixteen diode devices, so their threshold offsets average out, and under the spur bench's mismatch seeds the overlap stays between 32.0 and 45.8 ps. The pump's reference current is the sink diode's gate voltage over a resistor of the filter's kind, so Icp x R holds within 1% over the corners. A copy of the sink diode compares that current with a copy of the source mirror's, and a feedback device closes the loop through a PMOS diode on ``pbias``. The loop has exactly one operating point, because a skewed inverter on ``nbias`` lifts the loop's only high-impedance node through a follower while the reference carries no current and switches itself off well below the running level. The copy that feeds the sink diode, the sink diode and both base legs are split into equal devices of the same total fins, so their threshold offsets average and the pump's balance spreads less under mismatch. Its seven trim legs sit in the output tails, so every mirror keeps one current density at every trim, at about 0.7 uA a fin (gm/Id 13 to 14 at tt). The switch drivers are always-on transmission gates that match the other switch's inverter, and a transistor buffer holds the off side of both tails at ``out``. The filter returns to vdd, and its force ladder drives both ``vctrl`` and the R-C1 node.
 
 The cp bench measures the currents from static sweeps of ``out`` and the net pump charge per reference cycle against the phase offset at the PFD inputs, from -20 to +20 ps, with the PFD and pump on transistors and the edges a reference period apart. The balance point is where that charge crosses zero.
 
@@ -487,7 +487,7 @@ The bbpd bench first measures the pump's balance points at pump trims 0 and 7 th
 
 Not every code was bisected on this trim. Hand runs of the clock buffer alone, which time the tail's edge at each of the 16 codes (2026-12-22), gave a monotonic trim whose steps lie within 15% of their mean at every corner. With the mean steps of 2.6, 2.7 and 2.6 ps that the bench's ends give at tt, ss and ff, the largest step is near 3.0 ps at ss. At tt 11 of the bench's probes at code 0 and its clock-to-q probe stopped with a time step too small at every stop time and ran under damped trap.
 
-The spur bench draws 10 mV threshold offsets into the PFD, the pump and the detector over seeds 1 to 6. It puts the pump's balance between -1.4 and +13.0 ps at tt, +1.3 and +13.7 ps at ss and -3.1 and +14.8 ps at ff, and at every seed and corner the mismatched detector's codes 0 and 15 decide on either side of it, at least 6.4, 5.8 and 4.7 ps inside the span (project row mismatch_trim_span, ``signoff sim`` of commit 578e413).
+The spur bench draws 10 mV threshold offsets into the PFD, the pump and the detector over seeds 1 to 6. With the pump's split mirrors it puts the pump's balance between -3.6 and +5.0 ps at tt, -2.6 and +5.2 ps at ss and -6.2 and +3.7 ps at ff, and at every seed and corner the mismatched detector's codes 0 and 15 decide on either side of it, at least 11.7, 15.3 and 9.2 ps inside the span (project row mismatch_trim_span, ``signoff sim`` of commit 7125e21).
 
 A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms on the MIM trim. That run is not a bench, and its seed repeatability was not checked. At the crossings the balance points lie 18.8 ps (slow-cold) and 12.2 ps (fast-hot) inside the trim span, and 10.0 ps at ff with resistors and capacitors 20% high, where the trim range stays at 38.7 ps (bbpd bench, ``signoff sim`` of commit 578e413 with ``--at``). The other crossings were not run on this trim.
 
@@ -649,7 +649,7 @@ Reference spur
 
 The spur bench (``jabtick.benches.spur``) puts the detector and pump as transistors in lock into the loop filter, with ``vctrl`` loaded by a copy of the oscillator's header and its always-on device. The divider edge sits at the offset where the pump's net charge a cycle is zero, found on the lock deck itself for each seed, at the highest trim that the sequencer can choose at N.f 20.0, 25.8 and 26.0. The ripple of ``vctrl`` at 250 MHz to 1.25 GHz becomes FM sidebands through the larger oscillator gain of the 6.45 GHz and 5.0 GHz bands, measured in the same bench, and the worst harmonic sets the figure. Every device of ``jt_pfd``, ``jt_cp`` and ``jt_bbpd`` gets a threshold offset drawn from N(0, 10 mV) by seed (``DELVTRAND``, seeds 1 to 6, and a run with none). With the same seeds the bench checks that codes 0 and 15 of the detector's offset trim decide on either side of the pump's balance point (project row ``mismatch_trim_span``).
 
-.. list-table:: spur bench over seeds none and 1 to 6 (clean-clone CI run of commit f756370)
+.. list-table:: spur bench over seeds none and 1 to 6 (``signoff sim`` of commit 7125e21)
    :header-rows: 1
 
    * - Figure
@@ -658,40 +658,42 @@ The spur bench (``jabtick.benches.spur``) puts the detector and pump as transist
      - ff
      - Limit
    * - Worst reference spur (dBc)
-     - -85.0
-     - -85.4
-     - -84.0
+     - -88.2
+     - -85.1
+     - -87.4
      - at most -35
    * - Oscillator gain taken (GHz/V)
      - 5.20
      - 4.46
-     - 5.12
+     - 5.13
      -
    * - Pump balance point over the seeds (ps)
-     - -16.2 to +11.2
-     - -9.3 to +8.9
-     - -22.2 to +13.3
+     - -3.6 to +5.0
+     - -2.6 to +5.2
+     - -6.2 to +3.7
      -
    * - Detector decision at code 0 (ps)
+     - -16.5 to -13.5
      - -19.5 to -13.5
-     - -19.6 to -13.5
-     - -19.5 to -13.5
+     - -16.5 to -13.5
      -
    * - Detector decision at code 15 (ps)
-     - +16.4 to +28.5
-     - +16.5 to +31.5
-     - +19.4 to +25.5
+     - +19.5 to +25.5
+     - +19.5 to +28.5
+     - +19.5 to +25.5
      -
    * - Seeds whose trim misses the balance
      - 0
      - 0
-     - 1
+     - 0
      - 0
    * - Up and dn overlap in lock over the seeds (ps)
-     - 34.2 to 41.3
-     - 38.3 to 44.5
-     - 30.3 to 37.5
+     - 36.3 to 41.8
+     - 39.3 to 45.9
+     - 31.3 to 37.8
      - 30 to 50
+
+Before the pump's mirrors were split, the clean-clone CI run of commit f756370 put the balance between -16.2 and +11.2 ps at tt, -9.3 and +8.9 ps at ss and -22.2 and +13.3 ps at ff, and seed 6 at ff fell outside the trim.
 
 The bench's vdd is ideal. Its detector, pump and filter draw at most 3.9 uA at 250 MHz from vdd, and the oscillator pushes 13 to 15 MHz per mV of vdd, so a supply impedance of about 150 ohm at 250 MHz would bring that line to -35 dBc. No figure of the specification states the supply impedance, and the finding stays open. The 1 GHz line is partly an artefact of the bench's time step (14 uV against 0.5 uV at a step four times finer, by hand at tt with no mismatch), so where it sets the figure the figure is up to about 6 dB pessimistic.
 

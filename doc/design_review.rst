@@ -316,3 +316,8 @@ The device-noise benches, their use in the loop model, the spur bench, the cross
      - Serious
      - The buffer's load and second stage have 32 fins (22 uA at tt), above the largest excess of 17 uA (ff, all legs on, seeds 1 to 6).
      - The spur bench's check of the dummy node at every seed, and a run of the pump alone from the supply ramp.
+   * - N8
+     - The pump's feed to the sink diode, the sink diode and both base legs were single devices, each with its own 10 mV offset, so the spur bench put the pump's balance at -22.2 ps at ff with seed 6, outside the detector's trim (code 0 at -19.5 to -13.5 ps over the seeds). An earlier trim that was recentred had held every seed until the draws moved.
+     - Serious
+     - N17 and N20 are split into six 1-fin devices and each base leg into five 5-fin devices of the same total fins, so their offsets average and the nominal pump is unchanged. The pump alone gave -20.5 of the -22.2 ps at that seed.
+     - Project row ``mismatch_trim_span`` in the spur bench at tt, ss and ff, with the nearest seed 11.7, 15.3 and 9.2 ps inside the trim (``signoff sim`` at commit 7125e21), with the cp and bbpd benches at every corner and the loop bench at tt, whose rows stay met.

@@ -171,6 +171,9 @@ Balance point set by the time step
 Reset overlap under threshold mismatch
    With the reset path built for twice the wire load, the overlap followed the threshold offset difference of the starving device and its diode, which ran near threshold. Over the spur bench's seeds 1 to 6 at 10 mV a device it read 32.7 to 53.4 ps at ss and 23.9 to 47.7 ps at ff in lock, and the cp charge deck read 31.2 and 54.6 ps at tt with the two devices at +10 and -10 mV and the other way round. Cause: in this kit a threshold offset does not shrink with the device, so one wide starving device and one diode carry one offset each. Fix: the starving device is 13 devices of 2 fins and the diode 16 devices of 1 fin, each with its own offset, which brings the offset difference to about a quarter of one pair's. The resistor and the long PMOS carry 16 times their former current, so the diode runs at twice the current a fin and further above threshold. With 8 and 8 devices at the former density the cp charge deck still read 29.3 ps at ff with the spur bench's draws of seed 2 (hand runs, 2026-12-22). In lock the spur bench then read 39.5 to 43.5 ps at ss over seeds none and 1 to 5, and 33.5 to 37.4 ps at ff over seeds none, 1 and 2 (``signoff sim`` at commit 153b4e5). It stopped at ss seed 6 on the pump's dummy node and at ff seed 3 with a time step too small at ``clk_gate`` in the detector's balance probe, so the cp charge deck read the draws by hand: 36.2 to 43.4 ps at tt and 39.7 to 45.8 ps at ss over seeds 1 to 6, and 32.0 to 39.0 ps at ff over seeds 2 to 6, where seed 1 stopped at the deck's ``ref_in`` (2026-12-22). The spur bench run by hand at ff read 35.4 ps at seed 4 and stopped at seed 5 on the pump's dummy node and at seed 6 in its lock search. Without mismatch the cp bench reads 41.5, 44.4 and 37.1 ps at tt, ss and ff, 43.7, 47.5 and 38.6 ps with the doubled wire load, and 36.7 to 44.9 ps at the five crossings (``signoff sim`` at commit 153b4e5).
 
+Pump balance spread by single reference copies
+   The spur bench at ff put the pump's balance at -22.2 ps with mismatch seed 6, outside the detector's trim, whose code 0 decided at -19.5 to -13.5 ps over the seeds (clean-clone CI run of commit f756370). Cause: the copy that feeds the sink diode (N17), the sink diode (N20) and each base leg (N21, N19) were single devices, and in this kit each carries one 10 mV offset whatever its size, so up and dn differed by about 20% rms at trim 4. Runs of the spur bench's lock deck at ff seed 6 read -20.5 ps with offsets on the pump alone, -18.2 ps on its mirrors alone, -2.1 ps on the PFD alone and -0.3 ps on the dummy buffer alone (hand runs of the bench's functions, 2026-12-22). Fix: N17 and N20 are six 1-fin devices each and each base leg five 5-fin devices, with the same total fins, so the nominal pump does not move. The balance then spans -3.6 to +5.0 ps at tt, -2.6 to +5.2 ps at ss and -6.2 to +3.7 ps at ff, and every seed lies at least 11.7, 15.3 and 9.2 ps inside the trim (``signoff sim`` at commit 7125e21).
+
 Closed loop
 -----------
 

@@ -34,9 +34,9 @@ Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run
 | power | loop power in run 2 (mW) | 5.79 |  |  | at most 32 at tt | loop bench run 2, transistors |
 | agreement | model against run 1, rms (%) | 3.96 | 2.73 | 3.31 | at most 20 | loop bench, model against run 1 |
 | correction_sign (project) | cycles of run 2 whose charge has the wrong sign | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
-| ref_spur | worst reference spur over mismatch seeds none and 1 to 6 (dBc) | -85.0 | -85.4 | -84.0 | at most -35 | spur bench, transistors |
-| mismatch_trim_span (project) | seeds whose detector trim misses the pump's balance | 0 | 0 | 1 | 0 | spur bench, transistors |
-| mismatch_overlap (project) | up and dn overlap in lock over the seeds, least and largest (ps) | 34.2, 41.3 | 38.3, 44.5 | 30.3, 37.5 | 30 to 50 | spur bench, transistors |
+| ref_spur | worst reference spur over mismatch seeds none and 1 to 6 (dBc) | -88.2 | -85.1 | -87.4 | at most -35 | spur bench, transistors (commit 7125e21) |
+| mismatch_trim_span (project) | seeds whose detector trim misses the pump's balance | 0 | 0 | 0 | 0 | spur bench, transistors (commit 7125e21) |
+| mismatch_overlap (project) | up and dn overlap in lock over the seeds, least and largest (ps) | 36.3, 41.8 | 39.3, 45.9 | 31.3, 37.8 | 30 to 50 | spur bench, transistors (commit 7125e21) |
 | jitter, jitter_stretch | integrated jitter 10 kHz to 125 MHz, worst of N.f = 20.0 and 25.8 (ps rms) | 0.66 | 0.76 | 0.58 | at most 5 (stretch 4) | model bench, model with device-noise estimates |
 | bandwidth | unity-gain frequency, least and largest over N.f = 20.0, 25.8, 26.0 (MHz) | 4.51, 4.83 | 4.46, 5.83 | 4.28, 6.34 | 3 to 8 | model bench, model |
 | phase_margin | least phase margin over the three N.f (deg) | 67.3 | 63.6 | 64.7 | at least 50 | model bench, model |
@@ -50,6 +50,8 @@ Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run
 | pump_compliance (project) | pump current change at 0.3 and 0.7 VDD (%) | 5.4 | 8.9 | 4.2 | at most 10 | cp bench, transistors |
 | pfd_overlap (project) | up and down overlap (ps) | 41.5 | 44.4 | 37.1 | 30 to 50 | cp bench, transistors |
 | bbpd_trim_span (project) | pump balance points inside the detector's trim span by (ps) | 14.1 | 15.5 | 13.3 | at least 0 | bbpd bench, transistors |
+
+The rows marked with commit 7125e21 come from `signoff sim` of the spur bench at that commit, after the pump's reference copies and base legs were split into equal devices. At that commit the cp and bbpd benches still meet their rows at every corner within 0.1 of the table, and the loop bench at tt meets its rows (agreement 4.04% against 3.96%).
 
 The monitor and the logic's flow are not built yet. The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
 
