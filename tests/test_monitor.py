@@ -1,0 +1,195 @@
+"""Delay monitor bench measurements."""
+
+import numpy as np
+import pytest
+
+from jabtick.benches import monitor
+from jabtick.corner import BenchError
+
+VDD = 0.7
+INPUT = 1 / 6.5e9
+SAMPLE = 8 * INPUT
+STEP = 1e-12
+EDGE = 10e-12
+
+
+def wave(time, edges, start=0):
+    """A rail-to-rail waveform that toggles at each edge time with a linear EDGE-long ramp."""
+    value = np.full_like(time, float(start))
+    level = start
+    for edge in edges:
+        level = 1 - level
+        ramp = np.clip((time - edge) / EDGE + 0.5, 0, 1)
+        value = np.where(time >= edge - EDGE / 2, level * ramp + (1 - level) * (1 - ramp), value)
+    return value * VDD
+
+
+def toggles(rising, high):
+    return np.sort(np.concatenate([rising, np.asarray(rising) + high]))
+
+
+@pytest.fixture
+def clocks():
+    time = np.arange(0, 30 * SAMPLE, STEP)
+    inputs = np.arange(40, 30 * SAMPLE / INPUT - 2) * INPUT
+    rising = inputs[::8] + 30e-12
+    return time, inputs, rising
+
+
+def sampled(time, rising, data_edges, delay=25e-12):
+    """q of an ideal flop: d's level at each clock edge, shown delay after it."""
+    d = wave(time, data_edges)
+    levels = np.interp(rising, time, d) > VDD / 2
+    changes = [edge + delay for edge, now, before in zip(rising, levels, np.concatenate([[False], levels[:-1]]))
+               if now != before]
+    return d, wave(time, changes)
+
+
+# periods
+
+def test_divide_by_eight_counts_nothing(clocks):
+    _, inputs, rising = clocks
+    errors, counts = monitor.period_errors(inputs, rising)
+    assert errors == 0
+    assert set(counts) == {8}
+
+
+def test_missing_sample_edge_counts(clocks):
+    _, inputs, rising = clocks
+    errors, counts = monitor.period_errors(inputs, np.delete(rising, 10))
+    assert errors == 1
+    assert 16 in counts
+
+
+def test_sample_clock_glitch_counts(clocks):
+    _, inputs, rising = clocks
+    glitched = np.sort(np.append(rising, rising[12] + 3 * INPUT))
+    errors, _ = monitor.period_errors(inputs, glitched)
+    assert errors == 2
+
+
+def test_divide_by_seven_counts_every_period(clocks):
+    _, inputs, _ = clocks
+    errors, counts = monitor.period_errors(inputs, inputs[::7])
+    assert errors == counts.size
+    assert set(counts) == {7}
+
+
+def test_start_up_allowance_is_not_counted(clocks):
+    _, inputs, rising = clocks
+    early = np.concatenate([[rising[1] - 5 * INPUT], rising[1:]])
+    assert monitor.period_errors(inputs, early, skip=1)[0] == 0
+    assert monitor.period_errors(inputs, early, skip=0)[0] == 1
+
+
+def test_period_error_and_duty(clocks):
+    _, _, rising = clocks
+    late = rising.copy()
+    late[5:] += 0.4e-12
+    assert monitor.period_error(late, INPUT) == pytest.approx(0.4e-12, rel=1e-3)
+    duties = monitor.duty_cycles(rising, rising + 0.45 * SAMPLE)
+    assert duties == pytest.approx(np.full(rising.size - 1, 0.45))
+    with pytest.raises(BenchError):
+        monitor.duty_cycles(rising, rising[::2] + 0.45 * SAMPLE)
+
+
+# sampled levels
+
+def data_edges(rising, near):
+    """Stimulus edges, one of them near clock edge 6."""
+    return np.sort(np.concatenate([rising[[2, 4, 9, 13, 17]] + 0.5 * SAMPLE, [rising[6] + near]]))
+
+
+def test_correct_samples_count_nothing(clocks):
+    time, _, rising = clocks
+    d, q = sampled(time, rising, data_edges(rising, 300e-12))
+    rows = monitor.samples(time, d, q, rising, VDD)
+    assert monitor.sample_errors(rows) == 0
+    assert np.all(rows[:, 1] >= 0)
+    assert np.nanmax(rows[:, 4]) == pytest.approx(25e-12, abs=1e-12)
+    assert monitor.settle_margin(rows, rising) == pytest.approx(SAMPLE - 30e-12, abs=2e-12)
+
+
+def test_wrong_sampled_level_counts(clocks):
+    time, _, rising = clocks
+    d, q = sampled(time, rising, data_edges(rising, 300e-12))
+    window = (time > rising[10] + 100e-12) & (time < rising[11] + 10e-12)
+    q[window] = VDD - q[window]
+    assert monitor.sample_errors(monitor.samples(time, d, q, rising, VDD)) == 1
+
+
+def test_d_moving_at_the_edge_is_not_judged_but_q_must_settle(clocks):
+    time, _, rising = clocks
+    d, q = sampled(time, rising, data_edges(rising, 5e-12))
+    rows = monitor.samples(time, d, q, rising, VDD)
+    assert rows[6, 1] == -1
+    q[(time > rising[6] + 40e-12) & (time < rising[7] + 10e-12)] = 0.5 * VDD
+    rows = monitor.samples(time, d, q, rising, VDD)
+    assert monitor.sample_errors(rows) == 1
+    assert monitor.settle_margin(rows, rising) <= 0
+
+
+def test_late_settling_sets_the_margin(clocks):
+    time, _, rising = clocks
+    d, q = sampled(time, rising, data_edges(rising, 300e-12), delay=25e-12)
+    slow = (time > rising[8]) & (time < rising[8] + 400e-12)
+    q[slow] = 0.5 * VDD
+    margin = monitor.settle_margin(monitor.samples(time, d, q, rising, VDD), rising)
+    assert margin == pytest.approx(SAMPLE - 400e-12, abs=2e-12)
+
+
+def test_garbled_samples_raise(clocks):
+    time, _, rising = clocks
+    with pytest.raises(BenchError):
+        monitor.samples(time, time[:-1], time, rising, VDD)
+    with pytest.raises(BenchError):
+        monitor.samples(time, time, time, rising + time[-1], VDD)
+    with pytest.raises(BenchError):
+        monitor.period_errors([], rising)
+
+
+# crossbar
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_crossbar_skew_sign(swapped):
+    time = np.arange(0, 20e-9, STEP)
+    source = [1e-9, 3e-9, 5e-9, 7e-9]
+    waves = {"v(dut_in)": wave(time, source), "v(dut_out)": wave(time, np.add(source, 100e-12))}
+    first, second = ("v(dut_out)", "v(dut_in)") if swapped else ("v(dut_in)", "v(dut_out)")
+    shift = {"v(dut_in)": 0, "v(dut_out)": 100e-12}
+    waves["v(xmon.x)"] = wave(time, np.add(source, shift[first] + 7e-12))
+    waves["v(xmon.y)"] = wave(time, np.add(source, shift[second] + 4e-12))
+    assert monitor.crossbar_skew(time, waves, VDD, 0, 10e-9, swapped) == pytest.approx(3e-12, abs=0.01e-12)
+    waves["v(xmon.x)"], waves["v(xmon.y)"] = (wave(time, np.add(source, shift[first] + 4e-12)),
+                                              wave(time, np.add(source, shift[second] + 7e-12)))
+    assert monitor.crossbar_skew(time, waves, VDD, 0, 10e-9, swapped) == pytest.approx(-3e-12, abs=0.01e-12)
+
+
+def test_missing_pin_edge_raises():
+    time = np.arange(0, 10e-9, STEP)
+    with pytest.raises(BenchError):
+        monitor.path_delays(time, wave(time, [1e-9, 3e-9]), wave(time, [1.005e-9]), VDD, 0, 5e-9)
+
+
+# raw files
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        monitor.load(tmp_path / "monitor.raw")
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "monitor.raw"
+    path.write_bytes(b"Title: monitor\nNo. Variables: 11\nNo. Points: 5\nVariables:\nBinary:\n" + bytes(40))
+    with pytest.raises(BenchError):
+        monitor.load(path)
+
+
+def test_raw_file_without_a_vector_fails(tmp_path):
+    names = ("time",) + monitor.VECTORS[:-1]
+    header = "Title: monitor\nFlags: real\nNo. Variables: {}\nNo. Points: 3\nVariables:\n".format(len(names))
+    header += "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n"
+    path = tmp_path / "monitor.raw"
+    path.write_bytes(header.encode() + np.zeros(3 * len(names), "<f8").tobytes())
+    with pytest.raises(BenchError, match="i\\(vmon\\)"):
+        monitor.load(path)
