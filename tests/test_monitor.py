@@ -193,3 +193,78 @@ def test_raw_file_without_a_vector_fails(tmp_path):
     path.write_bytes(header.encode() + np.zeros(3 * len(names), "<f8").tobytes())
     with pytest.raises(BenchError, match="i\\(vmon\\)"):
         monitor.load(path)
+
+
+# decision times
+
+def decider(decisions, record=None):
+    def probe(times):
+        if record is not None:
+            record.append(dict(times))
+        return {channel: times[channel] < decisions[channel] for channel in times}
+    return probe
+
+
+def test_bisection_finds_each_channel():
+    decisions = {"x_rise": -11.9e-12, "y_rise": -12.3e-12, "x_fall": 4.0e-12, "y_fall": -29.0e-12}
+    runs = []
+    found = monitor.bisect(decider(decisions, runs))
+    resolution = 60e-12 / 2 ** monitor.HALVINGS
+    for channel, value in decisions.items():
+        assert found[channel] == pytest.approx(value, abs=resolution)
+    assert len(runs) == monitor.HALVINGS + 2
+    rise, fall = monitor.decision_skews(found)
+    assert rise == pytest.approx(0.4e-12, abs=2 * resolution)
+    assert fall == pytest.approx(33e-12, abs=2 * resolution)
+
+
+def test_bisection_outside_the_bracket_fails():
+    with pytest.raises(BenchError, match="y_fall"):
+        monitor.bisect(decider({"x_rise": 0, "y_rise": 0, "x_fall": 0, "y_fall": 45e-12}))
+    with pytest.raises(BenchError, match="x_rise"):
+        monitor.bisect(decider({"x_rise": -31e-12, "y_rise": 0, "x_fall": 0, "y_fall": 0}))
+
+
+SAMPLER = """.subckt jt_sampler d ck q vdd vss
+n1 ckb ck vdd vdd pmos_lvt l=20n nfin=2
+n5 m1 d vdd vdd pmos_lvt l=20n nfin=2
+n8 m2 d vss vss nmos_lvt l=20n nfin=2
+cw_m1 m1 vss {cwire}
+.ends jt_sampler
+"""
+
+
+def test_offset_copy_shifts_the_data_devices_only():
+    copy = monitor.offset_copy(SAMPLER, -0.01)
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt jt_sampler_offset d ck q vdd vss"
+    assert [line.split()[0] for line in lines if "delvtrand=-0.01" in line] == ["n5", "n8"]
+    assert "delvtrand" not in lines[1]
+
+
+def test_offset_copy_needs_the_sampler():
+    with pytest.raises(BenchError):
+        monitor.offset_copy(SAMPLER.replace("jt_sampler", "jt_retime"), 0.01)
+    with pytest.raises(BenchError):
+        monitor.offset_copy(SAMPLER.replace("n8 m2 d", "n8 m2 m1"), 0.01)
+
+
+def test_offset_that_moves_nothing_fails():
+    base = {"x_rise": -12e-12, "y_rise": -12e-12, "x_fall": -10e-12, "y_fall": -10e-12}
+    moved = dict(base, x_rise=-11.7e-12, x_fall=-10.3e-12)
+    skews = monitor.offset_skews([base, moved])
+    assert skews[1][0] == pytest.approx(0.3e-12)
+    assert skews[1][1] == pytest.approx(-0.3e-12)
+    with pytest.raises(BenchError):
+        monitor.offset_skews([base, dict(base)])
+
+
+def test_decide_reads_levels_and_fails_between():
+    log = "clock_rise = 1.01e-09\nclock_fall = 1.81e-09\nx_rise = 0.69\ny_rise = 0.01\nx_fall = 0.02\ny_fall = 0.7\n"
+    rise, fall, taken = monitor.decide(log, VDD)
+    assert (rise, fall) == (1.01e-9, 1.81e-9)
+    assert taken == {"x_rise": True, "y_rise": False, "x_fall": True, "y_fall": False}
+    with pytest.raises(BenchError):
+        monitor.decide(log.replace("y_fall = 0.7", "y_fall = 0.35"), VDD)
+    with pytest.raises(BenchError):
+        monitor.decide(log.replace("x_rise = 0.69\n", ""), VDD)

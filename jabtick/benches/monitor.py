@@ -6,7 +6,7 @@ import time
 import numpy as np
 
 from jabtick import corner as corners
-from jabtick import measure, spice
+from jabtick import cosim, measure, spice
 from jabtick.corner import BenchError
 
 RATIO = 8
@@ -33,6 +33,15 @@ SWAP_SETTLE = 2
 
 # Step limits, each after the one before stops with a time step too small.
 STEPS = (4e-12, 3e-12, 2.5e-12)
+
+# Decision times under a threshold offset on one sampler's input devices. Each run times a rising data
+# edge against the second sample clock edge and a falling one against the third, on both samplers, and
+# halves each bracket. BRACKET is wide enough for either sampler at every corner.
+OFFSETS = (0.0, 0.010, -0.010)
+BRACKET = (-30e-12, 30e-12)
+HALVINGS = 12
+OFFSET_STEP = 2.5e-12
+CHANNELS = ("x_rise", "y_rise", "x_fall", "y_fall")
 
 VECTORS = ("v(clk_out)", "v(clk_smp)", "v(dut_in)", "v(dut_out)", "v(xmon.x)", "v(xmon.y)",
            "v(sample_x)", "v(sample_y)", "v(swap)", "i(vmon)")
@@ -167,6 +176,104 @@ def crossbar_skew(time, waves, vdd, start, stop, swapped):
     return float(x.mean() - y.mean())
 
 
+# Decision times
+
+def bisect(probe, bracket=BRACKET, halvings=HALVINGS, channels=CHANNELS):
+    """Decision time of each channel, the middle of its bracket after halvings halvings.
+
+    probe(times) takes {channel: data edge time against its clock edge} and returns {channel: True where
+    the sampler took the new level}. The two ends are probed first, and the early end must take the new
+    level and the late end must not.
+    """
+    early, late = bracket
+    ends = (probe({channel: early for channel in channels}), probe({channel: late for channel in channels}))
+    for channel in channels:
+        if not ends[0][channel] or ends[1][channel]:
+            raise BenchError(f"{channel}: the sampler does not decide inside {early * 1e12:g} to {late * 1e12:g} ps")
+    low, high = dict.fromkeys(channels, early), dict.fromkeys(channels, late)
+    for _ in range(halvings):
+        middle = {channel: 0.5 * (low[channel] + high[channel]) for channel in channels}
+        taken = probe(middle)
+        for channel in channels:
+            if taken[channel]:
+                low[channel] = middle[channel]
+            else:
+                high[channel] = middle[channel]
+    return {channel: 0.5 * (low[channel] + high[channel]) for channel in channels}
+
+
+def offset_copy(netlist, shift):
+    """jt_sampler as jt_sampler_offset, with shift (V) of DELVTRAND on the devices gated by its data input."""
+    found = cosim.subcircuits(netlist)
+    if "jt_sampler" not in found:
+        raise BenchError("the netlist holds no subcircuit jt_sampler")
+    ports, elements = found["jt_sampler"]
+    lines, shifted = [f".subckt jt_sampler_offset {' '.join(ports)}"], 0
+    for words in elements:
+        if words[0][0].lower() == "n" and len(words) > 5 and words[2].lower() == ports[0].lower():
+            words = words + [f"delvtrand={shift:g}"]
+            shifted += 1
+        lines.append(" ".join(words))
+    if shifted != 2:
+        raise BenchError(f"{shifted} devices of jt_sampler are gated by {ports[0]}, two expected")
+    return "\n".join(lines + [".ends jt_sampler_offset"]) + "\n"
+
+
+def decision_skews(decisions):
+    """Rising and falling skew, x's decision time less y's."""
+    return decisions["x_rise"] - decisions["y_rise"], decisions["x_fall"] - decisions["y_fall"]
+
+
+def offset_skews(decisions):
+    """Rising and falling skew of each offset case. An offset that moves x's decision by no more than the
+    bisection's resolution did not reach the devices."""
+    base = decisions[0]
+    resolution = (BRACKET[1] - BRACKET[0]) / 2 ** HALVINGS
+    for decision in decisions[1:]:
+        moved = abs(decision["x_rise"] - base["x_rise"]) + abs(decision["x_fall"] - base["x_fall"])
+        if moved <= 2 * resolution:
+            raise BenchError(f"the threshold offset moved x's decision by {moved * 1e12:.3f} ps only")
+    return [decision_skews(decision) for decision in decisions]
+
+
+def decide(log, vdd):
+    """Edge times and levels of one offset run: {channel: True where q took the new level}."""
+    found = spice.measures(log, ("clock_rise", "clock_fall") + CHANNELS)
+    taken = {}
+    for channel in CHANNELS:
+        level = _level(found[channel][-1], vdd)
+        if level is None:
+            raise BenchError(f"{channel}: q is between levels 300 ps after the clock edge")
+        taken[channel] = level == (1 if channel.endswith("rise") else 0)
+    return found["clock_rise"][-1], found["clock_fall"][-1], taken
+
+
+def offset_decisions(corner, shift, folder):
+    """Decision times of both samplers with shift on x's input devices."""
+    body = (spice.ROOT / "bench" / "monitor_offset.sp").read_text()
+    title, rest = body.split("\n", 1)
+    copy = offset_copy(corner.netlist.read_text(), shift)
+    runs = []
+
+    # place each edge against its clock edge, timed by the first run
+    edges = {"clock_rise": 1.0e-9, "clock_fall": 1.8e-9}
+
+    def probe(times):
+        absolute = {channel: edges["clock_" + channel.split("_")[1]] + value for channel, value in times.items()}
+        params = " ".join(f"{channel.replace('_', '')}={value:.9g}" for channel, value in absolute.items())
+        deck = f"{title}\n{corner.includes}{copy}.param tstep={OFFSET_STEP:g} {params}\n{rest}"
+        log = spice.run(deck, folder, f"probe{len(runs)}", minutes=5)
+        edges["clock_rise"], edges["clock_fall"], taken = decide(log, corner.vdd)
+        runs.append(absolute)
+        return taken
+
+    probe(dict.fromkeys(CHANNELS, 0.0))
+    decisions = bisect(probe)
+    spice.progress(f"offset {shift * 1e3:+.0f} mV: {len(runs)} runs, decisions " +
+                   ", ".join(f"{channel} {value * 1e12:+.2f} ps" for channel, value in decisions.items()))
+    return decisions
+
+
 # Runs
 
 def run_name(frequency):
@@ -280,12 +387,16 @@ def main():
     monitor = (spice.ROOT / "spice" / "monitor.sp").read_text()
     started = time.monotonic()
 
-    spice.progress(f"running {len(RUNS)} monitor runs at {corner.name} on {spice.workers()} workers")
+    spice.progress(f"running {len(RUNS)} monitor runs and {len(OFFSETS)} offset bisections at {corner.name} "
+                   f"on {spice.workers()} workers")
     with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
         futures = [pool.submit(simulate, body, corner, monitor, frequency, count, corner.folder / run_name(frequency))
                    for frequency, count in RUNS]
+        offsets = [pool.submit(offset_decisions, corner, shift, corner.folder / f"offset{index}")
+                   for index, shift in enumerate(OFFSETS)]
         for future in futures:
             future.result()
+        decisions = [future.result() for future in offsets]
     spice.progress(f"simulated in {time.monotonic() - started:.0f} s")
 
     # measure each run
@@ -305,6 +416,14 @@ def main():
 
     for name, value in combine(results).items():
         spice.report(name, value)
+
+    # report the offset skews
+    for (rise, fall), shift, name in zip(offset_skews(decisions), OFFSETS,
+                                         ("decision_skew", "offset_skew_plus", "offset_skew_minus")):
+        spice.progress(f"{shift * 1e3:+.0f} mV on x's input devices: skew {rise * 1e12:+.2f} ps on rising "
+                       f"and {fall * 1e12:+.2f} ps on falling data")
+        spice.report(f"{name}_rise_ps", rise * 1e12)
+        spice.report(f"{name}_fall_ps", fall * 1e12)
 
 
 if __name__ == "__main__":
