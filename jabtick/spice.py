@@ -51,6 +51,19 @@ def run(deck, folder, name, minutes=30):
     return log
 
 
+def run_forms(decks, folder, name, note, minutes=30):
+    """Run the first deck, and each next one in turn only while ngspice stops with a time step too small.
+    note(index) gives the progress line before deck index runs."""
+    for index, deck in enumerate(decks):
+        try:
+            return run(deck, folder, name, minutes)
+        except BenchError:
+            log = Path(folder) / f"{name}.log"
+            if index + 1 == len(decks) or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+            progress(note(index + 1))
+
+
 def run_many(jobs, minutes=30, runner=None):
     """Run (deck, folder, name) jobs side by side through runner (run by default) and return their logs in
     order. Any failure fails all."""

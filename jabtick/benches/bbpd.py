@@ -220,16 +220,14 @@ def run_probe(corner, folder, name, **parameters):
     """Run one probe deck and return its log, moving the stop time when ngspice aborts on the time step, and
     damping trap when it aborts at every stop."""
     attempts = [(stop, False) for stop in STOPS] + [(STOPS[0], True)]
-    for attempt, (stop, damped) in enumerate(attempts):
-        try:
-            return spice.run(deck(corner, stop=stop, damped=damped, **parameters), folder, name)
-        except BenchError:
-            log = Path(folder) / f"{name}.log"
-            if attempt + 1 == len(attempts) or not log.is_file() or "timestep too small" not in log.read_text().lower():
-                raise
-            stop, damped = attempts[attempt + 1]
-            spice.progress(f"{name}: timestep too small, running again to {stop * 1e12:.1f} ps"
-                           + (f" under trap at xmu {DAMPED_XMU}" if damped else ""))
+    decks = [deck(corner, stop=stop, damped=damped, **parameters) for stop, damped in attempts]
+
+    def note(index):
+        stop, damped = attempts[index]
+        return f"{name}: timestep too small, running again to {stop * 1e12:.1f} ps" \
+            + (f" under trap at xmu {DAMPED_XMU}" if damped else "")
+
+    return spice.run_forms(decks, folder, name, note)
 
 
 def run_probes(corner, jobs):

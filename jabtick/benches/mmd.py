@@ -151,15 +151,10 @@ def deck(body, includes, frequency, delay, step=STEPS[0]):
 
 def simulate(body, corner, frequency, delay, folder):
     """Run one divider deck, again at the finer step limit if ngspice stops with a time step too small."""
-    for attempt, step in enumerate(STEPS):
-        try:
-            return spice.run(deck(body, corner.includes, frequency, delay, step), folder, "mmd", minutes=20)
-        except BenchError:
-            log = folder / "mmd.log"
-            if attempt + 1 == len(STEPS) or not log.is_file() or "timestep too small" not in log.read_text().lower():
-                raise
-            spice.progress(f"{folder.name}: time step too small at a {step * 1e12:g} ps limit, "
-                           f"running again at {STEPS[attempt + 1] * 1e12:g} ps")
+    decks = [deck(body, corner.includes, frequency, delay, step) for step in STEPS]
+    return spice.run_forms(decks, folder, "mmd", minutes=20,
+                           note=lambda index: f"{folder.name}: time step too small at a {STEPS[index - 1] * 1e12:g} "
+                                              f"ps limit, running again at {STEPS[index] * 1e12:g} ps")
 
 
 def evaluate(table, vdd, frequency, delay):

@@ -307,7 +307,8 @@ def lock(corner, folder, copies, trim, vstart, capacitors):
 def probe(corner, folder, copies, name, offset, code):
     """Run one detector probe with d at the offset and q primed high, and return its (pin offset, q high).
     A probe that stops with a time step too small runs again in the next of PROBE_FORMS."""
-    for attempt, (shunt, tmax, gmin, xmu) in enumerate(PROBE_FORMS):
+    decks = []
+    for shunt, tmax, gmin, xmu in PROBE_FORMS:
         deck = with_copies(bbpd.deck(corner, offset=offset, code=code, prime=1), copies, CELLS[2:])
         deck, count = re.subn(r"(?m)^(\.param outbuf=.*\s)tmax=\S+", rf"\g<1>tmax={tmax:.4g}", deck)
         if count != 1:
@@ -315,15 +316,11 @@ def probe(corner, folder, copies, name, offset, code):
         title, body = deck.split("\n", 1)
         options = (f" rshunt={shunt:g}" if shunt else "") + (f" gmin={gmin:g}" if gmin else "") \
             + (f" xmu={xmu:g}" if xmu else "")
-        deck = f"{title}\n.options{options}\n{body}" if options else deck
-        try:
-            return bbpd.decision(spice.run(deck, folder, name), corner.vdd, 1)
-        except BenchError:
-            log = Path(folder) / f"{name}.log"
-            if attempt + 1 == len(PROBE_FORMS) or not log.is_file() or "timestep too small" not in log.read_text().lower():
-                raise
-            spice.progress(f"{corner.name}: {name} stopped with a time step too small, running it in form "
-                           f"{attempt + 2} of {len(PROBE_FORMS)}")
+        decks.append(f"{title}\n.options{options}\n{body}" if options else deck)
+    log = spice.run_forms(decks, folder, name,
+                          lambda index: f"{corner.name}: {name} stopped with a time step too small, running it in "
+                                        f"form {index + 1} of {len(PROBE_FORMS)}")
+    return bbpd.decision(log, corner.vdd, 1)
 
 
 class Prober:
