@@ -707,7 +707,7 @@ On ASAP7 no analog block is drawn, so the layout step is the wire load: every be
 Logic
 -----
 
-The logic is synthesisable SystemVerilog under one top, ``jt_logic``, with one module a file in ``rtl/``. It holds the first-order accumulator (``jt_accum``), the DTC gain LMS with the detector offset servo (``jt_lms``), the lock detector (``jt_lockdet``), the start-up sequencer (``jt_seq``), the register block (``jt_regs``) and the clock-domain handshake (``jt_handshake``). ``rtl/README.md`` describes every module with its ports. The accumulator and the LMS run on ``clk_div``, the rest on ``clk_ref``.
+The logic is synthesisable SystemVerilog under one top, ``jt_logic``, with one module a file in ``rtl/``. It holds the first-order accumulator (``jt_accum``), the DTC gain LMS with the detector offset servo (``jt_lms``), the lock detector (``jt_lockdet``), the start-up sequencer (``jt_seq``), the register block (``jt_regs``), the clock-domain handshake (``jt_handshake``) and the delay monitor's event counters (``jt_count``). ``rtl/README.md`` describes every module with its ports. The accumulator and the LMS run on ``clk_div``, the counters on the sample clock ``clk_smp``, and the rest on ``clk_ref``.
 
 After reset in search mode the sequencer searches the bands from code 63 down. It counts the divider at modulus 16 over 256 reference cycles at 0.6 and 0.4 VDD, each after a 1 us wait, and takes the first band whose two counts bracket the target N.f x 16. It then counts that band over 1024 cycles and sets the pump trim so that Icp x Kvco / N stays near its design value, forces 0.5 VDD, enables the pump and releases the filter. Lock is declared from cycle counts alone. The LMS then starts: the detector offset servo runs for 4096 cycles, the gain trains for 65536 cycles (2^-6, then 2^-8), and the LMS runs at the step that ``mu_shift`` sets. Near an integer the gain trains 4096 words from it and then holds.
 
@@ -730,6 +730,14 @@ After reset in search mode the sequencer searches the bands from code 63 down. I
      - in
      - 1
      - bang-bang detector output, high when the divider edge came first
+   * - clk_smp
+     - in
+     - 1
+     - monitor sample clock from ``jt_tspc8``, 625 to 812.5 MHz
+   * - sample_x, sample_y
+     - in
+     - 1 each
+     - outputs of the two ``jt_sampler`` flops behind the crossbar's x and y
    * - rst_n
      - in
      - 1
@@ -774,6 +782,10 @@ After reset in search mode the sequencer searches the bands from code 63 down. I
      - out
      - 1 each
      - status
+   * - swap
+     - out
+     - 1
+     - crossbar select of ``jt_swap``, MONITOR bit 1
 
 .. list-table:: Registers of jt_regs
    :header-rows: 1
@@ -818,6 +830,21 @@ After reset in search mode the sequencer searches the bands from code 63 down. I
      - 16:0
      - RO
      - DTC gain in use, from the LMS
+   * - 7
+     - MONITOR
+     - 0, 1, 8
+     - bit 0 W, bit 1 RW, bit 8 RO
+     - writing 1 to bit 0 clears the counters and starts a run, bit 1 is the crossbar's swap, bit 8 is done
+   * - 8
+     - TOTAL
+     - 23:0
+     - RW
+     - samples of the next run, up to 16,777,215
+   * - 9 to 12
+     - COUNT00, COUNT01, COUNT10, COUNT11
+     - 23:0
+     - RO
+     - events of each (x, y) pair in the last run, 0 until done
 
 The reset values of N.f, the mode, the presets and ``mu_shift`` are parameters of ``jt_logic``. In the loop bench the reference has no edge before the loop starts, so no register can be written in time and the presets act as straps (``PRESET = 1``).
 

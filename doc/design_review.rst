@@ -59,7 +59,7 @@ Findings of the first review
      - The one-net skew calibration reads only the size of the sampler skew, so 1.5 ps of skew reads 100 ps as 97 ps.
      - Serious
      - A symmetric crossbar swaps the samplers' roles and the estimator takes the sign from the two swapped readings.
-     - Not built: estimator cases with +1.5 and -1.5 ps of skew, and the monitor deck with a 10 mV sampler offset in each sign.
+     - Estimator cases with +1.5 and -1.5 ps of skew (``test_signed_skew_is_subtracted`` and ``test_same_records_at_both_swaps_are_pooled``), and a skew with no swapped record flagged. The monitor bench bisects both samplers' decision points with a 10 mV offset on one sampler's input devices in each sign and prints the skew that each gives, and it reads the crossbar's skew in both swap states.
    * - R10
      - The force acted on ``vctrl`` only, so C1 behind R settled with a time constant of about one count window.
      - Minor
@@ -79,7 +79,7 @@ Findings of the first review
      - A noiseless phase lattice biases the monitor reading, and some budget lines were loose.
      - Minor
      - The monitor row is timed from noisy model edges at a fraction whose phase set exceeds 1,000,000, and the budget lines were corrected.
-     - Not built: the model's monitor_accuracy with noise on and off.
+     - The model bench's row monitor_accuracy at every corner, a 100 ps delay read from 1,000,000 samples timed by the model's noisy edges at N.f = 25 + 52429/65536, and ``tests/test_monitor_model.py`` with the noise on and off. That fraction's phase set is 1,690,829, but its phases form a 129-phase comb that slides only 4.7 of its spacings over the samples, so noiseless edges read 99.87 to 100.40 ps. The four noiseless cases that show it are strict expected failures, and the comb is listed as open in ``signoff/pending``.
 
 Cases of the second reading
 ---------------------------
@@ -117,7 +117,7 @@ Cases of the second reading
      - At N.f = 24 + 1/65536 the phase set is large but its phases form three clusters with 485 ps gaps, so a delay edge in a gap reads wrong with no flag.
      - Serious
      - Rule for the estimator: compute the largest phase gap from N.f and the sample total, and report the reading as degenerate when the gap is too large for 3%.
-     - Not built: the estimator, with this fraction as a test case.
+     - ``jabtick.estimator`` computes the phase set from N.f, its largest gap over the stimulus period and a lattice bound from the gap and the sample total, and flags a reading degenerate when the set holds 2,000 phases or fewer, the gap exceeds 3% of the smaller delay or the bound exceeds 3%. Cases ``test_three_clusters_leave_gaps_of_485_ps`` and ``test_three_clusters_are_degenerate`` at this fraction. The gap rule alone misses the comb of R13, which a noiseless lattice reads 0.4% off with a 1.08 ps bound.
    * - S6
      - With mu = 2^-12 each update is 2^-13, below the gain's 2^-10 LSB, so the gain either never moves or falls one code every 2,048 cycles.
      - Serious

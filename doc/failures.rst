@@ -334,6 +334,15 @@ Loop preset's DTC fit moved by the DTC's memory at ss
 Charge table read lower early in its deck
    The model bench's charge tables at nine offsets took 142 s of CPU at tt for two trims. With five offsets (-10 to +10 ps) a table took 32 s instead of 62 s at tt, trim 4, under the same load, but the charge at -3 ps read 1.6% lower (0.1262 against 0.1282 fC), and the same at five offsets from -6 to +6 ps. Cause: the charge of a cycle depends on its place in the deck, and -3 ps now comes two cycles earlier. Kept: bandwidth_mhz moved by -0.7 to -0.8% at tt and ss and by +0.2% at ff, and phase_margin_deg by less than 0.1 deg (model bench on the blocks of the CI run of 2026-12-21).
 
+Delay monitor and estimator
+---------------------------
+
+Largest gap passed overlapping clusters
+   The estimator first judged a fraction by its phase set and its largest phase gap alone. At N.f = 24 + 2/65536 the largest gap is 5 fs, yet an even-looking set of samples moved a 100 ps delay by 57 ps. Cause: the phases form clusters that overlap, so the gaps are tiny while some stretches of the stimulus period hold twice the samples of others. A small gap does not make the phase density even. Fix: the estimator also counts how often each phase is hit over the sample total and takes the worst difference, over every position of the delay's window, between the hits inside the window and its even share. A reading whose lattice error exceeds 3% of a delay is flagged degenerate (commit 36b538d), and the example dump moved to 25 + 2813/65536, whose lattice error is 0.01 ps.
+
+Comb at the accuracy row's fraction
+   The row monitor_accuracy reads 100 ps at N.f = 25 + 52429/65536, whose phase set holds 1,690,829 phases. Its phases form a comb of 129 phases that slides by only 4.7 of its spacings over 1,000,000 samples, so noiseless edges read 100 ps as 99.87 to 100.40 ps and 80 ps as 79.1 to 81.0 ps, depending on where the edges fall. The lattice bound of 1.08 ps stays under 3% and does not flag it. With the loop model's edges the row reads 0.586% at tt (model bench, ``signoff sim`` of commit 7d95d8b), within its 3%. Not fixed: 25 + 40503/65536 reads within 0.006 ps noiseless, but the row keeps the fraction of the plan, and the four noiseless cases stand as strict expected failures in ``tests/test_monitor_model.py``. The finding is open in ``signoff/pending``.
+
 Device-noise benches
 --------------------
 

@@ -11,9 +11,18 @@ jabtick is a fractional-N clock PLL with DTC cancellation on the ASAP7 predictiv
                   │           div_r │               ▼      │                  │               │   jt_mmd (16..31) ──div──► jt_retime (ck) ──► div_r
               ┌───┴──────────────────────────────────────────────────────────────────────────┐
               │ logic (rtl/, jt_logic): accumulator, DTC gain LMS and offset servo, sequencer, │
-              │ lock detector, register block                                                 │
+              │ lock detector, register block, monitor counters (jt_count)                    │
               └───┬───────────────────────────────────────────────────────────────────────────┘
                   └─► p[3:0] to jt_mmd
+```
+
+The delay monitor takes its sample clock from the PLL output and its stimulus from the reference:
+
+```
+ clk_out ──► jt_tspc8 (÷8) ──► clk_smp, the clock of both samplers and of jt_count
+
+ ref ──► delay under test ──in──► a    jt_swap    x ──► jt_sampler ──► sample_x ──► jt_count (in jt_logic)
+                          ──out─► b   sel = swap  y ──► jt_sampler ──► sample_y ──►
 ```
 
 ## Results
