@@ -491,6 +491,47 @@ The spur bench draws 10 mV threshold offsets into the PFD, the pump and the dete
 
 A scratch run by hand at tt with 10 mV threshold offsets over 8 seeds gave a detector offset of about 1.3 ps rms on the MIM trim. That run is not a bench, and its seed repeatability was not checked. At the crossings the balance points lie 18.8 ps (slow-cold) and 12.2 ps (fast-hot) inside the trim span, and 10.0 ps at ff with resistors and capacitors 20% high, where the trim range stays at 38.7 ps (bbpd bench, ``signoff sim`` of commit 578e413 with ``--at``). The other crossings were not run on this trim.
 
+Delay monitor (jt_tspc8, jt_swap, jt_sampler)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The monitor samples the input and output of a delay under test with two matched flops. The 4 ns reference drives the delay as its stimulus, and the sample clock is the PLL output divided by 8, 625 to 812.5 MHz over the output range. Because 8 / N.f is not a whole number of reference periods, the sample phases walk over the stimulus period, and the counters (``jt_count``) count each (x, y) pair over a given total. The estimator turns the counts into rising and falling delays (see `Delay monitor readout`_).
+
+``jt_tspc8`` is three true single-phase clock divide-by-2 stages. Only the first runs at the PLL output, and its devices are 2-fin lvt at L = 20 nm so that it precharges and evaluates within a 68 ps phase at ss at 7.3 GHz, the top of the band search. The other two stages run at half and quarter rate with 1-fin devices, and a 6-fin inverter drives both samplers and ``clk_smp`` with even edges.
+
+``jt_swap`` is a symmetric crossbar of four equal transmission gates. With ``swap`` low the input of the delay goes to x and its output to y, and with ``swap`` high the other way round. Every path passes one gate of the same size, so a skew of the samplers keeps its sign when their roles swap while the delay changes sign, and the estimator takes the skew's sign from the pair.
+
+``jt_sampler`` is a static master-slave flop with a regenerative master, 2-fin lvt devices on the data and clock side and a keeper on the slave. Both samplers are one subcircuit with the same load, so their skew comes only from mismatch and wiring.
+
+The monitor bench (``jabtick.benches.monitor``) runs the whole monitor from a PLL output stand-in at 5.053, 6.534 and 7.3 GHz behind ``jt_outbuf``, with the reference through a delay of four loaded inverters, and switches ``swap`` halfway. It counts every sample clock period that does not hold exactly eight input periods and every sample whose flop output differs from the level that its data held 25 ps on either side of the clock edge at its pin (row sample_clock, ``monitor.count_errors``). Samples whose data moves inside that window are not judged, but their outputs must still settle before the next edge. Separate runs bisect the decision points of both samplers on rising and falling data with no offset and with a 10 mV threshold offset on the input devices of x in each sign.
+
+.. list-table:: Monitor bench at tt (``signoff sim`` of the monitor bench at commit 9ddebd5, 582 s of CPU)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Wrong sample periods and samples (count_errors)
+     - 0 of 266 periods and 514 judged samples
+   * - Sample period error against 8 input periods
+     - 0.59 ps
+   * - Sample clock duty cycle
+     - 49.25 to 49.50%
+   * - Clock to q, largest
+     - 28.2 ps
+   * - Settling margin of q before the next edge, least
+     - 1059 ps
+   * - Skew through the crossbar, swap 0 and swap 1
+     - +0.10 and -0.10 ps
+   * - Decision skew of the samplers with no offset, rising and falling data
+     - 0.00 and 0.00 ps
+   * - Decision skew with +10 mV on x, rising and falling data
+     - +0.23 and -0.23 ps
+   * - Decision skew with -10 mV on x, rising and falling data
+     - -0.26 and +0.26 ps
+   * - Monitor supply power, largest (7.3 GHz)
+     - 7.5 uW
+
+A 10 mV offset on one sampler moves its decision by about 0.25 ps, with opposite signs on rising and falling data, so the skew that the estimator subtracts must be read for each edge. At 6.534 GHz a data edge came within 1.5 ps of the clock edge at the pin, so the bench passes through decisions close to metastability and still counts no wrong sample.
+
 Crossings
 ~~~~~~~~~
 
