@@ -530,7 +530,7 @@ The monitor bench (``jabtick.benches.monitor``) runs the whole monitor from a PL
    * - Monitor supply power, largest (7.3 GHz)
      - 7.5 uW
 
-A 10 mV offset on one sampler moves its decision by about 0.25 ps, with opposite signs on rising and falling data, so the skew that the estimator subtracts must be read for each edge. At 6.534 GHz a data edge came within 1.5 ps of the clock edge at the pin, so the bench passes through decisions close to metastability and still counts no wrong sample.
+A 10 mV offset on one sampler moves its decision by about 0.25 ps, with opposite signs on rising and falling data. The estimator takes one skew for both edges, so such an offset lies outside its model and can leave about 0.25 ps on each delay, 0.25% of 100 ps. No bench reads the monitor bench's counts with the estimator. At 6.534 GHz a data edge came within 1.5 ps of the clock edge at the pin, so the bench passes through decisions close to metastability and still counts no wrong sample.
 
 Crossings
 ~~~~~~~~~
