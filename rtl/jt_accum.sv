@@ -1,8 +1,9 @@
 // jabtick fractional accumulator
 
 module jt_accum #(
-    parameter logic [3:0] RESET_P    = 4'd9,
-    parameter logic [6:0] RESET_CODE = 7'd0
+    parameter logic [3:0]  RESET_P    = 4'd9,
+    parameter logic [6:0]  RESET_CODE = 7'd0,
+    parameter logic [16:0] RESET_GAIN = 17'd0
 ) (
     input  logic        clk_div,
     input  logic        rst_n,
@@ -50,13 +51,26 @@ module jt_accum #(
             p <= modulus_low;
     end
 
-    // round gain x (1 - acc) to 4 fractional bits
+    // Round gain x (1 - acc) to 4 fractional bits from the accumulator's next value and register it on
+    // the rising edge, so that the multiply gets a whole period. The code then uses the gain from before
+    // the edge, one divider cycle older than the accumulator.
+    logic [15:0] acc_next;
     logic [16:0] remainder;
     logic [33:0] product;
     logic [11:0] target;
-    assign remainder = 17'h10000 - {1'b0, acc};
+    assign acc_next  = hold ? acc : sum[15:0];
+    assign remainder = 17'h10000 - {1'b0, acc_next};
     assign product   = gain * remainder;
-    assign target    = 12'((product + 34'd2097152) >> 22);
+
+    // reset to the target of acc = 0 at the reset gain, for a falling edge that comes first
+    localparam logic [11:0] RESET_TARGET = 12'((34'(RESET_GAIN) * 34'h10000 + 34'd2097152) >> 22);
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n)
+            target <= RESET_TARGET;
+        else
+            target <= 12'((product + 34'd2097152) >> 22);
+    end
 
     // Take the dither from 4 bits of a 17-bit maximal LFSR stepped four times a cycle,
     // because a 4-bit LFSR skips one value and is not uniform.

@@ -235,7 +235,7 @@ module jt_logic #(
     logic        step;
     logic [1:0]  phase;
 
-    jt_accum #(.RESET_P(4'(N - 16)), .RESET_CODE(7'(RESET_CODE))) accum (
+    jt_accum #(.RESET_P(4'(N - 16)), .RESET_CODE(7'(RESET_CODE)), .RESET_GAIN(17'(GAIN))) accum (
         .clk_div    (clk_div),
         .rst_n      (rst_n),
         .n_integer  (n_integer_div),

@@ -4,31 +4,40 @@ import numba
 import numpy as np
 
 # state words
-ACC, CARRY, STEP, P, CODE, LFSR = range(6)
-SIZE = 6
+ACC, CARRY, STEP, P, CODE, LFSR, TARGET = range(7)
+SIZE = 7
 
 LFSR_SEED = 0x1ACE1
 
 
 @numba.njit(cache=True)
-def reset(state, reset_p=9, reset_code=0):
+def target_of(acc, gain):
+    """gain x (1 - acc) rounded to 4 fractional bits."""
+    remainder = 0x10000 - acc
+    return ((gain * remainder + 2097152) >> 22) & 0xFFF
+
+
+@numba.njit(cache=True)
+def reset(state, reset_p=9, reset_code=0, reset_gain=0):
     state[ACC] = 0
     state[CARRY] = 0
     state[STEP] = 0
     state[P] = reset_p
     state[CODE] = reset_code
     state[LFSR] = LFSR_SEED
+    state[TARGET] = target_of(0, reset_gain)
 
 
-def new(reset_p=9, reset_code=0):
+def new(reset_p=9, reset_code=0, reset_gain=0):
     state = np.zeros(SIZE, np.int64)
-    reset(state, reset_p, reset_code)
+    reset(state, reset_p, reset_code, reset_gain)
     return state
 
 
 @numba.njit(cache=True)
-def rise(state, n_integer, n_fraction, hold, count_mode):
-    """Rising edge of clk_div: the accumulator step and the modulus of the next period."""
+def rise(state, n_integer, n_fraction, hold, count_mode, gain):
+    """Rising edge of clk_div: the accumulator step, the modulus of the next period and the target of
+    the new accumulator, with gain as it stands before the edge."""
     total = state[ACC] + n_fraction
     carry = (total >> 16) & 1
 
@@ -47,12 +56,13 @@ def rise(state, n_integer, n_fraction, hold, count_mode):
         state[CARRY] = carry
         state[STEP] = 1
 
+    # round the product for the next falling edge
+    state[TARGET] = target_of(state[ACC], gain)
+
 
 @numba.njit(cache=True)
-def code_of(acc, gain, lfsr):
-    """Dithered DTC code of gain x (1 - acc), before the register."""
-    remainder = 0x10000 - acc
-    target = ((gain * remainder + 2097152) >> 22) & 0xFFF
+def code_of(target, lfsr):
+    """Dithered DTC code of a target, before the register."""
     whole = ((target + (lfsr & 0xF)) >> 4) & 0x1FF
     return 127 if whole > 127 else whole
 
@@ -65,7 +75,7 @@ def next_lfsr(lfsr):
 
 
 @numba.njit(cache=True)
-def fall(state, gain):
-    """Falling edge of clk_div: load the code and step the dither."""
-    state[CODE] = code_of(state[ACC], gain, state[LFSR])
+def fall(state):
+    """Falling edge of clk_div: load the code of the registered target and step the dither."""
+    state[CODE] = code_of(state[TARGET], state[LFSR])
     state[LFSR] = next_lfsr(state[LFSR])

@@ -9,9 +9,11 @@ period of jt_lms, taken in the order of the RTL:
    after the same rising edge).
 
 So in a loop model, for divider edge k the caller advances the accumulator on ``fraction_used``
-(read before the call), finds the detector's decision on edge k, calls
-``step(state, bb, acc, word, ...)``, and then forms the DTC code of the next reference edge
-from ``gain(state)`` and the same acc, as jt_accum does on the falling edge. After the call the state holds the outputs:
+with ``gain(state)``, both read before the call, finds the detector's decision on edge k, calls
+``step(state, bb, acc, word, ...)``, and then loads the DTC code of the next reference edge from the
+target that the accumulator registered, as jt_accum does on the falling edge. jt_accum takes the gain
+on the same rising edge that updates it, so the code uses the gain of one divider cycle before.
+After the call the state holds the outputs:
 
 - ``gain(state)``: gain[16:0], 7 integer and 10 fractional bits,
 - ``offset(state)``: os[3:0],

@@ -342,16 +342,18 @@ def run(state, integers, figures, knots, coefficients, size, dtc, offsets, charg
     cycles = errors.size
     period = figures[PERIOD] * 65536.0 / (n_integer * 65536 + word)
     first = state[FIRST]
+    if lms_from >= 0:
+        gain = lms.gain(lms_state)
     for k in range(cycles):
-        # logic at divider edge k
+        # logic at divider edge k, where the accumulator takes the gain from before the LMS step
         running = lms_from >= 0 and k >= lms_from
         used = lms.fraction_used(lms_state, word) if lms_from >= 0 else word
-        accum.rise(accumulator, n_integer, used, 0, 0)
+        accum.rise(accumulator, n_integer, used, 0, 0, gain)
         if lms_from >= 0:
             lms.step(lms_state, bb, accumulator[accum.ACC], word, mu_shift, 0, 0, 0, running, 0)
             gain = lms.gain(lms_state)
             os = lms.offset(lms_state)
-        accum.fall(accumulator, gain)
+        accum.fall(accumulator)
         code = accumulator[accum.CODE]
         codes[k] = code
 

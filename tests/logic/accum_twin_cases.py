@@ -15,6 +15,10 @@ def word(generator, choices, weights):
     return int(generator.choice(choices, p=np.asarray(weights) / sum(weights)))
 
 
+def resets(dut):
+    return int(dut.RESET_P.value), int(dut.RESET_CODE.value), int(dut.RESET_GAIN.value)
+
+
 @cocotb.test()
 async def twin_follows_rtl(dut):
     generator = np.random.default_rng(7)
@@ -26,7 +30,7 @@ async def twin_follows_rtl(dut):
     dut.clk_div.value = 0
     dut.rst_n.value = 0
     await Timer(1000, unit="ps")
-    twin = accum.new()
+    twin = accum.new(*resets(dut))
     assert int(dut.p.value) == twin[accum.P] and int(dut.code.value) == twin[accum.CODE]
     dut.rst_n.value = 1
     await Timer(1000, unit="ps")
@@ -35,7 +39,8 @@ async def twin_follows_rtl(dut):
     # run random inputs through both
     for index in range(STEPS):
         await RisingEdge(dut.clk_div)
-        accum.rise(twin, inputs["n_integer"], inputs["n_fraction"], inputs["hold"], inputs["count_mode"])
+        accum.rise(twin, inputs["n_integer"], inputs["n_fraction"], inputs["hold"], inputs["count_mode"],
+                   inputs["gain"])
         await Timer(PERIOD_PS // 4, unit="ps")
         rtl = [int(dut.acc.value), int(dut.carry.value), int(dut.step.value), int(dut.p.value)]
         assert rtl == [twin[accum.ACC], twin[accum.CARRY], twin[accum.STEP], twin[accum.P]], \
@@ -45,7 +50,7 @@ async def twin_follows_rtl(dut):
             dut.gain.value = inputs["gain"]
 
         await FallingEdge(dut.clk_div)
-        accum.fall(twin, inputs["gain"])
+        accum.fall(twin)
         await Timer(PERIOD_PS // 4, unit="ps")
         assert int(dut.code.value) == twin[accum.CODE], f"step {index}: code {int(dut.code.value)}, twin {twin}"
         if generator.random() < 0.05:
@@ -57,3 +62,39 @@ async def twin_follows_rtl(dut):
                 getattr(dut, name).value = value
         if index % 1000 == 0:
             dut._log.info(f"step {index} of {STEPS}, acc {twin[accum.ACC]}, code {twin[accum.CODE]}")
+
+
+@cocotb.test()
+async def falling_edge_first_after_reset(dut):
+    reset_p, reset_code, reset_gain = resets(dut)
+    dut.n_integer.value = 25
+    dut.n_fraction.value = 52429
+    dut.hold.value = 0
+    dut.count_mode.value = 0
+
+    # hold clk_div high through reset, so that a falling edge comes first
+    dut.gain.value = 77777
+    dut.clk_div.value = 1
+    dut.rst_n.value = 0
+    await Timer(1000, unit="ps")
+    dut.rst_n.value = 1
+    await Timer(1000, unit="ps")
+    cocotb.start_soon(Clock(dut.clk_div, PERIOD_PS, unit="ps").start(start_high=True))
+
+    # The first code must be that of acc = 0 at the reset gain, whatever the gain input holds.
+    await FallingEdge(dut.clk_div)
+    await Timer(PERIOD_PS // 4, unit="ps")
+    expected = min(127, (((reset_gain + 32) >> 6) + (accum.LFSR_SEED & 0xF)) >> 4)
+    twin = accum.new(reset_p, reset_code, reset_gain)
+    accum.fall(twin)
+    dut._log.info(f"first code {int(dut.code.value)} at reset gain {reset_gain}, expected {expected}")
+    assert int(dut.code.value) == expected == twin[accum.CODE]
+
+    # follow the twin from there
+    for index in range(200):
+        await RisingEdge(dut.clk_div)
+        accum.rise(twin, 25, 52429, 0, 0, 77777)
+        await FallingEdge(dut.clk_div)
+        accum.fall(twin)
+        await Timer(PERIOD_PS // 4, unit="ps")
+        assert int(dut.code.value) == twin[accum.CODE], f"step {index}: code {int(dut.code.value)}, twin {twin}"
