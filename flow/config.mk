@@ -8,8 +8,9 @@ export VERILOG_FILES   = $(sort $(wildcard $(JABTICK_FLOW)/../rtl/*.sv))
 export SDC_FILE        = $(JABTICK_FLOW)/jt_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Keep several adder and multiplier structures for the resizer to swap between, because the ripple
-# multiplier of jt_accum misses the half-period path from acc to the code by over 1 ns at the slow corner
+# Keep several adder and multiplier structures for the resizer to swap between, because the multiply of
+# jt_accum, which has one clk_div period, and the gain update of jt_lms, which starts on the falling edge,
+# are the longest paths at the slow corner
 export SYNTH_WRAPPED_OPERATORS = 1
 export SYNTH_WRAPPED_MULTIPLIERS = BOOTH,BASE
 export SYNTH_WRAPPED_ADDERS = KOGGE_STONE,HAN_CARLSON,SKLANSKY,BRENT_KUNG
