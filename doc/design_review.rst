@@ -112,7 +112,7 @@ Cases of the second reading
      - Registers on the falling edge of ``clk_div`` assume a 2 ns high time, which a divider output taken from a short pulse or an uneven last stage does not give.
      - Serious
      - The mmd bench measures the shortest high and low times of ``div_r`` at every modulus and corner, and the logic is constrained with the worst of them.
-     - The mmd bench (``high_min_ps`` and ``low_min_ps``). Not built: the flow's clock constraint from those figures.
+     - The mmd bench (``high_min_ps`` and ``low_min_ps``), which holds both at 1000 ps or more, and ``flow/jt_logic.sdc``, which constrains ``clk_div`` at a 2000 ps period with a 1000 ps high time. The flow bench times the routed logic against it at the slow and fast corners (rows setup_slack and hold_slack).
    * - S5
      - At N.f = 24 + 1/65536 the phase set is large but its phases form three clusters with 485 ps gaps, so a delay edge in a gap reads wrong with no flag.
      - Serious

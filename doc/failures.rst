@@ -234,6 +234,9 @@ Running mean of bb would overflow
 Two preset writes loaded nothing
    The logic top flipped one bit for each preset write and carried it with the presets into ``clk_div``, where a change of the bit loads the presets into jt_lms. A write of the preset register and one of the gain register crossed in one handshake, the bit flipped twice, and the LMS kept its old offset trim. The cocotb case that writes every register in preset mode caught it. Fix: a 3-bit count of preset writes crosses instead, which cannot wrap within one round trip of the handshake.
 
+Setup of the DTC code at the slow corner
+   The routed logic missed setup by 142 ps at the slow corner with the 5% derate (the flow by hand at commit 93a99c4). The path ran from ``acc``, registered on the rising edge of ``clk_div``, through 1 - acc, the 17 x 17 multiply by the gain, the rounding, the dither add and the clip, to the code register on the falling edge, so it had only the 1000 ps high time. Wrapped Booth and parallel-prefix operators with resizer swapping and three threshold flavours had brought it from -1295 ps to -142 ps. Fix: ``jt_accum`` registers the rounded product on the rising edge, from the accumulator's next value and the gain from before that edge, and the falling edge only adds the dither, truncates and clips. The code is the same function of the accumulator as before, but it takes the gain of one divider cycle earlier, and the twin and the model follow it. The routed logic then met setup by 42.19 ps and hold by 21.06 ps with no routing violation (the flow by hand at commit 4d5b38a). Its worst setup path is now jt_lms's gain update from the falling edge, and the model bench's fractional spur at tt moved from -37.11 to -37.01 dBc at the same word (``signoff sim`` at tt before and after).
+
 Sequencer bench ran out of memory
    The bench's divider clock waited for its half period, which was unknown at time zero, so Icarus scheduled the toggle with no delay and grew without end. Fix: the clock rests while its half period is zero or unknown.
 
