@@ -19,6 +19,8 @@ PLATFORM = "asap7"
 DESIGN = "jt_logic"
 CORES = 2
 STAGE = re.compile(r"Running (\S+)\.tcl, stage (\S+)")
+SYNTH_STAGE = re.compile(r"\S*synth\.sh\s+\S*/(\S+)\.tcl\s+\S*/(\S+)\.log")
+IR_DROP = re.compile(r"finish__design_powergrid__drop__worst__net:(\w+)__corner:(\w+)")
 TIME_UNITS_NS = {"1ps": 1e-3, "1ns": 1.0}
 SLACK = re.compile(r"\s*(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)\s*$")
 
@@ -216,6 +218,17 @@ def read_drv(path):
     return sum(count(metrics, key, path) for key in DRV_KEYS)
 
 
+def read_ir_drop(path):
+    """Worst supply drop of each net and corner in the flow's own grid analysis, in mV."""
+    metrics = read_metrics(path)
+    drops = {}
+    for key in metrics:
+        match = IR_DROP.fullmatch(key)
+        if match:
+            drops[match.groups()] = last(metrics, key, path) * 1e3
+    return drops
+
+
 def figures(logs, reports, corners):
     """Printed figures of a finished flow, from its logs and reports folders."""
     logs, reports = Path(logs), Path(reports)
@@ -244,6 +257,12 @@ def figures(logs, reports, corners):
         "hold_slack_ns": hold,
         "violations": route["drc"] + route["antenna"] + placement + drv,
     }
+    drops = read_ir_drop(report)
+    if drops:
+        for (net, corner), drop in drops.items():
+            progress(f"worst drop of {net} at the {corner} corner {drop:.1f} mV, which no row judges")
+    else:
+        progress("the flow reports no supply drop")
     result.update(read_design(report))
     for corner, power in read_power(report, corners).items():
         result[f"power_{corner}_mw"] = power
@@ -268,17 +287,19 @@ def run_flow(work):
     progress(f"flow output in {log}")
 
     # Pass each stage's start on as it comes
-    stage = "1_synth"
-    progress(f"stage {stage} (yosys)")
+    stage = "start"
     with open(log, "w") as output:
         process = subprocess.Popen(command, cwd=work, env=environment, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, errors="replace")
         for line in process.stdout:
             output.write(line)
-            match = STAGE.match(line)
+            match = STAGE.match(line) or SYNTH_STAGE.match(line)
             if match:
                 stage = match.group(2)
                 progress(f"stage {stage} ({match.group(1)}.tcl)")
+            elif "def2stream.py" in line and stage != "6_1_merge":
+                stage = "6_1_merge"
+                progress(f"stage {stage} (KLayout)")
         status = process.wait()
     if status != 0:
         for line in log.read_text(errors="replace").splitlines()[-20:]:
