@@ -139,3 +139,9 @@ def test_a_missing_flow_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
     with pytest.raises(BenchError, match="holds no OpenROAD flow Makefile"):
         flow.run_flow(tmp_path / "orfs")
+
+
+def test_supply_drop_of_each_net():
+    drops = flow.read_ir_drop(CASES / "clean" / "6_report.json")
+    assert drops == pytest.approx({("VDD", "slow"): 80.2856, ("VSS", "slow"): 81.9941})
+    assert flow.read_ir_drop(CASES / "clean" / "5_3_fillcell.json") == {}
