@@ -894,6 +894,37 @@ Logic bench
 
 The logic bench (bench ``logic``, no corners) first runs ``jt_logic`` in Icarus in preset and search mode and counts the outputs that are unknown after reset (row logic_reset). It then closes the logic's loops around the loop model: ``jt_logic`` runs in Icarus under cocotb, and the model gives each reference and divider edge and each detector decision from the logic's outputs. The block figures of each corner come from ``tests/cases/repaired_loop.json``, typed in from the block benches after the repairs of the first loop's review (signoff run of commit 83286a3, and the loop bench's preset lines of commit 5232edc). On those figures the detector's servo ends at offset codes 4 to 7 of 0 to 15, and 22 of the 27 cases pass, the five listed misses being the cases with ``bb`` one or two divider edges late (signoff sim of the logic bench on commit c095804, 575 s of CPU). Every case has a pass rule, and a case that fails for a reason that the design accepts stays in the bench as a listed miss (``tests/cases/logic_misses.txt``) that does not count in ``logic.failures``.
 
+Logic flow and layout
+~~~~~~~~~~~~~~~~~~~~~
+
+The logic goes through the kit's stock OpenROAD flow on ASAP7 with ``flow/config.mk`` and ``flow/jt_logic.sdc``. Yosys reads the SystemVerilog through its built-in slang frontend and synthesises at the slow corner with wrapped Booth multipliers and parallel-prefix adders, which the resizer may swap. The flow places, builds the clock trees, repairs and routes at the slow and fast corners together, with rvt, lvt and slvt cells, and the SDC derates every delay by 5% both ways. The flow bench (bench ``flow``, no corners) runs it with two threads and reads the flow's own final reports. You run it with ``make flow``.
+
+The constraints follow the clocks' worst cases. ``clk_ref`` runs at 250 MHz. ``clk_div`` is constrained at 2000 ps with a 1000 ps high time, the bound that the mmd bench's rows divider_high_time and divider_low_time hold, because the registers on its falling edge get only the high time. ``clk_smp`` is timed at 1230 ps, the top of its range. The three clocks have no fixed phase and meet only through synchronizers and handshakes, so they are asynchronous groups. The bus and the analog controls must settle within a quarter of a reference period, and the code within half a divider period of the falling edge.
+
+.. list-table:: Routed logic (the flow by hand at commit 4d5b38a, the same configuration as the flow bench)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast corners, 5% derate (setup_slack)
+     - +42.2 ps (slow), +479.8 ps (fast)
+   * - Worst hold slack (hold_slack)
+     - +21.1 ps (fast), +43.7 ps (slow)
+   * - Routing and rule violations (route_violations)
+     - 0 DRC after 5 router iterations, 0 antenna, 0 placement, 0 slew, capacitance and fanout
+   * - Standard cells
+     - 13,459
+   * - Cell area
+     - 1507.8 um2 at 50.1% utilization
+   * - Power, slow and fast corners
+     - 28.6 mW and 44.7 mW
+   * - Worst supply drop of the flow's own grid analysis, slow corner
+     - 63 mV on VDD, 61 mV on VSS
+
+The worst setup path is jt_lms's gain update, from the sign registered on the falling edge to the gain accumulator on the next rising edge. The product of ``jt_accum`` has the whole divider period and keeps 124 ps. The power is the flow's estimate at its default switching activity with ``clk_div`` at 500 MHz and ``clk_smp`` at 813 MHz, so it is an upper bound that the loop's power row does not count. The supply drop is not judged by any row and stands open in ``signoff/pending``. The flow's ``make lvs`` fails as installed and is not run, and the KLayout DRC of the GDS is not run either. The bench judges the router's own rule check.
+
+On ASAP7 no analog block is drawn. The analog blocks stay schematic, and the doubled wire load of `Doubled wire load`_ stands in for their layout. The specification's layout fault therefore has nothing to act on, which ``signoff/pending`` states.
+
 Changes from the plan
 ---------------------
 
