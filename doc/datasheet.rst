@@ -899,7 +899,7 @@ Logic flow and layout
 
 The logic goes through the kit's stock OpenROAD flow on ASAP7 with ``flow/config.mk`` and ``flow/jt_logic.sdc``. Yosys reads the SystemVerilog through its built-in slang frontend and synthesises at the slow corner with wrapped Booth multipliers and parallel-prefix adders, which the resizer may swap. The flow places, builds the clock trees, repairs and routes at the slow and fast corners together, with rvt, lvt and slvt cells, and the SDC derates every delay by 5% both ways. The flow bench (bench ``flow``, no corners) runs it with two threads and reads the flow's own final reports. You run it with ``make flow``.
 
-The constraints follow the clocks' worst cases. ``clk_ref`` runs at 250 MHz. ``clk_div`` is constrained at 2000 ps with a 1000 ps high time, the bound that the mmd bench's rows divider_high_time and divider_low_time hold, because the registers on its falling edge get only the high time. ``clk_smp`` is timed at 1230 ps, the top of its range. The three clocks have no fixed phase and meet only through synchronizers and handshakes, so they are asynchronous groups. The bus and the analog controls must settle within a quarter of a reference period, and the code within half a divider period of the falling edge.
+The constraints follow the clocks' worst cases. ``clk_ref`` runs at 250 MHz. ``clk_div`` is constrained at 2000 ps with a 1000 ps high time, the bound that the mmd bench's rows divider_high_time and divider_low_time hold, because the registers on its falling edge get only the high time. ``clk_smp`` is timed at 1230 ps, the top of its range. The three clocks have no fixed phase and meet only through synchronizers and handshakes, so they are asynchronous groups. The register bus and the analog controls leave 1000 ps of each reference period to the wiring outside the logic, as do the modulus and the offset trim of each divider period after its rising edge and the code after its falling edge.
 
 .. list-table:: Routed logic (the flow by hand at commit 4d5b38a, the same configuration as the flow bench)
    :header-rows: 1
