@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/jabtick.toml
 CORNER ?= tt
 
-.PHONY: all venv cosim test lock step sim signoff timing plots bbpd-sweep bench-model loop-design crossings wire clean
+.PHONY: all venv cosim test lock step flow sim signoff timing plots bbpd-sweep bench-model loop-design crossings wire clean
 
 all: test
 
@@ -27,13 +27,14 @@ cosim: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Run signoff sim on the loop bench at tt into build/$(1), and pass its progress lines on as they come.
+# Run signoff sim on the bench $(3) at tt into build/$(1), and pass its progress lines on as they come.
 # signoff sim prints the figures only at the end, while the bench's standard error goes to command.log.
-define follow_loop
+# A bench with no corners takes no --corner, so $(4) holds the corner option.
+define follow_sim
 	rm -rf build/$(1)
 	mkdir -p build/$(1)
-	$(2) signoff sim $(CONFIG) loop --corner tt --out build/$(1) > build/$(1).log 2>&1 & sim=$$!; \
-	log=build/$(1)/spec/loop/tt/command.log; \
+	$(2) signoff sim $(CONFIG) $(3) $(4) --out build/$(1) > build/$(1).log 2>&1 & sim=$$!; \
+	log=build/$(1)/spec/$(3)/tt/command.log; \
 	while [ ! -f $$log ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
 	if [ -f $$log ]; then tail -n +1 -f --pid=$$sim $$log; fi; \
 	wait $$sim; cat build/$(1).log
@@ -42,16 +43,23 @@ endef
 # Run the loop at the typical corner, with its progress, and print its figures
 # signoff sim exits 1 while the agreement row has no model to measure it, so the target checks the lock row instead.
 lock: venv
-	$(call follow_loop,lock,)
+	$(call follow_sim,lock,,loop,--corner tt)
 	grep -q "^row lock_typical, met" build/lock.log
 
 # Run the whole transistor loop from the 200 ps step at tt and compare it with the model
 # This takes about an hour of CPU and is not part of the sign-off.
 step: venv
-	$(call follow_loop,step,JABTICK_LOOP_WHOLE=1)
+	$(call follow_sim,step,JABTICK_LOOP_WHOLE=1,loop,--corner tt)
 	find build/step -name step_comparison.csv -exec cp {} build/step_comparison.csv \;
 	test -f build/step_comparison.csv
 	grep -h "step_error_pct" build/step.log
+
+# Run the logic's OpenROAD flow through its bench, with its stages, and print its figures and rows
+# The flow takes about an hour of CPU on two cores, and its work folder is build/flow/spec/flow/tt/orfs.
+# The target passes when the bench printed its figures, whether or not its rows are met.
+flow: venv
+	$(call follow_sim,flow,,flow,)
+	grep -q "^flow tt: setup_slack_ns=" build/flow.log
 
 # Run one bench at one corner: make sim BENCH=vco CORNER=ss
 sim: venv
