@@ -62,7 +62,7 @@ Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run
 
 The rows marked with commit 7125e21 come from `signoff sim` of the spur bench at that commit, after the pump's reference copies and base legs were split into equal devices. At that commit the cp and bbpd benches still meet their rows at every corner within 0.1 of the table, and the loop bench at tt meets its rows (agreement 4.04% against 3.96%).
 
-The delay monitor's blocks (jt_tspc8, jt_swap, jt_sampler, the counters jt_count and the estimator, `make monitor`) are built, and their rows sample_clock and monitor_accuracy run in the monitor and model benches. No clean-clone CI run has judged them yet: by hand, monitor.count_errors read 0 at ff and model.delay_error_pct 0.586% at tt. The logic's OpenROAD flow (`flow/`) runs by hand but is not yet a sign-off bench, and its setup slack misses (see `signoff/pending`). The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
+The delay monitor's blocks (jt_tspc8, jt_swap, jt_sampler, the counters jt_count and the estimator, `make monitor`) are built, and their rows sample_clock and monitor_accuracy run in the monitor and model benches. No clean-clone CI run has judged them yet: by hand, monitor.count_errors read 0 at ff and model.delay_error_pct 0.586% at tt. The logic's OpenROAD flow (`flow/`) is the sign-off bench `flow`, which you run with `make flow`. The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
