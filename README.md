@@ -69,7 +69,7 @@ Rows that are not met or not built yet are listed, with their reasons, in `signo
 ## What you need
 
 - `signoff`, the project's sign-off command, installed on the machine. It runs every bench at the typical, slow and fast corners and judges each figure against the locked limits in `signoff/jabtick.limits.toml`. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
-- ngspice 45 with OSDI and XSPICE, Verilator 5 and Icarus Verilog 13 on the PATH, and the ASAP7 kit under `$PDK_ROOT/asap7`.
+- ngspice 45 with OSDI and XSPICE, Verilator 5, Icarus Verilog 13, OpenROAD and Yosys (with its built-in slang frontend) on the PATH, the ASAP7 kit under `$PDK_ROOT/asap7`, and the OpenROAD flow scripts with their asap7 platform in `$FLOW_HOME`.
 - Debian's `python3` and `python3-venv`. The make targets create `.venv` and install the Python packages that the project imports (numpy, numba, scipy, matplotlib, pytest and cocotb) from PyPI.
 
 ## Getting started
@@ -81,7 +81,7 @@ make lock    # runs the loop at the typical corner and prints its figures
 make test    # runs the tests of the measurement code and the logic
 ```
 
-Each of them creates the Python environment first. `make lock` runs `signoff sim signoff/jabtick.toml loop --corner tt` and passes the bench's progress lines through as they come. The bench measures the preset from the oscillator and DTC benches, builds the logic with Verilator, runs the loop from a 200 ps phase step, runs ten cycles on transistors from either side of lock, and compares run 1 with the loop model. It takes about 40 minutes of CPU on a loaded 8-core machine and succeeds when the row lock_typical is met.
+Each of them creates the Python environment first. `make lock` runs `signoff sim signoff/jabtick.toml loop --corner tt` and passes the bench's progress lines through as they come. The bench measures the preset from the oscillator and DTC benches, builds the logic with Verilator, runs the loop from a 200 ps phase step, runs ten cycles on transistors from either side of lock, and compares run 1 with the loop model. It succeeds when the row lock_typical is met. Both commands were checked on a clean clone of commit 574f637 with an empty HOME: `make lock` took 30 minutes of wall time and 42.5 minutes of CPU on a loaded 8-core machine, and `make test` runs in every CI run.
 
 Other targets:
 
@@ -89,6 +89,7 @@ Other targets:
 |---|---|
 | `make sim BENCH=vco CORNER=ss` | one bench at one corner |
 | `make signoff` | the whole sign-off, every bench at every corner, and the faults |
+| `make flow` | the logic's OpenROAD flow through the flow bench, with its stages as they start (about an hour of CPU) |
 | `make step` | the whole transistor loop from the 200 ps step at tt, compared with the model (outside sign-off) |
 | `make timing` | 20 ns of the whole transistor loop at tt, with its steps and CPU time scaled to 0.6 us |
 | `make bench-model` | the loop model's speed in numba against the same loop in plain Python |
