@@ -504,33 +504,55 @@ The monitor samples the input and output of a delay under test with two matched 
 
 The monitor bench (``jabtick.benches.monitor``) runs the whole monitor from a PLL output stand-in at 5.053, 6.534 and 7.3 GHz behind ``jt_outbuf``, with the reference through a delay of four loaded inverters, and switches ``swap`` halfway. It counts every sample clock period that does not hold exactly eight input periods and every sample whose flop output differs from the level that its data held 25 ps on either side of the clock edge at its pin (row sample_clock, ``monitor.count_errors``). Samples whose data moves inside that window are not judged, but their outputs must still settle before the next edge. Separate runs bisect the decision points of both samplers on rising and falling data with no offset and with a 10 mV threshold offset on the input devices of x in each sign.
 
-.. list-table:: Monitor bench at tt (``signoff sim`` of the monitor bench at commit 9ddebd5, 582 s of CPU)
+.. list-table:: Monitor bench (the release run of commit 5daa3d4)
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Wrong sample periods and samples (count_errors)
-     - 0 of 266 periods and 514 judged samples
-   * - Sample period error against 8 input periods
-     - 0.59 ps
-   * - Sample clock duty cycle
-     - 49.25 to 49.50%
-   * - Clock to q, largest
-     - 28.2 ps
-   * - Settling margin of q before the next edge, least
-     - 1059 ps
-   * - Skew through the crossbar, swap 0 and swap 1
-     - +0.10 and -0.10 ps
-   * - Decision skew of the samplers with no offset, rising and falling data
-     - 0.00 and 0.00 ps
-   * - Decision skew with +10 mV on x, rising and falling data
-     - +0.23 and -0.23 ps
-   * - Decision skew with -10 mV on x, rising and falling data
-     - -0.26 and +0.26 ps
-   * - Monitor supply power, largest (7.3 GHz)
-     - 7.5 uW
+     - tt
+     - ss
+     - ff
+   * - Wrong sample periods and samples (count_errors, 266 periods and about 514 judged samples)
+     - 0
+     - 0
+     - 0
+   * - Sample period error against 8 input periods (ps)
+     - 0.59
+     - 0.34
+     - 0.49
+   * - Sample clock duty cycle (%)
+     - 49.25 to 49.50
+     - 48.90 to 49.23
+     - 49.50 to 49.66
+   * - Clock to q, largest (ps)
+     - 28.2
+     - 48.1
+     - 20.2
+   * - Settling margin of q before the next edge, least (ps)
+     - 1059
+     - 1050
+     - 1070
+   * - Skew through the crossbar, swap 0 and swap 1 (ps)
+     - +0.10, -0.10
+     - +0.07, -0.08
+     - +0.11, -0.11
+   * - Decision skew with no offset, rising and falling data (ps)
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - 0.00, 0.00
+   * - Decision skew with +10 mV on x, rising and falling data (ps)
+     - +0.23, -0.23
+     - +0.38, -0.15
+     - +0.31, +0.83
+   * - Decision skew with -10 mV on x, rising and falling data (ps)
+     - -0.26, +0.26
+     - -0.35, +0.35
+     - -0.35, +0.35
+   * - Monitor supply power, largest (uW)
+     - 7.5
+     - 7.0
+     - 8.9
 
-A 10 mV offset on one sampler moves its decision by about 0.25 ps, with opposite signs on rising and falling data. The estimator takes one skew for both edges, so such an offset lies outside its model and can leave about 0.25 ps on each delay, 0.25% of 100 ps. No bench reads the monitor bench's counts with the estimator. At 6.534 GHz a data edge came within 1.5 ps of the clock edge at the pin, so the bench passes through decisions close to metastability and still counts no wrong sample.
+The bench took 563, 557 and 714 s of CPU at tt, ss and ff. A 10 mV offset on one sampler moves its decision by 0.15 to 0.83 ps, and on rising and falling data by different amounts and mostly with opposite signs. The estimator takes one skew for both edges, so such an offset lies outside its model and can leave a few tenths of a ps on each delay, under 1% of 100 ps. No bench reads the monitor bench's counts with the estimator. At 6.534 GHz a data edge came within 1.5 ps of the clock edge at the pin at tt, so the bench passes through decisions close to metastability and still counts no wrong sample.
 
 Crossings
 ~~~~~~~~~
@@ -1137,7 +1159,7 @@ The delay under test delays both edges by 100 ps. The two samplers are ideal, an
 
 The records form a counter dump that the estimator (``jabtick.estimator``) reads exactly as it reads the test chip's. The bench writes both dumps to its corner folder as ``monitor_dump.txt`` and ``monitor_dump_quiet.txt``, so you can read them again with the estimator. A fraction whose phase set is small, such as N.f 24.0 or 20.0, is flagged as degenerate by the estimator, and the bench then fails with the estimator's reasons instead of printing a figure.
 
-The figures below come from ``signoff sim signoff/jabtick.toml model --corner tt`` on commit 7d95d8b. The monitor's step took 1.9 s of CPU. The estimator of commit 2077172 reads the two dumps of that run to the same figures. The ss and ff corners were not run for this row.
+The figures below come from ``signoff sim signoff/jabtick.toml model --corner tt`` on commit 7d95d8b. The monitor's step took 1.9 s of CPU. The estimator of commit 2077172 reads the two dumps of that run to the same figures. In the release run of commit 5daa3d4, after the accumulator's product register moved the LMS gain by one divider cycle, the row read 0.600, 0.286 and 0.266% at tt, ss and ff with the noise on, and 0.556, 0.316 and 0.254% with it off.
 
 .. list-table::
    :header-rows: 1

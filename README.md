@@ -29,40 +29,43 @@ The delay monitor takes its sample clock from the PLL output and its stimulus fr
 
 Each figure names its row of the specification, its corner, the run that made it and its source. The full tables are in `doc/datasheet.rst`.
 
-Every figure comes from the `signoff run signoff/jabtick.toml` inside a `.ci/run` of commit f756370 on a clean clone with an empty HOME, at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2, beside it, is ten cycles on transistors alone from 10 ps late of the pump's balance point at the preset trim, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise from the model bench's own device-noise estimates (sensitivities from charge kicks and `.noise` at the bias points, since ngspice has no periodic noise analysis). The spur bench puts a 10 mV threshold offset on every device of the detector, pump and bang-bang detector over fixed seeds.
+Every figure comes from `signoff run signoff/jabtick.toml --release` on a clean clone of commit 5daa3d4 (the release run, recorded in `doc/release.rst`), at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2, beside it, is ten cycles on transistors alone from 10 ps late of the pump's balance point at the preset trim, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise from the model bench's own device-noise estimates (sensitivities from charge kicks and `.noise` at the bias points, since ngspice has no periodic noise analysis). The spur bench puts a 10 mV threshold offset on every device of the detector, pump and bang-bang detector over fixed seeds. Rows with no corner are judged once, at tt in the table.
 
-| Row | Figure | tt | ss | ff | Limit | Run and source |
+| Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | vco_low | lowest band frequency (GHz) | 2.43 | 1.38 | 4.56 | at most 5.0 | vco bench, transistors |
 | vco_high | highest band frequency (GHz) | 14.1 | 8.84 | 22.2 | at least 6.5 | vco bench, transistors |
 | band_overlap | least adjacent overlap (%) | 13.5 | 8.9 | 15.2 | at least 3 | vco bench, transistors |
 | dtc_range | DTC range (ps) | 518.9 | 1005.6 | 257.2 | at least 220 | dtc bench, transistors |
 | divider | wrong divider periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
-| lock_typical, lock | phase error, worst of the last 10 cycles of run 1 (ps) | 4.11 | 10.96 | 3.92 | at most 20 | loop bench run 1, joined stand-in oscillator and divider |
+| sample_clock | wrong sample clock periods and sampled levels | 0 | 0 | 0 | 0 | monitor bench, transistors |
+| lock_typical, lock | phase error, worst of the last 10 cycles of run 1 (ps) | 4.11 | 10.97 | 3.90 | at most 20 | loop bench run 1, joined stand-in oscillator and divider |
 | lock_count | wrong divider periods in run 2 | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
 | power | loop power in run 2 (mW) | 5.79 |  |  | at most 32 at tt | loop bench run 2, transistors |
-| agreement | model against run 1, rms (%) | 3.96 | 2.73 | 3.31 | at most 20 | loop bench, model against run 1 |
+| agreement | model against run 1, rms (%) | 4.04 | 2.70 | 3.38 | at most 20 | loop bench, model against run 1 |
 | correction_sign (project) | cycles of run 2 whose charge has the wrong sign | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
-| ref_spur | worst reference spur over mismatch seeds none and 1 to 6 (dBc) | -88.2 | -85.1 | -87.4 | at most -35 | spur bench, transistors (commit 7125e21) |
-| mismatch_trim_span (project) | seeds whose detector trim misses the pump's balance | 0 | 0 | 0 | 0 | spur bench, transistors (commit 7125e21) |
-| mismatch_overlap (project) | up and dn overlap in lock over the seeds, least and largest (ps) | 36.3, 41.8 | 39.3, 45.9 | 31.3, 37.8 | 30 to 50 | spur bench, transistors (commit 7125e21) |
+| ref_spur | worst reference spur over mismatch seeds none and 1 to 6 (dBc) | -88.2 | -85.1 | -87.4 | at most -35 | spur bench, transistors |
+| mismatch_trim_span (project) | seeds whose detector trim misses the pump's balance | 0 | 0 | 0 | 0 | spur bench, transistors |
+| mismatch_overlap (project) | up and dn overlap in lock over the seeds, least and largest (ps) | 36.3, 41.8 | 39.3, 45.9 | 31.3, 37.8 | 30 to 50 | spur bench, transistors |
 | jitter, jitter_stretch | integrated jitter 10 kHz to 125 MHz, worst of N.f = 20.0 and 25.8 (ps rms) | 0.66 | 0.76 | 0.58 | at most 5 (stretch 4) | model bench, model with device-noise estimates |
-| bandwidth | unity-gain frequency, least and largest over N.f = 20.0, 25.8, 26.0 (MHz) | 4.51, 4.83 | 4.46, 5.83 | 4.28, 6.34 | 3 to 8 | model bench, model |
+| bandwidth | unity-gain frequency, least and largest over N.f = 20.0, 25.8, 26.0 (MHz) | 4.50, 4.83 | 4.46, 5.82 | 4.28, 6.34 | 3 to 8 | model bench, model |
 | phase_margin | least phase margin over the three N.f (deg) | 67.3 | 63.6 | 64.7 | at least 50 | model bench, model |
-| frac_spur | worst line over 487 fraction words after LMS from gain 0 (dBc) | -37.2 | -40.9 | -46.2 | at most -35 | model bench, model with device noise while the LMS trains |
+| frac_spur | worst line over 487 fraction words after LMS from gain 0 (dBc) | -37.0 | -41.0 | -46.0 | at most -35 | model bench, model with device noise while the LMS trains |
+| monitor_accuracy | error of a 100 ps delay read from 1,000,000 samples (%) | 0.60 | 0.29 | 0.27 | at most 3 | model bench, model's noisy edges read by the estimator |
 | logic_bench | failed cases, listed misses apart | 0 |  |  | 0 | logic bench, RTL in Icarus around the model |
 | logic_reset | outputs unknown after reset | 0 |  |  | 0 | logic bench, RTL in Icarus |
+| setup_slack | worst setup slack, slow and fast corners with a 5% derate (ns) | FLOW_SETUP |  |  | at least 0 | flow bench, routed logic |
+| hold_slack | worst hold slack, slow and fast corners with a 5% derate (ns) | FLOW_HOLD |  |  | at least 0 | flow bench, routed logic |
+| route_violations | routing, rule, antenna, placement and electrical violations | FLOW_VIOLATIONS |  |  | 0 | flow bench, routed logic |
 | lms_settles (project) | fraction words whose DTC gain still moves after 2,000,000 cycles | 0 | 0 | 0 | 0 | model bench, model |
 | trim_room (project) | least room of the chosen pump trim to code 0 or 7 | 2 | 1 | 3 | at least 1 | model bench, model |
 | force_settle (project) | force settling (ns) | 433 | 641 | 264 | at most 1000 | lf bench, transistors |
 | divider_high_time, divider_low_time (project) | least high and low time of div_r (ps) | 1064, 1069 | 1064, 1069 | 1065, 1068 | at least 1000 | mmd bench, transistors |
 | pump_compliance (project) | pump current change at 0.3 and 0.7 VDD (%) | 5.4 | 8.9 | 4.2 | at most 10 | cp bench, transistors |
 | pfd_overlap (project) | up and down overlap (ps) | 41.5 | 44.4 | 37.1 | 30 to 50 | cp bench, transistors |
-| bbpd_trim_span (project) | pump balance points inside the detector's trim span by (ps) | 14.1 | 15.5 | 13.3 | at least 0 | bbpd bench, transistors |
+| bbpd_trim_span (project) | pump balance points inside the detector's trim span by (ps) | 14.1 | 15.6 | 13.3 | at least 0 | bbpd bench, transistors |
 
-The rows marked with commit 7125e21 come from `signoff sim` of the spur bench at that commit, after the pump's reference copies and base legs were split into equal devices. At that commit the cp and bbpd benches still meet their rows at every corner within 0.1 of the table, and the loop bench at tt meets its rows (agreement 4.04% against 3.96%).
-
-The delay monitor's blocks (jt_tspc8, jt_swap, jt_sampler, the counters jt_count and the estimator, `make monitor`) are built, and their rows sample_clock and monitor_accuracy run in the monitor and model benches. No clean-clone CI run has judged them yet: by hand, monitor.count_errors read 0 at ff and model.delay_error_pct 0.586% at tt. The logic's OpenROAD flow (`flow/`) is the sign-off bench `flow`, which you run with `make flow`. The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
+The flow rows are judged once: the flow times its own slow and fast corners in one run. The logic bench's listed misses (detector decisions one or two divider edges late) are in `tests/cases/logic_misses.txt`.
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
