@@ -923,7 +923,7 @@ The logic goes through the kit's stock OpenROAD flow on ASAP7 with ``flow/config
 
 The constraints follow the clocks' worst cases. ``clk_ref`` runs at 250 MHz. ``clk_div`` is constrained at 2000 ps with a 1000 ps high time, the bound that the mmd bench's rows divider_high_time and divider_low_time hold, because the registers on its falling edge get only the high time. ``clk_smp`` is timed at 1230 ps, the top of its range. The three clocks have no fixed phase and meet only through synchronizers and handshakes, so they are asynchronous groups. The register bus and the analog controls leave 1000 ps of each reference period to the wiring outside the logic, as do the modulus and the offset trim of each divider period after its rising edge and the code after its falling edge.
 
-.. list-table:: Routed logic (the flow by hand at commit 4d5b38a, the same configuration as the flow bench)
+.. list-table:: Routed logic (flow bench in the release run of commit 5daa3d4, 4546 s of CPU; the flow by hand at commit 4d5b38a gave the same figures)
    :header-rows: 1
 
    * - Figure
