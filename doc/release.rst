@@ -3,7 +3,7 @@ Release run
 
 The release run is ``signoff run signoff/jabtick.toml --release``, run once on a clean clone of commit 5daa3d4 after ``make venv cosim``, on 2026-12-22, on an 8-core machine that ran a clean-clone ``.ci/run`` of a later commit beside it for most of its time. It took 114 minutes of wall time and 435.6 minutes of CPU (user 435m33.5s, system 4m24.8s, from ``time``). Every row of the specification and every project row passed at every corner, the three faults were caught, and the verdict was ``SIGNOFF PASS``.
 
-The clone had no ``../shared`` beside it, so the run's lock check was not applicable. ``signoff lock`` run from the project at the next commits gave ``LOCK PASS`` (0 of 1 locked files missing or changed). The rows with no colon in ``signoff/pending`` are open findings, a listed miss of the logic bench and the layout fault that has nothing to act on, and the sign-off does not judge them. Its figures are in the README's table of results and in the datasheet.
+The clone had no ``../shared`` beside it, so the run's lock check was not applicable. ``signoff lock`` run from the project at commit 179889e, which differs from the release commit only in documents, the pending list's text and the Makefile's flow target, gave ``LOCK PASS`` (0 of 1 locked files missing or changed). The rows with no colon in ``signoff/pending`` are open findings, a listed miss of the logic bench and the layout fault that has nothing to act on, and the sign-off does not judge them. Its figures are in the README's table of results and in the datasheet.
 
 The output below is as printed.
 
