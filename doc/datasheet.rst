@@ -1,7 +1,7 @@
 jabtick datasheet
 =================
 
-jabtick is a charge-pump fractional-N PLL with DTC cancellation on the ASAP7 predictive FinFET models. It multiplies a 250 MHz reference to 5.0 to 6.5 GHz with N.f from 20.0 to 26.0. Every figure below is from the schematic netlists in ngspice (no layout exists). Unless a table says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit a61a971, whose ``signoff run`` ran every bench at the three corners, and each table names its bench. "Transistors" means that every block in the run is a transistor subcircuit of ``spice/``. The loop figures come from the two-run form described under `Closed loop`_.
+jabtick is a charge-pump fractional-N PLL with DTC cancellation on the ASAP7 predictive FinFET models. It multiplies a 250 MHz reference to 5.0 to 6.5 GHz with N.f from 20.0 to 26.0. Every figure below is from the schematic netlists in ngspice (no layout exists). Unless a table says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit a61a971, whose ``signoff run`` ran every bench at the three corners, and each table names its bench. "Transistors" means that every block in the run is a transistor subcircuit of ``spice/``. The loop figures come from the two-run form described under `Closed loop`_. The monitor's and the routed logic's figures, and the README's table of results, come from the release run of commit 5daa3d4 (``signoff run --release`` on a clean clone, recorded in ``doc/release.rst``), in which every row passed at every corner.
 
 The corners are those of the locked limits:
 
