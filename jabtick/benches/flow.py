@@ -4,15 +4,14 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from jabtick.corner import BenchError
-from jabtick.spice import ROOT
+from jabtick import spice
+from jabtick.spice import ROOT, progress
 
 CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM = "asap7"
@@ -29,10 +28,6 @@ MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
 # Electrical rule counts of the final timing report
 DRV_KEYS = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap", "finish__timing__drv__max_fanout")
-
-
-def progress(text):
-    print(f"# {text}", file=sys.stderr, flush=True)
 
 
 def read_metrics(path):
@@ -310,21 +305,14 @@ def run_flow(work):
 
 
 def main():
-    start = time.process_time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
-    try:
-        corners = read_corners()
-        logs, reports = run_flow(folder / "orfs")
-        result = figures(logs, reports, corners)
-    except BenchError as error:
-        print(f"flow bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    corners = read_corners()
+    logs, reports = run_flow(folder / "orfs")
+    result = figures(logs, reports, corners)
     progress("not run: make lvs, which fails as installed, and the KLayout DRC of the GDS (make drc)")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    progress(f"CPU time {time.process_time() - start + children.ru_utime + children.ru_stime:.0f} s")
     for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        spice.report(name, value)
 
 
 if __name__ == "__main__":
-    main()
+    spice.bench_main(main, "flow")
