@@ -357,7 +357,7 @@ def fake_probe_run(stops, decks):
 def test_a_probe_that_stops_at_every_stop_runs_damped(monkeypatch, tmp_path):
     decks = []
     monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(len(bbpd.STOPS), decks))
-    assert bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15) == "ran"
+    assert bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15) == ("ran", len(bbpd.STOPS))
     assert len(decks) == len(bbpd.STOPS) + 1
     assert all("xmu" not in text for text in decks[:-1])
     assert ".options xmu=0.4\n" in decks[-1] and "stop=4.6000000e-09" in decks[-1]
@@ -366,7 +366,7 @@ def test_a_probe_that_stops_at_every_stop_runs_damped(monkeypatch, tmp_path):
 def test_a_probe_that_stops_once_keeps_trap_undamped(monkeypatch, tmp_path):
     decks = []
     monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(1, decks))
-    bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15)
+    assert bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15) == ("ran", 1)
     assert len(decks) == 2 and "xmu" not in decks[1] and "stop=4.6001000e-09" in decks[1]
 
 
@@ -376,3 +376,24 @@ def test_a_probe_that_stops_damped_fails(monkeypatch, tmp_path):
     with pytest.raises(BenchError):
         bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15)
     assert len(decks) == len(bbpd.STOPS) + 1
+
+
+def test_a_probe_starts_at_the_attempt_that_its_detector_last_needed(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, minutes=30):
+        decks.append(text)
+        if "xmu" not in text:
+            (folder / f"{name}.log").write_text("Timestep too small; time = 3.67e-10\n")
+            raise BenchError(f"ngspice on {name} exited with 1")
+        return "tclk = 1e-9\ntd = 1.01e-9\nqprime = 0.7\nqend = 0.1\n"
+
+    monkeypatch.setattr(bbpd.spice, "run", run)
+    corner = type("Corner", (DeckCorner,), {"name": "tt", "vdd": 0.7})()
+    prober = bbpd.Prober(corner, tmp_path, [(0, 1), (15, 1)])
+    assert prober([(0, -24e-12), (0, 0.0)]) == [(pytest.approx(10e-12), False)] * 2
+    assert len(decks) == 2 * len(bbpd.ATTEMPTS) and prober.first == {0: len(bbpd.STOPS)}
+    decks.clear()
+    prober([(0, -12e-12)])
+    print(f"# the second round ran {len(decks)} deck")
+    assert len(decks) == 1 and ".options xmu=0.4" in decks[0]

@@ -322,3 +322,83 @@ def test_lock_deck_leaves_the_dummy_node_to_the_pump():
     text = spur.DECK.read_text()
     assert not re.search(r"(?im)^\.nodeset.*xcp\.dum", text)
     assert "wrdata spur.txt" in text
+
+
+# detector probes
+
+def detector(thresholds, asked=None):
+    """A decide function of detectors that call early (q high) with d ahead of their thresholds."""
+    def decide(probes):
+        if asked is not None:
+            asked.extend(probes)
+        return [(offset + 0.01e-12, offset < thresholds[index]) for index, offset in probes]
+    return decide
+
+
+@pytest.mark.parametrize("shift", [0, 1, -1, 2, -2, 3, -5])
+def test_walk_ends_where_the_bisection_ends(shift):
+    from jabtick.benches import bbpd
+
+    start = [-16.5e-12, 22.5e-12]
+    thresholds = [start[0] + shift * spur.CELL, start[1] - shift * spur.CELL]
+    bisected, walked = [], []
+    expected = bbpd.bisect(detector(thresholds, bisected), 2, steps=spur.BISECT_STEPS,
+                           cells=[bbpd.CELLS[0], bbpd.CELLS[15]])
+    cells = [(point - spur.CELL / 2, point + spur.CELL / 2) for point in start]
+    found = spur.walk(detector(thresholds, walked), cells)
+    print(f"# {shift:+d} cells: {len(bisected)} probes bisected, {len(walked)} walked")
+    assert np.array(found) == pytest.approx(np.array(expected), abs=1e-18)
+    if abs(shift) <= spur.MOVES:
+        assert len(walked) == 4 + 2 * abs(shift)
+
+
+def test_walk_refuses_a_cell_off_the_grid():
+    with pytest.raises(BenchError, match="final cell"):
+        spur.walk(detector([0.0]), [(-16e-12, -13e-12)])
+    with pytest.raises(BenchError, match="final cell"):
+        spur.walk(detector([0.0]), [(-18e-12, -12e-12)])
+
+
+def test_balance_decisions_come_from_the_cells_outside_them():
+    found = [(-16.49e-12, -16.5e-12), (22.49e-12, 22.5e-12)]
+    asked = []
+
+    def prober(probes):
+        asked.extend(probes)
+        return [(offset, index == 1) for index, offset in probes]
+
+    assert spur.balance_decisions(prober, -1e-12, found) == ([False, True], 0)
+    assert spur.balance_decisions(prober, -20e-12, found) == ([True, True], 0)
+    assert spur.balance_decisions(prober, 30e-12, found) == ([False, False], 0)
+    assert not asked
+    assert spur.balance_decisions(prober, -16e-12, found) == ([False, True], 1)
+    assert asked == [(0, -16e-12)]
+
+
+def fake_forms(decks):
+    """A spice.run stand-in whose probes stop with a time step too small in the first form, the one without options."""
+    def run(text, folder, name, minutes=30):
+        decks.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        if ".options" not in text:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise BenchError(f"ngspice on {name} exited with 1")
+        return "tclk = 1e-9\ntd = 1.01e-9\nqprime = 0.7\nqend = 0.7\n"
+    return run
+
+
+def test_a_code_starts_in_the_form_that_its_last_round_needed(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    decks = []
+    monkeypatch.setattr(spur.spice, "run", fake_forms(decks))
+    monkeypatch.setattr(spur.bbpd, "deck", lambda corner, **values: "* title\n.param outbuf=0 tmax=5e-11\n.end\n")
+    monkeypatch.setattr(spur, "with_copies", lambda deck, copies, cells: deck)
+    forms = {}
+    prober = spur.Prober(SimpleNamespace(name="ff", vdd=0.7), tmp_path, "", (0, 15), forms)
+    assert prober([(0, -1e-12), (0, 2e-12)]) == [(pytest.approx(10e-12), True)] * 2
+    assert len(decks) == 4 and forms == {0: 1}
+    decks.clear()
+    spur.Prober(SimpleNamespace(name="ff", vdd=0.7), tmp_path, "", (0, 15), forms)([(0, 0.0)])
+    print(f"# second round ran {len(decks)} deck")
+    assert len(decks) == 1 and "xmu=0.4" in decks[0]

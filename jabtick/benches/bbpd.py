@@ -216,32 +216,43 @@ def deck(corner, outbuf=0, offset=0.0, code=0, prime=1, timing=0, stop=None, dam
     return f"{title}\n{corner.includes}{parameters}{ticks}{body}"
 
 
-def run_probe(corner, folder, name, **parameters):
-    """Run one probe deck and return its log, moving the stop time when ngspice aborts on the time step, and
-    damping trap when it aborts at every stop."""
-    attempts = [(stop, False) for stop in STOPS] + [(STOPS[0], True)]
-    decks = [deck(corner, stop=stop, damped=damped, **parameters) for stop, damped in attempts]
+ATTEMPTS = [(stop, False) for stop in STOPS] + [(STOPS[0], True)]
+
+
+def run_probe(corner, folder, name, first=0, **parameters):
+    """Run one probe deck and return its log and the index of the attempt that ran, moving the stop time
+    when ngspice aborts on the time step, and damping trap when it aborts at every stop. The probe starts
+    at attempt first of ATTEMPTS."""
+    decks = [deck(corner, stop=stop, damped=damped, **parameters) for stop, damped in ATTEMPTS[first:]]
+    used = [first]
 
     def note(index):
-        stop, damped = attempts[index]
+        used[0] = first + index
+        stop, damped = ATTEMPTS[first + index]
         return f"{name}: timestep too small, running again to {stop * 1e12:.1f} ps" \
             + (f" under trap at xmu {DAMPED_XMU}" if damped else "")
 
-    return spice.run_forms(decks, folder, name, note)
+    return spice.run_forms(decks, folder, name, note), used[0]
 
 
 def run_probes(corner, jobs):
-    """Run (folder, name, parameters) probe jobs side by side and return their logs in order."""
+    """Run (folder, name, parameters) probe jobs side by side and return their logs and attempts in order."""
     with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
         futures = [pool.submit(run_probe, corner, folder, name, **parameters) for folder, name, parameters in jobs]
         return [future.result() for future in futures]
 
 
 class Prober:
-    """Runs rounds of probe decks. Detector i sits at trim code detectors[i][0] with q primed to detectors[i][1]."""
+    """Runs rounds of probe decks. Detector i sits at trim code detectors[i][0] with q primed to detectors[i][1].
+
+    Each detector's probes start at the attempt that its last round needed. At tt every probe at code 0
+    primed high aborted at all three stops and ran damped (release run of commit 5daa3d4), so it now aborts
+    three times in its first round alone.
+    """
 
     def __init__(self, corner, folder, detectors):
         self.corner, self.folder, self.detectors, self.round = corner, folder, list(detectors), 0
+        self.first = {}
 
     def __call__(self, probes):
         self.round += 1
@@ -250,10 +261,16 @@ class Prober:
         for number, (index, offset) in enumerate(probes):
             code, prime = self.detectors[index]
             jobs.append((self.folder, f"probe_{self.round:02d}_{number:02d}_code{code}_prime{prime}",
-                         {"offset": offset, "code": code, "prime": prime}))
+                         {"offset": offset, "code": code, "prime": prime, "first": self.first.get(index, 0)}))
             primes.append(prime)
-        logs = run_probes(self.corner, jobs)
-        return [decision(log, self.corner.vdd, prime) for log, prime in zip(logs, primes)]
+        found = run_probes(self.corner, jobs)
+
+        # Start each detector's next round at the earliest attempt that ran it in this one
+        used = {}
+        for (index, _), (_, attempt) in zip(probes, found):
+            used[index] = min(attempt, used.get(index, attempt))
+        self.first.update(used)
+        return [decision(log, self.corner.vdd, prime) for (log, _), prime in zip(found, primes)]
 
 
 def decision_points(corner, folder, codes, steps=STEPS):
@@ -297,13 +314,15 @@ def balance_points(corner, folder):
     return np.array(balances)
 
 
-def measure_clock_to_q(corner, folder, source):
-    """Worst clock-to-q delay at code 0 with d DIFFERENCE ahead of and behind its decision point."""
-    jobs, primes = [], (0, 1)
+def measure_clock_to_q(corner, folder, source, first=None):
+    """Worst clock-to-q delay at code 0 with d DIFFERENCE ahead of and behind its decision point. first maps
+    a priming level to the attempt at which its probe starts."""
+    jobs, primes, first = [], (0, 1), {} if first is None else first
     for prime, offset in zip(primes, (source - DIFFERENCE, source + DIFFERENCE)):
-        jobs.append((folder, f"clock_to_q_prime{prime}", {"offset": offset, "prime": prime, "timing": 1}))
+        jobs.append((folder, f"clock_to_q_prime{prime}",
+                     {"offset": offset, "prime": prime, "timing": 1, "first": first.get(prime, 0)}))
     delays = []
-    for prime, log in zip(primes, run_probes(corner, jobs)):
+    for prime, (log, _) in zip(primes, run_probes(corner, jobs)):
         pin, high = decision(log, corner.vdd, prime)
         if high == bool(prime):
             raise BenchError(f"q stayed at {prime} with d {pin * 1e12:.1f} ps from clk")
@@ -332,7 +351,8 @@ def measure(corner):
 
     # time the decision
     spice.progress(f"{corner.name}: clock-to-q at {DIFFERENCE * 1e12:.0f} ps from the decision point")
-    figures["clk_to_q_ps"] = measure_clock_to_q(corner, folder, found[0][1]) * 1e12
+    figures["clk_to_q_ps"] = measure_clock_to_q(corner, folder, found[0][1],
+                                                {1: prober.first.get(0, 0), 0: prober.first.get(len(codes), 0)}) * 1e12
 
     # drive the monitor load
     spice.progress(f"{corner.name}: output buffer at 6.5 GHz into 50 fF")

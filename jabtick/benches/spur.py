@@ -41,17 +41,28 @@ ATTEMPTS = 4
 # stop with a time step too small 0.35 ns into a probe, whatever the stop time. Each seed that met it ran
 # in one of these forms (shunt on every node, tmax, gmin, trap damped to the bbpd bench's xmu), and none
 # ran in all of them. With the gate-capacitor trim, seed 4 at ff stopped at clk_gate in the first four and
-# ran under damped trap.
+# ran under damped trap. A code's probes start in the form that its last round needed, so a detector that
+# fails in the first forms fails there once a seed rather than once a probe.
 BISECT_STEPS = 5
+CELL = 2 * bbpd.SPAN / 2 ** BISECT_STEPS
 PROBE_FORMS = ((None, bbpd.TMAX, None, None), (None, bbpd.TMAX, None, bbpd.DAMPED_XMU), (None, 20e-12, None, None),
                (1e12, bbpd.TMAX, None, None), (1e12, bbpd.TMAX, 1e-15, None), (1e12, 20e-12, 1e-15, bbpd.DAMPED_XMU))
 
+# Mismatch moved a decision point by two 3 ps cells at most from the seed without mismatch (release run of
+# commit 5daa3d4, every corner), so the seeds with mismatch start in that seed's cells and move at most
+# MOVES cells before they are bisected over the whole bracket. Either way ends in the same cell of the
+# same grid, with the same probes at its ends.
+MOVES = 2
+
 # Lock run: started at the lock voltage, vctrl repeats from the second cycle on when the net charge is
-# nil, and two cycles are read after two. A drift over the read cycles is taken out as a straight line.
+# nil, so two cycles are read after one. A drift over the read cycles is taken out as a straight line.
+# Against cycles 3 and 4, cycles 2 and 3 moved the charge by at most 0.4 aC, a harmonic by 0.19 uV, the
+# spur by 0.11 dB and the overlap by less than 0.01 ps (the 26 lock runs of the release run of commit
+# 5daa3d4, read both ways).
 # The steps are the pump charge bench's (1 ps at the edges, 10 ps elsewhere), which leave a 14 uV line at
 # 1 GHz in the ripple. A 2 ps tmax with 0.5 ps at the edges took it to 0.5 uV and harmonic 1 from 1.83 to
 # 1.85 uV (tt, no mismatch) for 2.5 times the CPU, so the figure errs high by up to 6 dB where k = 4 is worst.
-WARMUP = 2
+WARMUP = 1
 READ = 2
 PERIODIC_DB = 0.5
 COLUMNS = 8
@@ -304,11 +315,12 @@ def lock(corner, folder, copies, trim, vstart, capacitors):
     return found
 
 
-def probe(corner, folder, copies, name, offset, code):
-    """Run one detector probe with d at the offset and q primed high, and return its (pin offset, q high).
-    A probe that stops with a time step too small runs again in the next of PROBE_FORMS."""
+def probe(corner, folder, copies, name, offset, code, first=0):
+    """Run one detector probe with d at the offset and q primed high, and return its (pin offset, q high) and
+    the index of the form that ran. The probe starts in form first of PROBE_FORMS, and one that stops with a
+    time step too small runs again in the next."""
     decks = []
-    for shunt, tmax, gmin, xmu in PROBE_FORMS:
+    for shunt, tmax, gmin, xmu in PROBE_FORMS[first:]:
         deck = with_copies(bbpd.deck(corner, offset=offset, code=code, prime=1), copies, CELLS[2:])
         deck, count = re.subn(r"(?m)^(\.param outbuf=.*\s)tmax=\S+", rf"\g<1>tmax={tmax:.4g}", deck)
         if count != 1:
@@ -317,48 +329,142 @@ def probe(corner, folder, copies, name, offset, code):
         options = (f" rshunt={shunt:g}" if shunt else "") + (f" gmin={gmin:g}" if gmin else "") \
             + (f" xmu={xmu:g}" if xmu else "")
         decks.append(f"{title}\n.options{options}\n{body}" if options else deck)
-    log = spice.run_forms(decks, folder, name,
-                          lambda index: f"{corner.name}: {name} stopped with a time step too small, running it in "
-                                        f"form {index + 1} of {len(PROBE_FORMS)}")
-    return bbpd.decision(log, corner.vdd, 1)
+    used = [first]
+
+    def note(index):
+        used[0] = first + index
+        return f"{corner.name}: {name} stopped with a time step too small, running it in form {first + index + 1} " \
+               f"of {len(PROBE_FORMS)}"
+
+    log = spice.run_forms(decks, folder, name, note)
+    return bbpd.decision(log, corner.vdd, 1), used[0]
 
 
 class Prober:
-    """Rounds of probes of the mismatched detector at codes 0 and 15, run side by side."""
+    """Rounds of probes of the mismatched detector at codes 0 and 15, run side by side. forms holds the form
+    that each code's last round needed, and may be shared between probers of one seed."""
 
-    def __init__(self, corner, folder, copies, codes):
+    def __init__(self, corner, folder, copies, codes, forms=None):
         self.corner, self.folder, self.copies, self.codes, self.round = corner, Path(folder), copies, codes, 0
+        self.forms = {} if forms is None else forms
+        self.count = 0
 
     def __call__(self, probes):
         self.round += 1
+        self.count += len(probes)
         with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
             futures = [pool.submit(probe, self.corner, self.folder, self.copies,
                                    f"round{self.round:02d}_{number:02d}_code{self.codes[index]}", offset,
-                                   self.codes[index])
+                                   self.codes[index], self.forms.get(self.codes[index], 0))
                        for number, (index, offset) in enumerate(probes)]
-            return [future.result() for future in futures]
+            found = [future.result() for future in futures]
+
+        # Start each code's next round in the earliest form that ran it in this one
+        used = {}
+        for (index, _), (_, form) in zip(probes, found):
+            used[self.codes[index]] = min(form, used.get(self.codes[index], form))
+        self.forms.update(used)
+        return [decision for decision, _ in found]
 
 
-def decision_points(corner, folder, copies):
-    """Decision points (s, pin offset) of the mismatched detector at codes 0 and 15, from BISECT_STEPS
-    halvings of the bbpd bench's bracket, started in its cells."""
-    codes = (0, bbpd.CODES - 1)
-    found = bbpd.bisect(Prober(corner, folder, copies, codes), len(codes), steps=BISECT_STEPS,
-                        cells=[bbpd.CELLS[code] for code in codes])
-    return [point for point, _ in found]
+def walk(decide, cells, low=-bbpd.SPAN, high=bbpd.SPAN, steps=BISECT_STEPS, moves=MOVES):
+    """Decision points of detectors that start in final cells of the bisection of low to high, as bisect
+    returns them. Each cell's ends are probed, and a cell in which q does not change moves one cell
+    towards the change. A detector that moves more than moves cells, leaves the bracket or calls late
+    before early is bisected over the whole bracket."""
+    width = (high - low) / 2 ** steps
+    count = len(cells)
+    starts = []
+    for cell_low, cell_high in cells:
+        start = round((cell_low - low) / width)
+        if abs(cell_low - low - start * width) > 1e-3 * width or abs(cell_high - cell_low - width) > 1e-3 * width \
+                or not 0 <= start < 2 ** steps:
+            raise BenchError(f"the cell {cell_low * 1e12:g} to {cell_high * 1e12:g} ps is no final cell of the bisection")
+        starts.append(start)
+
+    # Probe the ends of each cell and move it towards the change
+    known = [{} for _ in range(count)]
+    positions, moved = list(starts), [0] * count
+    pending, stray = list(range(count)), []
+    while pending:
+        probes = [(index, point) for index in pending for point in (positions[index], positions[index] + 1)
+                  if point not in known[index]]
+        results = decide([(index, low + point * width) for index, point in probes])
+        if len(results) != len(probes):
+            raise BenchError(f"{len(results)} decisions for {len(probes)} probes")
+        for (index, point), result in zip(probes, results):
+            known[index][point] = result
+        waiting = []
+        for index in pending:
+            (_, early), (_, late) = known[index][positions[index]], known[index][positions[index] + 1]
+            if early and not late:
+                continue
+            step = 1 if early and late else -1 if not early and not late else 0
+            moved[index] += 1
+            if step == 0 or moved[index] > moves or not 0 <= positions[index] + step < 2 ** steps:
+                stray.append(index)
+            else:
+                positions[index] += step
+                waiting.append(index)
+        pending = waiting
+
+    found = []
+    for index in range(count):
+        (early_pin, _), (late_pin, _) = known[index][positions[index]], known[index][positions[index] + 1]
+        found.append(((early_pin + late_pin) / 2, low + (positions[index] + 0.5) * width))
+
+    # Bisect the detectors that strayed from their cells
+    if stray:
+        again = bbpd.bisect(lambda probes: decide([(stray[number], offset) for number, offset in probes]),
+                            len(stray), low, high, steps)
+        for index, point in zip(stray, again):
+            found[index] = point
+    return found
 
 
-def seed_run(corner, folder, netlist, seed, trim, vstart, capacitors):
-    """Figures of one seed: the lock run at the pump's balance point, the detector's decisions there, and
-    its decision points at the ends of the trim."""
+def decision_points(prober, cells=None):
+    """Decision points of the mismatched detector at codes 0 and 15 as (pin offset, source offset) pairs,
+    from BISECT_STEPS halvings of the bbpd bench's bracket started in its cells, or walked from final cells."""
+    codes = prober.codes
+    if cells is not None:
+        return walk(prober, cells)
+    return bbpd.bisect(prober, len(codes), steps=BISECT_STEPS, cells=[bbpd.CELLS[code] for code in codes])
+
+
+def balance_decisions(prober, balance, found):
+    """Whether q ends high at the balance point at each code, from the final cell of each code's decision
+    point where the balance lies outside it, since q there is that of the cell's nearer end, and from a
+    probe where it lies inside."""
+    decisions, inside = [], []
+    for index, (_, middle) in enumerate(found):
+        if balance <= middle - CELL / 2:
+            decisions.append(True)
+        elif balance >= middle + CELL / 2:
+            decisions.append(False)
+        else:
+            decisions.append(None)
+            inside.append(index)
+    if inside:
+        for index, (_, high) in zip(inside, prober([(index, balance) for index in inside])):
+            decisions[index] = high
+    return decisions, len(inside)
+
+
+def seed_run(corner, folder, netlist, seed, trim, vstart, capacitors, cells=None):
+    """Figures of one seed: the lock run at the pump's balance point, the detector's decision points at the
+    ends of the trim, walked from cells where given, and its decisions at the balance point."""
     label = "none" if seed is None else str(seed)
     folder = Path(folder) / f"seed_{label}"
     copies, offsets = mismatched(netlist, CELLS, seed, corner.vtsigma)
     found = lock(corner, folder / "lock", copies, trim, vstart, capacitors)
-    decisions = Prober(corner, folder / "balance", copies, (0, bbpd.CODES - 1))([(0, found["balance"]),
-                                                                                 (1, found["balance"])])
-    points = decision_points(corner, folder / "bbpd", copies)
-    found.update(decisions=decisions, bbpd_points=points, offsets=offsets, label=label)
+    codes, forms = (0, bbpd.CODES - 1), {}
+    prober = Prober(corner, folder / "bbpd", copies, codes, forms)
+    points = decision_points(prober, cells)
+    decisions, probed = balance_decisions(Prober(corner, folder / "balance", copies, codes, forms),
+                                          found["balance"], points)
+    found.update(decisions=decisions, bbpd_points=[point for point, _ in points], offsets=offsets, label=label,
+                 cells=[(middle - CELL / 2, middle + CELL / 2) for _, middle in points],
+                 probes=prober.count + probed, balance_probes=probed)
     return found
 
 
@@ -379,9 +485,10 @@ def main():
     spice.report("kvco_ghz_v", kvco / 1e9)
 
     _, c1, c2 = filter_values(netlist, corner.rscale, corner.cscale)
-    failures = []
+    failures, cells = [], None
     for seed in (None,) + SEEDS:
-        found = seed_run(corner, folder, netlist, seed, trim, vstart, (c1, c2))
+        found = seed_run(corner, folder, netlist, seed, trim, vstart, (c1, c2), cells)
+        cells = found["cells"] if cells is None else cells
         spurs = spurs_dbc(found["ripple"], kvco)
         worst = int(np.argmax(spurs))
         spice.progress(f"{corner.name} seed {found['label']}: charge a cycle "
@@ -392,9 +499,11 @@ def main():
             + " ".join(f"{value * 1e6:.2f}" for value in found["ripple"]) + f" uV at k = 1 to {HARMONICS}, "
             f"spur {spurs[worst]:.1f} dBc at k = {worst + 1}, supply current "
             + " ".join(f"{value * 1e6:.1f}" for value in found["supply"]) + " uA")
-        (_, low), (_, high) = found["decisions"]
+        low, high = found["decisions"]
         points = found["bbpd_points"]
         margin = trim_margin(found["balance"], *points)
+        spice.progress(f"{corner.name} seed {found['label']}: {found['probes']} detector probes, "
+                       f"{found['balance_probes']} of them at the balance point")
         spice.progress(f"{corner.name} seed {found['label']}: detector decides at {points[0] * 1e12:+.2f} ps "
                        f"at code 0 and {points[1] * 1e12:+.2f} ps at code {bbpd.CODES - 1}, q {int(low)} "
                        f"and {int(high)} at the balance point, margin {margin * 1e12:+.2f} ps")
