@@ -339,13 +339,12 @@ def detector(thresholds, asked=None):
 def test_walk_ends_where_the_bisection_ends(shift):
     from jabtick.benches import bbpd
 
-    start = [-16.5e-12, 22.5e-12]
+    start = [(low + high) / 2 for low, high in spur.START_CELLS]
     thresholds = [start[0] + shift * spur.CELL, start[1] - shift * spur.CELL]
     bisected, walked = [], []
     expected = bbpd.bisect(detector(thresholds, bisected), 2, steps=spur.BISECT_STEPS,
                            cells=[bbpd.CELLS[0], bbpd.CELLS[15]])
-    cells = [(point - spur.CELL / 2, point + spur.CELL / 2) for point in start]
-    found = spur.walk(detector(thresholds, walked), cells)
+    found = spur.walk(detector(thresholds, walked), spur.START_CELLS, [bbpd.CELLS[0], bbpd.CELLS[15]])
     print(f"# {shift:+d} cells: {len(bisected)} probes bisected, {len(walked)} walked")
     assert np.array(found) == pytest.approx(np.array(expected), abs=1e-18)
     if abs(shift) <= spur.MOVES:
@@ -402,3 +401,13 @@ def test_a_code_starts_in_the_form_that_its_last_round_needed(monkeypatch, tmp_p
     spur.Prober(SimpleNamespace(name="ff", vdd=0.7), tmp_path, "", (0, 15), forms)([(0, 0.0)])
     print(f"# second round ran {len(decks)} deck")
     assert len(decks) == 1 and "xmu=0.4" in decks[0]
+
+
+def test_walk_refuses_a_detector_that_calls_late_before_early():
+    from jabtick.benches import bbpd
+
+    def inverted(probes):
+        return [(offset, offset > -16.2e-12) for _, offset in probes]
+
+    with pytest.raises(BenchError, match="early and"):
+        spur.walk(inverted, spur.START_CELLS[:1], [bbpd.CELLS[0]])

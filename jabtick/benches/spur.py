@@ -48,10 +48,12 @@ CELL = 2 * bbpd.SPAN / 2 ** BISECT_STEPS
 PROBE_FORMS = ((None, bbpd.TMAX, None, None), (None, bbpd.TMAX, None, bbpd.DAMPED_XMU), (None, 20e-12, None, None),
                (1e12, bbpd.TMAX, None, None), (1e12, bbpd.TMAX, 1e-15, None), (1e12, 20e-12, 1e-15, bbpd.DAMPED_XMU))
 
-# Mismatch moved a decision point by two 3 ps cells at most from the seed without mismatch (release run of
-# commit 5daa3d4, every corner), so the seeds with mismatch start in that seed's cells and move at most
-# MOVES cells before they are bisected over the whole bracket. Either way ends in the same cell of the
-# same grid, with the same probes at its ends.
+# Without mismatch codes 0 and 15 decided at -16.49 and +22.49 ps at every corner, and mismatch moved them
+# by two 3 ps cells at most (release run of commit 5daa3d4). So the seed without mismatch starts in the
+# cells of START_CELLS, each seed with mismatch starts in that seed's cells, and each moves at most MOVES
+# cells before it is bisected over the whole bracket. Either way ends in the same cell of the same grid,
+# with the same probes at its ends.
+START_CELLS = ((-18e-12, -15e-12), (21e-12, 24e-12))
 MOVES = 2
 
 # Lock run: started at the lock voltage, vctrl repeats from the second cycle on when the net charge is
@@ -367,11 +369,11 @@ class Prober:
         return [decision for decision, _ in found]
 
 
-def walk(decide, cells, low=-bbpd.SPAN, high=bbpd.SPAN, steps=BISECT_STEPS, moves=MOVES):
+def walk(decide, cells, wide=None, low=-bbpd.SPAN, high=bbpd.SPAN, steps=BISECT_STEPS, moves=MOVES):
     """Decision points of detectors that start in final cells of the bisection of low to high, as bisect
     returns them. Each cell's ends are probed, and a cell in which q does not change moves one cell
     towards the change. A detector that moves more than moves cells, leaves the bracket or calls late
-    before early is bisected over the whole bracket."""
+    before early is bisected from its cell in wide, or over the whole bracket."""
     width = (high - low) / 2 ** steps
     count = len(cells)
     starts = []
@@ -416,19 +418,10 @@ def walk(decide, cells, low=-bbpd.SPAN, high=bbpd.SPAN, steps=BISECT_STEPS, move
     # Bisect the detectors that strayed from their cells
     if stray:
         again = bbpd.bisect(lambda probes: decide([(stray[number], offset) for number, offset in probes]),
-                            len(stray), low, high, steps)
+                            len(stray), low, high, steps, None if wide is None else [wide[index] for index in stray])
         for index, point in zip(stray, again):
             found[index] = point
     return found
-
-
-def decision_points(prober, cells=None):
-    """Decision points of the mismatched detector at codes 0 and 15 as (pin offset, source offset) pairs,
-    from BISECT_STEPS halvings of the bbpd bench's bracket started in its cells, or walked from final cells."""
-    codes = prober.codes
-    if cells is not None:
-        return walk(prober, cells)
-    return bbpd.bisect(prober, len(codes), steps=BISECT_STEPS, cells=[bbpd.CELLS[code] for code in codes])
 
 
 def balance_decisions(prober, balance, found):
@@ -452,14 +445,14 @@ def balance_decisions(prober, balance, found):
 
 def seed_run(corner, folder, netlist, seed, trim, vstart, capacitors, cells=None):
     """Figures of one seed: the lock run at the pump's balance point, the detector's decision points at the
-    ends of the trim, walked from cells where given, and its decisions at the balance point."""
+    ends of the trim, walked from cells (START_CELLS by default), and its decisions at the balance point."""
     label = "none" if seed is None else str(seed)
     folder = Path(folder) / f"seed_{label}"
     copies, offsets = mismatched(netlist, CELLS, seed, corner.vtsigma)
     found = lock(corner, folder / "lock", copies, trim, vstart, capacitors)
     codes, forms = (0, bbpd.CODES - 1), {}
     prober = Prober(corner, folder / "bbpd", copies, codes, forms)
-    points = decision_points(prober, cells)
+    points = walk(prober, START_CELLS if cells is None else cells, [bbpd.CELLS[code] for code in codes])
     decisions, probed = balance_decisions(Prober(corner, folder / "balance", copies, codes, forms),
                                           found["balance"], points)
     found.update(decisions=decisions, bbpd_points=[point for point, _ in points], offsets=offsets, label=label,
