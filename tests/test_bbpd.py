@@ -157,7 +157,7 @@ def test_decision_points_run_each_code(monkeypatch):
 def test_balance_points_take_each_pump_trim(monkeypatch):
     print("balance points of a synthetic pump whose trims balance at +2 and -3 ps")
     zero = {0: 2e-12, 7: -3e-12}
-    monkeypatch.setattr(bbpd.cp, "charge_curve", lambda corner, folder, trim, offsets, level=0.5:
+    monkeypatch.setattr(bbpd.cp, "charge_curve", lambda corner, folder, trim, offsets, level=0.5, warmup=2:
                         -1e-3 * (np.asarray(offsets) - zero[trim]), raising=False)
     monkeypatch.setattr(bbpd.cp, "balance_point", lambda offsets, charges:
                         float(np.interp(0.0, -np.asarray(charges), offsets)), raising=False)
@@ -172,7 +172,8 @@ def test_balance_point_outside_the_near_offsets_takes_the_wide_ones(monkeypatch)
     print("balance points of a synthetic pump that balances at +8 ps and at -12 ps")
     calls = []
 
-    def charge_curve(corner, folder, trim, offsets, level=0.5):
+    def charge_curve(corner, folder, trim, offsets, level=0.5, warmup=2):
+        assert warmup == bbpd.PUMP_WARMUP
         calls.append(len(offsets))
         return -1e-3 * (np.asarray(offsets) - {0: 8e-12, 7: -12e-12}[trim])
     monkeypatch.setattr(bbpd.cp, "charge_curve", charge_curve)
@@ -186,7 +187,7 @@ def test_balance_point_outside_the_near_offsets_takes_the_wide_ones(monkeypatch)
 
 
 def test_balance_point_beyond_the_wide_offsets_fails(monkeypatch):
-    monkeypatch.setattr(bbpd.cp, "charge_curve", lambda corner, folder, trim, offsets, level=0.5:
+    monkeypatch.setattr(bbpd.cp, "charge_curve", lambda corner, folder, trim, offsets, level=0.5, warmup=2:
                         -1e-3 * (np.asarray(offsets) - 30e-12))
     monkeypatch.setattr(bbpd.spice, "progress", print)
 

@@ -248,6 +248,17 @@ def test_schedule_holds_each_offset_and_measures_its_last_cycle():
     assert measured[-1] == reference.size - 1
 
 
+def test_charge_job_takes_its_aligned_cycles():
+    class Corner:
+        includes, vdd = "", 0.7
+
+    for warmup in (1, cp.WARMUP):
+        (deck, _, _), (reference, divider, measured) = cp.charge_job(Corner(), "/tmp", 4, [-5e-12, 0.0], 0.5, warmup)
+        assert reference.size == warmup + 2 and list(measured) == [warmup, warmup + 1]
+        assert np.all(divider[:warmup] == reference[:warmup])
+        assert f"tstop={reference[-1] + cp.PERIOD - cp.LEAD + 0.1e-9:.6g}" in deck
+
+
 def test_schedule_of_garbled_offsets_raises():
     for offsets in ([], [np.nan], [2e-9], [[1e-12, 2e-12]]):
         with pytest.raises(BenchError):

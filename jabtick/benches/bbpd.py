@@ -23,9 +23,12 @@ PUMP_TRIMS = (0, 7)
 CELLS = {0: (-SPAN / 2, 0.0), CODES - 1: (0.0, SPAN)}
 
 # The pump balances within 3 ps of zero at every corner, so three offsets 5 ps apart bracket it. A pump
-# that balances outside them is measured again over the wide offsets.
+# that balances outside them is measured again over the wide offsets. One aligned cycle goes before the
+# offsets, as in the spur bench's lock run. Against two, it moved the balance points by 0.01 ps at most
+# (signoff sim at tt, commits 8f69340 and 50a2ed7).
 PUMP_OFFSETS = np.linspace(-5e-12, 5e-12, 3)
 PUMP_WIDE = np.linspace(-20e-12, 20e-12, 9)
+PUMP_WARMUP = 1
 
 # ngspice now and then ends a probe one tiny step short of its stop time and aborts with a timestep too small.
 # The probe then runs again with its stop moved by a fraction of a step.
@@ -297,12 +300,13 @@ def trim_step(corner, folder):
 
 def balance_point(corner, folder, trim):
     """Phase offset in seconds at which the pump's charge per cycle is zero at one trim."""
-    charges = cp.charge_curve(corner, Path(folder) / f"trim{trim}", trim, PUMP_OFFSETS)
+    charges = cp.charge_curve(corner, Path(folder) / f"trim{trim}", trim, PUMP_OFFSETS, warmup=PUMP_WARMUP)
     try:
         return cp.balance_point(PUMP_OFFSETS, charges)
     except BenchError as error:
         spice.progress(f"{corner.name}: pump trim {trim}: {error} within the near offsets, measuring the wide ones")
-    return cp.balance_point(PUMP_WIDE, cp.charge_curve(corner, Path(folder) / f"trim{trim}_wide", trim, PUMP_WIDE))
+    return cp.balance_point(PUMP_WIDE, cp.charge_curve(corner, Path(folder) / f"trim{trim}_wide", trim, PUMP_WIDE,
+                                                       warmup=PUMP_WARMUP))
 
 
 def balance_points(corner, folder):

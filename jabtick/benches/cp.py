@@ -209,11 +209,11 @@ def tick_source(reference, divider):
     return f"Vtick tick 0 PWL(0 0 {text})"
 
 
-def charge_job(corner, folder, trim, offsets, level):
-    """Deck, folder and name of one run over the offsets, and its edge schedule."""
+def charge_job(corner, folder, trim, offsets, level, warmup=WARMUP):
+    """Deck, folder and name of one run over the offsets after warmup aligned cycles, and its edge schedule."""
     if not 0 < level < 1:
         raise BenchError(f"level {level} is not a fraction of vdd")
-    reference, divider, measured = edge_schedule(offsets)
+    reference, divider, measured = edge_schedule(offsets, warmup)
     stop = reference[-1] + PERIOD - LEAD + 0.1e-9
     values = {"level": level, "tstep": FINE_STEP, "tmax": TMAX, "tstop": stop}
     values.update({f"on{leg}": on for leg, on in zip(range(1, LEGS + 1), static_legs(trim))})
@@ -234,10 +234,11 @@ def charge_figures(corner, table, schedule, offsets, level=0.5):
     return cycle_charges(table[:, 0], table[:, 1], reference[measured]) + shunted
 
 
-def charge_curve(corner, folder, trim, offsets, level=0.5):
-    """Net charge into out per reference cycle (C) at each phase offset (s, div minus ref) at the PFD inputs."""
+def charge_curve(corner, folder, trim, offsets, level=0.5, warmup=WARMUP):
+    """Net charge into out per reference cycle (C) at each phase offset (s, div minus ref) at the PFD inputs,
+    after warmup aligned cycles."""
     offsets = np.asarray(offsets, float)
-    job, schedule = charge_job(corner, folder, trim, offsets, level)
+    job, schedule = charge_job(corner, folder, trim, offsets, level, warmup)
     spice.run_many([job], minutes=10)
     table = spice.read_table(Path(folder) / "cp.txt", 6)
     return charge_figures(corner, table, schedule, offsets, level)
