@@ -24,8 +24,8 @@ CELLS = {0: (-SPAN / 2, 0.0), CODES - 1: (0.0, SPAN)}
 
 # The pump balances within 3 ps of zero at every corner, so three offsets 5 ps apart bracket it. A pump
 # that balances outside them is measured again over the wide offsets. One aligned cycle goes before the
-# offsets, as in the spur bench's lock run. Against two, it moved the balance points by 0.01 ps at most
-# (signoff sim at tt, commits 8f69340 and 50a2ed7).
+# offsets, as in the spur bench's lock run. Against two, it moved the balance points by 0.014 ps at most
+# (signoff sim bbpd at tt, ss and ff, commit 8f69340 against 0f8905a).
 PUMP_OFFSETS = np.linspace(-5e-12, 5e-12, 3)
 PUMP_WIDE = np.linspace(-20e-12, 20e-12, 9)
 PUMP_WARMUP = 1
