@@ -376,3 +376,35 @@ def test_a_probe_that_stops_damped_fails(monkeypatch, tmp_path):
     with pytest.raises(BenchError):
         bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15)
     assert len(decks) == len(bbpd.STOPS) + 1
+
+
+def test_form_order_tries_the_remembered_form_first():
+    assert bbpd.form_order(0, 4) == [0, 1, 2, 3]
+    assert bbpd.form_order(3, 4) == [3, 0, 1, 2]
+    assert bbpd.form_order(1, 4) == [1, 0, 2, 3]
+    with pytest.raises(BenchError):
+        bbpd.form_order(4, 4)
+
+
+def test_a_detector_starts_its_next_probe_in_the_form_that_ran(monkeypatch, tmp_path):
+    decks, forms = [], {}
+    monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(len(bbpd.STOPS), decks))
+    bbpd.run_probe(DeckCorner(), tmp_path, "first", forms, code=0, prime=1, offset=-1e-12)
+    assert forms == {(0, 1): len(bbpd.STOPS)}
+
+    # The next probe of that detector runs damped at once, and another detector starts undamped
+    decks.clear()
+    monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(0, decks))
+    bbpd.run_probe(DeckCorner(), tmp_path, "second", forms, code=0, prime=1, offset=1e-12)
+    bbpd.run_probe(DeckCorner(), tmp_path, "other", forms, code=15, prime=1)
+    print(f"# forms kept: {forms}")
+    assert len(decks) == 2 and ".options xmu=0.4\n" in decks[0] and "xmu" not in decks[1]
+    assert forms == {(0, 1): len(bbpd.STOPS), (15, 1): 0}
+
+
+def test_a_remembered_form_that_stops_falls_back_to_the_earlier_forms(monkeypatch, tmp_path):
+    decks, forms = [], {(0, 1): len(bbpd.STOPS)}
+    monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(1, decks))
+    bbpd.run_probe(DeckCorner(), tmp_path, "probe", forms, code=0, prime=1)
+    assert len(decks) == 2 and "xmu" in decks[0] and "xmu" not in decks[1] and "stop=4.6000000e-09" in decks[1]
+    assert forms == {(0, 1): 0}

@@ -301,3 +301,19 @@ def test_detector_from_seven_halvings_within_its_cells(monkeypatch):
 def test_each_integer_takes_the_noise_of_the_nearest_measured_n_f():
     noises = {20.0: "low", 25.8: "high"}
     assert [bench.nearest_noise(noises, integer) for integer in (20, 22, 23, 26)] == ["low", "low", "high", "high"]
+
+
+def test_reset_overlap_is_read_from_the_charge_table_of_the_bench_trim(monkeypatch, tmp_path):
+    from jabtick.benches import pump_noise
+
+    ran, read = [], []
+    monkeypatch.setattr(pump_noise, "measure_duty", lambda corner, folder: ran.append(folder) or 0.01)
+    monkeypatch.setattr(pump_noise, "overlap_duty", lambda corner, table: read.append(table) or 0.02)
+    monkeypatch.setattr(bench.spice, "read_table", lambda path, columns: str(path))
+    trim = pump_noise.BENCH_TRIM
+    assert bench.reset_duty(None, tmp_path / "duty", {trim: None, trim + 1: None}, tmp_path) == 0.02
+    assert read == [str(bench.charge_folder(tmp_path, trim) / "cp.txt")] and not ran
+    assert bench.reset_duty(None, tmp_path / "duty", {trim + 1: None}, tmp_path) == 0.01
+    assert bench.reset_duty(None, tmp_path / "duty", {trim: None}) == 0.01
+    print(f"# read {len(read)} charge table, ran {len(ran)} overlap runs")
+    assert ran == [tmp_path / "duty"] * 2

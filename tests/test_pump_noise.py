@@ -232,3 +232,33 @@ def test_measure_rejects_a_duty_that_is_not_an_overlap(tmp_path):
         with pytest.raises(BenchError):
             pump_noise.measure(corner(), tmp_path, 4, duty)
     assert not any(tmp_path.iterdir())
+
+
+def test_measure_with_a_known_current_runs_no_level_sweep(monkeypatch, tmp_path):
+    ran = []
+
+    def run_many(jobs, minutes=30):
+        ran.extend(folder.name for _, folder, _ in jobs)
+        for _, folder, _ in jobs:
+            folder.mkdir(parents=True, exist_ok=True)
+            density = np.sqrt(WHITE + FLICKER / sweep())
+            np.savetxt(folder / "cp_noise.txt", np.column_stack([sweep(), density]))
+
+    monkeypatch.setattr(pump_noise.spice, "run_many", run_many)
+    sources = pump_noise.measure(corner(), tmp_path, 4, DUTY, current=CURRENT)
+    print(f"# decks run: {', '.join(ran)}")
+    assert sorted(ran) == ["off", "on"]
+    assert [source.name for source in sources] == ["pump_on", "pump_off", "filter_resistor"]
+    with pytest.raises(BenchError):
+        pump_noise.measure(corner(), tmp_path, 4, DUTY, current=0.0)
+
+
+def test_duty_is_the_mean_overlap_of_the_aligned_cycles():
+    time = np.linspace(0.0, 12e-9, 12001)
+    both = np.zeros((time.size, 2))
+    for edge in (1e-9, 5e-9, 9e-9):
+        both[(time > edge) & (time < edge + 40e-12)] = 0.7
+    table = np.column_stack([time, np.zeros((time.size, 3)), both, np.zeros(time.size)])
+    duty = pump_noise.overlap_duty(corner(), table)
+    print(f"# overlap {duty * PERIOD * 1e12:.2f} ps")
+    assert duty * PERIOD == pytest.approx(40e-12, abs=2e-12)

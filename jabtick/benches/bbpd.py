@@ -34,6 +34,9 @@ STOPS = (4600e-12, 4600.1e-12, 4600.3e-12)
 # At ff with resistors and capacitors 20% high, probes stopped near 0.37 ns after the clock's first falling
 # edge with a time step too small at clk_gate at every stop, and a shorter TMAX stopped them sooner. A probe
 # that stops at every stop runs once more under trap damped to this xmu, which ran that case.
+# At tt every probe of code 0 primed high stopped at 0.34 ns at each stop and ran damped. Such a stop
+# comes in the priming cycle, which is the same for every offset of the test edge, so a detector's later
+# probes start in the form that its last probe needed.
 DAMPED_XMU = 0.4
 
 # Steps: the decision window, from before the earliest test edge of d until q has regenerated, and the 30 ps
@@ -216,24 +219,48 @@ def deck(corner, outbuf=0, offset=0.0, code=0, prime=1, timing=0, stop=None, dam
     return f"{title}\n{corner.includes}{parameters}{ticks}{body}"
 
 
-def run_probe(corner, folder, name, **parameters):
+def form_order(first, count):
+    """Indices of the forms of a probe in the order they are tried: first, then those before it, then the rest."""
+    if not 0 <= first < count:
+        raise BenchError(f"form {first} is not one of {count}")
+    return [first] + list(range(first)) + list(range(first + 1, count))
+
+
+def run_probe(corner, folder, name, forms=None, **parameters):
     """Run one probe deck and return its log, moving the stop time when ngspice aborts on the time step, and
-    damping trap when it aborts at every stop."""
+    damping trap when it aborts at every stop.
+
+    forms, shared by the probes of one detector run, holds the form that last ran for each code and
+    priming, and the next probe of that detector tries it first.
+    """
     attempts = [(stop, False) for stop in STOPS] + [(STOPS[0], True)]
-    decks = [deck(corner, stop=stop, damped=damped, **parameters) for stop, damped in attempts]
+    key = (parameters.get("code", 0), parameters.get("prime", 1))
+    order = form_order(forms.get(key, 0) if forms is not None else 0, len(attempts))
+    decks = [deck(corner, stop=attempts[index][0], damped=attempts[index][1], **parameters) for index in order]
+    tried = [0]
+
+    def describe(index):
+        stop, damped = attempts[order[index]]
+        return f"to {stop * 1e12:.1f} ps" + (f" under trap at xmu {DAMPED_XMU}" if damped else "")
 
     def note(index):
-        stop, damped = attempts[index]
-        return f"{name}: timestep too small, running again to {stop * 1e12:.1f} ps" \
-            + (f" under trap at xmu {DAMPED_XMU}" if damped else "")
+        tried.append(index)
+        return f"{name}: timestep too small, running again {describe(index)}"
 
-    return spice.run_forms(decks, folder, name, note)
+    if order[0]:
+        spice.progress(f"{name}: running {describe(0)} first, as the last probe at code {key[0]}, primed "
+                       f"{key[1]}, needed")
+    log = spice.run_forms(decks, folder, name, note)
+    if forms is not None:
+        forms[key] = order[tried[-1]]
+    return log
 
 
-def run_probes(corner, jobs):
+def run_probes(corner, jobs, forms=None):
     """Run (folder, name, parameters) probe jobs side by side and return their logs in order."""
     with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
-        futures = [pool.submit(run_probe, corner, folder, name, **parameters) for folder, name, parameters in jobs]
+        futures = [pool.submit(run_probe, corner, folder, name, forms, **parameters)
+                   for folder, name, parameters in jobs]
         return [future.result() for future in futures]
 
 
@@ -242,6 +269,7 @@ class Prober:
 
     def __init__(self, corner, folder, detectors):
         self.corner, self.folder, self.detectors, self.round = corner, folder, list(detectors), 0
+        self.forms = {}
 
     def __call__(self, probes):
         self.round += 1
@@ -252,7 +280,7 @@ class Prober:
             jobs.append((self.folder, f"probe_{self.round:02d}_{number:02d}_code{code}_prime{prime}",
                          {"offset": offset, "code": code, "prime": prime}))
             primes.append(prime)
-        logs = run_probes(self.corner, jobs)
+        logs = run_probes(self.corner, jobs, self.forms)
         return [decision(log, self.corner.vdd, prime) for log, prime in zip(logs, primes)]
 
 
@@ -297,13 +325,13 @@ def balance_points(corner, folder):
     return np.array(balances)
 
 
-def measure_clock_to_q(corner, folder, source):
+def measure_clock_to_q(corner, folder, source, forms=None):
     """Worst clock-to-q delay at code 0 with d DIFFERENCE ahead of and behind its decision point."""
     jobs, primes = [], (0, 1)
     for prime, offset in zip(primes, (source - DIFFERENCE, source + DIFFERENCE)):
         jobs.append((folder, f"clock_to_q_prime{prime}", {"offset": offset, "prime": prime, "timing": 1}))
     delays = []
-    for prime, log in zip(primes, run_probes(corner, jobs)):
+    for prime, log in zip(primes, run_probes(corner, jobs, forms)):
         pin, high = decision(log, corner.vdd, prime)
         if high == bool(prime):
             raise BenchError(f"q stayed at {prime} with d {pin * 1e12:.1f} ps from clk")
@@ -332,7 +360,7 @@ def measure(corner):
 
     # time the decision
     spice.progress(f"{corner.name}: clock-to-q at {DIFFERENCE * 1e12:.0f} ps from the decision point")
-    figures["clk_to_q_ps"] = measure_clock_to_q(corner, folder, found[0][1]) * 1e12
+    figures["clk_to_q_ps"] = measure_clock_to_q(corner, folder, found[0][1], prober.forms) * 1e12
 
     # drive the monitor load
     spice.progress(f"{corner.name}: output buffer at 6.5 GHz into 50 fF")

@@ -400,7 +400,7 @@ def measure(corner, folder, n_f_values=N_F_VALUES, timer=None):
 
     with timer.part(f"charge tables at trims {', '.join(map(str, trims))}"):
         with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
-            futures = {trim: pool.submit(cp.charge_curve, corner, folder / f"charge_trim{trim}", trim, OFFSETS,
+            futures = {trim: pool.submit(cp.charge_curve, corner, charge_folder(folder, trim), trim, OFFSETS,
                                          level=PUMP_LEVEL) for trim in trims}
             parts["pump_tables"] = {trim: (OFFSETS.copy(), np.asarray(future.result(), float))
                                     for trim, future in futures.items()}
@@ -412,6 +412,10 @@ def measure(corner, folder, n_f_values=N_F_VALUES, timer=None):
     for n_f in n_f_values:
         check_choice(blocks, choose(blocks, n_f), n_f)
     return blocks
+
+
+def charge_folder(folder, trim):
+    return Path(folder) / f"charge_trim{trim}"
 
 
 # Figures
@@ -487,13 +491,27 @@ def loop_figures(blocks, n_f_values, timer):
     return figures
 
 
-def noise_sources(corner, folder, blocks, n_f_values=NOISE_N_F, timer=None):
+def reset_duty(corner, folder, trims, charges=None):
+    """Reset overlap of the pump over the reference period at its bench trim, read from the charge table
+    of that trim when the blocks took one, else from a run of its own.
+
+    A charge table starts with the same aligned cycles, sources and step ticks as the overlap run, so
+    ngspice gives it the very same samples up to the first offset.
+    """
+    trim = pump_noise.BENCH_TRIM
+    if charges is not None and trim in trims and PUMP_LEVEL == pump_noise.DUTY_LEVEL:
+        spice.progress(f"pump reset overlap: read from the charge table at trim {trim}")
+        return pump_noise.overlap_duty(corner, spice.read_table(charge_folder(charges, trim) / "cp.txt", 6))
+    return pump_noise.measure_duty(corner, folder)
+
+
+def noise_sources(corner, folder, blocks, n_f_values=NOISE_N_F, timer=None, charges=None):
     """{N.f: (choice, sources)} of device noise at the PFD and in the oscillator, at the lock point that the
-    sequencer's choice gives at each N.f."""
+    sequencer's choice gives at each N.f. charges is the folder of the bench's charge tables."""
     folder = Path(folder)
     timer = timer or Timer()
     with timer.part("pump reset overlap"):
-        duty = pump_noise.measure_duty(corner, folder / "pump_duty")
+        duty = reset_duty(corner, folder / "pump_duty", blocks.pump_tables, charges)
     spice.progress(f"pump: reset overlap {duty * cp.PERIOD * 1e12:.1f} ps in lock")
     with timer.part(f"edge noise with the DTC at code {NOISE_DTC_CODE}"):
         edges, detector = edge_noise.measure(corner, folder / "edge_noise", NOISE_DTC_CODE)
@@ -508,7 +526,8 @@ def noise_sources(corner, folder, blocks, n_f_values=NOISE_N_F, timer=None):
                                            guess_hz=ratio(n_f) * blocks.reference_hz)
         with timer.part(f"pump noise at trim {choice.trim}"):
             pump = pump_noise.measure(corner, folder / f"pump_noise_{n_f:g}", choice.trim, duty,
-                                      gain=pump_gain(blocks, choice.trim)[1])
+                                      gain=pump_gain(blocks, choice.trim)[1],
+                                      current=float(blocks.pump_currents[choice.trim]))
         spice.progress(f"N.f {n_f:g}: oscillator L(1 MHz) {oscillator.level('total', 1e6):.1f} dBc/Hz at "
                        f"{oscillator.frequency / 1e9:.4f} GHz")
         found[n_f] = (choice, list(edges) + pump + list(oscillator.sources))
@@ -701,7 +720,7 @@ def main():
 
     try:
         # Integrate the device noise through the loop
-        found = noise_sources(corner, corner.folder / "noise", blocks, timer=timer)
+        found = noise_sources(corner, corner.folder / "noise", blocks, timer=timer, charges=corner.folder)
         for n_f, value in jitter_figures(blocks, found, corner.folder).items():
             spice.progress(f"jitter_ps at N.f {n_f:g}: {source}, linear, from device-noise estimates (sensitivities "
                            "and .noise, not a periodic noise analysis)")

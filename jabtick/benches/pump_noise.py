@@ -25,6 +25,9 @@ SWEEP = (1e3, 10e9)
 FIT_BAND = (1e3, 1e6)
 FIT_TOLERANCE = 0.05
 
+# out level of the reset overlap run
+DUTY_LEVEL = 0.5
+
 # trims of the stand-alone run
 TRIMS = range(cp.TRIMS)
 BENCH_TRIM = cp.BENCH_TRIM
@@ -200,21 +203,26 @@ def sigma(source, period=PERIOD):
     return float(np.sqrt(source.white / (2 * period)))
 
 
-def measure(corner, folder, trim, duty, gain=None):
+def measure(corner, folder, trim, duty, gain=None, current=None):
     """Sources at the PFD of the pump's on-state noise, which reaches the filter a duty of each reference
     period, its off-state noise, which flows all the time, and the filter resistor's noise.
 
     A charge q reaches the filter as a time error q / gain at the PFD. gain is the pump's charge a cycle per
     second of offset at its balance point, which the loop model's gain also uses; without it the static
-    current stands in."""
+    current stands in. current is the static current when it was measured already, as the mean of the up
+    and dn magnitudes at 0.5 vdd."""
     if not 0 < duty < 0.5:
         raise BenchError(f"duty {duty} is not a reset overlap over the reference period")
     folder = Path(folder)
-    spice.run_many(noise_jobs(corner, folder, trim) + current_jobs(corner, folder, trim), minutes=5)
+    jobs = noise_jobs(corner, folder, trim) + (current_jobs(corner, folder, trim) if current is None else [])
+    spice.run_many(jobs, minutes=5)
 
     # Current and spectra
-    current = pump_current(corner, spice.read_table(folder / "up" / "cp_dc.txt", 1),
-                           spice.read_table(folder / "dn" / "cp_dc.txt", 1))
+    if current is None:
+        current = pump_current(corner, spice.read_table(folder / "up" / "cp_dc.txt", 1),
+                               spice.read_table(folder / "dn" / "cp_dc.txt", 1))
+    elif not (np.isfinite(current) and current > 0):
+        raise BenchError(f"the pump current {current} A is not a positive number")
     on = read_spectrum(folder / "on" / "cp_noise.txt")
     off = read_spectrum(folder / "off" / "cp_noise.txt")
 
@@ -240,16 +248,21 @@ def measure(corner, folder, trim, duty, gain=None):
             resistor_source(corner, current, resistance, c1, bench=bench)]
 
 
-def measure_duty(corner, folder, trim=BENCH_TRIM):
-    """Mean reset overlap of up and dn over the reference period, from aligned edges at the PFD inputs."""
-    job, _ = cp.charge_job(corner, folder, trim, np.array([0.0]), 0.5)
-    spice.run_many([job], minutes=10)
-    table = spice.read_table(Path(folder) / "cp.txt", 6)
+def overlap_duty(corner, table):
+    """Mean reset overlap of up and dn over the reference period, from the aligned cycles of a charge run's
+    table."""
     time = table[:, 0]
     start, stop = cp.FIRST_EDGE + PERIOD - cp.LEAD, cp.FIRST_EDGE + cp.WARMUP * PERIOD - cp.LEAD
     aligned = time <= stop
     widths = cp.overlaps(time[aligned], table[aligned, 4], table[aligned, 5], 0.5 * corner.vdd, after=start)
     return float(widths.mean() / PERIOD)
+
+
+def measure_duty(corner, folder, trim=BENCH_TRIM):
+    """Mean reset overlap of up and dn over the reference period, from aligned edges at the PFD inputs."""
+    job, _ = cp.charge_job(corner, folder, trim, np.array([0.0]), DUTY_LEVEL)
+    spice.run_many([job], minutes=10)
+    return overlap_duty(corner, spice.read_table(Path(folder) / "cp.txt", 6))
 
 
 def main():
