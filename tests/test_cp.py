@@ -353,3 +353,18 @@ def test_balance_point_of_garbled_input_raises():
         cp.balance_point([1e-12, 0.0], [1e-16, -1e-16])
     with pytest.raises(BenchError):
         cp.balance_point([], [])
+
+
+# charge runs
+
+class DeckCorner:
+    vdd = 0.7
+    includes = ""
+
+
+def test_charge_run_ends_after_its_last_window_or_at_the_given_stop(tmp_path):
+    (deck, _, _), (reference, _, _) = cp.charge_job(DeckCorner, tmp_path, 4, np.array([0.0, 5e-12]), 0.5)
+    assert f"tstop={reference[-1] + cp.PERIOD - cp.LEAD + 0.1e-9:.6g}" in deck
+    (short, _, _), _ = cp.charge_job(DeckCorner, tmp_path, 4, np.array([0.0]), 0.5, stop=8.1e-9)
+    assert "tstop=8.1e-09" in short
+    assert short.split("tstop=")[0] == deck.split("tstop=")[0]

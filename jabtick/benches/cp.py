@@ -209,12 +209,13 @@ def tick_source(reference, divider):
     return f"Vtick tick 0 PWL(0 0 {text})"
 
 
-def charge_job(corner, folder, trim, offsets, level):
-    """Deck, folder and name of one run over the offsets, and its edge schedule."""
+def charge_job(corner, folder, trim, offsets, level, stop=None):
+    """Deck, folder and name of one run over the offsets, and its edge schedule. The run ends just after
+    the last offset's window, or at stop."""
     if not 0 < level < 1:
         raise BenchError(f"level {level} is not a fraction of vdd")
     reference, divider, measured = edge_schedule(offsets)
-    stop = reference[-1] + PERIOD - LEAD + 0.1e-9
+    stop = reference[-1] + PERIOD - LEAD + 0.1e-9 if stop is None else stop
     values = {"level": level, "tstep": FINE_STEP, "tmax": TMAX, "tstop": stop}
     values.update({f"on{leg}": on for leg, on in zip(range(1, LEGS + 1), static_legs(trim))})
     sources = "\n".join([pwl_source("Vref", "ref_src", reference, corner.vdd),

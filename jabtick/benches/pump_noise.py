@@ -248,11 +248,16 @@ def measure(corner, folder, trim, duty, gain=None, current=None):
             resistor_source(corner, current, resistance, c1, bench=bench)]
 
 
+def aligned_cycles():
+    """Start and end of the aligned cycles of a charge run after its first."""
+    return cp.FIRST_EDGE + PERIOD - cp.LEAD, cp.FIRST_EDGE + cp.WARMUP * PERIOD - cp.LEAD
+
+
 def overlap_duty(corner, table):
     """Mean reset overlap of up and dn over the reference period, from the aligned cycles of a charge run's
     table."""
     time = table[:, 0]
-    start, stop = cp.FIRST_EDGE + PERIOD - cp.LEAD, cp.FIRST_EDGE + cp.WARMUP * PERIOD - cp.LEAD
+    start, stop = aligned_cycles()
     aligned = time <= stop
     widths = cp.overlaps(time[aligned], table[aligned, 4], table[aligned, 5], 0.5 * corner.vdd, after=start)
     return float(widths.mean() / PERIOD)
@@ -260,7 +265,9 @@ def overlap_duty(corner, table):
 
 def measure_duty(corner, folder, trim=BENCH_TRIM):
     """Mean reset overlap of up and dn over the reference period, from aligned edges at the PFD inputs."""
-    job, _ = cp.charge_job(corner, folder, trim, np.array([0.0]), DUTY_LEVEL)
+    # Stop the run soon after the aligned cycles. The samples up to their end come out the same as in a
+    # run that goes on through the offset.
+    job, _ = cp.charge_job(corner, folder, trim, np.array([0.0]), DUTY_LEVEL, stop=aligned_cycles()[1] + 0.1e-9)
     spice.run_many([job], minutes=10)
     return overlap_duty(corner, spice.read_table(Path(folder) / "cp.txt", 6))
 
