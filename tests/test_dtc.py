@@ -155,6 +155,20 @@ def test_edge_delays_follow_each_period():
     assert dtc.edge_delays(time, ref, out, VDD / 2) == pytest.approx(delays[:-1], abs=0.01e-12)
 
 
+def test_edge_delays_close_the_last_period_at_the_end():
+    delays = [700e-12, 1300e-12, 450e-12, 900e-12]
+    time, ref, out = sweep_waves(delays + [600e-12])
+    end = 0.1e-9 + 3 * 4e-9 + 1.0e-9
+    inside = time <= end
+    found = dtc.edge_delays(time[inside], ref[inside], out[inside], VDD / 2, end)
+    print(f"# {len(found)} delays with the last period closed at {end * 1e9:.1f} ns")
+    assert found == pytest.approx(delays, abs=0.01e-12)
+    with pytest.raises(BenchError):
+        dtc.edge_delays(time[inside], ref[inside], out[inside], VDD / 2, 0.1e-9 + 3 * 4e-9 + 0.5e-9)
+    with pytest.raises(BenchError):
+        dtc.edge_delays(time[inside], ref[inside], out[inside], VDD / 2, 12e-9)
+
+
 @pytest.mark.parametrize("rise, fall", [(700e-12, 900e-12), (900e-12, 700e-12)])
 def test_edge_delays_take_rising_edge(rise, fall):
     print(f"edge delays with {rise * 1e12:.0f} ps rising and {fall * 1e12:.0f} ps falling")
@@ -331,17 +345,22 @@ def test_read_sweep_rejects_short_missing_and_miscounted_runs():
         dtc.read_sweep(sweep_vectors([600e-12] * 5), VDD, periods, 16.1e-9)
 
 
-def synthetic(delay, fall=None):
+def synthetic(delay, fall=None, ends=None):
     """A stand-in for simulate whose sweeps give each code delay(code) on the rising edge and fall(code) or
-    the same on the falling edge, and the list of runs it made."""
+    the same on the falling edge, and the list of runs it made. A run told to end sooner is cut there, and
+    the ends are kept by part in ends."""
     calls = []
     fall = delay if fall is None else fall
 
-    def simulate(corner, folder, periods, part=0, spans=None):
+    def simulate(corner, folder, periods, part=0, spans=None, end=None):
         calls.append((part, spans is not None))
+        if ends is not None:
+            ends[part] = end
         waves = sweep_vectors([delay(code) for code in periods] + [600e-12],
                               falls=[fall(code) for code in periods] + [600e-12])
-        return waves, waves["time"][-1]
+        if end is not None:
+            waves = {name: value[waves["time"] <= end] for name, value in waves.items()}
+        return waves, waves["time"][-1] if end is None else end
 
     return simulate, calls
 
@@ -357,9 +376,14 @@ def test_run_joins_parts_in_code_order(monkeypatch, tmp_path):
     monkeypatch.setattr(dtc, "simulate", simulate)
     monkeypatch.setattr(dtc.spice, "compile_governor", lambda folder: None)
     codes = list(range(100, 30, -1))
+    ends = {}
+    simulate, calls = synthetic(lambda code: 600e-12 + 4e-12 * code, ends=ends)
+    monkeypatch.setattr(dtc, "simulate", simulate)
     delays, power = dtc._run(corner_at(tmp_path), tmp_path, codes, power=True)
     assert calls[0] == ("probe", False)
     assert sorted(calls[1:]) == [(part, True) for part in range(5)]
+    print(f"# ends of the parts: {ends}")
+    assert ends["probe"] is None and ends[4] is None and all(ends[part] is not None for part in range(4))
     assert delays == pytest.approx([600e-12 + 4e-12 * code for code in codes], abs=0.05e-12)
     assert set(power) == {100, 31}
     assert power[100] == pytest.approx(35e-6, rel=1e-6)
@@ -414,6 +438,32 @@ def test_sweep_part_runs_again_fine_when_an_edge_leaves_its_window(monkeypatch, 
     right = (lambda code: 600e-12 + 4e-12 * code, lambda code: 600e-12 + 4e-12 * code, 0.0)
     dtc.sweep_part(corner_at(tmp_path), tmp_path, codes, 2, right)
     assert calls == [(2, True)]
+
+
+def test_sweep_part_ends_with_the_window_of_its_last_rise(monkeypatch, tmp_path):
+    print("a part without power in its last period, then one with it")
+    ends = {}
+    simulate, calls = synthetic(lambda code: 600e-12 + 4e-12 * code, ends=ends)
+    monkeypatch.setattr(dtc, "simulate", simulate)
+    codes = list(range(32, 48))
+    right = (lambda code: 600e-12 + 4e-12 * code, lambda code: 600e-12 + 4e-12 * code, 0.0)
+    delays, _ = dtc.sweep_part(corner_at(tmp_path), tmp_path, codes, 2, right)
+    last = dtc.FIRST_EDGE + len(codes) * dtc.PERIOD
+    assert ends[2] == pytest.approx(last + 600e-12 + 4e-12 * 47 + dtc.HOLD, abs=dtc.GRID)
+    assert delays == pytest.approx([600e-12 + 4e-12 * code for code in codes], abs=0.05e-12)
+    _, power = dtc.sweep_part(corner_at(tmp_path), tmp_path, codes, 3, right, power=(len(codes),))
+    assert ends[3] is None and len(power) == 1
+
+
+def test_sweep_part_whose_last_rise_comes_after_the_end_runs_again_fine(monkeypatch, tmp_path):
+    print("a part whose estimate puts the end of its run before the last rise of out")
+    simulate, calls = synthetic(lambda code: 600e-12 + 4e-12 * code + (200e-12 if code == 47 else 0.0))
+    monkeypatch.setattr(dtc, "simulate", simulate)
+    codes = list(range(32, 48))
+    right = (lambda code: 600e-12 + 4e-12 * code, lambda code: 600e-12 + 4e-12 * code, 0.0)
+    delays, _ = dtc.sweep_part(corner_at(tmp_path), tmp_path, codes, 2, right)
+    assert calls == [(2, True), ("2_fine", False)]
+    assert delays[-1] == pytest.approx(600e-12 + 4e-12 * 47 + 200e-12, abs=0.05e-12)
 
 
 # keep the step fine only near the edges that make the delays
@@ -521,3 +571,17 @@ def test_attempts_end_at_the_finest_limit_throughout():
     spans = [(0.0, 1e-9)]
     assert dtc.attempts(spans) == [(2.5e-12, spans), (2.5e-12, None), (1e-12, None), (0.5e-12, None)]
     assert dtc.attempts(None) == [(2.5e-12, None), (1e-12, None), (0.5e-12, None)]
+
+
+def test_a_sweep_told_to_end_sooner_keeps_its_sources(monkeypatch, tmp_path):
+    print("a governed sweep of code 5 that ends inside its last period")
+    decks = []
+    monkeypatch.setattr(dtc.spice, "run", stopping_run(decks, 0))
+    monkeypatch.setattr(dtc.spice, "read_raw", lambda path: {"path": path})
+    periods = dtc.schedule([5])
+    spans = dtc.fine_spans(periods, [0.8e-9] * 3, [0.7e-9] * 3)
+    _, end = dtc.simulate(corner_at(tmp_path), tmp_path, periods, 1, spans, 9.0e-9)
+    full = dtc.compose(corner_at(tmp_path), periods, dtc.stop_time(len(periods)), "sweep1_0", spans=spans)
+    assert end == 9.0e-9
+    assert "tran 2.5e-12 9e-09 0 2e-11" in decks[0].splitlines()
+    assert decks[0].replace("tran 2.5e-12 9e-09", "tran 2.5e-12 1.22e-08") == full

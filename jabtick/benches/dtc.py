@@ -109,11 +109,16 @@ def rising_crossings(time, value, level):
     return refined
 
 
-def edge_delays(time, ref, out, level):
-    """Delay from each rising edge of ref but the last to the one rising edge of out that follows it."""
+def edge_delays(time, ref, out, level, end=None):
+    """Delay from each rising edge of ref but the last to the one rising edge of out that follows it, or with
+    end from every rising edge of ref, the last period closing at end."""
     time, (ref, out) = _series(time, ref, out)
     ref_edges = rising_crossings(time, ref, level)
     out_edges = rising_crossings(time, out, level)
+    if end is not None:
+        if ref_edges.size and end <= ref_edges[-1]:
+            raise BenchError(f"the last period closes at {end * 1e9:.3f} ns, before its rising edge of ref")
+        ref_edges = np.append(ref_edges, end)
     if ref_edges.size < 2:
         raise BenchError(f"ref crosses {level:.3g} V rising {ref_edges.size} times, not at least twice")
     if out[0] >= level or ref[0] >= level:
@@ -242,10 +247,11 @@ def window_source(spans, stop, vdd):
     return "\n".join(lines)
 
 
-def compose(corner, periods, stop, name, step=STEPS[0], spans=None):
+def compose(corner, periods, stop, name, step=STEPS[0], spans=None, end=None):
     """A deck that runs the code of each period in one transient and writes ref, out and the supply current.
 
-    With spans the step governor bounds the step to step inside them and to COARSE elsewhere.
+    With spans the step governor bounds the step to step inside them and to COARSE elsewhere. The sources
+    are written for a run to stop, and the transient ends at end where given.
     """
     if not DECK.is_file():
         raise BenchError(f"{DECK} does not exist")
@@ -262,22 +268,22 @@ def compose(corner, periods, stop, name, step=STEPS[0], spans=None):
                     f".model step_governor_model step_governor supply={{vdd}} fine={step:.6g} coarse={COARSE:.6g} "
                     f"{shares}\n"
                     f"{window_source(spans, stop, corner.vdd)}\n")
-    control = [".control", f"tran {step:.3g} {stop:.6g} 0 {limit:.3g}", "rusage traniter tranpoints time",
-               "set filetype=binary",
+    control = [".control", f"tran {step:.3g} {stop if end is None else end:.6g} 0 {limit:.3g}",
+               "rusage traniter tranpoints time", "set filetype=binary",
                f"write {name}.raw v(ref) v(out) i(vdut)", ".endc"]
     return f"{title}\n{corner.includes}{governor}{body}\n{sources}\n" + "\n".join(control) + "\n.end\n"
 
 
-def read_sweep(waves, vdd, periods, stop, power=None):
+def read_sweep(waves, vdd, periods, stop, power=None, closed=True):
     """Delay of every period, and the power in the given periods (the second and the last unless told),
-    from a sweep's vectors."""
+    from a sweep's vectors. A sweep that is not closed stops inside its last period, after the rise of out."""
     try:
         time, ref, out, current = (waves[name] for name in ("time", "v(ref)", "v(out)", "i(vdut)"))
     except KeyError as missing:
         raise BenchError(f"the sweep wrote no vector {missing}") from None
     if time[-1] < stop * (1 - 1e-9):
         raise BenchError(f"the sweep stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
-    delays = edge_delays(time, ref, out, vdd / 2)
+    delays = edge_delays(time, ref, out, vdd / 2, None if closed else stop)
     if delays.size != len(periods):
         raise BenchError(f"{delays.size} reference periods in a sweep of {len(periods)}")
     chosen = (1, len(periods) - 1) if power is None else power
@@ -290,16 +296,17 @@ def attempts(spans):
     return ([] if spans is None else [(STEPS[0], spans)]) + [(step, None) for step in STEPS]
 
 
-def simulate(corner, folder, periods, part=0, spans=None):
-    """Run a sweep and return its vectors, stepping finer throughout when ngspice aborts on the time step."""
+def simulate(corner, folder, periods, part=0, spans=None, end=None):
+    """Run a sweep and return its vectors and the time at which it ended, stepping finer throughout when
+    ngspice aborts on the time step. The sweep ends after the closing edge unless told to end sooner."""
     stop = stop_time(len(periods))
     tries = attempts(spans)
     for attempt, (step, governed) in enumerate(tries):
         name = f"sweep{part}_{attempt}"
         (folder / f"{name}.raw").unlink(missing_ok=True)
         try:
-            spice.run(compose(corner, periods, stop, name, step, governed), folder, name, minutes=60)
-            return spice.read_raw(folder / f"{name}.raw"), stop
+            spice.run(compose(corner, periods, stop, name, step, governed, end), folder, name, minutes=60)
+            return spice.read_raw(folder / f"{name}.raw"), stop if end is None else end
         except BenchError:
             log = folder / f"{name}.log"
             if attempt + 1 == len(tries) or not log.is_file() or "timestep too small" not in log.read_text().lower():
@@ -348,18 +355,32 @@ def sweep_part(corner, folder, codes, part, estimate=None, power=()):
     from the probe the step stays fine only near the edges of ref and out."""
     lead = LEAD if part == 0 else 1
     periods = schedule(codes, lead)
-    spans = None
+    spans, cut = None, None
     if estimate is not None:
         rise, fall, spread = estimate
         holds = np.array([rise(code) + SPARE * spread + HOLD for code in periods])
         falls = [fall(code) + SPARE * spread + HOLD for code in periods]
         spans = fine_spans(periods, holds, falls, power)
-    waves, stop = simulate(corner, folder, periods, part, spans)
-    delays, powers = read_sweep(waves, corner.vdd, periods, stop, power)
-    if spans is not None and np.any(delays + GUARD > holds):
-        late = int(np.flatnonzero(delays + GUARD > holds)[0])
-        spice.progress(f"dtc at {corner.name}: sweep {part} period {late} took {delays[late] * 1e12:.1f} ps, "
-                       f"within {GUARD * 1e12:.0f} ps of its fine window, running again at the fine limit throughout")
+
+        # End a sweep without power in its last period where that period's fine window ends, soon after
+        # the rise of out. The run is the same up to there, and the rest of the period gives no delay.
+        if len(periods) - 1 not in power:
+            cut = GRID * math.ceil((FIRST_EDGE + (len(periods) - 1) * PERIOD + holds[-1]) / GRID - 1e-6)
+    waves, stop = simulate(corner, folder, periods, part, spans, cut)
+    late = None
+    try:
+        delays, powers = read_sweep(waves, corner.vdd, periods, stop, power, cut is None)
+    except BenchError as error:
+        # A rise of out after the end of the run leaves its period without a delay
+        if cut is None:
+            raise
+        late = f"period {len(periods) - 1} gave no delay by the end of the run ({error})"
+    else:
+        if spans is not None and np.any(delays + GUARD > holds):
+            period = int(np.flatnonzero(delays + GUARD > holds)[0])
+            late = f"period {period} took {delays[period] * 1e12:.1f} ps, within {GUARD * 1e12:.0f} ps of its fine window"
+    if late is not None:
+        spice.progress(f"dtc at {corner.name}: sweep {part} {late}, running again at the fine limit throughout")
         waves, stop = simulate(corner, folder, periods, f"{part}_fine")
         delays, powers = read_sweep(waves, corner.vdd, periods, stop, power)
     return delays[lead:], powers
