@@ -34,9 +34,9 @@ STOPS = (4600e-12, 4600.1e-12, 4600.3e-12)
 # At ff with resistors and capacitors 20% high, probes stopped near 0.37 ns after the clock's first falling
 # edge with a time step too small at clk_gate at every stop, and a shorter TMAX stopped them sooner. A probe
 # that stops at every stop runs once more under trap damped to this xmu, which ran that case.
-# At tt every probe of code 0 primed high stopped at 0.34 ns at each stop and ran damped. Such a stop
-# comes in the priming cycle, which is the same for every offset of the test edge, so a detector's later
-# probes start in the form that its last probe needed.
+# At tt every probe of code 0 primed high stopped at 0.34 ns at each stop and ran damped (model and bbpd
+# benches, runs of 2026-12-22). Such a stop comes in the priming cycle, which is the same for every offset
+# of the test edge, so a detector's later probes start in the form that its last probe needed.
 DAMPED_XMU = 0.4
 
 # Steps: the decision window, from before the earliest test edge of d until q has regenerated, and the 30 ps

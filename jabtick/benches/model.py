@@ -495,8 +495,8 @@ def reset_duty(corner, folder, trims, charges=None):
     """Reset overlap of the pump over the reference period at its bench trim, read from the charge table
     of that trim when the blocks took one, else from a run of its own.
 
-    A charge table starts with the same aligned cycles, sources and step ticks as the overlap run, so
-    ngspice gives it the very same samples up to the first offset.
+    A charge table starts with the same aligned cycles, sources and step ticks as the overlap run, and
+    ngspice gave both the very same samples up to the first offset at tt and ff (runs of 2026-12-22).
     """
     trim = pump_noise.BENCH_TRIM
     if charges is not None and trim in trims and PUMP_LEVEL == pump_noise.DUTY_LEVEL:

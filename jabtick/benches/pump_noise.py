@@ -265,8 +265,8 @@ def overlap_duty(corner, table):
 
 def measure_duty(corner, folder, trim=BENCH_TRIM):
     """Mean reset overlap of up and dn over the reference period, from aligned edges at the PFD inputs."""
-    # Stop the run soon after the aligned cycles. The samples up to their end come out the same as in a
-    # run that goes on through the offset.
+    # Stop the run soon after the aligned cycles. The samples up to their end came out the same to the last
+    # bit as in a run that goes on through the offset, at ss (run of 2026-12-22).
     job, _ = cp.charge_job(corner, folder, trim, np.array([0.0]), DUTY_LEVEL, stop=aligned_cycles()[1] + 0.1e-9)
     spice.run_many([job], minutes=10)
     return overlap_duty(corner, spice.read_table(Path(folder) / "cp.txt", 6))
