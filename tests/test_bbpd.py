@@ -408,3 +408,25 @@ def test_a_remembered_form_that_stops_falls_back_to_the_earlier_forms(monkeypatc
     bbpd.run_probe(DeckCorner(), tmp_path, "probe", forms, code=0, prime=1)
     assert len(decks) == 2 and "xmu" in decks[0] and "xmu" not in decks[1] and "stop=4.6000000e-09" in decks[1]
     assert forms == {(0, 1): 0}
+
+
+def test_a_new_detector_runs_one_probe_first_and_the_rest_in_its_form(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, minutes=30):
+        decks.append(text)
+        failed = "code=0 " in text and "xmu" not in text
+        (folder / f"{name}.log").write_text("Timestep too small; time = 3.4e-10\n" if failed else "ran\n")
+        if failed:
+            raise BenchError(f"ngspice on {name} exited with 1")
+        return name
+
+    monkeypatch.setattr(bbpd.spice, "run", run)
+    jobs = [(tmp_path, f"probe{number}", {"code": code, "prime": 1, "offset": offset})
+            for number, (code, offset) in enumerate([(0, -24e-12), (15, 0.0), (0, 0.0), (15, 48e-12)])]
+    forms = {}
+    assert bbpd.run_probes(DeckCorner(), jobs, forms) == ["probe0", "probe1", "probe2", "probe3"]
+    stopped = sum("xmu" not in text and "code=0 " in text for text in decks)
+    print(f"# {len(decks)} decks, {stopped} stopped, forms {forms}")
+    assert stopped == len(bbpd.STOPS) and len(decks) == len(bbpd.STOPS) + 4
+    assert forms == {(0, 1): len(bbpd.STOPS), (15, 1): 0}

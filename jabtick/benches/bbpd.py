@@ -234,7 +234,7 @@ def run_probe(corner, folder, name, forms=None, **parameters):
     priming, and the next probe of that detector tries it first.
     """
     attempts = [(stop, False) for stop in STOPS] + [(STOPS[0], True)]
-    key = (parameters.get("code", 0), parameters.get("prime", 1))
+    key = form_key(parameters)
     order = form_order(forms.get(key, 0) if forms is not None else 0, len(attempts))
     decks = [deck(corner, stop=attempts[index][0], damped=attempts[index][1], **parameters) for index in order]
     tried = [0]
@@ -256,12 +256,27 @@ def run_probe(corner, folder, name, forms=None, **parameters):
     return log
 
 
+def form_key(parameters):
+    return parameters.get("code", 0), parameters.get("prime", 1)
+
+
 def run_probes(corner, jobs, forms=None):
-    """Run (folder, name, parameters) probe jobs side by side and return their logs in order."""
+    """Run (folder, name, parameters) probe jobs side by side and return their logs in order.
+
+    With forms, a detector that has no form yet and several probes here runs one of them first, so the
+    others start in the form that it needed.
+    """
+    keys = [form_key(parameters) for _, _, parameters in jobs]
+    leads = []
+    if forms is not None:
+        leads = [keys.index(key) for key in dict.fromkeys(keys) if key not in forms and keys.count(key) > 1]
+    logs = {}
     with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
-        futures = [pool.submit(run_probe, corner, folder, name, forms, **parameters)
-                   for folder, name, parameters in jobs]
-        return [future.result() for future in futures]
+        for batch in (leads, [index for index in range(len(jobs)) if index not in leads]):
+            futures = {index: pool.submit(run_probe, corner, jobs[index][0], jobs[index][1], forms, **jobs[index][2])
+                       for index in batch}
+            logs.update({index: future.result() for index, future in futures.items()})
+    return [logs[index] for index in range(len(jobs))]
 
 
 class Prober:
