@@ -358,7 +358,7 @@ def fake_probe_run(stops, decks):
 def test_a_probe_that_stops_at_every_stop_runs_damped(monkeypatch, tmp_path):
     decks = []
     monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(len(bbpd.STOPS), decks))
-    assert bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15) == ("ran", len(bbpd.STOPS))
+    assert bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15) == "ran"
     assert len(decks) == len(bbpd.STOPS) + 1
     assert all("xmu" not in text for text in decks[:-1])
     assert ".options xmu=0.4\n" in decks[-1] and "stop=4.6000000e-09" in decks[-1]
@@ -367,7 +367,7 @@ def test_a_probe_that_stops_at_every_stop_runs_damped(monkeypatch, tmp_path):
 def test_a_probe_that_stops_once_keeps_trap_undamped(monkeypatch, tmp_path):
     decks = []
     monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(1, decks))
-    assert bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15) == ("ran", 1)
+    assert bbpd.run_probe(DeckCorner(), tmp_path, "probe", code=15) == "ran"
     assert len(decks) == 2 and "xmu" not in decks[1] and "stop=4.6001000e-09" in decks[1]
 
 
@@ -379,22 +379,55 @@ def test_a_probe_that_stops_damped_fails(monkeypatch, tmp_path):
     assert len(decks) == len(bbpd.STOPS) + 1
 
 
-def test_a_probe_starts_at_the_attempt_that_its_detector_last_needed(monkeypatch, tmp_path):
+def test_form_order_tries_the_remembered_form_first():
+    assert bbpd.form_order(0, 4) == [0, 1, 2, 3]
+    assert bbpd.form_order(3, 4) == [3, 0, 1, 2]
+    assert bbpd.form_order(1, 4) == [1, 0, 2, 3]
+    with pytest.raises(BenchError):
+        bbpd.form_order(4, 4)
+
+
+def test_a_detector_starts_its_next_probe_in_the_form_that_ran(monkeypatch, tmp_path):
+    decks, forms = [], {}
+    monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(len(bbpd.STOPS), decks))
+    bbpd.run_probe(DeckCorner(), tmp_path, "first", forms, code=0, prime=1, offset=-1e-12)
+    assert forms == {(0, 1): len(bbpd.STOPS)}
+
+    # The next probe of that detector runs damped at once, and another detector starts undamped
+    decks.clear()
+    monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(0, decks))
+    bbpd.run_probe(DeckCorner(), tmp_path, "second", forms, code=0, prime=1, offset=1e-12)
+    bbpd.run_probe(DeckCorner(), tmp_path, "other", forms, code=15, prime=1)
+    print(f"# forms kept: {forms}")
+    assert len(decks) == 2 and ".options xmu=0.4\n" in decks[0] and "xmu" not in decks[1]
+    assert forms == {(0, 1): len(bbpd.STOPS), (15, 1): 0}
+
+
+def test_a_remembered_form_that_stops_falls_back_to_the_earlier_forms(monkeypatch, tmp_path):
+    decks, forms = [], {(0, 1): len(bbpd.STOPS)}
+    monkeypatch.setattr(bbpd.spice, "run", fake_probe_run(1, decks))
+    bbpd.run_probe(DeckCorner(), tmp_path, "probe", forms, code=0, prime=1)
+    assert len(decks) == 2 and "xmu" in decks[0] and "xmu" not in decks[1] and "stop=4.6000000e-09" in decks[1]
+    assert forms == {(0, 1): 0}
+
+
+def test_a_new_detector_runs_one_probe_first_and_the_rest_in_its_form(monkeypatch, tmp_path):
     decks = []
 
     def run(text, folder, name, minutes=30):
         decks.append(text)
-        if "xmu" not in text:
-            (folder / f"{name}.log").write_text("Timestep too small; time = 3.67e-10\n")
+        failed = "code=0 " in text and "xmu" not in text
+        (folder / f"{name}.log").write_text("Timestep too small; time = 3.4e-10\n" if failed else "ran\n")
+        if failed:
             raise BenchError(f"ngspice on {name} exited with 1")
-        return "tclk = 1e-9\ntd = 1.01e-9\nqprime = 0.7\nqend = 0.1\n"
+        return name
 
     monkeypatch.setattr(bbpd.spice, "run", run)
-    corner = type("Corner", (DeckCorner,), {"name": "tt", "vdd": 0.7})()
-    prober = bbpd.Prober(corner, tmp_path, [(0, 1), (15, 1)])
-    assert prober([(0, -24e-12), (0, 0.0)]) == [(pytest.approx(10e-12), False)] * 2
-    assert len(decks) == 2 * len(bbpd.ATTEMPTS) and prober.first == {0: len(bbpd.STOPS)}
-    decks.clear()
-    prober([(0, -12e-12)])
-    print(f"# the second round ran {len(decks)} deck")
-    assert len(decks) == 1 and ".options xmu=0.4" in decks[0]
+    jobs = [(tmp_path, f"probe{number}", {"code": code, "prime": 1, "offset": offset})
+            for number, (code, offset) in enumerate([(0, -24e-12), (15, 0.0), (0, 0.0), (15, 48e-12)])]
+    forms = {}
+    assert bbpd.run_probes(DeckCorner(), jobs, forms) == ["probe0", "probe1", "probe2", "probe3"]
+    stopped = sum("xmu" not in text and "code=0 " in text for text in decks)
+    print(f"# {len(decks)} decks, {stopped} stopped, forms {forms}")
+    assert stopped == len(bbpd.STOPS) and len(decks) == len(bbpd.STOPS) + 4
+    assert forms == {(0, 1): len(bbpd.STOPS), (15, 1): 0}

@@ -37,6 +37,9 @@ STOPS = (4600e-12, 4600.1e-12, 4600.3e-12)
 # At ff with resistors and capacitors 20% high, probes stopped near 0.37 ns after the clock's first falling
 # edge with a time step too small at clk_gate at every stop, and a shorter TMAX stopped them sooner. A probe
 # that stops at every stop runs once more under trap damped to this xmu, which ran that case.
+# At tt every probe of code 0 primed high stopped at 0.34 ns at each stop and ran damped (model and bbpd
+# benches, runs of 2026-12-22). Such a stop comes in the priming cycle, which is the same for every offset
+# of the test edge, so a detector's later probes start in the form that its last probe needed.
 DAMPED_XMU = 0.4
 
 # Steps: the decision window, from before the earliest test edge of d until q has regenerated, and the 30 ps
@@ -219,43 +222,77 @@ def deck(corner, outbuf=0, offset=0.0, code=0, prime=1, timing=0, stop=None, dam
     return f"{title}\n{corner.includes}{parameters}{ticks}{body}"
 
 
-ATTEMPTS = [(stop, False) for stop in STOPS] + [(STOPS[0], True)]
+def form_order(first, count):
+    """Indices of the forms of a probe in the order they are tried: first, then those before it, then the rest."""
+    if not 0 <= first < count:
+        raise BenchError(f"form {first} is not one of {count}")
+    return [first] + list(range(first)) + list(range(first + 1, count))
 
 
-def run_probe(corner, folder, name, first=0, **parameters):
-    """Run one probe deck and return its log and the index of the attempt that ran, moving the stop time
-    when ngspice aborts on the time step, and damping trap when it aborts at every stop. The probe starts
-    at attempt first of ATTEMPTS."""
-    decks = [deck(corner, stop=stop, damped=damped, **parameters) for stop, damped in ATTEMPTS[first:]]
-    used = [first]
+def run_probe(corner, folder, name, forms=None, **parameters):
+    """Run one probe deck and return its log, moving the stop time when ngspice aborts on the time step, and
+    damping trap when it aborts at every stop.
+
+    forms, shared by the probes of one detector run, holds the form that last ran for each code and
+    priming, and the next probe of that detector tries it first.
+    """
+    attempts = [(stop, False) for stop in STOPS] + [(STOPS[0], True)]
+    key = form_key(parameters)
+    order = form_order(forms.get(key, 0) if forms is not None else 0, len(attempts))
+    decks = [deck(corner, stop=attempts[index][0], damped=attempts[index][1], **parameters) for index in order]
+    tried = [0]
+
+    def describe(index):
+        stop, damped = attempts[order[index]]
+        return f"to {stop * 1e12:.1f} ps" + (f" under trap at xmu {DAMPED_XMU}" if damped else "")
 
     def note(index):
-        used[0] = first + index
-        stop, damped = ATTEMPTS[first + index]
-        return f"{name}: timestep too small, running again to {stop * 1e12:.1f} ps" \
-            + (f" under trap at xmu {DAMPED_XMU}" if damped else "")
+        tried.append(index)
+        return f"{name}: timestep too small, running again {describe(index)}"
 
-    return spice.run_forms(decks, folder, name, note), used[0]
+    if order[0]:
+        spice.progress(f"{name}: running {describe(0)} first, as the last probe at code {key[0]}, primed "
+                       f"{key[1]}, needed")
+    log = spice.run_forms(decks, folder, name, note)
+    if forms is not None:
+        forms[key] = order[tried[-1]]
+    return log
 
 
-def run_probes(corner, jobs):
-    """Run (folder, name, parameters) probe jobs side by side and return their logs and attempts in order."""
+def form_key(parameters):
+    return parameters.get("code", 0), parameters.get("prime", 1)
+
+
+def run_probes(corner, jobs, forms=None):
+    """Run (folder, name, parameters) probe jobs side by side and return their logs in order.
+
+    With forms, a detector that has no form yet and several probes here runs one of them first, so the
+    others start in the form that it needed.
+    """
+    keys = [form_key(parameters) for _, _, parameters in jobs]
+    leads = []
+    if forms is not None:
+        leads = [keys.index(key) for key in dict.fromkeys(keys) if key not in forms and keys.count(key) > 1]
+    logs = {}
     with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
-        futures = [pool.submit(run_probe, corner, folder, name, **parameters) for folder, name, parameters in jobs]
-        return [future.result() for future in futures]
+        for batch in (leads, [index for index in range(len(jobs)) if index not in leads]):
+            futures = {index: pool.submit(run_probe, corner, jobs[index][0], jobs[index][1], forms, **jobs[index][2])
+                       for index in batch}
+            logs.update({index: future.result() for index, future in futures.items()})
+    return [logs[index] for index in range(len(jobs))]
 
 
 class Prober:
     """Runs rounds of probe decks. Detector i sits at trim code detectors[i][0] with q primed to detectors[i][1].
 
-    Each detector's probes start at the attempt that its last round needed. At tt every probe at code 0
+    Each detector's probes start in the form that its last probe needed. At tt every probe at code 0
     primed high aborted at all three stops and ran damped (release run of commit 5daa3d4), so it now aborts
-    three times in its first round alone.
+    three times in its first probe alone.
     """
 
     def __init__(self, corner, folder, detectors):
         self.corner, self.folder, self.detectors, self.round = corner, folder, list(detectors), 0
-        self.first = {}
+        self.forms = {}
 
     def __call__(self, probes):
         self.round += 1
@@ -264,16 +301,10 @@ class Prober:
         for number, (index, offset) in enumerate(probes):
             code, prime = self.detectors[index]
             jobs.append((self.folder, f"probe_{self.round:02d}_{number:02d}_code{code}_prime{prime}",
-                         {"offset": offset, "code": code, "prime": prime, "first": self.first.get(index, 0)}))
+                         {"offset": offset, "code": code, "prime": prime}))
             primes.append(prime)
-        found = run_probes(self.corner, jobs)
-
-        # Start each detector's next round at the earliest attempt that ran it in this one
-        used = {}
-        for (index, _), (_, attempt) in zip(probes, found):
-            used[index] = min(attempt, used.get(index, attempt))
-        self.first.update(used)
-        return [decision(log, self.corner.vdd, prime) for (log, _), prime in zip(found, primes)]
+        logs = run_probes(self.corner, jobs, self.forms)
+        return [decision(log, self.corner.vdd, prime) for log, prime in zip(logs, primes)]
 
 
 def decision_points(corner, folder, codes, steps=STEPS):
@@ -318,15 +349,13 @@ def balance_points(corner, folder):
     return np.array(balances)
 
 
-def measure_clock_to_q(corner, folder, source, first=None):
-    """Worst clock-to-q delay at code 0 with d DIFFERENCE ahead of and behind its decision point. first maps
-    a priming level to the attempt at which its probe starts."""
-    jobs, primes, first = [], (0, 1), {} if first is None else first
+def measure_clock_to_q(corner, folder, source, forms=None):
+    """Worst clock-to-q delay at code 0 with d DIFFERENCE ahead of and behind its decision point."""
+    jobs, primes = [], (0, 1)
     for prime, offset in zip(primes, (source - DIFFERENCE, source + DIFFERENCE)):
-        jobs.append((folder, f"clock_to_q_prime{prime}",
-                     {"offset": offset, "prime": prime, "timing": 1, "first": first.get(prime, 0)}))
+        jobs.append((folder, f"clock_to_q_prime{prime}", {"offset": offset, "prime": prime, "timing": 1}))
     delays = []
-    for prime, (log, _) in zip(primes, run_probes(corner, jobs)):
+    for prime, log in zip(primes, run_probes(corner, jobs, forms)):
         pin, high = decision(log, corner.vdd, prime)
         if high == bool(prime):
             raise BenchError(f"q stayed at {prime} with d {pin * 1e12:.1f} ps from clk")
@@ -355,8 +384,7 @@ def measure(corner):
 
     # time the decision
     spice.progress(f"{corner.name}: clock-to-q at {DIFFERENCE * 1e12:.0f} ps from the decision point")
-    figures["clk_to_q_ps"] = measure_clock_to_q(corner, folder, found[0][1],
-                                                {1: prober.first.get(0, 0), 0: prober.first.get(len(codes), 0)}) * 1e12
+    figures["clk_to_q_ps"] = measure_clock_to_q(corner, folder, found[0][1], prober.forms) * 1e12
 
     # drive the monitor load
     spice.progress(f"{corner.name}: output buffer at 6.5 GHz into 50 fF")
