@@ -5,10 +5,7 @@
 module jt_logic_bench (
     input  logic        rst_n,
     input  logic        ref_run,
-    input  logic        go,
-    input  int          rise_ps,
-    input  int          high_ps,
-    input  logic        bb_next,
+    input  logic [63:0] step,
     input  logic [3:0]  addr,
     input  logic [31:0] wdata,
     input  logic        we,
@@ -67,14 +64,17 @@ module jt_logic_bench (
         end
     end
 
-    // One divider period for each toggle of go. The detector's decision is applied with the
-    // rising edge, and done toggles 1 ps after the falling edge, when the code has loaded.
+    // One divider period for each write of step: {bb, high time in ps (31 bits), wait in ps to the
+    // rising edge (31 bits), a bit that toggles}. One write a period costs the testbench less than four.
+    // The detector's decision is applied with the rising edge, and done toggles 1 ps after the falling
+    // edge, when the code has loaded. done is a nonblocking assignment, so that this block waits on step
+    // again before the testbench sees done and writes the next step at once.
     initial done = 1'b0;
-    always @(go) begin
-        #(rise_ps) clk_div = 1'b1;
-        bb = bb_next;
-        #(high_ps) clk_div = 1'b0;
-        #1 done = !done;
+    always @(step) begin
+        #(step[31:1]) clk_div = 1'b1;
+        bb = step[63];
+        #(step[62:32]) clk_div = 1'b0;
+        #1 done <= !done;
     end
 
 endmodule

@@ -1,8 +1,11 @@
 """Logic loop around the model"""
 
+import collections
 import dataclasses
+import re
 
 import numpy as np
+from cocotb.handle import Immediate
 from cocotb.triggers import FallingEdge, Timer
 
 from jabtick.model import Analog, core
@@ -16,12 +19,20 @@ NF_REGISTER, CONTROL_REGISTER, PRESET_REGISTER, GAIN_REGISTER, STATUS_REGISTER, 
     GAIN_USED_REGISTER = range(7)
 LOCK, LOSS, CAL_FAIL, SEARCH_FAIL, SEARCH_DONE = range(5)
 
+# bit values that cocotb resolves to 0 and 1
+RESOLVED = re.compile(r"[01LH]+")
+WEAK = str.maketrans("LH", "01")
+
+# fields of the harness's step word
+STEP_WAIT, STEP_HIGH, STEP_BB = 1, 32, 63
+STEP_FIELD = (1 << 31) - 1
+
 
 class LoopError(RuntimeError):
     """A logic output that the model cannot take."""
 
 
-@dataclasses.dataclass
+@dataclasses.dataclass(frozen=True)
 class Outputs:
     modulus: int
     code: int
@@ -69,17 +80,15 @@ class Loop:
         self.reference_start = 0
         self.origin = 0
         self.next_rise = 0
-        self.decisions = []
+        self.decisions = collections.deque([0], maxlen=1)
         self.half_ps = 2000
         self.cycles = 0
+        self.decoded = {}
 
     async def reset(self):
         dut = self.dut
         dut.ref_run.value = 0
-        dut.go.value = 0
-        dut.rise_ps.value = 0
-        dut.high_ps.value = 0
-        dut.bb_next.value = 0
+        dut.step.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
         dut.we.value = 0
@@ -119,41 +128,52 @@ class Loop:
         self.analog = Analog(self.blocks, seed=self.seed, offset=self.offset)
         if self.force_tau is not None:
             self.analog.figures[core.FORCE_TAU] = self.force_tau
-        self.decisions = [0] * (self.lag + 1)
+        self.decisions = collections.deque([0] * (self.lag + 1), maxlen=self.lag + 1)
         self.next_rise = self.origin + round(self.analog.div_r * 1e12)
         self.half_ps = 2000
 
     def outputs(self):
-        value = self.dut.outputs.value
-        if not value.is_resolvable:
-            raise ValueError(f"outputs read {value}")
-        bits = int(value)
+        """The logic outputs, decoded once for each new word."""
+        text = str(self.dut.outputs.value)
+        if text in self.decoded:
+            return self.decoded[text]
+        if not RESOLVED.fullmatch(text):
+            raise ValueError(f"outputs read {text}")
+        bits = int(text.translate(WEAK), 2)
         legs = (bits >> 7) & 0x7F
-        return Outputs(modulus=16 + ((bits >> 27) & 0xF), code=(bits >> 20) & 0x7F, band=(bits >> 14) & 0x3F,
-                       trim=bin(legs).count("1"), en=(bits >> 6) & 1, force=(bits >> 4) & 3, os=bits & 0xF,
-                       lock=(bits >> 31) & 1, cal_fail=(bits >> 32) & 1, search_fail=(bits >> 33) & 1)
+        out = Outputs(modulus=16 + ((bits >> 27) & 0xF), code=(bits >> 20) & 0x7F, band=(bits >> 14) & 0x3F,
+                      trim=bin(legs).count("1"), en=(bits >> 6) & 1, force=(bits >> 4) & 3, os=bits & 0xF,
+                      lock=(bits >> 31) & 1, cal_fail=(bits >> 32) & 1, search_fail=(bits >> 33) & 1)
+        self.decoded[text] = out
+        return out
 
     async def run(self, periods, watch=None):
         """Run divider periods; watch(loop, outputs, ref_d, div_r, bb) may stop the run by returning True."""
         dut = self.dut
         done = dut.done.value_change
+        step = dut.step
+        decisions = self.decisions
+        advance = self.analog.advance
         for _ in range(periods):
             wait = self.next_rise - cocotb_time_ps()
             if wait < 1:
                 raise LoopError(f"divider edge {self.cycles} falls before the end of the last high time")
-            dut.rise_ps.value = wait
-            dut.high_ps.value = self.half_ps
-            dut.bb_next.value = self.decisions[0]
-            dut.go.value = self.cycles & 1 ^ 1
+            if wait > STEP_FIELD or self.half_ps > STEP_FIELD:
+                raise LoopError(f"divider edge {self.cycles} is {wait} ps away with a high time of "
+                                f"{self.half_ps} ps, past the harness's {STEP_FIELD} ps")
+
+            # Write at once, without waiting for the read-write phase, which would cost a second wake-up.
+            step.value = Immediate(decisions[0] << STEP_BB | self.half_ps << STEP_HIGH | wait << STEP_WAIT
+                                   | (self.cycles & 1 ^ 1))
             await done
+
             try:
                 out = self.outputs()
             except ValueError as error:
                 raise LoopError(f"a logic output is unknown after divider edge {self.cycles}: {error}") from error
             previous = self.analog.div_r
-            ref_d, div_r, bb = self.analog.advance(out.modulus, out.code, out.band, out.trim, out.en, out.force,
-                                                   out.os)
-            self.decisions = self.decisions[1:] + [bb]
+            ref_d, div_r, bb = advance(out.modulus, out.code, out.band, out.trim, out.en, out.force, out.os)
+            decisions.append(bb)
             self.next_rise = self.origin + round(div_r * 1e12)
             self.half_ps = max(500, round((div_r - previous) * 0.5e12))
             self.cycles += 1
@@ -163,5 +183,5 @@ class Loop:
 
 
 def cocotb_time_ps():
-    from cocotb.utils import get_sim_time
+    from cocotb.simtime import get_sim_time
     return round(get_sim_time("ps"))

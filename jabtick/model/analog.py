@@ -21,6 +21,7 @@ class Analog:
         self.offsets, self.charges = figures_of.pump_tables(blocks)
         self.currents = np.ascontiguousarray(blocks.pump_currents)
         self.dtc = np.ascontiguousarray(blocks.dtc_delays)
+        self.measured = (~np.isnan(self.dtc)).tolist()
         self.state = np.zeros(core.FLOATS)
         self.integers = np.zeros(core.INTEGERS, np.int64)
         if noise is not None and noise.budget:
@@ -46,7 +47,8 @@ class Analog:
                 and 0 <= force < 4 and 0 <= os < 16):
             raise ValueError(f"logic outputs out of range: modulus {modulus}, code {code}, band {band}, "
                              f"trim {trim}, force {force}, os {os}")
-        unmeasured(self.blocks, code)
+        if not self.measured[code]:
+            unmeasured(self.blocks, code)
         div_r, ref_d, bb, _ = core.advance(
             self.state, self.integers, self.figures, self.knots[band], self.coefficients[band],
             self.sizes[band], self.dtc, self.offsets, self.charges[trim], self.currents[trim],
