@@ -148,9 +148,42 @@ def progress(text):
 
 
 def cpu_seconds():
-    """CPU time of this process and of the simulator runs that it has waited for."""
+    """CPU time of this process, its threads and its child processes, finished or still running."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime + running_children_seconds()
+
+
+def running_children_seconds():
+    """CPU time of the descendants that have not been waited for yet, such as a pool's workers or a
+    simulator that a thread still runs, read from /proc. Without /proc this counts nothing."""
+    parents, ticks = {}, {}
+    try:
+        entries = list(os.scandir("/proc"))
+    except OSError:
+        return 0.0
+    for entry in entries:
+        if not entry.name.isdigit():
+            continue
+        try:
+            text = Path(entry.path, "stat").read_text()
+        except OSError:
+            continue
+
+        # Fields after the command name: state, parent, ..., then utime, stime, cutime and cstime as the 12th to 15th.
+        fields = text[text.rindex(")") + 2:].split()
+        parents[int(entry.name)] = int(fields[1])
+        ticks[int(entry.name)] = sum(int(field) for field in fields[11:15])
+
+    # sum the tree below this process
+    below = {}
+    for pid, parent in parents.items():
+        below.setdefault(parent, []).append(pid)
+    total, stack = 0, list(below.get(os.getpid(), []))
+    while stack:
+        pid = stack.pop()
+        total += ticks[pid]
+        stack.extend(below.get(pid, []))
+    return total / os.sysconf("SC_CLK_TCK")
 
 
 def bench_main(main, name):

@@ -1,5 +1,8 @@
 """Reading ngspice output."""
 
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -68,3 +71,20 @@ def test_bench_main_reports_cpu_and_fails_on_a_bench_error(capsys):
         spice.bench_main(lambda: None, "demo")
     assert stopped.value.code == 0
     assert "demo bench:" in capsys.readouterr().err
+
+
+def test_cpu_seconds_counts_a_child_that_is_still_running():
+    # The child spins 0.3 s of CPU in a grandchild that it waits for and 0.3 s itself, then sleeps unwaited.
+    spin = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\n"
+    code = (f"import subprocess, sys, time\nsubprocess.run([sys.executable, '-c', {spin!r}])\n{spin}"
+            "print('spun', flush=True)\ntime.sleep(60)\n")
+    before = spice.cpu_seconds()
+    child = subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, text=True)
+    try:
+        assert child.stdout.readline().strip() == "spun"
+        spent = spice.cpu_seconds() - before
+    finally:
+        child.kill()
+        child.wait()
+    print(f"# {spent:.2f} s of CPU counted while the child runs", file=sys.stderr)
+    assert spent >= 0.6

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from jabtick import spice
+from jabtick.benches import logic_bench
 from jabtick.corner import BenchError
 
 RTL = spice.ROOT / "rtl"
@@ -172,6 +173,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     spice.progress(f"logic reset check in {folder}")
     spice.report("unknown_outputs", reset_check(folder))
+
+    # closed-loop cases, all of them unless LOGIC_CASES names some
+    names = [name for name in os.environ.get("LOGIC_CASES", "").split(",") if name] or None
+    spice.report("failures", logic_bench.run_cases(folder, names))
 
 
 if __name__ == "__main__":

@@ -1,22 +1,14 @@
 """Self-checking logic bench around the loop model"""
 
 import json
-import os
-import resource
-import sys
-import time
 from pathlib import Path
 
 from jabtick.corner import BenchError
-from jabtick.spice import ROOT
+from jabtick.spice import ROOT, progress
 
 HARNESS = ROOT / "bench" / "logic" / "jt_logic_bench.sv"
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 TOP = "jt_logic_bench"
-
-
-def progress(text):
-    print(f"# {text}", file=sys.stderr, flush=True)
 
 
 def read_misses(path=MISSES):
@@ -102,21 +94,3 @@ def run_cases(folder, names=None):
     passed = sum(record["passed"] for record in records.values())
     progress(f"{passed} of {len(records)} cases pass")
     return count_failures(records, misses)
-
-
-def main():
-    start = time.process_time()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
-    names = [name for name in os.environ.get("LOGIC_CASES", "").split(",") if name] or None
-    try:
-        failures = run_cases(folder, names)
-    except BenchError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        sys.exit(1)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    progress(f"CPU time {time.process_time() - start + children.ru_utime + children.ru_stime:.0f} s")
-    print(f"failures = {failures}")
-
-
-if __name__ == "__main__":
-    main()

@@ -4,7 +4,6 @@ import concurrent.futures
 import contextlib
 import dataclasses
 import multiprocessing
-import resource
 import time
 from pathlib import Path
 
@@ -80,9 +79,7 @@ class Timer:
 
     @staticmethod
     def cpu():
-        own = resource.getrusage(resource.RUSAGE_SELF)
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        return spice.cpu_seconds()
 
     @contextlib.contextmanager
     def part(self, name):

@@ -1,7 +1,5 @@
 """Oscillator bench"""
 
-import resource
-import time
 from pathlib import Path
 
 import numpy as np
@@ -505,7 +503,6 @@ def gain_band(corner, folder, table, fractions=FRACTIONS, target=GAIN_TARGET):
 
 
 def main():
-    started = time.time()
     corner = from_environment()
     folder = corner.folder / "vco"
     table, powers = sweep_with_power(corner, folder)
@@ -545,9 +542,6 @@ def main():
         spice.report(f"pushing_{reference}_mhz_per_mv", abs(push[reference]) / 1e9)
     spice.progress(f"the filter returns to {rail}")
     spice.report("pushing_mhz_per_mv", abs(push[rail]) / 1e9)
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.progress(f"vco {corner.name}: {time.time() - started:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s ngspice CPU")
 
 
 if __name__ == "__main__":
