@@ -11,7 +11,7 @@ from stream import drive, known_stream
 LARGEST_TOTAL = (1 << 24) - 1
 
 
-async def start(dut, sample_period=1230, impl=None):
+async def start(dut):
     dut.start.value = 0
     dut.total.value = 0
     dut.sample_x.value = 0
@@ -19,8 +19,8 @@ async def start(dut, sample_period=1230, impl=None):
     dut.rst_n.value = 0
     await Timer(1000, unit="ps")
     dut.rst_n.value = 1
-    cocotb.start_soon(Clock(dut.clk_ref, 4000, unit="ps", impl=impl).start(start_high=False))
-    cocotb.start_soon(Clock(dut.clk_smp, sample_period, unit="ps", impl=impl).start(start_high=False))
+    cocotb.start_soon(Clock(dut.clk_ref, 4000, unit="ps").start(start_high=False))
+    cocotb.start_soon(Clock(dut.clk_smp, 1230, unit="ps").start(start_high=False))
 
 
 def counts(dut):
@@ -125,26 +125,6 @@ async def total_of_zero_counts_nothing(dut):
     await ReadOnly()
     dut._log.info(f"total 0: done {int(dut.done.value)}, counts {counts(dut)}")
     assert read == (0, 0, 0, 0) and counts(dut) == (0, 0, 0, 0) and int(dut.done.value) == 1
-
-
-@cocotb.test()
-async def largest_total_fills_one_counter(dut):
-    # Run the sample clock at 625 MHz, the slowest, so that the wait allows for it. Let the
-    # simulator drive the clocks and wait by time, because a Python callback on every edge takes minutes.
-    await start(dut, sample_period=1600, impl="gpi")
-    dut.sample_x.value = 1
-    dut.sample_y.value = 0
-    await begin(dut, LARGEST_TOTAL)
-    dut._log.info(f"running {LARGEST_TOTAL} samples")
-    await Timer((LARGEST_TOTAL - 100) * 1600, unit="ps")
-    await ReadOnly()
-    assert int(dut.done.value) == 0
-    read = await wait_done(dut, 1000)
-    dut._log.info(f"total {LARGEST_TOTAL}: counts {read}")
-    assert read == (0, 0, LARGEST_TOTAL, 0)
-    await ClockCycles(dut.clk_smp, 100)
-    await ReadOnly()
-    assert counts(dut) == read
 
 
 @cocotb.test()

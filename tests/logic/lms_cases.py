@@ -3,7 +3,7 @@
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import Timer
 
 from jabtick.logic import lms
 
@@ -19,6 +19,8 @@ class Bench:
         self.dut = dut
         self.state = lms.new_state(int(dut.RESET_GAIN.value), int(dut.RESET_OS.value))
         self.controls = dict(CONTROLS)
+        self.written = {}
+        self.outputs = [(name, getattr(dut, name)) for name in OUTPUTS]
         self.cycles = 0
         self.last_acc = 0
 
@@ -39,14 +41,16 @@ class Bench:
         await Timer(PERIOD_PS // 4, unit="ps")
 
     def apply(self, **controls):
+        """Write the controls that changed since the last write."""
         self.controls.update(controls)
-        dut = self.dut
-        dut.n_fraction.value = self.controls["word"]
-        for name in ("mu_shift", "preset_gain", "preset_os", "load", "run", "restart"):
-            getattr(dut, name).value = int(self.controls[name])
+        for name, value in (("n_fraction", self.controls["word"]),
+                            *((name, int(self.controls[name])) for name in CONTROLS if name != "word")):
+            if self.written.get(name) != value:
+                getattr(self.dut, name).value = value
+                self.written[name] = value
 
     def read(self):
-        return {name: int(getattr(self.dut, name).value) for name in OUTPUTS}
+        return {name: int(handle.value) for name, handle in self.outputs}
 
     def expected(self):
         state = self.state
@@ -62,12 +66,14 @@ class Bench:
     async def cycle(self, bb, acc, **controls):
         """One period: the controls before the rising edge, bb and acc before the falling edge."""
         self.apply(**controls)
-        await RisingEdge(self.dut.clk_div)
-        await Timer(PERIOD_PS // 4, unit="ps")
+
+        # Step half periods from a quarter period after the falling edge to a quarter after each edge.
+        # This wakes Python half as often as waiting for the edges.
+        await Timer(PERIOD_PS // 2, unit="ps")
+        assert self.dut.clk_div.value == 1, f"cycle {self.cycles}: clk_div is low after the rising edge"
         self.dut.bb.value = int(bb)
         self.dut.acc.value = int(acc)
-        await FallingEdge(self.dut.clk_div)
-        await Timer(PERIOD_PS // 4, unit="ps")
+        await Timer(PERIOD_PS // 2, unit="ps")
         c = self.controls
         lms.step(self.state, int(bb), int(acc), c["word"], c["mu_shift"], c["preset_gain"], c["preset_os"],
                  bool(c["load"]), bool(c["run"]), bool(c["restart"]))

@@ -42,6 +42,7 @@ def test_logic(tmp_path, top, module, parameters):
     ("seq_bench", "seq_cases", None),
     ("seq_bench", "seq_preset_cases", dict(PRESET=1)),
     ("logic_bench", "logic_search_cases", None),
+    ("count_bench", "count_bench_cases", None),
 ])
 def test_with_a_behavioural_oscillator(tmp_path, top, module, parameters):
     run_cases(tmp_path, top, module, parameters, extra=[f"{top}.sv"])
