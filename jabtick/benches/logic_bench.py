@@ -87,9 +87,13 @@ def run_cases(folder, names=None):
 
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder, timescale=("1ps", "1ps"), always=True)
+
+    # Rewrite the asserts of the cases' module alone. cocotb rewrites every module by default, numpy, scipy
+    # and numba included, and with no bytecode written that took 10 s of CPU at each start.
     runner.test(test_module="jabtick.benches.logic_cases", hdl_toplevel=TOP, build_dir=folder, test_dir=folder,
                 timescale=("1ps", "1ps"),
-                extra_env={"LOGIC_CASES": ",".join(names), "LOGIC_RESULTS": str(results)})
+                extra_env={"LOGIC_CASES": ",".join(names), "LOGIC_RESULTS": str(results),
+                           "COCOTB_REWRITE_ASSERTION_FILES": "logic_cases.py"})
     records = read_results(results, names)
     passed = sum(record["passed"] for record in records.values())
     progress(f"{passed} of {len(records)} cases pass")

@@ -18,5 +18,8 @@ def test_accum_twin(tmp_path, parameters):
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl/jt_accum.sv"], hdl_toplevel="jt_accum", build_dir=tmp_path,
                  parameters=parameters, timescale=("1ps", "1ps"), always=True)
+
+    # Rewrite the asserts of the case module alone, as tests/logic/test_logic.py does.
     runner.test(test_module="accum_twin_cases", hdl_toplevel="jt_accum", build_dir=tmp_path, test_dir=tmp_path,
-                parameters=parameters, timescale=("1ps", "1ps"), extra_env={"PYTHONPATH": f"{HERE}:{ROOT}"})
+                parameters=parameters, timescale=("1ps", "1ps"),
+                extra_env={"PYTHONPATH": f"{HERE}:{ROOT}", "COCOTB_REWRITE_ASSERTION_FILES": "*_cases.py"})

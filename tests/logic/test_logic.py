@@ -12,6 +12,10 @@ HERE = Path(__file__).resolve().parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 PRESETS = dict(BAND=37, TRIM=5, GAIN=53556, OS=9, N=25, FRACTION=52429)
 
+# Rewrite the asserts of the case modules alone. cocotb rewrites every module by default, numpy, scipy
+# and numba included, and with no bytecode written that took 10 s of CPU at each start.
+ENVIRONMENT = {"PYTHONPATH": str(HERE), "COCOTB_REWRITE_ASSERTION_FILES": "*_cases.py"}
+
 
 def run_cases(folder, top, module, parameters=None, extra=()):
     print(f"# running {module} on {top} in Icarus", file=sys.stderr)
@@ -19,7 +23,7 @@ def run_cases(folder, top, module, parameters=None, extra=()):
     runner.build(sources=SOURCES + [HERE / name for name in extra], hdl_toplevel=top, build_dir=folder,
                  parameters=parameters or {}, timescale=("1ps", "1ps"), always=True)
     runner.test(test_module=module, hdl_toplevel=top, build_dir=folder, test_dir=folder,
-                parameters=parameters or {}, timescale=("1ps", "1ps"), extra_env={"PYTHONPATH": str(HERE)})
+                parameters=parameters or {}, timescale=("1ps", "1ps"), extra_env=ENVIRONMENT)
 
 
 @pytest.mark.parametrize("top, module, parameters", [
