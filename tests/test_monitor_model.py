@@ -159,9 +159,16 @@ def test_worse_edge_is_taken_in_both_orders():
 
 # The row on the model
 
-def test_row_reads_the_delay_with_the_noise_on_and_off(typical, device_noise):
-    _, noise = device_noise
-    result = monitor.accuracy(typical, noise)
+@pytest.fixture(scope="module")
+def row_run(typical, device_noise, tmp_path_factory):
+    """The model bench's monitor step at the row's N.f, which calls monitor.accuracy on the device noise."""
+    choice, _ = device_noise
+    folder = tmp_path_factory.mktemp("monitor")
+    return bench.monitor_figure(typical, {25.8: (choice, SOURCES)}, folder, bench.Timer()), folder
+
+
+def test_row_reads_the_delay_with_the_noise_on_and_off(row_run):
+    result, _ = row_run
     report(f"N.f {ROW[0]} + {ROW[1]}/65536, phase set {result.phase_set}: error {result.error_pct:.3f}% with "
            f"the noise, {result.quiet_error_pct:.3f}% without")
     assert result.phase_set == 1_690_829
@@ -185,11 +192,10 @@ def test_degenerate_fraction_prints_no_figure(typical, device_noise, capsys, tmp
     assert "=" not in capsys.readouterr().out
 
 
-def test_bench_step_writes_dumps_that_read_back(typical, device_noise, capsys, tmp_path):
-    choice, _ = device_noise
-    result = bench.monitor_figure(typical, {25.8: (choice, SOURCES)}, tmp_path, bench.Timer())
+def test_bench_step_writes_dumps_that_read_back(row_run):
+    result, folder = row_run
     for quiet, name in bench.MONITOR_DUMPS.items():
-        assert estimator.read(tmp_path / name) == (result.quiet_dump if quiet else result.dump)
+        assert estimator.read(folder / name) == (result.quiet_dump if quiet else result.dump)
 
 
 # Refused inputs
