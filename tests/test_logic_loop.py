@@ -1,6 +1,7 @@
 """Closed-loop logic cases: output decoding, case blocks, misses and results."""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -8,7 +9,8 @@ import numpy as np
 import pytest
 from cocotb.types import LogicArray
 
-from jabtick.benches import logic_bench, logic_cases
+from jabtick import spice
+from jabtick.benches import logic, logic_bench, logic_cases
 from jabtick.benches.logic_loop import Loop, ideal_gain, word_of
 from jabtick.corner import BenchError
 from jabtick.model import analysis, core
@@ -148,9 +150,20 @@ def test_every_listed_miss_is_a_case():
     assert len(np.unique(list(logic_cases.CASES))) == len(logic_cases.CASES)
 
 
-def test_one_case_runs_on_icarus(tmp_path):
-    failures = logic_bench.run_cases(tmp_path, ["shortfall"])
+def test_one_case_runs_on_icarus(tmp_path, monkeypatch, capsys):
+    # run the bench's main as signoff does, with the reset check and one case
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("LOGIC_CASES", "shortfall")
+    with pytest.raises(SystemExit) as stopped:
+        spice.bench_main(logic.main, "logic")
+    output = capsys.readouterr()
     record = json.loads((tmp_path / "logic_cases.jsonl").read_text())
     report(f"shortfall case: {record}")
-    assert failures == 0 and record["passed"]
-    assert record["figures"]["status"] >> 1 & 1
+    assert stopped.value.code == 0
+    assert "unknown_outputs = 0\n" in output.out and "failures = 0\n" in output.out
+    assert record["passed"] and record["figures"]["status"] >> 1 & 1
+
+    # the bench's one CPU line counts the simulator that ran the case
+    cpu = [float(value) for value in re.findall(r"(?m)^# logic bench: (\d+) s of CPU with its simulations", output.err)]
+    report(f"CPU line {cpu} s, case {record['cpu_s']} s")
+    assert len(cpu) == 1 and cpu[0] >= record["cpu_s"]
