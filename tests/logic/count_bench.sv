@@ -15,8 +15,8 @@ module count_bench #(
     output logic [23:0] count11
 );
 
-    // Both clocks start low at 1 ns, as the cocotb clocks of the other cases do. A clock made by
-    // cocotb costs a simulator callback on every edge, which takes minutes over a run of 2^24 samples.
+    // Both clocks start low at 1 ns, as the cocotb clocks of the other cases do. They are made here
+    // because a clock made by cocotb costs a simulator callback on every edge.
     logic clk_ref = 1'b0;
     logic clk_smp = 1'b0;
 
