@@ -1,22 +1,14 @@
 """Self-checking logic bench around the loop model"""
 
 import json
-import os
-import resource
-import sys
-import time
 from pathlib import Path
 
 from jabtick.corner import BenchError
-from jabtick.spice import ROOT
+from jabtick.spice import ROOT, progress
 
 HARNESS = ROOT / "bench" / "logic" / "jt_logic_bench.sv"
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 TOP = "jt_logic_bench"
-
-
-def progress(text):
-    print(f"# {text}", file=sys.stderr, flush=True)
 
 
 def read_misses(path=MISSES):
@@ -95,28 +87,14 @@ def run_cases(folder, names=None):
 
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder, timescale=("1ps", "1ps"), always=True)
+
+    # Rewrite the asserts of the cases' module alone. cocotb rewrites every module by default, numpy, scipy
+    # and numba included, and with no bytecode written that took 10 s of CPU at each start.
     runner.test(test_module="jabtick.benches.logic_cases", hdl_toplevel=TOP, build_dir=folder, test_dir=folder,
                 timescale=("1ps", "1ps"),
-                extra_env={"LOGIC_CASES": ",".join(names), "LOGIC_RESULTS": str(results)})
+                extra_env={"LOGIC_CASES": ",".join(names), "LOGIC_RESULTS": str(results),
+                           "COCOTB_REWRITE_ASSERTION_FILES": "logic_cases.py"})
     records = read_results(results, names)
     passed = sum(record["passed"] for record in records.values())
     progress(f"{passed} of {len(records)} cases pass")
     return count_failures(records, misses)
-
-
-def main():
-    start = time.process_time()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
-    names = [name for name in os.environ.get("LOGIC_CASES", "").split(",") if name] or None
-    try:
-        failures = run_cases(folder, names)
-    except BenchError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        sys.exit(1)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    progress(f"CPU time {time.process_time() - start + children.ru_utime + children.ru_stime:.0f} s")
-    print(f"failures = {failures}")
-
-
-if __name__ == "__main__":
-    main()
