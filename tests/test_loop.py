@@ -585,3 +585,45 @@ def test_trim_current_is_the_mean_of_up_and_dn_at_half_the_supply():
 def test_trim_current_refuses_garbled_sweeps(sweeps, message):
     with pytest.raises(BenchError, match=message):
         loop.read_trim_current(sweeps, VDD)
+
+
+def test_settling_cycles_of_a_decaying_tail():
+    # 200 ps x 0.9^n first falls within 5 ps at cycle 36, so the run holds ten cycles more
+    errors = 200e-12 * 0.9 ** np.arange(150)
+    assert loop.settling_cycles(errors) == 46
+    assert loop.settling_cycles(-errors) == 46
+
+    # a standing offset and ripple move the bound with the longest run's own figure
+    ripple = 3e-12 + 2e-12 * np.where(np.arange(150) % 5 == 0, 1.0, -1.0)
+    assert loop.settling_cycles(errors + ripple) == 46
+
+
+def test_settling_cycles_keep_a_late_bump():
+    errors = np.zeros(150)
+    errors[0], errors[80] = 200e-12, -8e-12
+    print(f"# late bump: {loop.settling_cycles(errors)} cycles")
+    assert loop.settling_cycles(errors) == 91
+    errors[80] = -4e-12
+    assert loop.settling_cycles(errors) == 20
+
+
+@pytest.mark.parametrize("errors", [np.zeros(19), np.zeros((2, 75)), np.append(np.zeros(149), np.nan), []])
+def test_settling_cycles_refuse_garbled_errors(errors):
+    with pytest.raises(BenchError, match="step errors"):
+        loop.settling_cycles(errors)
+
+
+def test_settling_length_reads_the_model_at_the_corner():
+    from jabtick import model
+    from jabtick.model import analysis, synthetic
+
+    blocks = synthetic.load(Path(__file__).resolve().parent / "cases" / "first_loop.json", "tt")
+    choice = model.choose(blocks, loop.N_F)
+    settings = {"band": choice.band, "trim": choice.trim, "gain": analysis.ideal_gain(blocks, loop.N_F), "os": 0}
+    length = loop.settling_length(blocks, settings, loop.STEP)
+    cycles = round(length * loop.REFERENCE)
+    errors = np.abs(loop.model_step(blocks, settings, loop.STEP, 150))
+    worst = [errors[end - 10:end].max() for end in (cycles - 1, cycles, 150)]
+    print(f"# typical blocks: {cycles} cycles, worst of the last ten {np.round(np.array(worst) * 1e12, 2)} ps")
+    assert 20 < cycles < 150
+    assert worst[1] <= worst[2] + loop.TAIL < worst[0]

@@ -33,6 +33,9 @@ OFFSET_TRIM = 8
 # within one output period, so its first edge is taken after this time.
 SETTLED = 1e-9
 
+# The preludes run a quarter of a reference period past the latest first divider edge.
+PRELUDE = SETTLED + 1.25 / REFERENCE
+
 # The supply ramp couples into vctrl through the oscillator header's gate, and this is the time
 # at which that kick is read, just after the ramp.
 RAMPED = 0.1e-9
@@ -86,12 +89,13 @@ GOVERNED_FLAG = "xloop.xvco_mmd.near"
 # 20 ps limit stopped the settling prelude 28 ps into the supply ramp.
 GOVERNED_START = 1e-9
 
-# The settling run lasts 600 ns. At tt from 200 ps late, with the pump's reference started at its
-# operating point, the error passed zero after 60 ns, undershot to -29 ps near 110 ns and was still
-# -16 ps at 200 ns. That tail decays with the filter's zero at 0.9 MHz, and the loop's linear step
-# response at 4.2 to 6.3 MHz falls within 2 ps only after 470 to 530 ns, so a shorter run would take
-# the lock figures on the tail.
-SETTLING_LENGTH = 600e-9
+# The settling run ends once the step model, on the blocks measured at its corner, reads the worst of the
+# last ten cycles within TAIL of what it reads at LONGEST_SETTLING, and never beyond it in a longer run.
+# The tail decays with the filter's zero at 0.9 MHz, so the run is cut where that tail has fallen to a
+# quarter of the lock limit rather than where it has gone. A corner whose blocks the model cannot take
+# runs the longest length.
+LONGEST_SETTLING = 600e-9
+TAIL = 5e-12
 
 # The settling run takes one step a corner, its sign alternating over the corners, so that both
 # signs are run and each corner costs one run.
@@ -357,7 +361,30 @@ def swept(corner, folder, codes):
     return delays
 
 
-def preset(corner, folder, cycles=step_cycles(SETTLING_LENGTH)):
+def settling_cycles(errors, tail=TAIL, cycles=CYCLES):
+    """Reference cycles of the shortest settling run whose worst phase error over its last cycles, and that
+    of every longer run, lies within tail of the longest run's, from per-cycle errors over the longest run."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 2 * cycles or not np.all(np.isfinite(errors)):
+        raise BenchError(f"{errors.size} step errors, or errors that are not numbers, to set the settling run by")
+    magnitudes = np.abs(errors)
+    worst = np.array([magnitudes[end - cycles:end].max() for end in range(cycles, errors.size + 1)])
+    beyond = np.flatnonzero(worst > worst[-1] + tail)
+    return int(max(cycles + (beyond[-1] + 1 if beyond.size else 0), 2 * cycles))
+
+
+def settling_length(blocks, settings, step, longest=LONGEST_SETTLING):
+    """Length (s) of the settling run from the step model's response to its step over the longest run."""
+    total = round(longest * REFERENCE)
+    modelled = model_step(blocks, settings, step, total)
+    cycles = settling_cycles(modelled)
+    worst = [np.max(np.abs(modelled[end - CYCLES:end])) * 1e12 for end in (cycles, total)]
+    spice.progress(f"run 1 length: {cycles} cycles, where the model reads {worst[0]:.2f} ps over the last "
+                   f"{CYCLES} against {worst[1]:.2f} ps at {total} cycles")
+    return cycles / REFERENCE
+
+
+def preset(corner, folder, cycles=step_cycles(LONGEST_SETTLING)):
     """Band, control voltage, gain and trim at this corner, from the oscillator and DTC benches, with
     the band's fine tuning curve and the DTC table for the model over the cycles of a step."""
     target = N_F * REFERENCE
@@ -502,13 +529,13 @@ def chosen_stand_ins(text):
 def prelude(corner, folder, form, parameters, minutes):
     """A short run with the reference held low: the first rising div_r edge, and on transistors the
     oscillator's frequency and mean vctrl before it, while the pump has nothing to act on."""
-    waves, _, _ = run_loop(corner, folder, form, {**parameters, "reference_delay": 1.0, "stop_time": 8e-9},
+    waves, _, _ = run_loop(corner, folder, form, {**parameters, "reference_delay": 1.0, "stop_time": PRELUDE},
                            "prelude", minutes)
     time = waves["time"]
     edges = measure.crossings(time, waves["v(div_r)"], corner.vdd / 2)
     edges = edges[edges > SETTLED]
     if edges.size == 0:
-        raise BenchError(f"the divider gave no edge between {SETTLED * 1e9:g} and 8 ns")
+        raise BenchError(f"the divider gave no edge between {SETTLED * 1e9:g} and {PRELUDE * 1e9:g} ns")
     found = {"divider": float(edges[0]), "ramped": float(np.interp(RAMPED, time, np.asarray(waves["v(vctrl)"], float)))}
     if form.joined:
         return found
@@ -906,7 +933,8 @@ def main():
     corner = corners.from_environment()
     folder = corner.folder
     leaves = corner.netlist.read_text()
-    stop = float(os.environ.get("JABTICK_LOOP_NS", SETTLING_LENGTH * 1e9)) * 1e-9
+    chosen = os.environ.get("JABTICK_LOOP_NS", "")
+    stop = float(chosen) * 1e-9 if chosen else LONGEST_SETTLING
     whole = os.environ.get("JABTICK_LOOP_WHOLE", "") == "1"
     minutes = 90
     # measure the preset at this corner
@@ -931,12 +959,22 @@ def main():
     # measure the pump's charge curve, which places run 2 and enters the step model
     charges, pump_balance = pump_curve(corner, folder / "model", settings)
 
+    # set the settling run's length from the step model at this corner
+    steps = settling_steps(corner.name)
+    try:
+        blocks = model_blocks(corner, folder / "model", leaves, settings, measured, charges)
+        if not chosen:
+            stop = settling_length(blocks, settings, next(iter(steps.values())))
+    except BenchError as missing:
+        # The lock rows stand on their own, so a step model that can't be built leaves agreement unmeasured.
+        spice.progress(f"no step model, so no step_error_pct and run 1 at {stop * 1e9:.0f} ns: {missing}")
+        blocks = None
+
     # Run 1 settles from the 200 ps step with the joined oscillator and divider stand-in, and run 2 runs
     # the transistors alone from either side of the pump's balance point, side by side.
     stand_ins = chosen_stand_ins(os.environ.get("JABTICK_STAND_INS", ""))
-    spice.progress("run 1, settling: the joined oscillator and divider stand-in"
+    spice.progress(f"run 1, settling for {stop * 1e9:.0f} ns: the joined oscillator and divider stand-in"
                    + "".join(f", {name}" for name in stand_ins))
-    steps = settling_steps(corner.name)
     capacitors = filter_values(leaves, corner.rscale, corner.cscale)[1:]
     logic_library(folder, settings)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
@@ -949,12 +987,11 @@ def main():
     spice.progress(f"run 1 lock point {lock_point * 1e12:+.2f} ps, run 2 balance point {balance * 1e12:+.2f} ps")
 
     # the model from the same step, against run 1
-    try:
-        blocks = model_blocks(corner, folder / "model", leaves, settings, measured, charges)
-        compare(blocks, settings, settled_runs, corner.vdd, steps, folder / "settling")
-    except BenchError as missing:
-        # The lock rows stand on their own, so a step model that can't be built leaves agreement unmeasured.
-        spice.progress(f"no step_error_pct: {missing}")
+    if blocks is not None:
+        try:
+            compare(blocks, settings, settled_runs, corner.vdd, steps, folder / "settling")
+        except BenchError as missing:
+            spice.progress(f"no step_error_pct: {missing}")
     return 0
 
 
