@@ -33,7 +33,8 @@ OFFSET_TRIM = 8
 # within one output period, so its first edge is taken after this time.
 SETTLED = 1e-9
 
-# The preludes run a quarter of a reference period past the latest first divider edge.
+# The preludes run a quarter of a reference period past the latest first divider edge. At commit 817909c
+# the transistor prelude took 3,062 steps at tt against 4,073 to 8 ns, and found the same first edge.
 PRELUDE = SETTLED + 1.25 / REFERENCE
 
 # The supply ramp couples into vctrl through the oscillator header's gate, and this is the time
@@ -91,9 +92,14 @@ GOVERNED_START = 1e-9
 
 # The settling run ends once the step model, on the blocks measured at its corner, reads the worst of the
 # last ten cycles within TAIL of what it reads at LONGEST_SETTLING, and never beyond it in a longer run.
-# The tail decays with the filter's zero at 0.9 MHz, so the run is cut where that tail has fallen to a
-# quarter of the lock limit rather than where it has gone. A corner whose blocks the model cannot take
-# runs the longest length.
+# The tail decays with the filter's zero at 0.9 MHz and comes within 2 ps of lock only after 470 to 530 ns,
+# so the run ends where the tail has fallen to a quarter of the lock limit. The model tracked run 1 within
+# 1.9 ps a cycle from cycle 60 on at every corner of the release run (commit 5daa3d4). A corner whose blocks
+# the model cannot take runs the longest length.
+# At commit 817909c (signoff sim of the loop bench at each corner) run 1 took 380, 300 and 328 ns and 66,889,
+# 73,660 and 47,706 steps at tt, ss and ff, and the worst of its last ten cycles read 8.29, 14.94 and 8.12 ps
+# against 4.11, 10.97 and 3.90 ps at 600 ns in the release run. A TAIL of 8 ps would end the runs at 320, 268
+# and 296 ns, where the release run's own cycles read 12.72, 17.83 and 11.78 ps.
 LONGEST_SETTLING = 600e-9
 TAIL = 5e-12
 
