@@ -34,7 +34,8 @@ OFFSET_TRIM = 8
 SETTLED = 1e-9
 
 # The preludes run a quarter of a reference period past the latest first divider edge. At commit 817909c
-# the transistor prelude took 3,062 steps at tt against 4,073 to 8 ns, and found the same first edge.
+# the transistor prelude took 3,062 steps at tt against 4,073 for 8 ns in the release run, and found the
+# same first edge.
 PRELUDE = SETTLED + 1.25 / REFERENCE
 
 # The supply ramp couples into vctrl through the oscillator header's gate, and this is the time
