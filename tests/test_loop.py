@@ -627,3 +627,18 @@ def test_settling_length_reads_the_model_at_the_corner():
     print(f"# typical blocks: {cycles} cycles, worst of the last ten {np.round(np.array(worst) * 1e12, 2)} ps")
     assert 20 < cycles < 150
     assert worst[1] <= worst[2] + loop.TAIL < worst[0]
+
+
+def test_settling_length_refuses_blocks_without_the_codes_of_the_step():
+    import copy
+
+    from jabtick import model
+    from jabtick.model import analysis, synthetic
+
+    blocks = synthetic.load(Path(__file__).resolve().parent / "cases" / "first_loop.json", "tt")
+    choice = model.choose(blocks, loop.N_F)
+    settings = {"band": choice.band, "trim": choice.trim, "gain": analysis.ideal_gain(blocks, loop.N_F), "os": 0}
+    holed = copy.deepcopy(blocks)
+    holed.dtc_delays[loop.step_codes(settings["gain"], 150)[1]] = np.nan
+    with pytest.raises(BenchError, match="not measured"):
+        loop.settling_length(holed, settings, loop.STEP)
