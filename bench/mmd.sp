@@ -37,12 +37,18 @@ Cw_bbd bbd 0 {cwire}
 * The state machine holds its last state at the end of the table. The input
 * bridge sees div_r at the first time point after it crosses, half a step late
 * on average, so the state machine's delay gives that half step back.
+* The last state also raises done, which stops the run once the last planned
+* period has closed. Its ramp of three clock periods crosses half way one and a
+* half periods after that div_r edge, so a clock edge still follows it.
 adiv [div_r] [div_d] bridge_in
-asequence null div_d null [q0 q1 q2 q3] sequence
+asequence null div_d null [q0 q1 q2 q3 q4] sequence
 adac [q0 q1 q2 q3] [pd0 pd1 pd2 pd3] bridge_out
+adone [q4] [done] bridge_done
 .model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model sequence d_state(clk_delay={pdelay-7p-tstep/2} reset_delay=1e-13 state_file="sequence.txt" reset_state=0)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=10p t_fall=10p)
+.model bridge_done dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={3/fck} t_fall=10p)
+Rdone done 0 1meg
 Rp0 pd0 p0 500
 Rp1 pd1 p1 500
 Rp2 pd2 p2 500
@@ -57,8 +63,9 @@ Cw_p3 p3 0 {cwire}
 * edge early in the count at 6.5 GHz whenever the bridges were in the deck.
 .options method=trap xmu=0.4
 .tran {tstep} {tstop} 0 {tstep}
-.save v(ck) v(div) v(div_r) v(p0) v(p1) v(p2) v(p3) i(vdut)
+.save v(ck) v(div) v(div_r) v(p0) v(p1) v(p2) v(p3) i(vdut) v(done)
 .control
+stop when v(done) > 0.5
 run
 wrdata mmd.txt v(ck) v(div) v(div_r) v(p0) v(p1) v(p2) v(p3) i(vdut)
 .endc
