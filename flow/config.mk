@@ -34,3 +34,9 @@ export PLACE_DENSITY   = 0.60
 
 # Repair hold 20 ps past zero, in the library's ps, so that the fast corner keeps a margin after routing
 export HOLD_SLACK_MARGIN = 20
+
+# Let the detailed router reuse the access points that global routing computed and stored, which saves a
+# second pin access of about 535 s of CPU (release run of 5daa3d4). The other arguments are the flow's
+# defaults. With the access points reused, a run from the same global routing reached the same violation
+# counts in every router pass and ended with none (flow by hand from commit 8f69340).
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

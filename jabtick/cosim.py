@@ -58,10 +58,7 @@ def vlnggen(folder, sources, options, top):
     command = ["ngspice", "-b", str(VLNGGEN), "--", "--top-module", top, "-Wno-fatal", *options,
                *[str(path) for path in paths]]
     progress(f"building {library.name} in {folder}")
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"vlnggen for {top} ran past 10 minutes") from None
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{library.stem}.build.log").write_text(" ".join(command) + "\n" + log)
     if done.returncode != 0 or "%Error" in log or not library.is_file():

@@ -29,17 +29,16 @@ def workers():
     return max(1, int(os.environ.get("JABTICK_JOBS", max(1, cores // 3))))
 
 
-def run(deck, folder, name, minutes=30):
+def run(deck, folder, name):
     """Write the deck as folder/name.sp, run ngspice on it in batch mode and return its log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice on {path} ran past {minutes} minutes") from None
+
+    # Run with no limit in seconds: a run's time grows with the machine's load, and a hung run is stopped by
+    # the bench's own limit in signoff
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
@@ -51,12 +50,12 @@ def run(deck, folder, name, minutes=30):
     return log
 
 
-def run_forms(decks, folder, name, note, minutes=30):
+def run_forms(decks, folder, name, note):
     """Run the first deck, and each next one in turn only while ngspice stops with a time step too small.
     note(index) gives the progress line before deck index runs."""
     for index, deck in enumerate(decks):
         try:
-            return run(deck, folder, name, minutes)
+            return run(deck, folder, name)
         except BenchError:
             log = Path(folder) / f"{name}.log"
             if index + 1 == len(decks) or not log.is_file() or "timestep too small" not in log.read_text().lower():
@@ -64,12 +63,12 @@ def run_forms(decks, folder, name, note, minutes=30):
             progress(note(index + 1))
 
 
-def run_many(jobs, minutes=30, runner=None):
+def run_many(jobs, runner=None):
     """Run (deck, folder, name) jobs side by side through runner (run by default) and return their logs in
     order. Any failure fails all."""
     runner = run if runner is None else runner
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        futures = [pool.submit(runner, deck, folder, name, minutes) for deck, folder, name in jobs]
+        futures = [pool.submit(runner, deck, folder, name) for deck, folder, name in jobs]
         return [future.result() for future in futures]
 
 

@@ -54,7 +54,7 @@ def order_run(tmp_path_factory):
                              loads="\n".join(f"rload_{net} {net} 0 1meg" for net in OUTPUTS),
                              measures="\n".join(lines))
     print("# running the order deck", file=sys.stderr)
-    log = run(deck, folder, "order", minutes=5)
+    log = run(deck, folder, "order")
     names = [line.split()[2] for line in lines]
     return {name: values[-1] for name, values in measures(log, names).items()}
 

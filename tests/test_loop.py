@@ -367,7 +367,7 @@ wrdata steps.txt v(s1) v(flag)
 
 def test_governor_bounds_the_step_in_its_windows(tmp_path):
     loop.spice.compile_governor(tmp_path)
-    loop.spice.run(GOVERNOR_DECK, tmp_path, "governor", minutes=2)
+    loop.spice.run(GOVERNOR_DECK, tmp_path, "governor")
     table = loop.spice.read_table(tmp_path / "steps.txt", 2)
     time, ramp, flag = table.T
     steps = np.diff(time)
@@ -405,7 +405,7 @@ wrdata steps.txt v(s2) v(flag)
 
 def test_governor_relaxes_the_falling_chain_and_a_low_flag(tmp_path):
     loop.spice.compile_governor(tmp_path)
-    loop.spice.run(RELAXED_DECK, tmp_path, "governor", minutes=2)
+    loop.spice.run(RELAXED_DECK, tmp_path, "governor")
     time = loop.spice.read_table(tmp_path / "steps.txt", 2)[:, 0]
     steps = np.diff(time)
 

@@ -240,7 +240,7 @@ def charge_curve(corner, folder, trim, offsets, level=0.5, warmup=WARMUP):
     after warmup aligned cycles."""
     offsets = np.asarray(offsets, float)
     job, schedule = charge_job(corner, folder, trim, offsets, level, warmup)
-    spice.run_many([job], minutes=10)
+    spice.run_many([job])
     table = spice.read_table(Path(folder) / "cp.txt", 6)
     return charge_figures(corner, table, schedule, offsets, level)
 
@@ -284,7 +284,7 @@ def read_levels(corner, folder):
 
 def currents(corner, folder):
     """Up and dn current magnitudes (A) at out = 0.5 vdd for trims 0 to 7."""
-    spice.run_many(dc_jobs(corner, folder), minutes=10)
+    spice.run_many(dc_jobs(corner, folder))
     up, down = read_levels(corner, folder)
     middle = LEVELS.index(0.5)
     return up[:, middle].copy(), down[:, middle].copy()
@@ -295,7 +295,7 @@ def main():
     folder = corner.folder
     spice.progress(f"cp at {corner.name}: currents at three levels, and the charge curve at trim {BENCH_TRIM}")
     charge, schedule = charge_job(corner, folder / "charge", BENCH_TRIM, OFFSETS, 0.5)
-    spice.run_many([charge] + dc_jobs(corner, folder / "dc"), minutes=10)
+    spice.run_many([charge] + dc_jobs(corner, folder / "dc"))
 
     # Tabulate the currents
     up, down = read_levels(corner, folder / "dc")

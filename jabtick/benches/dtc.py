@@ -305,7 +305,7 @@ def simulate(corner, folder, periods, part=0, spans=None, end=None):
         name = f"sweep{part}_{attempt}"
         (folder / f"{name}.raw").unlink(missing_ok=True)
         try:
-            spice.run(compose(corner, periods, stop, name, step, governed, end), folder, name, minutes=60)
+            spice.run(compose(corner, periods, stop, name, step, governed, end), folder, name)
             return spice.read_raw(folder / f"{name}.raw"), stop if end is None else end
         except BenchError:
             log = folder / f"{name}.log"

@@ -64,7 +64,7 @@ def main():
     corner = from_environment()
     spice.progress(f"lf at {corner.name}: force 0.4 vdd, step to 0.6 vdd at {STEP * 1e9:.0f} ns, "
                    f"release at {RELEASE * 1e9:.0f} ns")
-    spice.run(compose(corner), corner.folder, "lf", minutes=10)
+    spice.run(compose(corner), corner.folder, "lf")
     data = spice.read_table(corner.folder / "lf.txt", 2)
     time, nodes = data[:, 0], {"vctrl": data[:, 1], "zero": data[:, 2]}
 

@@ -140,10 +140,7 @@ def run_icarus(folder, top, sources, name):
                           capture_output=True, text=True)
     if done.returncode != 0 or not target.is_file():
         raise BenchError(f"iverilog failed on {name}: {(done.stdout + done.stderr).strip()}")
-    try:
-        done = subprocess.run(["vvp", "-n", str(target)], cwd=folder, capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"vvp on {name} ran past 5 minutes") from None
+    done = subprocess.run(["vvp", "-n", str(target)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:

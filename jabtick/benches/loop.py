@@ -409,7 +409,7 @@ def bias_points(corner, folder, trim, vctrl):
     """Operating points of the pump's reference gate (pbias) and the detector's reset bias (vbias), with the
     pump on at the trim and its output at vctrl."""
     trims = " ".join("vdd" if leg <= trim else "vss" for leg in range(1, 8))
-    log = spice.run(BIAS_DECK.format(includes=corner.includes, trims=trims, vctrl=vctrl), folder, "bias", minutes=5)
+    log = spice.run(BIAS_DECK.format(includes=corner.includes, trims=trims, vctrl=vctrl), folder, "bias")
     return read_bias(log, corner.vdd)
 
 
@@ -452,7 +452,7 @@ def switch_start(netlist):
     return f"* start the band switch nodes near their running level\n.ic {levels}\n"
 
 
-def run_loop(corner, folder, form, parameters, name, minutes):
+def run_loop(corner, folder, form, parameters, name):
     """Run the loop deck in its own folder and return the waveforms, CPU seconds and steps.
 
     A run that stops with a time step too small runs once more at half the step limit, down to
@@ -460,7 +460,7 @@ def run_loop(corner, folder, form, parameters, name, minutes):
     """
     folder = Path(folder)
     try:
-        log = spice.run(deck(corner, form, parameters), folder, name, minutes=minutes)
+        log = spice.run(deck(corner, form, parameters), folder, name)
     except BenchError:
         path = folder / f"{name}.log"
         stopped = path.is_file() and "timestep too small" in path.read_text(errors="replace").lower()
@@ -473,7 +473,7 @@ def run_loop(corner, folder, form, parameters, name, minutes):
                        f"running again with {finer.max_step * 1e12:g} ps"
                        + ("" if finer.fine_step is None else f" and {finer.fine_step * 1e12:g} ps near edges")
                        + ("" if finer.middle_step is None else f", {finer.middle_step * 1e12:g} ps near falling ones"))
-        return run_loop(corner, folder, finer, parameters, name, minutes)
+        return run_loop(corner, folder, finer, parameters, name)
     seconds, steps = cosim.run_statistics(log)
     return spice.read_raw(folder / "loop.raw"), seconds, steps
 
@@ -533,11 +533,11 @@ def chosen_stand_ins(text):
     return names
 
 
-def prelude(corner, folder, form, parameters, minutes):
+def prelude(corner, folder, form, parameters):
     """A short run with the reference held low: the first rising div_r edge, and on transistors the
     oscillator's frequency and mean vctrl before it, while the pump has nothing to act on."""
     waves, _, _ = run_loop(corner, folder, form, {**parameters, "reference_delay": 1.0, "stop_time": PRELUDE},
-                           "prelude", minutes)
+                           "prelude")
     time = waves["time"]
     edges = measure.crossings(time, waves["v(div_r)"], corner.vdd / 2)
     edges = edges[edges > SETTLED]
@@ -679,14 +679,14 @@ def spice_value(text, names):
     return float(value)
 
 
-def run_steps(corner, folder, form, settings, steps, start, stop, minutes, divider=None, extra=None):
+def run_steps(corner, folder, form, settings, steps, start, stop, divider=None, extra=None):
     """Loop runs side by side, one for each phase step, after a prelude that finds the first divider edge
     (unless it is given), each with its own logic build and the extra deck parameters given."""
     parameters = {"vctrl_start": start["vctrl"], "zero_start": start["zero"], "stop_time": stop,
                   **stand_in_parameters(settings), **(extra or {})}
     if divider is None:
-        divider = prelude(corner, prepare(corner.folder, Path(folder) / "prelude", settings, form), form, parameters,
-                          minutes)["divider"]
+        prelude_folder = prepare(corner.folder, Path(folder) / "prelude", settings, form)
+        divider = prelude(corner, prelude_folder, form, parameters)["divider"]
     spice.progress(f"{Path(folder).name}: first div_r edge at {divider * 1e9:.3f} ns")
 
     # Place the first reference edge so that the first pair starts the step.
@@ -695,7 +695,7 @@ def run_steps(corner, folder, form, settings, steps, start, stop, minutes, divid
     jobs = {key: (prepare(corner.folder, Path(folder) / key, settings, form), {**parameters, "reference_delay": divider - step - delay})
             for key, step in steps.items()}
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
-        futures = {key: pool.submit(run_loop, corner, run_folder, form, values, "loop", minutes)
+        futures = {key: pool.submit(run_loop, corner, run_folder, form, values, "loop")
                    for key, (run_folder, values) in jobs.items()}
         return {key: future.result() for key, future in futures.items()}, divider
 
@@ -718,7 +718,7 @@ def report_lock(name, figures, phase=True):
     spice.report("count_errors", figures["count_errors"])
 
 
-def transistor_start(corner, folder, form, settings, first, minutes):
+def transistor_start(corner, folder, form, settings, first):
     """Start voltages that put the transistor oscillator at the target from the first cycle, and the
     first divider edge from that start.
 
@@ -732,8 +732,7 @@ def transistor_start(corner, folder, form, settings, first, minutes):
     target = N_F * REFERENCE
     start = dict(first)
     found = prelude(corner, prepare(corner.folder, Path(folder) / "start", settings, form), form,
-                    {"vctrl_start": start["vctrl"], "zero_start": start["zero"], **stand_in_parameters(settings)},
-                    minutes)
+                    {"vctrl_start": start["vctrl"], "zero_start": start["zero"], **stand_in_parameters(settings)})
     spice.progress(f"start: {found['frequency'] / 1e9:.5f} GHz at vctrl {found['vctrl']:.4f} V, "
                    f"kick {(found['ramped'] - start['vctrl']) * 1e3:+.2f} mV")
     return moved_start(start, found, target, settings["kvco"])
@@ -752,10 +751,10 @@ def moved_start(start, found, target, kvco):
     return moved, found["divider"] * found["frequency"] / target
 
 
-def timing_run(corner, folder, form, settings, stop, minutes):
+def timing_run(corner, folder, form, settings, stop):
     """The whole transistor loop for a short time, to scale its CPU time to the full run."""
     start = {"vctrl": settings["vctrl"], "zero": settings["vctrl"]}
-    results, _ = run_steps(corner, folder / "timing", form, settings, {"whole": STEP}, start, stop, minutes)
+    results, _ = run_steps(corner, folder / "timing", form, settings, {"whole": STEP}, start, stop)
     _, seconds, steps = results["whole"]
     spice.progress(f"whole transistor loop: {steps} steps and {seconds:.0f} s of CPU in {stop * 1e9:.0f} ns")
     spice.report("steps", steps)
@@ -770,12 +769,12 @@ def settling_steps(name):
     return {"divider_late": STEP} if sign > 0 else {"divider_early": -STEP}
 
 
-def settling(corner, folder, form, settings, steps, stop, minutes):
+def settling(corner, folder, form, settings, steps, stop):
     """Run 1: the loop from each phase step, with its lock figures. Returns the runs and the lock point of the
     first."""
     start = {"vctrl": settings["vctrl"], "zero": settings["vctrl"]}
     started = clock.monotonic()
-    runs, _ = run_steps(corner, folder, form, settings, steps, start, stop, minutes)
+    runs, _ = run_steps(corner, folder, form, settings, steps, start, stop)
     spice.progress(f"run 1 took {clock.monotonic() - started:.0f} s")
     for key, (waves, seconds, steps_taken) in runs.items():
         spice.progress(f"run 1 {key}: {steps_taken} steps, {seconds:.0f} s of CPU")
@@ -791,7 +790,7 @@ def settling(corner, folder, form, settings, steps, stop, minutes):
     return runs, lock_point
 
 
-def in_lock(corner, folder, form, settings, pump_balance, capacitors, minutes):
+def in_lock(corner, folder, form, settings, pump_balance, capacitors):
     """Run 2: the transistor loop from either side of the pump's balance point, with its count, power and
     correction.
 
@@ -806,13 +805,13 @@ def in_lock(corner, folder, form, settings, pump_balance, capacitors, minutes):
     spice.progress(f"run 2, transistors: {CYCLES} cycles, half from {NUDGE * 1e12:.0f} ps late of the pump's "
                    f"balance point and half from {NUDGE * 1e12:.0f} ps early")
     preset_start = {"vctrl": settings["vctrl"], "zero": settings["vctrl"]}
-    start, divider = transistor_start(corner, folder, form, settings, preset_start, minutes)
+    start, divider = transistor_start(corner, folder, form, settings, preset_start)
     # Judge every cycle from the second divider edge on. With the biases and switch nodes started at
     # their running levels, four extra cycles ahead of the judged ones gave -0.031 to -0.036 fC per ps
     # of error from the balance point at tt, ss and ff, as the judged cycles did (runs of 2026-12-21).
     length = 2.5e-9 + (CYCLES + 1.5) / REFERENCE
     shift = {"reference_pulses": 1 + CYCLES // 2, "reference_shift": 2 * NUDGE}
-    runs, _ = run_steps(corner, folder, form, settings, {"nudged": pump_balance + NUDGE}, start, length, minutes,
+    runs, _ = run_steps(corner, folder, form, settings, {"nudged": pump_balance + NUDGE}, start, length,
                         divider, shift)
     waves, seconds, steps_taken = runs["nudged"]
     spice.progress(f"run 2: {steps_taken} steps, {seconds:.0f} s of CPU")
@@ -877,7 +876,7 @@ def trim_current(corner, folder, trim):
     jobs = [job for job in cp.dc_jobs(corner, folder) if job[1].name in (f"up{trim}", f"dn{trim}")]
     if len(jobs) != 2:
         raise BenchError(f"the cp bench has no level sweeps of up and dn at trim {trim}")
-    spice.run_many(jobs, minutes=10)
+    spice.run_many(jobs)
     return read_trim_current([spice.read_table(run_folder / f"{name}.txt", 1) for _, run_folder, name in jobs],
                              corner.vdd)
 
@@ -943,18 +942,17 @@ def main():
     chosen = os.environ.get("JABTICK_LOOP_NS", "")
     stop = float(chosen) * 1e-9 if chosen else LONGEST_SETTLING
     whole = os.environ.get("JABTICK_LOOP_WHOLE", "") == "1"
-    minutes = 90
     # measure the preset at this corner
     settings, measured = preset(corner, folder, step_cycles(stop))
     spice.progress("loop preset: " + ", ".join(f"{key} {value:.4g}" for key, value in settings.items()))
     if stop < 100e-9:
-        timing_run(corner, folder, transistor_form(leaves), settings, stop, minutes)
+        timing_run(corner, folder, transistor_form(leaves), settings, stop)
         return 0
 
     # Run the whole transistor loop from the step instead of the two runs, outside sign-off.
     if whole:
         runs, _ = run_steps(corner, folder / "whole", transistor_form(leaves), settings, {"divider_late": STEP},
-                            {"vctrl": settings["vctrl"], "zero": settings["vctrl"]}, stop, minutes * 3)
+                            {"vctrl": settings["vctrl"], "zero": settings["vctrl"]}, stop)
         waves, seconds, steps_taken = runs["divider_late"]
         spice.progress(f"whole transistor loop: {steps_taken} steps, {seconds:.0f} s of CPU")
         report_lock("whole transistor loop", lock_figures(waves["time"], waves, corner.vdd))
@@ -986,9 +984,9 @@ def main():
     logic_library(folder, settings)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         settled = pool.submit(settling, corner, folder / "settling", settling_form(leaves, stand_ins), settings,
-                              steps, stop, minutes)
+                              steps, stop)
         locked = pool.submit(in_lock, corner, folder / "transistors", transistor_form(leaves), settings,
-                             pump_balance, capacitors, minutes)
+                             pump_balance, capacitors)
         settled_runs, lock_point = settled.result()
         _, balance = locked.result()
     spice.progress(f"run 1 lock point {lock_point * 1e12:+.2f} ps, run 2 balance point {balance * 1e12:+.2f} ps")

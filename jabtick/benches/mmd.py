@@ -153,7 +153,7 @@ def deck(body, includes, frequency, delay, step=STEPS[0]):
 def simulate(body, corner, frequency, delay, folder):
     """Run one divider deck, again at the finer step limit if ngspice stops with a time step too small."""
     decks = [deck(body, corner.includes, frequency, delay, step) for step in STEPS]
-    return spice.run_forms(decks, folder, "mmd", minutes=20,
+    return spice.run_forms(decks, folder, "mmd",
                            note=lambda index: f"{folder.name}: time step too small at a {STEPS[index - 1] * 1e12:g} "
                                               f"ps limit, running again at {STEPS[index] * 1e12:g} ps")
 

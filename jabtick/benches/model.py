@@ -157,7 +157,7 @@ def fit_filter(frequencies, admittance, middle=FILTER_MIDDLE, high=FILTER_HIGH):
 
 def measure_filter(corner, folder):
     folder = Path(folder)
-    spice.run(filter_deck(corner), folder, "filter", minutes=5)
+    spice.run(filter_deck(corner), folder, "filter")
     path = folder / "filter.txt"
     if not path.is_file():
         raise BenchError(f"{path} was not written")

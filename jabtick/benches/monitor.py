@@ -262,7 +262,7 @@ def offset_decisions(corner, shift, folder):
         absolute = {channel: edges["clock_" + channel.split("_")[1]] + value for channel, value in times.items()}
         params = " ".join(f"{channel.replace('_', '')}={value:.9g}" for channel, value in absolute.items())
         deck = f"{title}\n{corner.includes}{copy}.param tstep={OFFSET_STEP:g} {params}\n{rest}"
-        log = spice.run(deck, folder, f"probe{len(runs)}", minutes=5)
+        log = spice.run(deck, folder, f"probe{len(runs)}")
         edges["clock_rise"], edges["clock_fall"], taken = decide(log, corner.vdd)
         runs.append(absolute)
         return taken
@@ -298,7 +298,7 @@ def deck(body, includes, monitor, frequency, count, step=STEPS[0]):
 def simulate(body, corner, monitor, frequency, count, folder):
     """Run one monitor deck, again at the finer step limit if ngspice stops with a time step too small."""
     decks = [deck(body, corner.includes, monitor, frequency, count, step) for step in STEPS]
-    return spice.run_forms(decks, folder, "monitor", minutes=20,
+    return spice.run_forms(decks, folder, "monitor",
                            note=lambda index: f"{folder.name}: time step too small at a {STEPS[index - 1] * 1e12:g} "
                                               f"ps limit, running again at {STEPS[index] * 1e12:g} ps")
 

@@ -215,7 +215,7 @@ def measure(corner, folder, trim, duty, gain=None, current=None):
         raise BenchError(f"duty {duty} is not a reset overlap over the reference period")
     folder = Path(folder)
     jobs = noise_jobs(corner, folder, trim) + (current_jobs(corner, folder, trim) if current is None else [])
-    spice.run_many(jobs, minutes=5)
+    spice.run_many(jobs)
 
     # Current and spectra
     if current is None:
@@ -268,7 +268,7 @@ def measure_duty(corner, folder, trim=BENCH_TRIM):
     # Stop the run soon after the aligned cycles. The samples up to their end came out the same to the last
     # bit as in a run that goes on through the offset, at ss (run of 2026-12-22).
     job, _ = cp.charge_job(corner, folder, trim, np.array([0.0]), DUTY_LEVEL, stop=aligned_cycles()[1] + 0.1e-9)
-    spice.run_many([job], minutes=10)
+    spice.run_many([job])
     return overlap_duty(corner, spice.read_table(Path(folder) / "cp.txt", 6))
 
 

@@ -292,7 +292,7 @@ def lock(corner, folder, copies, trim, vstart, capacitors):
     for number, offset in enumerate(SEARCH_OFFSETS):
         deck, edges = lock_deck(corner, copies, trim, vstart, offset, SEARCH_CYCLES)
         jobs.append((deck, Path(folder) / f"search{number}", "spur"))
-    spice.run_many(jobs, minutes=10)
+    spice.run_many(jobs)
     for offset, (_, run_folder, _) in zip(SEARCH_OFFSETS, jobs):
         table = spice.read_table(run_folder / "spur.txt", COLUMNS)
         search.append((offset, lock_figures(corner, table, edges, offset, capacitors, SEARCH_CYCLES - 1)["charge"]))
@@ -305,7 +305,7 @@ def lock(corner, folder, copies, trim, vstart, capacitors):
     for attempt in range(ATTEMPTS):
         deck, edges = lock_deck(corner, copies, trim, vstart, offset, WARMUP + READ)
         run_folder = Path(folder) / f"lock{attempt}"
-        spice.run(deck, run_folder, "spur", minutes=20)
+        spice.run(deck, run_folder, "spur")
         found = lock_figures(corner, spice.read_table(run_folder / "spur.txt", COLUMNS), edges, offset, capacitors, WARMUP)
         points.append((offset, found["charge"]))
         if abs(found["charge"]) <= RESIDUAL:

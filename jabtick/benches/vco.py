@@ -236,10 +236,10 @@ def deck(corner, band, controls, supplies, lengths, step):
             + TEMPLATE.read_text() + ".end\n")
 
 
-def run_either_start(text, folder, name, minutes=30):
+def run_either_start(text, folder, name):
     """Run a deck, and run it again from the second ring start when it stopped at its first time point."""
     try:
-        return spice.run(text, folder, name, minutes)
+        return spice.run(text, folder, name)
     except BenchError:
         log = Path(folder) / f"{name}.log"
         if not log.is_file() or "initial timepoint" not in log.read_text():
@@ -248,7 +248,7 @@ def run_either_start(text, folder, name, minutes=30):
     if text.count(first) != 1:
         raise BenchError(f"the deck of {name} holds no single ring start to change")
     spice.progress(f"vco: {name} stopped at its first time point, so it runs again from the second ring start")
-    return spice.run(text.replace(first, second), folder, name, minutes)
+    return spice.run(text.replace(first, second), folder, name)
 
 
 class Plan:
