@@ -36,10 +36,10 @@ Closed loop
 
 The loop bench first measures its preset at the corner: the band and control voltage that give 6.45 GHz (N.f = 25.8) and the local oscillator gain there, with the band's fine tuning curve, from the oscillator bench, and the DTC's 128-code table from the DTC bench. The DTC gain word is the oscillator period in DTC LSB, and the pump trim is the code that holds Icp x Kvco / N at the bandwidth target with the trim-0 current of 17.5 uA. The logic is then built with Verilator at those presets (``jt_logic`` in preset mode) and joined through d_cosim.
 
-The loop runs in the two-run form, because 20 ns of the whole transistor loop at tt took the time in `Run time`_, which scales to over 30 minutes a corner for the 0.6 us settling run:
+The loop runs in the two-run form, because 20 ns of the whole transistor loop at tt took the time in `Run time`_, which scales to over 30 minutes a corner for a 0.6 us settling run:
 
 Run 1, settling
-   The loop from a 200 ps phase step for 0.6 us, the divider late at tt and ff and early at ss, so that both signs are run and each corner costs one run. The oscillator, the divider and the retime flop are one behavioural block, fitted to the oscillator bench at that corner, which integrates the oscillator's phase from ``vctrl`` and emits ``div_r`` from it with the commanded modulus. The DTC, detectors, pump and filter are transistors. The output buffer hangs on the block's ``ck``, which the block holds low, so it is left out of this run. A step governor (``bench/models/step_governor.va``, compiled with OpenVAF) bounds the time step to 2 ps while the DTC's stages, the detector's reset or a rising ``div_r`` edge are under way, to 5 ps while the DTC's first four stages fall and around a falling ``div_r`` edge, and to 20 ps between them, because a longer step across a fast edge stops ngspice with a time step too small. The DTC's output stage keeps the 2 ps bound on both edges, because at 3 to 5 ps its falling edge stopped the run. The phase error is the worst of the last 10 reference cycles at the PFD inputs. The block counts its own phase, so the count check rests on run 2.
+   The loop from a 200 ps phase step, the divider late at tt and ff and early at ss, so that both signs are run and each corner costs one run. The run's length is set at each corner from the loop model on the blocks measured there, before the run: it ends where the model's worst error over the last ten cycles lies within 5 ps of its value at 0.6 us and stays there, and never later than 0.6 us. The filter's zero at 0.9 MHz sets a slow tail, so the lock figure still carries a few ps of it (see the table). A corner whose blocks the model cannot take runs 0.6 us. The oscillator, the divider and the retime flop are one behavioural block, fitted to the oscillator bench at that corner, which integrates the oscillator's phase from ``vctrl`` and emits ``div_r`` from it with the commanded modulus. The DTC, detectors, pump and filter are transistors. The output buffer hangs on the block's ``ck``, which the block holds low, so it is left out of this run. A step governor (``bench/models/step_governor.va``, compiled with OpenVAF) bounds the time step to 2 ps while the DTC's stages, the detector's reset or a rising ``div_r`` edge are under way, to 5 ps while the DTC's first four stages fall and around a falling ``div_r`` edge, and to 20 ps between them, because a longer step across a fast edge stops ngspice with a time step too small. The DTC's output stage keeps the 2 ps bound on both edges, because at 3 to 5 ps its falling edge stopped the run. The phase error is the worst of the last 10 reference cycles at the PFD inputs. The block counts its own phase, so the count check rests on run 2.
 
 Run 2, transistors
    One run of 11 reference cycles on transistors alone, started from the preset control voltage with the divider 10 ps late of the pump's balance point, which the loop bench reads from the charge curve of the PFD and pump at the preset trim before either run. Nothing in run 2 comes from run 1, so the two runs go side by side, and the loop bench's wall time is run 1's. Halfway through the ten judged cycles the reference edges move 20 ps later, so that the divider is then as far early. Every band switch node of the oscillator starts at 0.54 VDD, near its running level, because from 0 V the nodes of the off capacitors took about 5 ns to settle and the ring ran fast until then. One short prelude on transistors then measures the oscillator's frequency and moves the start of ``vctrl`` and the R-C1 node once, so that the oscillator runs at 6.45 GHz from the first cycle. Run 2 gives the count check, the supply power over the judged cycles, and the sign check of the correction. Each cycle's pump charge is C1 dv(zero) + C2 dv(vctrl), averaged over six oscillator periods. The balance point is fitted from the judged cycles, and every cycle more than 2 ps from it must carry charge of the sign that reduces its error (project row correction_sign).
@@ -49,7 +49,7 @@ Both runs start the pump's reference and the detector's reset bias at their oper
 Agreement
    The bench then runs the loop model from the same 200 ps step, with the preset band's fine curve, the DTC table and the pump's charge curve at the preset trim measured at the corner, and compares it with run 1 cycle by cycle as 100 x rms(model - transistors) / rms(transistors) (row agreement).
 
-.. list-table:: loop bench at each corner (signoff run in the clean-clone ``.ci/run`` of commit d5d8621)
+.. list-table:: loop bench at each corner (signoff run in the clean-clone ``.ci/run`` of commit e06549a)
    :header-rows: 1
 
    * - Figure
@@ -62,15 +62,20 @@ Agreement
      - divider early
      - divider late
      -
+   * - Run 1 length (ns)
+     - 380
+     - 300
+     - 328
+     -
    * - Phase error, worst of the last 10 cycles (ps)
-     - 3.57
-     - 11.42
-     - 3.39
+     - 8.29
+     - 14.94
+     - 8.12
      - at most 20
    * - Lock point (ps)
-     - -1.92
-     - +4.39
-     - -2.08
+     - -6.02
+     - +8.31
+     - -6.67
      -
    * - Wrong divider periods in run 2
      - 0
@@ -78,43 +83,41 @@ Agreement
      - 0
      - 0
    * - Loop power in run 2 (mW)
-     - 5.74
-     - 3.60
-     - 9.46
+     - 5.79
+     - 3.63
+     - 9.53
      - at most 32 at tt
    * - Pump balance point at the preset trim (ps)
-     - +0.41
-     - +0.73
-     - -0.68
+     - -0.29
+     - +0.20
+     - -1.22
      -
    * - Run 2 cycles corrected the wrong way, and balance point (ps)
-     - 0 of 10, -0.12
-     - 0 of 10, +1.62
-     - 0 of 10, -1.46
+     - 0 of 10, -1.75
+     - 0 of 10, +0.36
+     - 0 of 10, -2.71
      - 0 (project row)
    * - Model against run 1, rms (%)
-     - 4.26
-     - 5.21
-     - 7.50
+     - 3.59
+     - 2.60
+     - 2.63
      - at most 20
    * - CPU of the whole bench (s)
-     - 1905
-     - 2259
-     - 1874
+     - 1474
+     - 1420
+     - 1392
      -
 
-The ss figure of 11.42 ps is set by spikes of about +11 ps every 25 or so cycles, and between them the error sits at +2 to +4 ps. Before the band switch nodes were started near their running level, run 2 drifted late by about 2 ps a cycle at tt and 4 ps at ss, and only late cycles could be judged there (see ``doc/failures.rst``). Run 1 took 105,085, 147,001 and 86,641 steps (1217, 1522 and 1133 s of CPU) and run 2 24,690, 24,671 and 25,591 steps (699, 625 and 717 s) at tt, ss and ff, beside the rest of CI on 8 cores, and the whole bench took 1476, 1868 and 1400 s of wall time.
-
-The table predates the detector's mirror bias. With it (signoff sim of the loop bench at tt and ss at commit 9771850, and at ff at commit 9a5bb84, which differ in no file that the loop bench reads) the phase error read 3.50, 11.70 and 3.27 ps at tt, ss and ff, the lock point -1.81, +4.67 and -1.97 ps, the model against run 1 4.27, 5.24 and 7.53%, and run 2's power 5.74, 3.60 and 9.46 mW. Run 2 corrected none of its ten judged cycles the wrong way at any corner.
+Run 1 took 66,889, 73,660 and 47,706 steps and run 2 24,694, 24,670 and 25,592 steps at tt, ss and ff, beside the rest of CI and a second CI run on 8 cores. With the settling run at 0.6 us at every corner (release run of commit 5daa3d4) the phase error read 4.11, 10.97 and 3.90 ps, the lock point -2.44, +3.91 and -2.60 ps and the model against run 1 4.04, 2.70 and 3.38%, with 105,146, 147,094 and 86,709 steps in run 1. The shorter runs end on the filter zero's tail, which adds about 4 ps to each lock figure and moves the lock point by the same amount, and the agreement is taken over 95, 75 and 82 cycles instead of 150. Run 2, the power and the count are unchanged.
 
 .. figure:: plots/lock_transient.png
 
-   Phase error and ``vctrl`` at tt in run 1, from the 200 ps step with the divider late (``python -m jabtick.plots`` on the clean-clone CI run of commit d5d8621, the run of the table above).
+   Phase error and ``vctrl`` at tt in run 1, from the 200 ps step with the divider late, over 0.6 us (``python -m jabtick.plots`` on the clean-clone CI run of commit d5d8621, before the run's length was set at each corner).
 
 Run time
 ~~~~~~~~
 
-``make timing`` runs 20 ns of the whole transistor loop at tt (every block a transistor subcircuit, the logic through d_cosim, trap with a 3 ps maximum step) after its 8 ns prelude, and scales the CPU time to the 0.6 us settling run.
+``make timing`` runs 20 ns of the whole transistor loop at tt (every block a transistor subcircuit, the logic through d_cosim, trap with a 3 ps maximum step) after its 6 ns prelude, and scales the CPU time to a 0.6 us settling run.
 
 .. list-table:: make timing, tt, whole transistor loop
    :header-rows: 1
@@ -131,6 +134,78 @@ Run time
      - 44.8 minutes
 
 44.8 minutes is over the 25 minutes a corner that the plan allows for the whole run, and over the specification's 30 minutes, so the loop bench uses the two-run form. With a 2 ps maximum step run 1 took about 305,000 steps and 3,200 to 3,600 s of CPU a sign on a loaded machine (commit b643045). Under the step governor it takes 86,641 to 147,001 steps and 1133 to 1522 s a corner, and run 2, beside it, 625 to 717 s after one prelude (clean-clone ``.ci/run`` of commit d5d8621). Every command bench prints its CPU time, simulations included, as its last line. In the clean-clone ``.ci/run`` of commit f756370, summed over tt, ss and ff, the loop bench took 3512 s of CPU, the spur bench 1528 s, the model bench 1395 s, the mmd bench 529 s, the dtc bench 261 s, the vco bench 245 s, the bbpd bench 239 s, the cp bench 132 s and the lf bench 3 s. The faults reran the vco bench (394 s) and the model bench with the DTC fault (1532 s). The whole ``.ci/run`` took 176.1 CPU minutes and 51 minutes of wall time on 8 cores, beside the doubled-wire-load runs for most of that time, against the aims of 150 CPU minutes and 45 minutes (listed as ci_cpu in ``signoff/pending``).
+
+CI's own run time was measured by two clean-clone ``.ci/run`` runs with an empty HOME started side by side on one 8-core machine, of commit 8f69340 before the cuts and of commit e06549a after them, so that both ran under the same load. Both signed off with SIGNOFF PASS. The run before printed 388.5 CPU minutes and the run after 326.9, 16% less and short of half. ``make test`` took 522 and 304 s of wall time. Each bench's own CPU line, in seconds at tt, ss and ff:
+
+.. list-table:: CPU of each bench in the two CI runs (s)
+   :header-rows: 1
+
+   * - Bench
+     - 8f69340
+     - e06549a
+     - Change
+   * - loop
+     - 1899 / 2128 / 1904
+     - 1474 / 1420 / 1392
+     - run 1's length set at each corner, shorter preludes
+   * - flow
+     - 4554
+     - 3946
+     - the router reuses global routing's access points
+   * - model
+     - 765 / 826 / 677
+     - 730 / 793 / 639
+     - detector probes start in the form they need, fewer duplicate runs
+   * - spur
+     - 627 / 703 / 770
+     - 421 / 501 / 520
+     - fewer lock cycles, detector walked from known cells
+   * - monitor
+     - 436 / 435 / 585
+     - 443 / 439 / 606
+     - unchanged
+   * - mmd
+     - 291 / 281 / 369
+     - 240 / 233 / 341
+     - each run stops once its last period has closed
+   * - logic
+     - 508
+     - 273
+     - one write a divider period, one CPU line
+   * - dtc
+     - 146 / 219 / 97
+     - 113 / 178 / 82
+     - sweeps end after their last window
+   * - vco
+     - 146 / 142 / 148
+     - 113 / 118 / 130
+     - unchanged code
+   * - bbpd
+     - 162 / 149 / 148
+     - 122 / 116 / 126
+     - probes start in the form they need, one warm-up cycle
+   * - cp
+     - 85 / 89 / 87
+     - 77 / 85 / 81
+     - unchanged code
+   * - lf
+     - 2 / 2 / 2
+     - 2 / 2 / 3
+     - unchanged code
+   * - DTC fault (model)
+     - 833 / 918 / 592
+     - 874 / 981 / 633
+     - as the model bench
+   * - band-weight fault (vco)
+     - 176 / 180 / 185
+     - 194 / 193 / 203
+     - unchanged code
+   * - LMS-sign fault (logic)
+     - 519
+     - 353
+     - as the logic bench
+
+The benches whose work did not change (monitor, vco, cp, lf and the band-weight fault) moved by up to about 20% between the two runs, which is the spread of CPU time under load on this machine. The fault runs ran after every bench, and the DTC fault's copies of the model bench took more CPU than the model bench itself at tt and ss in both runs. What remains is listed as ci_cpu in ``signoff/pending``.
 
 .. figure:: plots/tuning_curves.png
 
@@ -914,7 +989,7 @@ The reset values of N.f, the mode, the presets and ``mu_shift`` are parameters o
 Logic bench
 ~~~~~~~~~~~
 
-The logic bench (bench ``logic``, no corners) first runs ``jt_logic`` in Icarus in preset and search mode and counts the outputs that are unknown after reset (row logic_reset). It then closes the logic's loops around the loop model: ``jt_logic`` runs in Icarus under cocotb, and the model gives each reference and divider edge and each detector decision from the logic's outputs. The block figures of each corner come from ``tests/cases/repaired_loop.json``, typed in from the block benches after the repairs of the first loop's review (signoff run of commit 83286a3, and the loop bench's preset lines of commit 5232edc). On those figures the detector's servo ends at offset codes 4 to 7 of 0 to 15, and 22 of the 27 cases pass, the five listed misses being the cases with ``bb`` one or two divider edges late (signoff sim of the logic bench on commit c095804, 575 s of CPU). Every case has a pass rule, and a case that fails for a reason that the design accepts stays in the bench as a listed miss (``tests/cases/logic_misses.txt``) that does not count in ``logic.failures``.
+The logic bench (bench ``logic``, no corners) first runs ``jt_logic`` in Icarus in preset and search mode and counts the outputs that are unknown after reset (row logic_reset). It then closes the logic's loops around the loop model: ``jt_logic`` runs in Icarus under cocotb, and the model gives each reference and divider edge and each detector decision from the logic's outputs. The block figures of each corner come from ``tests/cases/repaired_loop.json``, typed in from the block benches after the repairs of the first loop's review (signoff run of commit 83286a3, and the loop bench's preset lines of commit 5232edc). On those figures the detector's servo ends at offset codes 4 to 7 of 0 to 15, and 22 of the 27 cases pass, the five listed misses being the cases with ``bb`` one or two divider edges late (signoff sim of the logic bench on commit c095804, 575 s of CPU). Each divider period of the cases is now one write to the harness, which gave the same verdict and figures in every case (signoff sim of the logic bench at commits 8f69340 and da3393b side by side), and the bench took 273 s of CPU in the clean-clone CI run of commit e06549a, in one CPU line that counts the reset check's and the cases' simulators. Every case has a pass rule, and a case that fails for a reason that the design accepts stays in the bench as a listed miss (``tests/cases/logic_misses.txt``) that does not count in ``logic.failures``.
 
 Logic flow and layout
 ~~~~~~~~~~~~~~~~~~~~~

@@ -321,3 +321,21 @@ The device-noise benches, their use in the loop model, the spur bench, the cross
      - Serious
      - N17 and N20 are split into six 1-fin devices and each base leg into five 5-fin devices of the same total fins, so their offsets average and the nominal pump is unchanged. The pump alone gave -20.5 of the -22.2 ps at that seed.
      - Project row ``mismatch_trim_span`` in the spur bench at tt, ss and ff, with the nearest seed 11.7, 15.3 and 9.2 ps inside the trim (``signoff sim`` at commit 7125e21), with the cp and bbpd benches at every corner and the loop bench at tt, whose rows stay met.
+
+Changes for CI's CPU time
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The clean-clone CI run of commit 08a9429 printed 413.1 CPU minutes on an 8-core machine, about 207 minutes of wall time on 2 cores, past the 120-minute limit. The settling run alone took 1,600 to 2,000 CPU s a corner for a fixed 0.6 us, while the loop model on the corner's blocks puts its worst error of the last ten cycles within 5 ps of the 0.6 us value after 300 to 380 ns.
+     - Serious
+     - Run 1's length is set at each corner from the loop model on the blocks measured there, at most 0.6 us, and its lock figure carries the tail that is left (about 4 ps). The other benches drop repeated runs and restarts, the logic cases write each divider period at once, the detailed router reuses global routing's access points, and no runner has a limit in seconds.
+     - The lock, lock_typical, agreement and every other row at every corner in CI, ``tests/test_loop.py`` (the settling length), and the ci_cpu row of ``signoff/pending``.

@@ -366,3 +366,15 @@ Kick on a source corner
 
 Ring stopped at its first time point in the ISF run
    At tt the unkicked ISF run of band 19 at 0.397 VDD stopped at its first time point with ``tap`` of the output buffer unresolved (model bench, commit 689c5ca), as the vco bench did at slow-cold. Fix: when either run of the pair stops there, both run again from the second ring start, so the kicked and unkicked runs keep one start.
+
+CI run time
+-----------
+
+Limits in seconds failed sound runs under load
+   A clean-clone CI run of commit 8f69340, started beside single-corner bench runs at a load of about 30 on 8 vCPUs, stopped the mmd bench at tt and ss with "ngspice ... ran past 20 minutes", while the bench's CPU line read 233 s. Cause: every ngspice run, the reset check's vvp and the Verilator build had a limit in seconds of wall time, which grows with the machine's load and not with the work. Fix: the project's runners set no time limit, and a run that hangs is stopped by the bench's own limit in signoff.
+
+Every detector probe at code 0 ran four times
+   At tt every probe of the detector at code 0 primed high stopped 0.34 ns in, in the priming cycle, at all three stop times, and ran only under damped trap: 33 stopped runs in the bbpd bench and 21 in the model bench (release run of commit 5daa3d4). Fix: a detector's later probes start in the form that its last probe needed, and one probe of a detector with no known form runs first in its round. Three stopped runs remain in each bench, and every figure is unchanged (signoff sim of the model and bbpd benches at tt, commit 8f69340 against a04aa8c).
+
+The logic bench's CPU line read 1 s
+   The logic bench was two processes, the reset check and the closed-loop cases, and CI's log took the first one's line, 0 or 1 s, while the cases printed 625 s in a line of their own. Fix: one module runs both through the common bench main, whose CPU count includes the simulators, also those still running.

@@ -102,7 +102,7 @@ Other targets:
 | `make wire` | every command bench at every corner with 0.3 fF of wire load, against a normal run in `WIRE_NORMAL`, written to `doc/wire.rst` (outside sign-off, and as long as the sign-off's own bench runs, loop and model benches included) |
 | `make cosim` | builds the co-simulated logic alone, into `build/cosim` |
 
-CI runs `.ci/run`, which installs what it needs, builds the logic from source, runs `make test` and then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and ends with its CPU time, children included.
+CI runs `.ci/run`, which installs what it needs, builds the logic from source, runs `make test` and then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and ends with its CPU time, children included. A clean-clone run of commit e06549a with an empty HOME printed 326.9 CPU minutes and took 107 minutes of wall time on 8 cores, beside a clean-clone run of commit 8f69340 that printed 388.5. On 2 cores that is about 163 minutes, past the 120-minute limit, so it stands as ci_cpu in `signoff/pending`, with each bench's CPU line in the datasheet's run-time section.
 
 ## Repository
 
