@@ -3,7 +3,7 @@
 import cocotb
 from cocotb.triggers import ClockCycles, ReadOnly, Timer
 
-from count_cases import LARGEST_TOTAL, begin, counts, wait_done
+from count_cases import LARGEST_TOTAL, begin, counts, reset, wait_done
 
 
 @cocotb.test()
@@ -11,13 +11,7 @@ async def largest_total_fills_one_counter(dut):
     # The bench runs the sample clock at 625 MHz, the slowest, so that the wait by time allows for it.
     period = int(dut.SAMPLE_PERIOD_PS.value)
     assert period == 1600, f"the sample clock runs at {period} ps"
-    dut.start.value = 0
-    dut.total.value = 0
-    dut.sample_x.value = 0
-    dut.sample_y.value = 0
-    dut.rst_n.value = 0
-    await Timer(1000, unit="ps")
-    dut.rst_n.value = 1
+    await reset(dut)
     dut.sample_x.value = 1
     dut.sample_y.value = 0
     await begin(dut, LARGEST_TOTAL)

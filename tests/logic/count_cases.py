@@ -11,7 +11,7 @@ from stream import drive, known_stream
 LARGEST_TOTAL = (1 << 24) - 1
 
 
-async def start(dut):
+async def reset(dut):
     dut.start.value = 0
     dut.total.value = 0
     dut.sample_x.value = 0
@@ -19,6 +19,10 @@ async def start(dut):
     dut.rst_n.value = 0
     await Timer(1000, unit="ps")
     dut.rst_n.value = 1
+
+
+async def start(dut):
+    await reset(dut)
     cocotb.start_soon(Clock(dut.clk_ref, 4000, unit="ps").start(start_high=False))
     cocotb.start_soon(Clock(dut.clk_smp, 1230, unit="ps").start(start_high=False))
 
