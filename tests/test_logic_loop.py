@@ -144,6 +144,16 @@ def test_failures_leave_out_listed_misses():
         logic_bench.count_failures(records, {"d": "why"})
 
 
+def test_step_figures_need_the_whole_record():
+    figures = dict(band_before=27, band_after=27, gain_error=0.4, spur_dbc=-41.8)
+    assert logic_bench.step_figures({"integer_step": dict(passed=True, misses=[], figures=figures)}) == (0.4, -41.8)
+    with pytest.raises(BenchError):
+        logic_bench.step_figures({"shortfall": dict(passed=True, misses=[], figures={})})
+    with pytest.raises(BenchError):
+        logic_bench.step_figures({"integer_step": dict(passed=False, misses=["no lock before the write"],
+                                                       figures={})})
+
+
 def test_every_listed_miss_is_a_case():
     names = set(logic_bench.read_misses())
     assert names <= set(logic_cases.CASES), names - set(logic_cases.CASES)

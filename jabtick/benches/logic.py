@@ -173,7 +173,19 @@ def main():
 
     # closed-loop cases, all of them unless LOGIC_CASES names some
     names = [name for name in os.environ.get("LOGIC_CASES", "").split(",") if name] or None
-    spice.report("failures", logic_bench.run_cases(folder, names))
+    failures, records = logic_bench.run_cases(folder, names)
+    spice.report("failures", failures)
+
+    # The integer step in lock, judged against the new period. When LOGIC_CASES leaves the case out its
+    # figures are not printed, and signoff fails their rows as unmeasured.
+    if names is not None and logic_bench.STEP_CASE not in names:
+        spice.progress(f"{logic_bench.STEP_CASE} was not run: retrain_gain_lsb and retrain_spur_dbc not measured")
+        return
+    gain_error, spur = logic_bench.step_figures(records)
+    spice.progress("retrain figures from the case integer_step at tt: gain against the new Tvco/LSB and the "
+                   "worst line of div_r's phase over its record")
+    spice.report("retrain_gain_lsb", gain_error)
+    spice.report("retrain_spur_dbc", spur)
 
 
 if __name__ == "__main__":

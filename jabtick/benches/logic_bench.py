@@ -9,6 +9,7 @@ from jabtick.spice import ROOT, progress
 HARNESS = ROOT / "bench" / "logic" / "jt_logic_bench.sv"
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 TOP = "jt_logic_bench"
+STEP_CASE = "integer_step"
 
 
 def read_misses(path=MISSES):
@@ -69,7 +70,7 @@ def count_failures(records, misses):
 
 
 def run_cases(folder, names=None):
-    """Build jt_logic in its harness on Icarus, run the cases and return the failures."""
+    """Build jt_logic in its harness on Icarus, run the cases and return the failures and the records."""
     from cocotb_tools.runner import get_runner
 
     from jabtick.benches import logic_cases
@@ -97,4 +98,16 @@ def run_cases(folder, names=None):
     records = read_results(results, names)
     passed = sum(record["passed"] for record in records.values())
     progress(f"{passed} of {len(records)} cases pass")
-    return count_failures(records, misses)
+    return count_failures(records, misses), records
+
+
+def step_figures(records, name=STEP_CASE):
+    """Gain error (LSB) and line (dBc) of the integer-step case, which must have run to its record."""
+    if name not in records:
+        raise BenchError(f"the case {name} did not run")
+    figures = records[name]["figures"]
+    missing = [key for key in ("gain_error", "spur_dbc") if key not in figures]
+    if missing:
+        raise BenchError(f"the case {name} ended before its record ({', '.join(missing)} not measured): "
+                         + "; ".join(records[name]["misses"]))
+    return figures["gain_error"], figures["spur_dbc"]

@@ -15,7 +15,8 @@ from jabtick.benches.logic_loop import (CAL_FAIL, CONTROL_REGISTER, GAIN_REGISTE
                                         NF_REGISTER, PRESET_REGISTER, STATUS_REGISTER, Loop, LoopError,
                                         ideal_gain, word_of)
 from jabtick.model import blocks as figures_of
-from jabtick.model import choose, synthetic
+from jabtick.model import choose, core, synthetic
+from jabtick.model.analysis import spur_dbc
 from jabtick.spice import ROOT
 
 FIGURES = ROOT / "tests" / "cases" / "repaired_loop.json"
@@ -28,6 +29,14 @@ SERVO = 4096
 TRAIN = 65536
 SEARCH_PERIODS = 200_000
 LOCK_PERIODS = 20_000
+
+# integer step: the write comes this many divider periods after the search starts, the record of
+# SPUR_RECORD periods after a full training and a settled run on the new word, and the line limit is
+# the frac_spur row's
+STEP_WRITE = 150_000
+STEP_SETTLE = TRAIN + 16_384
+SPUR_RECORD = 32_768
+SPUR_LIMIT_DBC = -35.0
 
 
 def progress(text):
@@ -166,24 +175,36 @@ class Case:
         await self.loop.run(periods, self.watch())
         return self.lock_lost == 0
 
-    async def gains(self, periods, samples=8):
+    async def gains(self, periods, samples=8, watch=None):
         """Run periods and read the gain register samples times, spread over the last quarter."""
         values = []
         loop = self.loop
+        watch = watch or self.watch()
 
         async def sample():
             while True:
                 values.append(await loop.read(GAIN_USED_REGISTER) / 1024)
 
         head = periods - periods // 4
-        await loop.run(head, self.watch())
+        await loop.run(head, watch)
         progress(f"reading the gain over the last {periods - head} of {periods} divider periods")
         spacing = max(1, (periods - head) // samples)
         for _ in range(samples):
             task = cocotb.start_soon(sample())
-            await loop.run(spacing, self.watch())
+            await loop.run(spacing, watch)
             task.cancel()
         return values
+
+    def deviations(self, n_f, record):
+        """A watcher that appends to record each div_r edge's deviation from an ideal clock at N.f."""
+        n_integer, word = word_of(n_f)
+        period = 1.0 / ((n_integer + word / 65536) * self.blocks.reference_hz)
+        watch = self.watch()
+
+        def watcher(loop, out, ref_d, div_r, bb):
+            record.append(div_r - loop.analog.integers[core.COUNT] * period)
+            return watch(loop, out, ref_d, div_r, bb)
+        return watcher
 
     async def status(self, periods=64):
         """Read the status register while the loop runs, after the crossing has had periods to settle."""
@@ -419,6 +440,49 @@ async def short_range(dut, result):
     await case.end()
 
 
+async def integer_step(dut, result, start, goal):
+    """Search, lock and train at start, then write goal, which changes only the integer, in lock."""
+    blocks = corner_blocks("tt")
+    case = Case(dut, blocks)
+    await case.begin()
+    await case.cold(start)
+    periods = await case.until(SEARCH_PERIODS, lambda out: out.lock or out.search_fail)
+    before = case.loop.outputs()
+    result.check(periods is not None and before.lock, "no lock before the write")
+    if periods is None or not before.lock or case.loop.cycles >= STEP_WRITE:
+        result.check(case.loop.cycles < STEP_WRITE, f"lock took {case.loop.cycles} divider periods")
+        await case.end()
+        return
+    trained = (await case.gains(STEP_WRITE - case.loop.cycles, samples=4))[-1]
+
+    # write the new integer in lock
+    n_integer, word = word_of(goal)
+    writing = cocotb.start_soon(case.loop.write(NF_REGISTER, (n_integer << 16) | word))
+    held = await case.hold(64)
+    await writing
+    held &= await case.hold(STEP_SETTLE)
+    record = []
+    values = await case.gains(SPUR_RECORD, samples=4, watch=case.deviations(goal, record))
+    after = case.loop.outputs()
+    held &= case.lock_lost == 0
+
+    # judge the gain against the new period and the line of the record
+    target = ideal_gain(blocks, goal)
+    level, frequency = spur_dbc(np.array(record), (n_integer + word / 65536) * blocks.reference_hz,
+                                blocks.reference_hz)
+    error = max(abs(value - target) for value in values)
+    result.note(band_before=before.band, band_after=after.band, trim_before=before.trim, trim_after=after.trim,
+                gain_before_write=round(trained, 3), gain_after=round(values[-1], 3), gain_target=round(target, 3),
+                gain_error=round(error, 3), spur_dbc=round(level, 2), spur_mhz=round(frequency / 1e6, 4))
+    result.check(after.band == before.band, f"band {after.band} after the write, not the band {before.band} kept")
+    result.check(held, f"lock fell {case.lock_lost} times after the write")
+    result.check(error <= SETTLE_LSB, f"gain {values[-1]:.2f} codes, {error:.2f} from Tvco/LSB = {target:.2f} "
+                                      f"at the new N.f")
+    result.check(level <= SPUR_LIMIT_DBC, f"line of {level:.1f} dBc at {frequency / 1e6:.3f} MHz")
+    result.check(not case.cal_fail_seen, "cal_fail rose")
+    await case.end()
+
+
 CASES = {
     "cold_tt": ("search, trim, lock and gain within 2 LSB of Tvco/LSB at N.f = 25.8", cold_start, ("tt",)),
     "cold_ss": ("the same at ss", cold_start, ("ss",)),
@@ -442,6 +506,9 @@ CASES = {
                   force_settling, ()),
     "steps": ("N.f stepped 25.8, 20.0, 26.0 in lock: the twin's band and lock each time", channel_steps, ()),
     "cal_fail": ("DTC range of 0.8 oscillator period: cal_fail rises", short_range, ()),
+    "integer_step": ("21 + 100/65536 to 20 + 100/65536 in lock after training: band kept, lock held, gain within "
+                     f"2 LSB of the new Tvco/LSB and no line above {SPUR_LIMIT_DBC:g} dBc", integer_step,
+                     ((21, 100), (20, 100))),
 }
 
 

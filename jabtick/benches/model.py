@@ -63,6 +63,10 @@ HOLD_EDGE = (1024, 2048, 4095)
 ORDINARY_WORDS = 16
 SPUR_CHUNK = 32
 
+# Writes of N.f in lock that change only the integer, each kept in its band at tt, ss and ff on the
+# repaired figures but the first at ss
+INTEGER_STEPS = (((21, 100), (20, 100)), ((22, 100), (21, 100)), ((25, 65436), (24, 65436)))
+
 # A first pass reads every word from a short record, and the words whose lines come within
 # CONFIRM_MARGIN of the highest run again with the full settling and record
 SCREEN_SETTLE = 2048
@@ -668,6 +672,18 @@ def spur_figure(blocks, timer, plan=None, noises=None):
     return (*spur_worst(confirmed), sorted(unsettled))
 
 
+def step_figures(blocks, timer, noises, steps=INTEGER_STEPS):
+    """Largest gain error (LSB) and worst line (dBc) over the integer steps, each with the device noise
+    of the N.f nearest its goal while it trains."""
+    errors, levels = [], []
+    with timer.part(f"integer steps, {len(steps)} writes"):
+        for start, goal in steps:
+            error, level, _, _ = model.integer_step(blocks, start, goal, noise=nearest_noise(noises, goal[0]))
+            errors.append(abs(error))
+            levels.append(level)
+    return max(errors), max(levels)
+
+
 # Monitor
 
 MONITOR_DUMPS = {False: "monitor_dump.txt", True: "monitor_dump_quiet.txt"}
@@ -723,13 +739,21 @@ def main():
                            "and .noise, not a periodic noise analysis)")
             spice.report("jitter_ps", value * 1e12)
 
-        integer, word, spur, unsettled = spur_figure(blocks, timer, noises=spur_noise(blocks, found))
+        noises = spur_noise(blocks, found)
+        integer, word, spur, unsettled = spur_figure(blocks, timer, noises=noises)
         spice.progress(f"frac_spur_dbc at N {integer}, word {word}: {source}, LMS from an untrained gain, "
                        "with the white device noise of the nearest N.f while it trains")
         spice.report("frac_spur_dbc", spur)
         spice.progress("unsettled_words: " + (", ".join(f"N {integer} word {word}" for integer, word in unsettled)
                                               or "none") + f", gain still moving after {model.LONGEST} cycles")
         spice.report("unsettled_words", len(unsettled))
+
+        # Write a new integer in lock
+        gain_error, spur = step_figures(blocks, timer, noises)
+        spice.progress(f"retrain figures over {len(INTEGER_STEPS)} writes of N.f in lock that change only the "
+                       f"integer: {source}, gain against the new Tvco/LSB and the worst line after the write")
+        spice.report("retrain_gain_lsb", gain_error)
+        spice.report("retrain_spur_dbc", spur)
 
         # Read the monitor on the model's edges
         accuracy = monitor_figure(blocks, found, corner.folder, timer)

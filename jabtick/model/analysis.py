@@ -249,6 +249,13 @@ class Run:
             self.gain, self.os = int(lms.gain(self.lms_state)), int(lms.offset(self.lms_state))
         return errors, deviations, codes, gains
 
+    def retune(self, n_f, band, trim):
+        """Write a new N.f in lock, with the band and trim that the sequencer then uses."""
+        self.n_integer, self.word = split(n_f)
+        figures = self.setup.figures
+        self.setup = setup(self.blocks, band, trim)
+        self.setup.figures = figures
+
     def quiet(self):
         """Turn every noise source off."""
         for index in (core.REF_SIGMA, core.DTC_SIGMA, core.PUMP_SIGMA, core.VCO_WHITE, core.VCO_FLICKER):
@@ -392,6 +399,57 @@ def spurs(blocks, n_integer, words, cycles=RECORD, mu_shift=10, noise="budget", 
                  f"{frequency / 1e6:.3f} MHz" + ("" if settled else ", gain unsettled") + (", noise at the plan's budget values" if sources and sources.budget
                                                  else ""))
     return results
+
+
+STEP_BEFORE = 1000 + lms.SERVO_CYCLES + lms.TRAIN_CYCLES + 32768
+STEP_SETTLE = lms.TRAIN_CYCLES + 16384
+STEP_RECORD = 32768
+
+
+def integer_step(blocks, start, goal, noise="budget", seed=1, mu_shift=10, before=STEP_BEFORE,
+                 settle=STEP_SETTLE, cycles=STEP_RECORD):
+    """Gain error (LSB) and worst line (dBc) after a write of N.f in lock from start to goal.
+
+    The loop locks at start and the LMS runs from an untrained gain for before cycles, less the first 1000.
+    Then goal is written. When its target lies within the band's counts the sequencer keeps the band
+    and sets the trim from the stored count difference, and the LMS runs on. Otherwise a new search
+    would follow, which the model takes as done at once with the LMS started again. After settle cycles the
+    record of cycles is taken with the noise off. Returns (gain minus one period at goal in LSB, dBc,
+    line frequency, band kept).
+    """
+    choice = checked(choose(blocks, start))
+    sources = budget(blocks, choice, start) if noise == "budget" else noise
+    run = Run(blocks, choice.band, choice.trim, start, 0, 8, noise=sources, seed=seed, lms_gain=0,
+              mu_shift=mu_shift)
+    run.cycles(1000)
+    run.cycles(before - 1000, lms_from=0)
+    trained = run.gain / 1024
+
+    # write goal
+    n_integer, word = split(goal)
+    target = seq.target(n_integer, word)
+    count06, count04 = choice.counts[choice.band]
+    kept = bool(seq.inside(count06, count04, target))
+    if kept:
+        trim = seq.choose_trim(choice.trim_counts[0] - choice.trim_counts[1], target, TRIM_K)
+        run.retune(goal, choice.band, trim)
+        run.cycles(settle, lms_from=0)
+    else:
+        new = checked(choose(blocks, goal))
+        run.retune(goal, new.band, new.trim)
+        run.cycles(settle, lms_from=1)
+
+    # record without noise
+    run.quiet()
+    _, deviations, _, gains = run.cycles(cycles, lms_from=0)
+    period = 1 / (ratio(goal) * blocks.reference_hz * figures_of.dtc_lsb(blocks))
+    level, frequency = spur_dbc(deviations, ratio(goal) * blocks.reference_hz, blocks.reference_hz)
+    error = gains[-1] / 1024 - period
+    progress(f"N.f {start[0]} + {start[1]}/65536 to {n_integer} + {word}/65536: band {choice.band} "
+             + ("kept" if kept else "left for a new search") + f", gain {trained:.2f} before the write and "
+             f"{gains[-1] / 1024:.2f} after it against {period:.2f} LSB, worst line {level:.1f} dBc at "
+             f"{frequency / 1e6:.3f} MHz")
+    return error, level, frequency, kept
 
 
 def frac_spur(blocks, n_integer, words, cycles=RECORD, mu_shift=10, noise="budget", seed=1, longest=LONGEST,
