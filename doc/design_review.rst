@@ -266,6 +266,11 @@ Changes from the logic bench and the model
      - Serious
      - The hold region covers every word within 4096 words of an integer, the same region in which the gain trains 4096 words away, so S1's rule holds with a wider margin.
      - The model bench's frac_spur at every corner, with words 1 to 400 and 1024 to 4095 from an integer in its sweep, and jt_lms's cocotb hold-region case.
+   * - C5
+     - An integer-only write of N.f in lock kept the old period's gain, 2.65 LSB low, -25.2 dBc at 20 + 100/65536.
+     - Serious
+     - jt_lms trains again on any change of N.f.
+     - Rows ``retrain_gain``, ``retrain_spur`` and their model rows.
 
 Findings of the review of the device noise, spur and wire load
 --------------------------------------------------------------

@@ -249,6 +249,9 @@ Offset servo stopped short while the gain was untrained
 Late detector decisions
    With ``bb`` one or two divider edges late, the LMS pairs each decision with the wrong accumulator step. At fractions where that correlation is zero or negative the gain stays off or runs toward 127, as the design review predicted. This is kept as a requirement rather than fixed, because jt_lms registers ``bb`` on the falling edge of ``clk_div``. The detector must settle within the high time of ``clk_div``. The six cases stay in the bench as listed misses.
 
+Gain not trained again after a new integer alone
+   After a write of N.f in lock from 21 + 100/65536 to 20 + 100/65536 the sequencer kept band 27 and lock held, but the gain stayed at 46.25 LSB against one period of 48.90 LSB at the new N.f, and div_r's phase carried a line of -25.2 dBc at 381 kHz (logic bench case ``integer_step`` on the repaired tt figures, on the RTL of commit fa6fe8c). The model's twin on the same figures read -25.8, -26.6 and -25.8 dBc at tt, ss and ff. Cause: jt_lms started training again only when the fraction word changed. Within 4096 words of an integer it trains on the training word and then holds the gain, and the sequencer keeps the band when the new target lies inside the band's counts, so an integer-only write never trained and the gain kept the old period. The model bench's sweep trains each word from gain 0 and the logic bench's N.f steps changed the fraction or searched again, so no bench had made such a write. Fix: jt_lms and its twin compare the whole of N.f, integer and fraction, with the value seen last. The case now reads 0.417 LSB and -41.83 dBc (signoff sim of the logic bench at tt).
+
 Loop model
 ----------
 

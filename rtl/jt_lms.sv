@@ -10,6 +10,7 @@ module jt_lms #(
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0] acc,
     /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [4:0]  n_integer,
     input  logic [15:0] n_fraction,
     input  logic [3:0]  mu_shift,
     input  logic [16:0] preset_gain,
@@ -36,7 +37,7 @@ module jt_lms #(
     logic [11:0] os_acc;
     logic [15:0] cycles;
     logic [15:0] saturated;
-    logic [15:0] word_seen;
+    logic [20:0] word_seen;
     logic        word_changed;
 
     // register the detector and the judged sign on the falling edge
@@ -67,7 +68,8 @@ module jt_lms #(
     assign requested_held = (n_fraction < 16'd4096) || (n_fraction > 16'd61440);
     assign fraction_used  = (phase == TRAIN && requested_held) ? training_word : n_fraction;
     assign used_held      = (fraction_used < 16'd4096) || (fraction_used > 16'd61440);
-    assign word_changed   = (n_fraction != word_seen);
+    // Compare the whole of N.f, because a new integer alone changes the period that the gain must match.
+    assign word_changed   = ({n_integer, n_fraction} != word_seen);
 
     // subtract the running mean of bb
     // The mean register needs 21 bits, because with bb always high it settles at 2^20.
@@ -109,10 +111,10 @@ module jt_lms #(
             cycles    <= 16'd0;
             saturated <= 16'd0;
             cal_fail  <= 1'b0;
-            word_seen <= 16'd0;
+            word_seen <= 21'd0;
         end else begin
             mean_acc  <= mean_acc + {10'd0, bb_r, 10'd0} - {10'd0, mean_acc[20:10]};
-            word_seen <= n_fraction;
+            word_seen <= {n_integer, n_fraction};
 
             // count the cycles at the top of the range
             if (load || restart) begin

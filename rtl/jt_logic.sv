@@ -255,6 +255,7 @@ module jt_logic #(
         .rst_n         (rst_n),
         .bb            (bb),
         .acc           (acc),
+        .n_integer     (n_integer_div),
         .n_fraction    (n_fraction_div),
         .mu_shift      (mu_shift_div),
         .preset_gain   (preset_gain_div),

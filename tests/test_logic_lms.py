@@ -12,13 +12,13 @@ def running(mean=512, sign=1, bb=1):
     state[lms.MEAN_ACC] = mean << 10
     state[lms.SIGN_JUDGED] = sign
     state[lms.BB_R] = bb
-    state[lms.WORD_SEEN] = 20000
+    state[lms.WORD_SEEN] = (20 << 16) | 20000
     return state
 
 
-def advance(state, cycles, word=20000, run=True, bb=0, acc=0, mu_shift=8):
+def advance(state, cycles, word=20000, run=True, bb=0, acc=0, mu_shift=8, n_integer=20):
     for _ in range(cycles):
-        lms.step(state, bb, acc, word, mu_shift, 0, 8, False, run, False)
+        lms.step(state, bb, acc, n_integer, word, mu_shift, 0, 8, False, run, False)
 
 
 @pytest.mark.parametrize("mu_shift, expected", [(8, 512 << 4), (12, 512), (10, 512 << 2), (3, 512 << 4),
@@ -65,13 +65,24 @@ def test_phases_in_the_hold_region():
     assert state[lms.GAIN_ACC] == before
 
 
+@pytest.mark.parametrize("n_integer, word", [(21, 300), (20, 301), (20, 300)])
+def test_new_integer_or_word_trains_again_in_the_hold_region(n_integer, word):
+    state = lms.new_state()
+    advance(state, 4096 + 65536 + 100, word=300)
+    assert state[lms.PHASE] == lms.RUN
+    advance(state, 1, word=word, n_integer=n_integer)
+    changed = (n_integer, word) != (20, 300)
+    assert state[lms.PHASE] == (lms.TRAIN if changed else lms.RUN)
+    assert lms.fraction_used(state, word) == (4096 if changed else word)
+
+
 def test_cal_fail_on_the_65536th_cycle_at_127():
     state = lms.new_state(127 * 1024, 8)
     advance(state, 65535, run=False)
     assert state[lms.CAL_FAIL] == 0
     advance(state, 1, run=False)
     assert state[lms.CAL_FAIL] == 1
-    lms.step(state, 0, 0, 20000, 8, 0, 8, False, False, True)
+    lms.step(state, 0, 0, 20, 20000, 8, 0, 8, False, False, True)
     assert state[lms.CAL_FAIL] == 0
 
 

@@ -284,3 +284,33 @@ def test_analog_refuses_a_code_that_was_not_measured(typical):
         analog.advance(25, 64, 40, 3, 0, 3, 8)
     with pytest.raises(model.BlockError, match="code 100"):
         model.Analog(partial, start_code=100)
+
+
+@pytest.fixture(scope="module")
+def repaired():
+    return synthetic.load(CASES / "repaired_loop.json", "tt")
+
+
+def test_integer_step_retrains_the_gain(repaired):
+    error, level, frequency, kept = model.integer_step(repaired, (21, 100), (20, 100))
+    report(f"21 + 100 to 20 + 100: gain {error:+.3f} LSB from the new period, {level:.2f} dBc at "
+           f"{frequency / 1e6:.3f} MHz, band kept {kept}")
+    assert kept
+    assert abs(error) < 2 and level < -35
+
+
+def test_integer_step_reads_a_stale_gain_as_a_line(repaired):
+    """The step's measurement on a gain left at the old period, as with a gain that is not retrained."""
+    start, goal = (21, 100), (20, 100)
+    choice = model.choose(repaired, start)
+    run = analysis.Run(repaired, choice.band, choice.trim, start, analysis.ideal_gain(repaired, start), 8)
+    run.cycles(4096)
+    run.retune(goal, choice.band, choice.trim)
+    run.cycles(analysis.STEP_SETTLE)
+    _, deviations, _, gains = run.cycles(analysis.STEP_RECORD)
+    period = 1 / (analysis.ratio(goal) * repaired.reference_hz * model.blocks.dtc_lsb(repaired))
+    level, frequency = analysis.spur_dbc(deviations, analysis.ratio(goal) * repaired.reference_hz,
+                                         repaired.reference_hz)
+    report(f"stale gain {gains[-1] / 1024:.2f} against {period:.2f} LSB: {level:.2f} dBc at {frequency / 1e6:.3f} MHz")
+    assert gains[-1] / 1024 < period - 2
+    assert level > -35 and frequency == pytest.approx(250e6 * 100 / 65536, rel=0.01)

@@ -3,15 +3,16 @@
 The state is a small int64 array from ``new_state``. Each call of ``step`` is one ``clk_div``
 period of jt_lms, taken in the order of the RTL:
 
-1. the rising edge, with the control inputs ``word`` (requested fraction word), ``mu_shift``,
-   ``preset_gain``, ``preset_os``, ``load``, ``run`` and ``restart`` as they stand at that edge,
+1. the rising edge, with the control inputs ``n_integer`` and ``word`` (the requested N.f as integer
+   and fraction word), ``mu_shift``, ``preset_gain``, ``preset_os``, ``load``, ``run`` and ``restart``
+   as they stand at that edge,
 2. the falling edge that follows, which registers ``bb`` and ``acc`` (jt_accum's accumulator
    after the same rising edge).
 
 So in a loop model, for divider edge k the caller advances the accumulator on ``fraction_used``
 with ``gain(state)``, both read before the call, finds the detector's decision on edge k, calls
-``step(state, bb, acc, word, ...)``, and then loads the DTC code of the next reference edge from the
-target that the accumulator registered, as jt_accum does on the falling edge. jt_accum takes the gain
+``step(state, bb, acc, n_integer, word, ...)``, and then loads the DTC code of the next reference edge
+from the target that the accumulator registered, as jt_accum does on the falling edge. jt_accum takes the gain
 on the same rising edge that updates it, so the code uses the gain of one divider cycle before.
 After the call the state holds the outputs:
 
@@ -76,12 +77,13 @@ def offset(state):
 
 
 @njit(cache=True)
-def step(state, bb, acc, word, mu_shift, preset_gain, preset_os, load, run, restart):
+def step(state, bb, acc, n_integer, word, mu_shift, preset_gain, preset_os, load, run, restart):
     """Advance one clk_div period: the rising edge, then the falling edge."""
     phase = state[PHASE]
     cycles = state[CYCLES]
     used_held = held(fraction_used(state, word))
-    word_changed = word != state[WORD_SEEN]
+    seen = (n_integer << 16) | word
+    word_changed = seen != state[WORD_SEEN]
     gain_acc = state[GAIN_ACC]
     os_acc = state[OS_ACC]
 
@@ -89,7 +91,7 @@ def step(state, bb, acc, word, mu_shift, preset_gain, preset_os, load, run, rest
     mean = state[MEAN_ACC] >> 10
     error = (state[BB_R] << 10) - mean
     state[MEAN_ACC] = state[MEAN_ACC] + (state[BB_R] << 10) - mean
-    state[WORD_SEEN] = word
+    state[WORD_SEEN] = seen
 
     # count the cycles at the top of the range
     if load or restart:

@@ -350,7 +350,7 @@ def run(state, integers, figures, knots, coefficients, size, dtc, offsets, charg
         used = lms.fraction_used(lms_state, word) if lms_from >= 0 else word
         accum.rise(accumulator, n_integer, used, 0, 0, gain)
         if lms_from >= 0:
-            lms.step(lms_state, bb, accumulator[accum.ACC], word, mu_shift, 0, 0, 0, running, 0)
+            lms.step(lms_state, bb, accumulator[accum.ACC], n_integer, word, mu_shift, 0, 0, 0, running, 0)
             gain = lms.gain(lms_state)
             os = lms.offset(lms_state)
         accum.fall(accumulator)

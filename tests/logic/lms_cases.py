@@ -9,7 +9,7 @@ from jabtick.logic import lms
 
 PERIOD_PS = 4000
 OUTPUTS = ("gain", "os", "cal_fail", "fraction_used", "phase")
-CONTROLS = dict(word=0, mu_shift=8, preset_gain=0, preset_os=8, load=0, run=0, restart=0)
+CONTROLS = dict(n_integer=20, word=0, mu_shift=8, preset_gain=0, preset_os=8, load=0, run=0, restart=0)
 
 
 class Bench:
@@ -75,8 +75,8 @@ class Bench:
         self.dut.acc.value = int(acc)
         await Timer(PERIOD_PS // 2, unit="ps")
         c = self.controls
-        lms.step(self.state, int(bb), int(acc), c["word"], c["mu_shift"], c["preset_gain"], c["preset_os"],
-                 bool(c["load"]), bool(c["run"]), bool(c["restart"]))
+        lms.step(self.state, int(bb), int(acc), c["n_integer"], c["word"], c["mu_shift"], c["preset_gain"],
+                 c["preset_os"], bool(c["load"]), bool(c["run"]), bool(c["restart"]))
         self.cycles += 1
         self.controls.update(load=0, restart=0)
         read = self.check()
@@ -138,8 +138,9 @@ async def matches_twin_on_random_sequence(dut):
     await bench.reset()
     rng = np.random.default_rng(2718)
     events = {0: dict(run=1, word=30000), 5000: dict(mu_shift=12), 5600: dict(mu_shift=3),
-              6200: dict(mu_shift=15), 6800: dict(word=200), 7400: dict(word=64000), 7700: dict(restart=1), 8000: dict(run=0), 8020: dict(run=1, word=40000),
-              8100: dict(preset_gain=90000, preset_os=3, load=1),
+              6200: dict(mu_shift=15), 6800: dict(word=200), 7100: dict(n_integer=21), 7400: dict(word=64000),
+              7700: dict(restart=1), 8000: dict(run=0), 8020: dict(run=1, word=40000),
+              8100: dict(preset_gain=90000, preset_os=3, load=1), 8300: dict(n_integer=26),
               8500: dict(word=51000)}
     judged = 0
     for index in range(13000):
@@ -227,6 +228,11 @@ async def hold_region_and_training(dut):
     assert abs(trained - 45.3) < 0.3
     history = await drive(bench, plant, 3000, word=300)
     assert {row["gain"] for row in history} == {history[0]["gain"]}, "the gain moved in the hold region"
+
+    # a new integer alone trains again on the training word
+    history = await drive(bench, plant, 20, word=300, n_integer=21)
+    dut._log.info(f"integer 21, word 300: phase {history[-1]['phase']}, word in use {history[-1]['fraction_used']}")
+    assert history[-1]["phase"] == lms.TRAIN and history[-1]["fraction_used"] == 4096
 
     # step the word across the edges; every new word trains again, on the training word within 4096 of an integer
     for word, phase, used in ((1024, lms.TRAIN, 4096), (4095, lms.TRAIN, 4096), (4096, lms.TRAIN, 4096),

@@ -70,10 +70,10 @@ The phases are listed below. Each rising edge with `run` low returns the block t
 |---|---|---|
 | idle | 0 | nothing moves, left on the first rising edge with `run` high |
 | servo | 1 | the offset accumulator (4 integer and 8 fractional bits) steps by -1 when `bb` is high and +1 when low, saturating, for 4096 cycles, and `os` is its integer part |
-| train | 2 | the LMS runs for 65536 cycles, the first half at mu = 2^-6 and the second at 2^-8 whatever `mu_shift` holds, on the training word when the requested word lies within 4096 words of an integer, then the block moves to run |
-| run | 3 | the LMS runs on the requested word, or holds while that word is in the hold region |
+| train | 2 | the LMS runs for 65536 cycles, the first half at mu = 2^-6 and the second at 2^-8 whatever `mu_shift` holds, on the training word when the requested word lies within 4096 words of an integer, then the block moves to run; a new N.f starts the 65536 cycles again |
+| run | 3 | the LMS runs on the requested word, or holds while that word is in the hold region; a new N.f returns the block to train |
 
-The hold region is a fraction word below 4096 or above 61440, within 4096 words of an integer. The block trains at the end of the servo and again whenever a new requested word arrives, because from an untrained gain the run step 2^-10 needs over a million cycles near the edges of the hold region. When the requested word lies in the hold region, the training runs on the training word, 4096 for a requested word below 32768 and 61440 otherwise, which `fraction_used` carries to `jt_accum`, because near an integer the detector sees the gain error only around each wrap. In the hold region the run phase then holds the gain. The training starts at 2^-6 because one oscillator period is up to 99 LSB at the fast corner. The servo keeps running through train and run, because a servo that stops before the gain is trained is left off by the wide residual of an untrained gain.
+The hold region is a fraction word below 4096 or above 61440, within 4096 words of an integer. The block trains at the end of the servo and again whenever a new N.f arrives, because from an untrained gain the run step 2^-10 needs over a million cycles near the edges of the hold region. It compares the whole of N.f with the value it saw last, because a new integer alone moves one oscillator period by about 5% in LSB, and in the hold region the run phase would keep the old gain. When the requested word lies in the hold region, the training runs on the training word, 4096 for a requested word below 32768 and 61440 otherwise, which `fraction_used` carries to `jt_accum`, because near an integer the detector sees the gain error only around each wrap. In the hold region the run phase then holds the gain. The training starts at 2^-6 because one oscillator period is up to 99 LSB at the fast corner. The servo keeps running through train and run, because a servo that stops before the gain is trained is left off by the wide residual of an untrained gain.
 
 `cal_fail` is raised on the 65536th consecutive rising edge at which gain[16:10] reads 127, which means that the DTC range is shorter than one oscillator period. It is cleared only by `restart`, `load` or reset.
 
@@ -85,6 +85,7 @@ A load copies `preset_gain` to the gain and `preset_os` to the offset (with its 
 | rst_n | in | 1 | asynchronous reset, active low |
 | bb | in | 1 | detector output, high when the divider edge came first, settled before the falling edge |
 | acc | in | 16 | `jt_accum`'s accumulator (only acc[15] is used) |
+| n_integer | in | 5 | requested integer part of N.f, in the `clk_div` domain |
 | n_fraction | in | 16 | requested fraction word, in the `clk_div` domain |
 | mu_shift | in | 4 | mu = 2^-mu_shift, 8 to 12 |
 | preset_gain | in | 17 | gain taken on `load`, 7 integer and 10 fractional bits |
@@ -122,7 +123,7 @@ Every 256 reference cycles the detector closes a window and stores its divider c
 | div_count | out | 10 | divider edge count in the `clk_ref` domain, modulo 1024 |
 | window_count | out | 10 | divider count of the last 256-cycle window |
 
-The `jt_lms` and `jt_lockdet` cases in `tests/logic` check the RTL against the twin over 13,000 cycles of random `bb` and acc with every control toggled, the servo, both ends of mu, the hold region and its edges, training, `cal_fail` at exactly 65536 cycles, lock at steady counts with the divider 4 ps early or late, the 0.3% slip, a 1% error that never locks and the count of a fast divider.
+The `jt_lms` and `jt_lockdet` cases in `tests/logic` check the RTL against the twin over 13,000 cycles of random `bb` and acc with every control toggled, the servo, training again on a new integer alone, both ends of mu, the hold region and its edges, training, `cal_fail` at exactly 65536 cycles, lock at steady counts with the divider 4 ps early or late, the 0.3% slip, a 1% error that never locks and the count of a fast divider.
 
 ## jt_logic
 
