@@ -688,6 +688,27 @@ The trim rule's constant K = 823 keeps the chosen trims at 4 to 6 over the corne
      - clean-clone CI run of commit f756370
      -
 
+A write of N.f in lock that changes only the integer keeps the band wherever the new target lies inside the band's counts, and the LMS trains again on the new period. The model bench makes three such writes, from 21 + 100, 22 + 100 and 25 + 65436 (over 65536) one integer down, on its blocks with the bands, fine curves and charge tables that the writes read measured in runs of their own. Each write keeps its band at every corner. The rows retrain_gain_model and retrain_spur_model take the largest gain error against one period at the new N.f and the worst line of a 32,768-cycle record after the training.
+
+.. list-table:: model bench, integer steps (signoff sim of the model bench at each corner on the tree of commit cf40a21)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Largest gain error (LSB)
+     - 0.16
+     - 0.19
+     - 0.29
+     - at most 2
+   * - Worst line (dBc)
+     - -48.2
+     - -42.3
+     - -52.4
+     - at most -35
+
 ``make bench-model`` runs the same loop in numba and in plain Python side by side. On 2026-12-20, on a loaded machine, numba ran 259,793 reference cycles per CPU second and plain Python 2,546, a ratio of 102, with identical edges.
 
 Jitter and phase noise
@@ -989,7 +1010,9 @@ The reset values of N.f, the mode, the presets and ``mu_shift`` are parameters o
 Logic bench
 ~~~~~~~~~~~
 
-The logic bench (bench ``logic``, no corners) first runs ``jt_logic`` in Icarus in preset and search mode and counts the outputs that are unknown after reset (row logic_reset). It then closes the logic's loops around the loop model: ``jt_logic`` runs in Icarus under cocotb, and the model gives each reference and divider edge and each detector decision from the logic's outputs. The block figures of each corner come from ``tests/cases/repaired_loop.json``, typed in from the block benches after the repairs of the first loop's review (signoff run of commit 83286a3, and the loop bench's preset lines of commit 5232edc). On those figures the detector's servo ends at offset codes 4 to 7 of 0 to 15, and 22 of the 27 cases pass, the five listed misses being the cases with ``bb`` one or two divider edges late (signoff sim of the logic bench on commit c095804, 575 s of CPU). Each divider period of the cases is now one write to the harness, which gave the same verdict and figures in every case (signoff sim of the logic bench at commits 8f69340 and da3393b side by side), and the bench took 273 s of CPU in the clean-clone CI run of commit e06549a, in one CPU line that counts the reset check's and the cases' simulators. Every case has a pass rule, and a case that fails for a reason that the design accepts stays in the bench as a listed miss (``tests/cases/logic_misses.txt``) that does not count in ``logic.failures``.
+The logic bench (bench ``logic``, no corners) first runs ``jt_logic`` in Icarus in preset and search mode and counts the outputs that are unknown after reset (row logic_reset). It then closes the logic's loops around the loop model: ``jt_logic`` runs in Icarus under cocotb, and the model gives each reference and divider edge and each detector decision from the logic's outputs. The block figures of each corner come from ``tests/cases/repaired_loop.json``, typed in from the block benches after the repairs of the first loop's review (signoff run of commit 83286a3, and the loop bench's preset lines of commit 5232edc). On those figures the detector's servo ends at offset codes 4 to 7 of 0 to 15 (signoff sim of the logic bench on commit c095804), and the five listed misses are the cases with ``bb`` one or two divider edges late. Each divider period of the cases is now one write to the harness, which gave the same verdict and figures in every case (signoff sim of the logic bench at commits 8f69340 and da3393b side by side), and the bench took 273 s of CPU in the clean-clone CI run of commit e06549a, in one CPU line that counts the reset check's and the cases' simulators. Every case has a pass rule, and a case that fails for a reason that the design accepts stays in the bench as a listed miss (``tests/cases/logic_misses.txt``) that does not count in ``logic.failures``.
+
+The case ``integer_step`` searches, locks and trains at 21 + 100/65536 on the tt figures, and at divider period 150,000 writes 20 + 100/65536, which changes only the integer. The sequencer keeps band 27 and moves the trim from 5 to 4, and the LMS trains again on the training word. After the training and 16,384 more periods the case reads the gain against one oscillator period at the new N.f (project row retrain_gain) and the worst line of ``div_r``'s phase over 32,768 periods (project row retrain_spur, held to the frac_spur limit). It reads 0.417 LSB (48.48 against 48.90 LSB) and -41.83 dBc at 381 kHz, and 23 of the 28 cases pass, the five listed misses apart (signoff sim of the logic bench at tt on the tree of commit cf40a21, 140 s of CPU on a machine running three other benches).
 
 Logic flow and layout
 ~~~~~~~~~~~~~~~~~~~~~
@@ -998,27 +1021,27 @@ The logic goes through the kit's stock OpenROAD flow on ASAP7 with ``flow/config
 
 The constraints follow the clocks' worst cases. ``clk_ref`` runs at 250 MHz. ``clk_div`` is constrained at 2000 ps with a 1000 ps high time, the bound that the mmd bench's rows divider_high_time and divider_low_time hold, because the registers on its falling edge get only the high time. ``clk_smp`` is timed at 1230 ps, the top of its range. The three clocks have no fixed phase and meet only through synchronizers and handshakes, so they are asynchronous groups. The register bus and the analog controls leave 1000 ps of each reference period to the wiring outside the logic, as do the modulus and the offset trim of each divider period after its rising edge and the code after its falling edge.
 
-.. list-table:: Routed logic (flow bench in the release run of commit 5daa3d4, 4546 s of CPU; the flow by hand at commit 4d5b38a gave the same figures)
+.. list-table:: Routed logic (flow bench by signoff sim on the tree of commit cf40a21, 2186 s of CPU)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Worst setup slack, slow and fast corners, 5% derate (setup_slack)
-     - +42.2 ps (slow), +479.8 ps (fast)
+   * - Worst setup slack of the slow and fast corners, 5% derate (setup_slack)
+     - +47.2 ps, at the slow corner
    * - Worst hold slack (hold_slack)
-     - +21.1 ps (fast), +43.7 ps (slow)
+     - +19.9 ps, at the fast corner
    * - Routing and rule violations (route_violations)
-     - 0 DRC after 5 router iterations, 0 antenna, 0 placement, 0 slew, capacitance and fanout
+     - 0 DRC after 4 router iterations, 0 antenna, 0 placement, 0 slew, capacitance and fanout
    * - Standard cells
-     - 13,459
+     - 13,507
    * - Cell area
-     - 1507.8 um2 at 50.1% utilization
+     - 1511.1 um2 at 50.2% utilization
    * - Power, slow and fast corners
-     - 28.6 mW and 44.7 mW
+     - 29.7 mW and 45.7 mW
    * - Worst supply drop of the flow's own grid analysis, slow corner
-     - 63 mV on VDD, 61 mV on VSS
+     - 48 mV on VDD, 56 mV on VSS
 
-The worst setup path is jt_lms's gain update, from the sign registered on the falling edge to the gain accumulator on the next rising edge. The product of ``jt_accum`` has the whole divider period and keeps 124 ps. The power is the flow's estimate at its default switching activity with ``clk_div`` at 500 MHz and ``clk_smp`` at 813 MHz, so it is an upper bound that the loop's power row does not count. The supply drop is not judged by any row and stands open in ``signoff/pending``. The flow's ``make lvs`` fails as installed and is not run, and the KLayout DRC of the GDS is not run either. The bench judges the router's own rule check.
+The worst setup path is jt_lms's gain update, from ``bb`` registered on the falling edge to the gain accumulator on the next rising edge. The bench reads the worst slack of each kind only, not each corner's own. The power is the flow's estimate at its default switching activity with ``clk_div`` at 500 MHz and ``clk_smp`` at 813 MHz, so it is an upper bound that the loop's power row does not count. The supply drop is not judged by any row and stands open in ``signoff/pending``. The flow's ``make lvs`` fails as installed and is not run, and the KLayout DRC of the GDS is not run either. The bench judges the router's own rule check.
 
 On ASAP7 no analog block is drawn. The analog blocks stay schematic, and the doubled wire load of `Doubled wire load`_ stands in for their layout. The specification's layout fault therefore has nothing to act on, which ``signoff/pending`` states.
 

@@ -250,7 +250,7 @@ Late detector decisions
    With ``bb`` one or two divider edges late, the LMS pairs each decision with the wrong accumulator step. At fractions where that correlation is zero or negative the gain stays off or runs toward 127, as the design review predicted. This is kept as a requirement rather than fixed, because jt_lms registers ``bb`` on the falling edge of ``clk_div``. The detector must settle within the high time of ``clk_div``. The six cases stay in the bench as listed misses.
 
 Gain not trained again after a new integer alone
-   After a write of N.f in lock from 21 + 100/65536 to 20 + 100/65536 the sequencer kept band 27 and lock held, but the gain stayed at 46.25 LSB against one period of 48.90 LSB at the new N.f, and div_r's phase carried a line of -25.2 dBc at 381 kHz (logic bench case ``integer_step`` on the repaired tt figures, on the RTL of commit fa6fe8c). The model's twin on the same figures read -25.8, -26.6 and -25.8 dBc at tt, ss and ff. Cause: jt_lms started training again only when the fraction word changed. Within 4096 words of an integer it trains on the training word and then holds the gain, and the sequencer keeps the band when the new target lies inside the band's counts, so an integer-only write never trained and the gain kept the old period. The model bench's sweep trains each word from gain 0 and the logic bench's N.f steps changed the fraction or searched again, so no bench had made such a write. Fix: jt_lms and its twin compare the whole of N.f, integer and fraction, with the value seen last. The case now reads 0.417 LSB and -41.83 dBc (signoff sim of the logic bench at tt).
+   After a write of N.f in lock from 21 + 100/65536 to 20 + 100/65536 the sequencer kept band 27 and lock held, but the gain stayed at 46.25 LSB against one period of 48.90 LSB at the new N.f, and div_r's phase carried a line of -25.2 dBc at 381 kHz (logic bench case ``integer_step`` on the repaired tt figures, on the RTL of commit fa6fe8c). The model's twin on the same figures read -25.8, -26.6 and -25.8 dBc at tt, ss and ff. Cause: jt_lms started training again only when the fraction word changed. Within 4096 words of an integer it trains on the training word and then holds the gain, and the sequencer keeps the band when the new target lies inside the band's counts, so an integer-only write never trained and the gain kept the old period. The model bench's sweep trains each word from gain 0 and the logic bench's N.f steps changed the fraction or searched again, so no bench had made such a write. Fix: jt_lms and its twin compare the whole of N.f, integer and fraction, with the value seen last. The case now reads 0.417 LSB and -41.83 dBc (signoff sim of the logic bench at tt on the tree of commit cf40a21).
 
 Loop model
 ----------
@@ -287,6 +287,9 @@ Band table measured in full
 
 Held words ran an idle run before their record
    The spur sweep judged the first 32,768-cycle run after training against no earlier run, so a word in the LMS hold region, whose gain stands still after training, ran two such runs before its record. Fix: the first run is judged against the gain at its start, and a held word records after one run. In the same model bench runs the fraction sweep took 309 s of CPU instead of 405 s, under a heavier load, and the worst spur was -42.38 dBc in both runs, although a held word now records 32,768 cycles earlier.
+
+Integer steps outside the measured bands
+   The model bench's first run of the integer steps stopped at tt, ss and ff, for example with band 20 not reaching 5.5004 GHz on its measured curve at tt (22 + 100/65536). Cause: the bench measures band rows, fine curves and charge tables for the search targets of N.f = 20.0, 25.8 and 26.0 and the fraction sweep only, so the bands that a step at N = 21 or 22 chooses had no fine curve, and their rows were filled from slower bands. Fix: the steps take a copy of the bench's blocks with the band rows, fine curves and charge tables that they read, measured in runs of their own, so that every other row's blocks stay as they were. The bench's other figures at tt, ss and ff read as in the release run of commit 5daa3d4 (signoff sim of the model bench at each corner on the tree of commit cf40a21), and the steps add 15 to 55 s of CPU a corner.
 
 
 Hold region too narrow at ss

@@ -66,6 +66,8 @@ Functions
      - the same two figures measured on the time-domain loop with a 5 ps phase modulation of the reference
    * - ``frac_spur(blocks, n_integer, words, mu_shift=10)``
      - worst line (dBc) over the fraction words, after the LMS has converged from gain 0 at the step mu = 2^-mu_shift (10 is the register's reset value); ``spurs`` gives each word's line, frequency, gain and cycles. With ``settle`` a word in the hold region settles for that many cycles instead of the convergence runs, and ``cycles`` sets the record length
+   * - ``integer_step(blocks, start, goal)``
+     - gain error against one period at ``goal`` (LSB), worst line (dBc), its frequency and whether the band was kept, after a write of N.f from ``start`` to ``goal`` in lock with the LMS trained at ``start``
    * - ``step(blocks, settings, step_s, cycles, start)``
      - phase error of each reference cycle, the first being ``step_s``, with ``vctrl`` starting at ``start`` x VDD (the lock point when ``None``)
    * - ``Analog(blocks, noise, seed)``
@@ -135,6 +137,8 @@ In a word of the hold region the line is set mostly by the gain that training le
      - -45.24
      - -45.24
      - 68
+
+A write of N.f in lock runs through ``integer_step``. The loop locks at ``start``, and the LMS runs from gain 0 through the servo, the training and 32,768 more cycles. The goal is then written. When its target lies within the chosen band's 256-cycle counts the band is kept and the trim comes from the stored count difference, as in the sequencer. Otherwise the new search is taken as done at once, on the twin's new band and trim, with the LMS started again from idle. After 65,536 + 16,384 cycles a record of 32,768 cycles is taken with the noise off. The model bench writes 21 + 100, 22 + 100 and 25 + 65436 (over 65536), each one integer down, for the project rows retrain_gain_model and retrain_spur_model. On ``tests/cases/repaired_loop.json`` the first write leaves band 9 for a new search at ss, and the band is kept in every other write. On the blocks that the model bench measures, every write keeps its band at tt, ss and ff.
 
 Noise
 -----

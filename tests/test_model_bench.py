@@ -317,3 +317,39 @@ def test_reset_overlap_is_read_from_the_charge_table_of_the_bench_trim(monkeypat
     assert bench.reset_duty(None, tmp_path / "duty", {trim: None}) == 0.01
     print(f"# read {len(read)} charge table, ran {len(ran)} overlap runs")
     assert ran == [tmp_path / "duty"] * 2
+
+
+def test_integer_steps_measure_their_own_bands_and_trims(monkeypatch, tmp_path):
+    """The steps' blocks add the rows, curves and tables that the steps read and keep the bench's own."""
+    from jabtick.benches import cp, vco
+    from jabtick.model import synthetic
+
+    full = synthetic.load(bench.spice.ROOT / "tests" / "cases" / "repaired_loop.json", "tt")
+    levels = list(full.band_fractions)
+
+    def sweep(corner, folder, bands, fractions):
+        return np.array([[np.interp(level, levels, full.band_hz[band]) for level in fractions] for band in bands])
+
+    swept, charged = [], []
+    monkeypatch.setattr(vco, "sweep", lambda corner, folder, bands, fractions: swept.append(
+        (list(bands), len(fractions))) or sweep(corner, folder, bands, fractions))
+    monkeypatch.setattr(cp, "charge_curve", lambda corner, folder, trim, offsets, level: charged.append(trim)
+                        or -full.pump_currents[trim] * offsets)
+
+    # the bench's blocks: rows of its own search, curves at N.f = 20.0 and 25.8 only, one charge table
+    rows, table = bench.search_bands(lambda bands: {band: sweep(None, None, [band], bench.FORCE_FRACTIONS)[0]
+                                                    for band in bands}, bench.search_goals())
+    own = model.Blocks(**{**full.__dict__, "band_fractions": np.array(bench.FORCE_FRACTIONS), "band_hz": table,
+                          "curves": {28: (np.array(bench.CURVE_FRACTIONS),
+                                          sweep(None, None, [28], bench.CURVE_FRACTIONS)[0])},
+                          "pump_tables": {4: (bench.OFFSETS.copy(), -full.pump_currents[4] * bench.OFFSETS)}})
+    stepping = bench.measure_steps(None, tmp_path, own, sorted(rows))
+    print(f"# curves swept {swept}, charge tables at trims {charged}")
+    curves = [bands for bands, size in swept if size == len(bench.CURVE_FRACTIONS)]
+    assert len(curves) == 1 and 28 not in curves[0] and 4 not in charged
+    for band in rows:
+        assert np.array_equal(stepping.band_hz[band], own.band_hz[band])
+    assert list(own.curves) == [28] and list(own.pump_tables) == [4]
+    for start, goal in bench.INTEGER_STEPS:
+        bands, trims = bench.step_trims(stepping, start, goal)
+        assert bands <= set(stepping.curves) and trims <= set(stepping.pump_tables)

@@ -63,8 +63,8 @@ HOLD_EDGE = (1024, 2048, 4095)
 ORDINARY_WORDS = 16
 SPUR_CHUNK = 32
 
-# Writes of N.f in lock that change only the integer, each kept in its band at tt, ss and ff on the
-# repaired figures but the first at ss
+# Writes of N.f in lock that change only the integer. Each keeps its band at tt, ss and ff on the measured
+# blocks (signoff sim at commit cf40a21), and all but the first at ss on the repaired figures.
 INTEGER_STEPS = (((21, 100), (20, 100)), ((22, 100), (21, 100)), ((25, 65436), (24, 65436)))
 
 # A first pass reads every word from a short record, and the words whose lines come within
@@ -268,6 +268,12 @@ def search_bands(probe, clusters, bands=BANDS):
 
 
 def measure_bands(corner, folder, clusters):
+    rows, table = measure_bands_rows(corner, folder, clusters)
+    return sorted(rows), table
+
+
+def measure_bands_rows(corner, folder, clusters):
+    """Measured band rows {band: Hz at FORCE_FRACTIONS} for the clusters' search, and the filled table."""
     folder = Path(folder)
     rounds = []
 
@@ -278,8 +284,7 @@ def measure_bands(corner, folder, clusters):
             f"{band} at {row[0] / 1e9:.3f} and {row[1] / 1e9:.3f} GHz" for band, row in zip(bands, table)))
         return dict(zip(bands, table))
 
-    rows, table = search_bands(probe, clusters)
-    return sorted(rows), table
+    return search_bands(probe, clusters)
 
 
 # Detector
@@ -347,7 +352,8 @@ def check_choice(blocks, choice, n_f):
 
 
 def measure(corner, folder, n_f_values=N_F_VALUES, timer=None):
-    """The blocks at one corner, measured through the corner's header and netlist."""
+    """The blocks at one corner, measured through the corner's header and netlist, and the codes of the
+    bands whose rows were measured."""
     folder = Path(folder)
     timer = timer or Timer()
     parts = {"corner": corner.name, "vdd": corner.vdd}
@@ -412,7 +418,61 @@ def measure(corner, folder, n_f_values=N_F_VALUES, timer=None):
     blocks = assemble(parts)
     for n_f in n_f_values:
         check_choice(blocks, choose(blocks, n_f), n_f)
-    return blocks
+    return blocks, measured
+
+
+def step_trims(blocks, start, goal):
+    """Bands and trims that an integer step reads: the start's choice, then the kept band's trim from the
+    stored count difference, or the goal's own choice after a new search."""
+    first = choose(blocks, start)
+    target = seq.target(*split(goal))
+    if seq.inside(*first.counts[first.band], target):
+        return {first.band}, {first.trim, seq.choose_trim(first.trim_counts[0] - first.trim_counts[1], target,
+                                                          model.TRIM_K)}
+    last = choose(blocks, goal)
+    return {first.band, last.band}, {first.trim, last.trim}
+
+
+def measure_steps(corner, folder, blocks, measured, steps=INTEGER_STEPS, timer=None):
+    """Blocks for the integer steps: the bench's blocks with the band rows, fine curves and charge tables that
+    the steps read, each measured in runs of their own, so that the blocks of every other row stay as they are."""
+    folder = Path(folder)
+    timer = timer or Timer()
+    values = [n_f for step in steps for n_f in step]
+
+    # band rows of the steps' targets, the bench's own rows first
+    with timer.part("bands of the integer steps"):
+        rows, _ = measure_bands_rows(corner, folder / "bands", search_goals(values, plan={}))
+    rows.update({band: blocks.band_hz[band] for band in measured})
+    extended = dataclasses.replace(blocks, band_hz=fill_table(rows))
+
+    # fine curves of the bands that the steps choose
+    bands = sorted(set().union(*(step_trims(extended, *step)[0] for step in steps)) - set(blocks.curves))
+    curves = dict(blocks.curves)
+    if bands:
+        with timer.part(f"fine curves of bands {', '.join(map(str, bands))} for the integer steps"):
+            table = np.asarray(vco.sweep(corner, folder / "curves", bands, CURVE_FRACTIONS), float)
+        curves.update({band: (np.array(CURVE_FRACTIONS), table[row]) for row, band in enumerate(bands)})
+    extended = dataclasses.replace(extended, curves=curves)
+
+    # charge tables of the trims that the steps choose on the fine curves
+    trims = sorted(set().union(*(step_trims(extended, *step)[1] for step in steps)) - set(blocks.pump_tables))
+    tables = dict(blocks.pump_tables)
+    if trims:
+        with timer.part(f"charge tables at trims {', '.join(map(str, trims))} for the integer steps"):
+            with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
+                futures = {trim: pool.submit(cp.charge_curve, corner, charge_folder(folder, trim), trim, OFFSETS,
+                                             level=PUMP_LEVEL) for trim in trims}
+                tables.update({trim: (OFFSETS.copy(), np.asarray(future.result(), float))
+                               for trim, future in futures.items()})
+    extended = dataclasses.replace(extended, pump_tables=tables)
+    for start, goal in steps:
+        bands, trims = step_trims(extended, start, goal)
+        spice.progress(f"integer step {start[0]} + {start[1]}/65536 to {goal[0]} + {goal[1]}/65536: bands "
+                       f"{', '.join(map(str, sorted(bands)))}, trims {', '.join(map(str, sorted(trims)))}")
+        if not bands <= set(curves) or not trims <= set(tables):
+            raise BenchError(f"the integer step from {start} reads a band or trim that was not measured")
+    return extended
 
 
 def charge_folder(folder, trim):
@@ -715,7 +775,7 @@ def main():
     corner = from_environment()
     timer = Timer()
     spice.progress(f"model at {corner.name}: blocks measured through the corner's netlist, then the loop model")
-    blocks = measure(corner, corner.folder, timer=timer)
+    blocks, measured = measure(corner, corner.folder, timer=timer)
     figures = loop_figures(blocks, N_F_VALUES, timer)
 
     # Report the worst of each
@@ -749,7 +809,8 @@ def main():
         spice.report("unsettled_words", len(unsettled))
 
         # Write a new integer in lock
-        gain_error, spur = step_figures(blocks, timer, noises)
+        stepping = measure_steps(corner, corner.folder / "steps", blocks, measured, timer=timer)
+        gain_error, spur = step_figures(stepping, timer, noises)
         spice.progress(f"retrain figures over {len(INTEGER_STEPS)} writes of N.f in lock that change only the "
                        f"integer: {source}, gain against the new Tvco/LSB and the worst line after the write")
         spice.report("retrain_gain_lsb", gain_error)

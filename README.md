@@ -29,7 +29,7 @@ The delay monitor takes its sample clock from the PLL output and its stimulus fr
 
 Each figure names its row of the specification, its corner, the run that made it and its source. The full tables are in `doc/datasheet.rst`.
 
-Every figure comes from `signoff run signoff/jabtick.toml --release` on a clean clone of commit 5daa3d4 (the release run, recorded in `doc/release.rst`), at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2, beside it, is ten cycles on transistors alone from 10 ps late of the pump's balance point at the preset trim, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise from the model bench's own device-noise estimates (sensitivities from charge kicks and `.noise` at the bias points, since ngspice has no periodic noise analysis). The spur bench puts a 10 mV threshold offset on every device of the detector, pump and bang-bang detector over fixed seeds. Rows with no corner are judged once, at tt in the table.
+Every figure whose source names no other run comes from `signoff run signoff/jabtick.toml --release` on a clean clone of commit 5daa3d4 (the release run, recorded in `doc/release.rst`), at the three corners of the locked limits, from transistor netlists with no layout. "Two-run form" is the loop bench: run 1 settles from the 200 ps step with the oscillator, divider and retime flop joined into one behavioural block fitted at that corner and every other block on transistors, and run 2, beside it, is ten cycles on transistors alone from 10 ps late of the pump's balance point at the preset trim, with the reference moved 20 ps later halfway. "Model" rows run the edge-by-edge loop model on the blocks that the model bench measures at that corner, with noise from the model bench's own device-noise estimates (sensitivities from charge kicks and `.noise` at the bias points, since ngspice has no periodic noise analysis). The spur bench puts a 10 mV threshold offset on every device of the detector, pump and bang-bang detector over fixed seeds. Rows with no corner are judged once, at tt in the table.
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -54,9 +54,11 @@ Every figure comes from `signoff run signoff/jabtick.toml --release` on a clean 
 | monitor_accuracy | error of a 100 ps delay read from 1,000,000 samples (%) | 0.60 | 0.29 | 0.27 | at most 3 | model bench, model's noisy edges read by the estimator |
 | logic_bench | failed cases, listed misses apart | 0 |  |  | 0 | logic bench, RTL in Icarus around the model |
 | logic_reset | outputs unknown after reset | 0 |  |  | 0 | logic bench, RTL in Icarus |
-| setup_slack | worst setup slack, slow and fast corners with a 5% derate (ns) | +0.042 |  |  | at least 0 | flow bench, routed logic |
-| hold_slack | worst hold slack, slow and fast corners with a 5% derate (ns) | +0.021 |  |  | at least 0 | flow bench, routed logic |
+| setup_slack | worst setup slack, slow and fast corners with a 5% derate (ns) | +0.047 |  |  | at least 0 | flow bench, routed logic (signoff sim at commit cf40a21) |
+| hold_slack | worst hold slack, slow and fast corners with a 5% derate (ns) | +0.020 |  |  | at least 0 | flow bench, routed logic (signoff sim at commit cf40a21) |
 | route_violations | routing, rule, antenna, placement and electrical violations | 0 |  |  | 0 | flow bench, routed logic |
+| retrain_gain, retrain_spur (project) | gain error and worst line after a write of N.f in lock from 21 + 100/65536 to 20 + 100/65536 (LSB, dBc) | 0.42, -41.8 |  |  | at most 2, at most -35 | logic bench, RTL in Icarus around the model (signoff sim at commit cf40a21) |
+| retrain_gain_model, retrain_spur_model (project) | largest gain error and worst line over three writes that change only the integer (LSB, dBc) | 0.16, -48.2 | 0.19, -42.3 | 0.29, -52.4 | at most 2, at most -35 | model bench, model (signoff sim at commit cf40a21) |
 | lms_settles (project) | fraction words whose DTC gain still moves after 2,000,000 cycles | 0 | 0 | 0 | 0 | model bench, model |
 | trim_room (project) | least room of the chosen pump trim to code 0 or 7 | 2 | 1 | 3 | at least 1 | model bench, model |
 | force_settle (project) | force settling (ns) | 433 | 641 | 264 | at most 1000 | lf bench, transistors |
