@@ -15,7 +15,7 @@ from jabtick.corner import BenchError, from_environment
 from jabtick.logic import seq
 from jabtick.model import monitor
 from jabtick.model import noise as noise_of
-from jabtick.model.analysis import lock_point, pump_gain, ratio, split
+from jabtick.model.analysis import after_write, lock_point, pump_gain, ratio, split
 
 N_F_VALUES = (20.0, 25.8, 26.0)
 BANDS = 64
@@ -406,11 +406,7 @@ def measure(corner, folder, n_f_values=N_F_VALUES, timer=None):
     trims = sorted({choice.trim for choice in choices.values()})
 
     with timer.part(f"charge tables at trims {', '.join(map(str, trims))}"):
-        with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
-            futures = {trim: pool.submit(cp.charge_curve, corner, charge_folder(folder, trim), trim, OFFSETS,
-                                         level=PUMP_LEVEL) for trim in trims}
-            parts["pump_tables"] = {trim: (OFFSETS.copy(), np.asarray(future.result(), float))
-                                    for trim, future in futures.items()}
+        parts["pump_tables"] = charge_tables(corner, folder, trims)
     for trim, (offsets, charges) in parts["pump_tables"].items():
         spice.progress(f"trim {trim}: balance at {cp.balance_point(offsets, charges) * 1e12:+.2f} ps, "
                        + " ".join(f"{charge * 1e15:+.1f}" for charge in charges) + " fC")
@@ -422,15 +418,10 @@ def measure(corner, folder, n_f_values=N_F_VALUES, timer=None):
 
 
 def step_trims(blocks, start, goal):
-    """Bands and trims that an integer step reads: the start's choice, then the kept band's trim from the
-    stored count difference, or the goal's own choice after a new search."""
+    """Bands and trims that an integer step reads: the start's choice and the sequencer's after the write."""
     first = choose(blocks, start)
-    target = seq.target(*split(goal))
-    if seq.inside(*first.counts[first.band], target):
-        return {first.band}, {first.trim, seq.choose_trim(first.trim_counts[0] - first.trim_counts[1], target,
-                                                          model.TRIM_K)}
-    last = choose(blocks, goal)
-    return {first.band, last.band}, {first.trim, last.trim}
+    band, trim, _ = after_write(blocks, first, goal)
+    return {first.band, band}, {first.trim, trim}
 
 
 def measure_steps(corner, folder, blocks, measured, steps=INTEGER_STEPS, timer=None):
@@ -460,11 +451,7 @@ def measure_steps(corner, folder, blocks, measured, steps=INTEGER_STEPS, timer=N
     tables = dict(blocks.pump_tables)
     if trims:
         with timer.part(f"charge tables at trims {', '.join(map(str, trims))} for the integer steps"):
-            with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
-                futures = {trim: pool.submit(cp.charge_curve, corner, charge_folder(folder, trim), trim, OFFSETS,
-                                             level=PUMP_LEVEL) for trim in trims}
-                tables.update({trim: (OFFSETS.copy(), np.asarray(future.result(), float))
-                               for trim, future in futures.items()})
+            tables.update(charge_tables(corner, folder, trims))
     extended = dataclasses.replace(extended, pump_tables=tables)
     for start, goal in steps:
         bands, trims = step_trims(extended, start, goal)
@@ -473,6 +460,14 @@ def measure_steps(corner, folder, blocks, measured, steps=INTEGER_STEPS, timer=N
         if not bands <= set(curves) or not trims <= set(tables):
             raise BenchError(f"the integer step from {start} reads a band or trim that was not measured")
     return extended
+
+
+def charge_tables(corner, folder, trims):
+    """{trim: (offsets, charges)} of the pump at each trim, the trims side by side."""
+    with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
+        futures = {trim: pool.submit(cp.charge_curve, corner, charge_folder(folder, trim), trim, OFFSETS,
+                                     level=PUMP_LEVEL) for trim in trims}
+        return {trim: (OFFSETS.copy(), np.asarray(future.result(), float)) for trim, future in futures.items()}
 
 
 def charge_folder(folder, trim):

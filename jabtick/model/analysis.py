@@ -401,6 +401,17 @@ def spurs(blocks, n_integer, words, cycles=RECORD, mu_shift=10, noise="budget", 
     return results
 
 
+def after_write(blocks, choice, goal):
+    """(band, trim, band kept) after a write of goal in lock on choice. The sequencer keeps the band when the
+    goal's target lies within its 256-cycle counts and sets the trim from the stored count difference;
+    otherwise it searches again."""
+    target = seq.target(*split(goal))
+    if seq.inside(*choice.counts[choice.band], target):
+        return choice.band, int(seq.choose_trim(choice.trim_counts[0] - choice.trim_counts[1], target, TRIM_K)), True
+    new = checked(choose(blocks, goal))
+    return new.band, new.trim, False
+
+
 STEP_BEFORE = 1000 + lms.SERVO_CYCLES + lms.TRAIN_CYCLES + 32768
 STEP_SETTLE = lms.TRAIN_CYCLES + 16384
 STEP_RECORD = 32768
@@ -427,17 +438,9 @@ def integer_step(blocks, start, goal, noise="budget", seed=1, mu_shift=10, befor
 
     # write goal
     n_integer, word = split(goal)
-    target = seq.target(n_integer, word)
-    count06, count04 = choice.counts[choice.band]
-    kept = bool(seq.inside(count06, count04, target))
-    if kept:
-        trim = seq.choose_trim(choice.trim_counts[0] - choice.trim_counts[1], target, TRIM_K)
-        run.retune(goal, choice.band, trim)
-        run.cycles(settle, lms_from=0)
-    else:
-        new = checked(choose(blocks, goal))
-        run.retune(goal, new.band, new.trim)
-        run.cycles(settle, lms_from=1)
+    band, trim, kept = after_write(blocks, choice, goal)
+    run.retune(goal, band, trim)
+    run.cycles(settle, lms_from=0 if kept else 1)
 
     # record without noise
     run.quiet()
