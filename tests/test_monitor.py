@@ -148,6 +148,66 @@ def test_garbled_samples_raise(clocks):
         monitor.period_errors([], rising)
 
 
+# temperature and supply ends
+
+HEADER = """* ff
+.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.temp -40
+.param vdd=0.735
+.param cwire=1.5e-16
+"""
+
+
+def test_extreme_header_sets_temperature_and_supply():
+    text = monitor.extreme_header(HEADER, 125, 0.665)
+    assert ".temp 125\n" in text and ".param vdd=0.665\n" in text
+    assert "-40" not in text and "0.735" not in text
+    assert "7nm_FF.pm" in text and ".param cwire=1.5e-16" in text
+
+
+def test_extreme_header_without_its_lines_fails():
+    with pytest.raises(BenchError, match=".temp"):
+        monitor.extreme_header(HEADER.replace(".temp -40\n", ""), 125, 0.735)
+    with pytest.raises(BenchError, match="vdd"):
+        monitor.extreme_header(HEADER + ".param vdd=0.7\n", 125, 0.735)
+
+
+def test_every_corner_has_its_ends():
+    assert set(monitor.EXTREMES) == {"tt", "ss", "ff"}
+    assert (125, 0.735) in monitor.EXTREMES["ff"] and (125, 0.665) in monitor.EXTREMES["ff"]
+
+
+def short_run(ratio, count=5):
+    """Waves of a short monitor run whose sample clock divides the input by ratio."""
+    time = np.arange(0, (monitor.START + 2 * count + 3) * SAMPLE, STEP)
+    inputs = np.arange(2, time[-1] / INPUT - 1) * INPUT
+    rising = inputs[::ratio] + 30e-12
+    data = rising[[2, 5, 9]] + 0.5 * SAMPLE
+    d, q = sampled(time, rising, data)
+    smp = wave(time, toggles(rising, 0.5 * ratio * INPUT))
+    return {"time": time, "v(clk_out)": wave(time, toggles(inputs, 0.5 * INPUT)), "v(clk_smp)": smp,
+            "v(xmon.x)": d, "v(sample_x)": q, "v(xmon.y)": d, "v(sample_y)": q}
+
+
+def test_short_run_at_divide_by_eight_counts_nothing():
+    periods, wrong, judged = monitor.extreme_errors(short_run(8), VDD, 1 / INPUT, 5)
+    assert (periods, wrong) == (0, 0)
+    assert judged >= 10
+
+
+def test_short_run_at_divide_by_four_counts_every_period():
+    periods, wrong, judged = monitor.extreme_errors(short_run(4), VDD, 1 / INPUT, 5)
+    assert periods == judged > 10
+
+
+def test_short_run_that_stops_counts_the_missing_periods():
+    waves = short_run(8)
+    stopped = waves["time"] > 9 * SAMPLE
+    waves["v(clk_smp)"] = np.where(stopped, 0.0, waves["v(clk_smp)"])
+    periods, _, _ = monitor.extreme_errors(waves, VDD, 1 / INPUT, 5)
+    assert periods > 0
+
+
 # crossbar
 
 @pytest.mark.parametrize("swapped", [False, True])

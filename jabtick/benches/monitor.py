@@ -19,6 +19,12 @@ DELAY_LOAD = 1.8e-15
 # 7.3 GHz is the top of the band search, run for the divider's speed with fewer samples.
 RUNS = ((5.053e9, 50), (6.534e9, 50), (7.3e9, 30))
 
+# The other temperature end of each process corner (temperature in C, vdd in V): hot, where the divider's
+# dynamic nodes leak most, and cold on the low supply, where its stages switch slowest. Each is run for a few
+# sample periods over the output range and at the band search's top, and judged like the main runs.
+EXTREMES = {"tt": ((125, 0.735), (-40, 0.665)), "ss": ((-40, 0.665),), "ff": ((125, 0.735), (125, 0.665))}
+EXTREME_RUNS = ((5.0e9, 5), (6.5e9, 5), (7.3e9, 5))
+
 # Leave the supply ramp and the divider's first periods out of every count. The three toggle stages hold
 # no state that is not a count, so the ratio is right from the first whole period after the ramp.
 START = 3
@@ -295,9 +301,9 @@ def deck(body, includes, monitor, frequency, count, step=STEPS[0]):
             f"tref={STIMULUS_START:g} cdelay={DELAY_LOAD:g}\n{rest}")
 
 
-def simulate(body, corner, monitor, frequency, count, folder):
+def simulate(body, includes, monitor, frequency, count, folder):
     """Run one monitor deck, again at the finer step limit if ngspice stops with a time step too small."""
-    decks = [deck(body, corner.includes, monitor, frequency, count, step) for step in STEPS]
+    decks = [deck(body, includes, monitor, frequency, count, step) for step in STEPS]
     return spice.run_forms(decks, folder, "monitor",
                            note=lambda index: f"{folder.name}: time step too small at a {STEPS[index - 1] * 1e12:g} "
                                               f"ps limit, running again at {STEPS[index] * 1e12:g} ps")
@@ -358,6 +364,52 @@ def evaluate(waves, vdd, frequency, count):
     return figures
 
 
+def extreme_header(text, temp, vdd):
+    """The corner's header at another temperature and supply."""
+    lines = text.splitlines()
+    for key, value in ((".temp", f".temp {temp:g}"), (".param vdd=", f".param vdd={vdd:g}")):
+        found = [index for index, line in enumerate(lines) if line.lower().startswith(key)]
+        if len(found) != 1:
+            raise BenchError(f"the corner header has {len(found)} lines that start with {key}, one expected")
+        lines[found[0]] = value
+    return "\n".join(lines) + "\n"
+
+
+def extreme_name(temp, vdd, frequency):
+    return f"t{temp:+g}_v{vdd * 1e3:.0f}_{run_name(frequency)}".replace("+", "p").replace("-", "m")
+
+
+def extreme_errors(waves, vdd, frequency, count):
+    """Wrong sample clock periods and wrong samples of a short run, with the periods judged."""
+    time = waves["time"]
+    clock_in = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
+    rising = measure.crossings(time, waves["v(clk_smp)"], vdd / 2)
+
+    # drop a sample edge that the run's last input edge does not precede, which a wrong ratio can leave
+    rising = rising[rising < clock_in[-1]] if clock_in.size else rising
+    expected = START + 2 * count + 1
+    if rising.size < 2 + START:
+        raise BenchError(f"only {rising.size} sample clock edges, {expected} expected")
+    periods, _ = period_errors(clock_in, rising)
+    judged = rising[START:]
+    wrong = 0
+    for pin, q in (("v(xmon.x)", "v(sample_x)"), ("v(xmon.y)", "v(sample_y)")):
+        wrong += sample_errors(samples(time, waves[pin], waves[q], judged, vdd))
+
+    # a divider that stops short of the run's last edges has missed periods too
+    missing = max(0, expected - rising.size)
+    return periods + missing, wrong, judged.size - 1
+
+
+def simulate_extreme(body, corner, monitor, temp, vdd, frequency, count):
+    folder = corner.folder / extreme_name(temp, vdd, frequency)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(extreme_header(corner.header.read_text(), temp, vdd))
+    simulate(body, f'.include "{header}"\n.include "{corner.netlist}"\n', monitor, frequency, count, folder)
+    return folder
+
+
 def combine(results):
     results = list(results)
     if len(results) != len(RUNS):
@@ -381,16 +433,23 @@ def main():
     monitor = (spice.ROOT / "spice" / "monitor.sp").read_text()
     started = time.monotonic()
 
-    spice.progress(f"running {len(RUNS)} monitor runs and {len(OFFSETS)} offset bisections at {corner.name} "
+    if corner.process not in EXTREMES:
+        raise BenchError(f"no temperature and supply ends are set for process {corner.process}")
+    spice.progress(f"running {len(RUNS)} monitor runs, {len(EXTREMES[corner.process]) * len(EXTREME_RUNS)} at the "
+                   f"temperature and supply ends and {len(OFFSETS)} offset bisections at {corner.name} "
                    f"on {spice.workers()} workers")
     with concurrent.futures.ThreadPoolExecutor(spice.workers()) as pool:
-        futures = [pool.submit(simulate, body, corner, monitor, frequency, count, corner.folder / run_name(frequency))
-                   for frequency, count in RUNS]
+        futures = [pool.submit(simulate, body, corner.includes, monitor, frequency, count,
+                               corner.folder / run_name(frequency)) for frequency, count in RUNS]
+        extremes = {(temp, vdd, frequency, count):
+                    pool.submit(simulate_extreme, body, corner, monitor, temp, vdd, frequency, count)
+                    for temp, vdd in EXTREMES[corner.process] for frequency, count in EXTREME_RUNS}
         offsets = [pool.submit(offset_decisions, corner, shift, corner.folder / f"offset{index}")
                    for index, shift in enumerate(OFFSETS)]
         for future in futures:
             future.result()
         decisions = [future.result() for future in offsets]
+        extremes = {key: future.result() for key, future in extremes.items()}
     spice.progress(f"simulated in {time.monotonic() - started:.0f} s")
 
     # measure each run
@@ -410,6 +469,15 @@ def main():
 
     for name, value in combine(results).items():
         spice.report(name, value)
+
+    # judge the temperature and supply ends
+    extreme_total = 0
+    for (temp, vdd, frequency, count), folder in extremes.items():
+        periods, wrong, judged = extreme_errors(load(folder / "monitor.raw"), vdd, frequency, count)
+        extreme_total += periods + wrong
+        spice.progress(f"{corner.process} at {temp:g} C and {vdd:g} V, {frequency / 1e9:g} GHz: {periods} wrong of "
+                       f"{judged} sample periods, {wrong} wrong samples")
+    spice.report("extreme_count_errors", extreme_total)
 
     # report the offset skews
     for (rise, fall), shift, name in zip(offset_skews(decisions), OFFSETS,
