@@ -100,7 +100,7 @@ monitor: venv
 # are ff at 125 C and the low supply, and the passives spread against the transistors (ss with resistors and
 # capacitors 20% low, ff with them 20% high). Add the normal corners for the table's side columns with
 # CROSSING_CASES="tt ss ff slow_cold fast_hot".
-CROSSING_BENCHES ?= vco bbpd mmd dtc cp lf
+CROSSING_BENCHES ?= vco bbpd mmd dtc cp lf monitor
 CROSSING_CASES ?= slow_cold fast_hot
 CROSSING_JOBS ?= 3
 SLOW_COLD := --corner ss --at vdd=0.665 --at temp=-40
