@@ -352,6 +352,12 @@ Largest gap passed overlapping clusters
 Comb at the accuracy row's fraction
    The row monitor_accuracy reads 100 ps at N.f = 25 + 52429/65536, whose phase set holds 1,690,829 phases. Its phases form a comb of 129 phases that slides by only 4.7 of its spacings over 1,000,000 samples, so noiseless edges read 100 ps as 99.87 to 100.40 ps and 80 ps as 79.1 to 81.0 ps, depending on where the edges fall. The lattice bound of 1.08 ps stays under 3% and does not flag it. With the loop model's edges the row reads 0.586% at tt (model bench, ``signoff sim`` of commit 7d95d8b), within its 3%. Not fixed: 25 + 40503/65536 reads within 0.006 ps noiseless, but the row keeps the fraction of the plan, and the four noiseless cases stand as strict expected failures in ``tests/test_monitor_model.py``. The finding is open in ``signoff/pending``.
 
+Sample clock divided by 4 at fast-hot
+   At ff and 125 C ``jt_tspc8`` divided by 4 instead of 8: every sample period was wrong at 5.0 GHz on both supplies and at 6.5 GHz on 0.735 V (extreme_count_errors 89, monitor bench at ff at commit 2708bca). The monitor bench had run only at the three corners of the limits, where ff is cold, and ``make crossings`` did not run it. Cause: a stage output that floats high falls to about 0.8 vdd when the precharged ``b`` node shares its charge with ``f``, and that output clocks the next stage. At fast-hot a PMOS gated at 0.8 vdd conducts about 0.66 uA against 12 nA fully off, so the next stage's ``a`` and ``b`` charged while they had to hold low (``b3`` reached 0.44 V at 0.735 V and 5.0 GHz). A first fix with weak keepers that fight the drivers, stacked ``pmos_rvt`` at L = 60 nm, held every node but added about 10 ps a stage at slow-cold, because L = 60 nm still gives 0.67 of the current of L = 20 nm. A second, with the gated ``b``-high stack in the other order, put the charge of ``kb`` onto ``b`` after evaluation, a 77 mV bump on ``b2``. Fix: stages 2 and 3 hold ``a``, ``b`` and ``q`` with keepers of minimum size, each gated by a device that is off while a driver moves its node. Stage 1 keeps no keeper, because its nodes take over 700 ps to leak by a tenth of vdd at fast-hot against its phases of 100 ps at most. The monitor bench now also runs each corner at the other end of its temperature range (row sample_clock_extremes), and ``make crossings`` runs the monitor bench.
+
+Monitor run stopped on the clock input at ff with large passives
+   The first run of the monitor bench at ff with resistors and capacitors 20% high (make crossings at commit b39a225) stopped at 5.053 GHz with a time step too small at node ``ck``, the input of ``jt_outbuf``, at each of its step limits of 4, 3 and 2.5 ps. The old divider stopped the same way at all three limits (the same deck by hand), so the stop comes from the bench's clock input and not from the divider. Fix: the bench runs a deck that stops once more at a 2 ps limit, which finished.
+
 Device-noise benches
 --------------------
 

@@ -38,7 +38,7 @@ FULL = 0.1
 SWAP_SETTLE = 2
 
 # Step limits, each after the one before stops with a time step too small.
-STEPS = (4e-12, 3e-12, 2.5e-12)
+STEPS = (4e-12, 3e-12, 2.5e-12, 2e-12)
 
 # Decision times under a threshold offset on one sampler's input devices. Each run times a rising data
 # edge against the second sample clock edge and a falling one against the third, on both samplers, and
