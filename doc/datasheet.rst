@@ -573,13 +573,15 @@ The monitor samples the input and output of a delay under test with two matched 
 
 ``jt_tspc8`` is three true single-phase clock divide-by-2 stages. Only the first runs at the PLL output, and its devices are 2-fin lvt at L = 20 nm so that it precharges and evaluates within a 68 ps phase at ss at 7.3 GHz, the top of the band search. The other two stages run at half and quarter rate with 1-fin devices, and a 6-fin inverter drives both samplers and ``clk_smp`` with even edges.
 
+The nodes of a stage float for a whole phase of its clock, up to 100, 200 and 400 ps in the three stages at 5.0 GHz. At ff and 125 C a stage output that floats high sits near 0.8 vdd, and as the next stage's clock it lets that stage's PMOS devices charge nodes that must hold low. Keepers therefore hold ``a``, ``b`` and ``q`` in the second and third stages. Each keeper is of minimum size and is gated by a device that is off while a driver moves its node, so no keeper fights a driver. Their load adds about 20 ps to the divider's delay from input to output at slow-cold and 7.3 GHz (runs of the divider alone), and no figure of the monitor depends on that delay. The third stage takes the output inverter's input node as the inverse of ``q3``. The first stage has no keeper, because its nodes take over 700 ps to leak by a tenth of vdd at fast-hot.
+
 ``jt_swap`` is a symmetric crossbar of four equal transmission gates. With ``swap`` low the input of the delay goes to x and its output to y, and with ``swap`` high the other way round. Every path passes one gate of the same size, so a skew of the samplers keeps its sign when their roles swap while the delay changes sign, and the estimator takes the skew's sign from the pair.
 
 ``jt_sampler`` is a static master-slave flop with a regenerative master, 2-fin lvt devices on the data and clock side and a keeper on the slave. Both samplers are one subcircuit with the same load, so their skew comes only from mismatch and wiring.
 
-The monitor bench (``jabtick.benches.monitor``) runs the whole monitor from a PLL output stand-in at 5.053, 6.534 and 7.3 GHz behind ``jt_outbuf``, with the reference through a delay of four loaded inverters, and switches ``swap`` halfway. It counts every sample clock period that does not hold exactly eight input periods and every sample whose flop output differs from the level that its data held 25 ps on either side of the clock edge at its pin (row sample_clock, ``monitor.count_errors``). Samples whose data moves inside that window are not judged, but their outputs must still settle before the next edge. Separate runs bisect the decision points of both samplers on rising and falling data with no offset and with a 10 mV threshold offset on the input devices of x in each sign.
+The monitor bench (``jabtick.benches.monitor``) runs the whole monitor from a PLL output stand-in at 5.053, 6.534 and 7.3 GHz behind ``jt_outbuf``, with the reference through a delay of four loaded inverters, and switches ``swap`` halfway. It counts every sample clock period that does not hold exactly eight input periods and every sample whose flop output differs from the level that its data held 25 ps on either side of the clock edge at its pin (row sample_clock, ``monitor.count_errors``). Samples whose data moves inside that window are not judged, but their outputs must still settle before the next edge. Separate runs bisect the decision points of both samplers on rising and falling data with no offset and with a 10 mV threshold offset on the input devices of x in each sign. Short runs at 5.0, 6.5 and 7.3 GHz, five sample periods in each swap state, repeat the count at the other end of each corner's temperature range: tt at 125 C and 0.735 V and at -40 C and 0.665 V, ss at -40 C and 0.665 V, and ff at 125 C on both supplies (project row sample_clock_extremes, ``monitor.extreme_count_errors``).
 
-.. list-table:: Monitor bench (the release run of commit 5daa3d4)
+.. list-table:: Monitor bench (make crossings at commit b39a225)
    :header-rows: 1
 
    * - Figure
@@ -590,26 +592,30 @@ The monitor bench (``jabtick.benches.monitor``) runs the whole monitor from a PL
      - 0
      - 0
      - 0
+   * - Wrong sample periods and samples at the temperature ends (extreme_count_errors, 72, 36 and 72 periods)
+     - 0
+     - 0
+     - 0
    * - Sample period error against 8 input periods (ps)
-     - 0.59
-     - 0.34
-     - 0.49
+     - 0.35
+     - 0.26
+     - 0.25
    * - Sample clock duty cycle (%)
-     - 49.25 to 49.50
-     - 48.90 to 49.23
-     - 49.50 to 49.66
+     - 49.31 to 49.53
+     - 49.10 to 49.39
+     - 49.46 to 49.65
    * - Clock to q, largest (ps)
-     - 28.2
-     - 48.1
-     - 20.2
+     - 40.2
+     - 34.0
+     - 24.9
    * - Settling margin of q before the next edge, least (ps)
-     - 1059
-     - 1050
-     - 1070
+     - 1061
+     - 1052
+     - 1066
    * - Skew through the crossbar, swap 0 and swap 1 (ps)
+     - +0.10, -0.11
+     - +0.07, -0.07
      - +0.10, -0.10
-     - +0.07, -0.08
-     - +0.11, -0.11
    * - Decision skew with no offset, rising and falling data (ps)
      - 0.00, 0.00
      - 0.00, 0.00
@@ -623,20 +629,20 @@ The monitor bench (``jabtick.benches.monitor``) runs the whole monitor from a PL
      - -0.35, +0.35
      - -0.35, +0.35
    * - Monitor supply power, largest (uW)
-     - 7.5
-     - 7.0
-     - 8.9
+     - 10.2
+     - 9.2
+     - 12.1
 
-The bench took 563, 557 and 714 s of CPU at tt, ss and ff. A 10 mV offset on one sampler moves its decision by 0.15 to 0.83 ps, and on rising and falling data by different amounts and mostly with opposite signs. The estimator takes one skew for both edges, so such an offset lies outside its model and can leave a few tenths of a ps on each delay, under 1% of 100 ps. No bench reads the monitor bench's counts with the estimator. At 6.534 GHz a data edge came within 1.5 ps of the clock edge at the pin at tt, so the bench passes through decisions close to metastability and still counts no wrong sample.
+The bench took 522, 369 and 523 s of CPU at tt, ss and ff on two workers, beside the other benches of make crossings at a load of about 8. A 10 mV offset on one sampler moves its decision by 0.15 to 0.83 ps, and on rising and falling data by different amounts and mostly with opposite signs. The estimator takes one skew for both edges, so such an offset lies outside its model and can leave a few tenths of a ps on each delay, under 1% of 100 ps. No bench reads the monitor bench's counts with the estimator. At 6.534 GHz a data edge came within 0.2 ps of the clock edge at the pin at ss and ff, so the bench passes through decisions close to metastability and still counts no wrong sample. Such a decision also sets the largest clock to q at tt, 40.2 ps at 6.534 GHz against 25.9 and 26.2 ps in the runs at 5.053 and 7.3 GHz.
 
 Crossings
 ~~~~~~~~~
 
 The block benches also run at the crossings of the corner ranges: slow-cold (ss, vdd 0.665 V, -40 C) and fast-hot (ff, vdd 0.735 V, 125 C), both with the resistor and capacitor spread of their process corner, and fast-hot at the low supply (ff, 0.665 V, 125 C). Two more cases put the passives against the transistors: ss with resistors and capacitors 20% low (RC 0.8) and ff with them 20% high (RC 1.2). You run them with ``make crossings``, which writes the table below from the logs of ``signoff sim``.
 
-Every block row is met at slow-cold and fast-hot, and at fast-hot on the low supply. The pump misses its compliance row at ss with RC 0.8 (14.3% against at most 10%, and 14.9% with the redesigned reference at commit cdcf531), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner (24.8 against 14.6 uA at trim 0) with the headroom of ss. That case is listed as open in ``signoff/pending``. The table is of commit 9a5bb84, before the reset path was widened for twice the wire load. Since then the cp and bbpd benches ran again at the crossings (``signoff sim`` at commit 153b4e5, with the split reset mirror): the reset overlap reads 36.7 to 44.9 ps. With the detector's gate-capacitor trim (``signoff sim`` at commit 578e413) its trim margin reads 12.15 ps at fast-hot, 18.75 ps at slow-cold and 10.03 ps with RC 1.2.
+Every block row whose bench finished is met at every crossing but one. The pump misses its compliance row at ss with RC 0.8 (14.9% against at most 10%), because its reference current follows the resistor (Icp x R is held), so its mirrors run at 1.7 times the current of the ss corner with the headroom of ss. At slow-cold the cp bench stops in its DC sweep with ``dn`` on at trim 0 (a time step too small at node ``up``), so the pump's compliance and the detector's overlap have no figure there. Both are listed as open in ``signoff/pending``. The monitor bench at ff with RC 1.2 finished only at a 2 ps step limit, added after its first run stopped (see the design failures), and that case ran at commit 1ce06c5.
 
-Two benches need a second start in some of these cases. At slow-cold the vco bench starts 64 of its 70 runs from a second ring start, and with RC 1.2 eleven of the bbpd bench's detector probes run under damped trap, because they stopped at their first or an early time point otherwise (see the design failures).
+At slow-cold the vco bench starts 64 of its 66 runs from a second ring start, because they stopped at their first time point otherwise (see the design failures).
 
 .. include:: crossings.rst
 
@@ -1077,6 +1083,8 @@ Changes from the plan
      - The low-threshold switches leaked about 0.12 uA into C1 at ss and 125 C, a static phase offset of about 14 ps.
    * - The loop bench drives the blocks' logic inputs through 500 ohm and holds its step to 2 ps.
      - Ideal bridge outputs and a 3 ps step stopped trap at ff.
+   * - The second and third stages of the sample clock divider hold their nodes with clock-gated keepers.
+     - Without them the divider divided by 4 at ff and 125 C, because a stage output that floats near 0.8 vdd let the next stage's held nodes charge.
 
 Delay monitor readout
 ---------------------

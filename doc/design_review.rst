@@ -173,6 +173,11 @@ The block benches and the first loop runs showed the plan wrong in the places be
      - Serious
      - The trim capacitors are 40 nm gate capacitors, whose span moves by under 6% over the corners, and the data path's copy sits about one code later, so the span runs from about -16 to +22 ps at every corner.
      - The bbpd bench (project row bbpd_trim_span) at tt, ss and ff, 14.6, 16.0 and 13.9 ps, and the spur bench (project row mismatch_trim_span) at tt, ss and ff, where no seed lies outside the span and the nearest lies 6.4, 5.8 and 4.7 ps inside it (commit 578e413).
+   * - M8
+     - At ff and 125 C jt_tspc8 divided by 4, because a floating stage output near 0.8 vdd charged the next stage's held nodes.
+     - Serious
+     - Clock-gated minimum keepers hold a, b and q in stages 2 and 3.
+     - Row sample_clock_extremes.
 
 Findings of the review of the first loop
 ----------------------------------------

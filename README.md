@@ -38,7 +38,8 @@ Every figure whose source names no other run comes from `signoff run signoff/jab
 | band_overlap | least adjacent overlap (%) | 13.5 | 8.9 | 15.2 | at least 3 | vco bench, transistors |
 | dtc_range | DTC range (ps) | 518.9 | 1005.6 | 257.2 | at least 220 | dtc bench, transistors |
 | divider | wrong divider periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
-| sample_clock | wrong sample clock periods and sampled levels | 0 | 0 | 0 | 0 | monitor bench, transistors |
+| sample_clock | wrong sample clock periods and sampled levels | 0 | 0 | 0 | 0 | monitor bench, transistors (make crossings at commit b39a225) |
+| sample_clock_extremes (project) | the same at the other temperature end of each corner, 5.0 to 7.3 GHz | 0 | 0 | 0 | 0 | monitor bench, transistors (make crossings at commit b39a225) |
 | lock_typical, lock | phase error, worst of the last 10 cycles of run 1 (ps) | 4.11 | 10.97 | 3.90 | at most 20 | loop bench run 1, joined stand-in oscillator and divider |
 | lock_count | wrong divider periods in run 2 | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
 | power | loop power in run 2 (mW) | 5.79 |  |  | at most 32 at tt | loop bench run 2, transistors |
