@@ -42,7 +42,7 @@ Run 1, settling
    The loop from a 200 ps phase step, the divider late at tt and ff and early at ss, so that both signs are run and each corner costs one run. The run's length is set at each corner from the loop model on the blocks measured there, before the run: it ends where the model's worst error over the last ten cycles lies within 5 ps of its value at 0.6 us and stays there, and never later than 0.6 us. The filter's zero at 0.9 MHz sets a slow tail, so the lock figure still carries a few ps of it (see the table). A corner whose blocks the model cannot take runs 0.6 us. The oscillator, the divider and the retime flop are one behavioural block, fitted to the oscillator bench at that corner, which integrates the oscillator's phase from ``vctrl`` and emits ``div_r`` from it with the commanded modulus. The DTC, detectors, pump and filter are transistors. The output buffer hangs on the block's ``ck``, which the block holds low, so it is left out of this run. A step governor (``bench/models/step_governor.va``, compiled with OpenVAF) bounds the time step to 2 ps while the DTC's stages, the detector's reset or a rising ``div_r`` edge are under way, to 5 ps while the DTC's first four stages fall and around a falling ``div_r`` edge, and to 20 ps between them, because a longer step across a fast edge stops ngspice with a time step too small. The DTC's output stage keeps the 2 ps bound on both edges, because at 3 to 5 ps its falling edge stopped the run. The phase error is the worst of the last 10 reference cycles at the PFD inputs. The block counts its own phase, so the count check rests on run 2.
 
 Run 2, transistors
-   One run of 11 reference cycles on transistors alone, started from the preset control voltage with the divider 10 ps late of the pump's balance point, which the loop bench reads from the charge curve of the PFD and pump at the preset trim before either run. Nothing in run 2 comes from run 1, so the two runs go side by side, and the loop bench's wall time is run 1's. Halfway through the ten judged cycles the reference edges move 20 ps later, so that the divider is then as far early. Every band switch node of the oscillator starts at 0.54 VDD, near its running level, because from 0 V the nodes of the off capacitors took about 5 ns to settle and the ring ran fast until then. One short prelude on transistors then measures the oscillator's frequency and moves the start of ``vctrl`` and the R-C1 node once, so that the oscillator runs at 6.45 GHz from the first cycle. Run 2 gives the count check, the supply power over the judged cycles, and the sign check of the correction. Each cycle's pump charge is C1 dv(zero) + C2 dv(vctrl), averaged over six oscillator periods. The balance point is fitted from the judged cycles, and every cycle more than 2 ps from it must carry charge of the sign that reduces its error (project row correction_sign).
+   One run of 11 reference cycles on transistors alone, started from the preset control voltage with the divider 10 ps late of the pump's balance point, which the loop bench reads from the charge curve of the PFD and pump at the preset trim before either run. Nothing in run 2 comes from run 1, so the two runs go side by side, and the loop bench's wall time is run 1's. Halfway through the ten judged cycles the reference edges move 20 ps later, so that the divider is then as far early. Every band switch node of the oscillator starts at 0.54 VDD, near its running level, because from 0 V the nodes of the off capacitors took about 5 ns to settle and the ring ran fast until then. One short prelude on transistors then measures the oscillator's frequency and moves the start of ``vctrl`` and the R-C1 node once, so that the oscillator runs at 6.45 GHz from the first cycle. Run 2 gives the count check, the supply power over the judged cycles, and the sign check of the correction. The power counts the analog blocks only: the logic runs in Verilator, and its power at typical is not measured. Each cycle's pump charge is C1 dv(zero) + C2 dv(vctrl), averaged over six oscillator periods. The balance point is fitted from the judged cycles, and every cycle more than 2 ps from it must carry charge of the sign that reduces its error (project row correction_sign).
 
 Both runs start the pump's reference and the detector's reset bias at their operating points at the corner, found by an operating point of the pump and detector, as they are when the loop is preset. From the supply ramp alone the pump reaches its full current 26 ns after the ramp begins at tt and 52 ns at ss (see `Phase detector, pump and filter (jt_pfd, jt_cp, jt_lf)`_), and the runs start from the operating points so that no cycle is lost to it.
 
@@ -273,7 +273,7 @@ Oscillator (jt_vco)
 
 A three-stage inverter ring of 640-fin devices at L = 40 nm under a 1280-fin PMOS header driven by ``vctrl``, in parallel with a 560-fin header that is always on. A 6-bit binary bank (20 fF to 640 fF) on each ring node sets 64 bands, and code 63 is the slowest. A one-fin keeper holds the drain of every off band switch at vdd, so an off capacitor floats instead of dipping below vss. ``ck`` is buffered from one ring node. The bench steps ``vctrl`` through 0.3, 0.5 and 0.7 VDD in one transient for each band, and through all five levels at the band that holds 6.45 GHz nearest 0.5 VDD and its two neighbours, where the gains are read.
 
-The pushing is the frequency change per mV of vdd at the band and ``vctrl`` that give 6.45 GHz, with ``vctrl`` held against vss or moving with vdd. The filter returns to vdd, which gives the lower figure. It is still far above the 5.5 MHz/mV that the review assumed, because both headers have only about 0.1 V across them and ``vring`` follows vdd, so the reference spur bench must take it. The keeper lets the bit-5 drain swing to about 1.13 V, above vdd, which no bench judges yet.
+The pushing is the frequency change per mV of vdd at the band and ``vctrl`` that give 6.45 GHz, with ``vctrl`` held against vss or moving with vdd. The filter returns to vdd, which gives the lower figure. It is still far above the 5.5 MHz/mV that the review assumed, because both headers have only about 0.1 V across them and ``vring`` follows vdd, so the reference spur bench must take it. The keeper lets the bit-5 drain swing above vdd, to about 1.13 V at tt with ``vctrl`` near 0.5 VDD, and higher at lower ``vctrl`` and at ff. No bench judges that swing yet.
 
 .. list-table:: vco bench, every band at 0.3 to 0.7 VDD (clean-clone CI of commit d5d8621)
    :header-rows: 1
@@ -876,6 +876,8 @@ The logic is synthesisable SystemVerilog under one top, ``jt_logic``, with one m
 
 After reset in search mode the sequencer searches the bands from code 63 down. It counts the divider at modulus 16 over 256 reference cycles at 0.6 and 0.4 VDD, each after a 1 us wait, and takes the first band whose two counts bracket the target N.f x 16. It then counts that band over 1024 cycles and sets the pump trim so that Icp x Kvco / N stays near its design value, forces 0.5 VDD, enables the pump and releases the filter. Lock is declared from cycle counts alone. The LMS then starts: the detector offset servo runs for 4096 cycles, the gain trains for 65536 cycles (2^-6, then 2^-8), and the LMS runs at the step that ``mu_shift`` sets. Near an integer the gain trains 4096 words from it and then holds.
 
+The band is chosen at the temperature of the search. A later change of temperature can take the oscillator out of its band, which raises loss of lock and starts a new search, so a monitor reading taken across it must be repeated.
+
 .. list-table:: Ports of jt_logic
    :header-rows: 1
 
@@ -1047,7 +1049,7 @@ The constraints follow the clocks' worst cases. ``clk_ref`` runs at 250 MHz. ``c
    * - Worst supply drop of the flow's own grid analysis, slow corner
      - 48 mV on VDD, 56 mV on VSS
 
-The worst setup path is jt_lms's gain update, from ``bb`` registered on the falling edge to the gain accumulator on the next rising edge. The bench reads the worst slack of each kind only, not each corner's own. The power is the flow's estimate at its default switching activity with ``clk_div`` at 500 MHz and ``clk_smp`` at 813 MHz, so it is an upper bound that the loop's power row does not count. The supply drop is not judged by any row and stands open in ``signoff/pending``. The flow's ``make lvs`` fails as installed and is not run, and the KLayout DRC of the GDS is not run either. The bench judges the router's own rule check.
+The worst setup path is jt_lms's gain update, from ``bb`` registered on the falling edge to the gain accumulator on the next rising edge. The bench reads the worst slack of each kind only, not each corner's own. The power is the flow's estimate at its default switching activity with ``clk_div`` at 500 MHz and ``clk_smp`` at 813 MHz at the slow and fast corners. The loop power row counts the analog blocks only, and the logic's power at typical is not measured, so whether the loop with its logic stays within the row's 32 mW is not known. The supply drop is not judged by any row and stands open in ``signoff/pending``. The flow's ``make lvs`` fails as installed and is not run, and the KLayout DRC of the GDS is not run either. The bench judges the router's own rule check.
 
 On ASAP7 no analog block is drawn. The analog blocks stay schematic, and the doubled wire load of `Doubled wire load`_ stands in for their layout. The specification's layout fault therefore has nothing to act on, which ``signoff/pending`` states.
 

@@ -222,7 +222,7 @@ The first closed loop (three corners, two-run form) was read again as a design r
      - An off band switch let its drain dip about 0.15 V below vss each cycle, so an off capacitor was partly on, lossy and noisy.
      - Minor
      - A small keeper holds the drain of every off band switch high.
-     - The vco bench at every corner (rows vco_low, vco_high, band_overlap). In an 8 ns run at tt the lowest off drain moved from -0.147 V to +0.168 V. The bit-5 drain now swings to about 1.13 V, above vdd, which stays open in ``signoff/pending``.
+     - The vco bench at every corner (rows vco_low, vco_high, band_overlap). In an 8 ns run at tt the lowest off drain moved from -0.147 V to +0.168 V. The bit-5 drain now swings above vdd, to about 1.13 V at tt with ``vctrl`` near 0.5 VDD and higher at lower ``vctrl`` and at ff, which stays open in ``signoff/pending``.
    * - L7
      - The PFD's reset delay is starved from a fixed 0.35 VDD and relies on slow being hot and fast being cold.
      - Serious

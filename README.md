@@ -42,7 +42,7 @@ Every figure whose source names no other run comes from `signoff run signoff/jab
 | sample_clock_extremes (project) | the same at the other temperature end of each corner, 5.0 to 7.3 GHz | 0 | 0 | 0 | 0 | monitor bench, transistors (make crossings at commit b39a225) |
 | lock_typical, lock | phase error, worst of the last 10 cycles of run 1 (ps) | 4.11 | 10.97 | 3.90 | at most 20 | loop bench run 1, joined stand-in oscillator and divider |
 | lock_count | wrong divider periods in run 2 | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
-| power | loop power in run 2 (mW) | 5.79 |  |  | at most 32 at tt | loop bench run 2, transistors |
+| power | loop power in run 2, analog blocks only; the logic's power at typical is not measured (mW) | 5.79 |  |  | at most 32 at tt | loop bench run 2, transistors |
 | agreement | model against run 1, rms (%) | 4.04 | 2.70 | 3.38 | at most 20 | loop bench, model against run 1 |
 | correction_sign (project) | cycles of run 2 whose charge has the wrong sign | 0 | 0 | 0 | 0 | loop bench run 2, transistors |
 | ref_spur | worst reference spur over mismatch seeds none and 1 to 6 (dBc) | -88.2 | -85.1 | -87.4 | at most -35 | spur bench, transistors |
