@@ -21,7 +21,7 @@ On each rising edge of `clk_div` (the retimed divider output `div_r`) the 16-bit
 | carry | out | 1 | carry of the last step |
 | step | out | 1 | high when the last rising edge advanced the accumulator |
 
-The parameters `RESET_P` and `RESET_GAIN` set the reset values of p and the rounded product (that of acc = 0 at `RESET_GAIN`), because a reset value must be a constant. Give them N - 16 and the reset gain of `jt_lms`, so that the code until the first rising edge is that of acc = 0 and the first reference edge is delayed like every later one.
+The parameters `RESET_P` and `RESET_CODE` set the reset values of p and the code, because a reset value must be a constant. Give them N - 16 and the code of acc = 0 (the rounded reset gain of `jt_lms`), so that the first reference edge is delayed like every later one.
 
 ## Co-simulation
 
