@@ -371,7 +371,7 @@ The range spreads by 3.9 from ff to ss, where the plan assumed 2.2. The LSB at s
 
 The code reaches the DTC through ``jt_codereg``, seven static master-slave flops that take the logic's code on the falling edge of ``ref_d``. The DTC's code may change only while the reference is low inside its chain, because a bit switched off while its node is high leaves the floating plate to be pushed below vss by the next falling edge. The logic's code settles within 1000 ps of the rising edge of ``clk_div``, and ``ref_d`` falls about 1.6 ns after that edge at ss, so the code reaches the DTC about 0.9 ns before the next reference edge enters it. Each output driver is scaled to its bit's switch load, and the only load on ``ref_d`` is a 2-fin inverter. Runs of the register alone into the DTC's switch gates (by hand, not a bench) gave a clock to q of 73.5, 94.5 and 60.2 ps at tt, ss and ff, a setup of at most 12 ps and about 8 to 11 uW with every bit toggling.
 
-The code_timing bench (project row code_timing) runs the divider and retime flop from an ideal clock at N.f x 250 MHz, the DTC with ``jt_codereg`` on a 250 MHz reference, and the logic in preset mode through d_cosim, with every code bit delayed to the latest arrival that ``flow/jt_logic.sdc`` allows. It counts the reference edges whose DTC delay departs by more than one LSB from the static table for the code meant for them, at N.f = 22.5 and 23 + 1024/65536, 16 edges each. No edge departs at ss and ff, where the worst departures are 3.8 ps (LSB 7.9 ps) and 0.24 ps (LSB 2.0 ps) (``signoff sim`` of the code_timing bench at ss and ff at commit a1aef62, 595 and 835 s of CPU beside one other bench).
+The code_timing bench (project row code_timing) runs the divider and retime flop from an ideal clock at N.f x 250 MHz, the DTC with ``jt_codereg`` on a 250 MHz reference, and the logic in preset mode through d_cosim, with every code bit delayed to the latest arrival that ``flow/jt_logic.sdc`` allows. It counts the reference edges whose DTC delay departs by more than one LSB from the static table for the code meant for them, at N.f = 22.5 and 23 + 1024/65536, 16 edges each. No edge departs at ss and ff, where the worst departures are 3.8 ps (LSB 7.9 ps) and 0.24 ps (LSB 2.0 ps) (``signoff sim`` of the code_timing bench at ss and ff at commit FIXCOMMIT, 595 and 835 s of CPU beside one other bench).
 
 Divider and retime flop (jt_div23, jt_mmd, jt_retime)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1033,7 +1033,7 @@ The logic goes through the kit's stock OpenROAD flow on ASAP7 with ``flow/config
 
 The constraints follow the clocks' worst cases. ``clk_ref`` runs at 250 MHz. ``clk_div`` is constrained at 2000 ps with a 1000 ps high time, the bound that the mmd bench's rows divider_high_time and divider_low_time hold, because the registers on its falling edge get only the high time. ``clk_smp`` is timed at 1230 ps, the top of its range. The three clocks have no fixed phase and meet only through synchronizers and handshakes, so they are asynchronous groups. The register bus and the analog controls leave 1000 ps of each reference period to the wiring outside the logic, as do the modulus, the offset trim and the DTC code of each divider period after its rising edge.
 
-.. list-table:: Routed logic (flow bench by signoff sim on a tree whose rtl and flow folders are those of commit a1aef62, 2179 s of CPU)
+.. list-table:: Routed logic (flow bench by signoff sim on a tree whose rtl and flow folders are those of commit FIXCOMMIT, 2179 s of CPU)
    :header-rows: 1
 
    * - Figure
