@@ -82,23 +82,13 @@ acode_delay1 dc1 ld1 code_delay
 acode_delay0 dc0 ld0 code_delay
 .model code_delay d_buffer rise_delay={code_delay} fall_delay={code_delay} input_load=0
 acode_out [ld6 ld5 ld4 ld3 ld2 ld1 ld0] [lc6 lc5 lc4 lc3 lc2 lc1 lc0] logic_out
-rlogic_c6 lc6 d6 500
-rlogic_c5 lc5 d5 500
-rlogic_c4 lc4 d4 500
-rlogic_c3 lc3 d3 500
-rlogic_c2 lc2 d2 500
-rlogic_c1 lc1 d1 500
-rlogic_c0 lc0 d0 500
-cw_d6 d6 vss {cwire}
-cw_d5 d5 vss {cwire}
-cw_d4 d4 vss {cwire}
-cw_d3 d3 vss {cwire}
-cw_d2 d2 vss {cwire}
-cw_d1 d1 vss {cwire}
-cw_d0 d0 vss {cwire}
-
-* pass the code to the DTC on the falling edge of ref_d
-xcodereg d0 d1 d2 d3 d4 d5 d6 ref_d c0 c1 c2 c3 c4 c5 c6 vdd vss jt_codereg
+rlogic_c6 lc6 c6 500
+rlogic_c5 lc5 c5 500
+rlogic_c4 lc4 c4 500
+rlogic_c3 lc3 c3 500
+rlogic_c2 lc2 c2 500
+rlogic_c1 lc1 c1 500
+rlogic_c0 lc0 c0 500
 cw_c6 c6 vss {cwire}
 cw_c5 c5 vss {cwire}
 cw_c4 c4 vss {cwire}

@@ -332,10 +332,11 @@ def step_codes(gain, cycles):
     logic's own arithmetic, as the step model runs it."""
     n_integer, word = int(N_F), round((N_F - int(N_F)) * 65536)
     first = reset_code(gain)
-    state = accum.new((n_integer - 16) & 0xF, gain)
-    codes = {first, int(state[accum.CODE])}
+    state = accum.new((n_integer - 16) & 0xF, first, gain)
+    codes = {first}
     for _ in range(cycles):
         accum.rise(state, n_integer, word, 0, 0, gain)
+        accum.fall(state)
         codes.add(int(state[accum.CODE]))
     return sorted(codes)
 

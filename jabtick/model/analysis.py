@@ -226,7 +226,7 @@ class Run:
         s = self.setup
         code = min(127, (self.gain + 512) >> 10)
         unmeasured(blocks, code)
-        self.accumulator = accum.new((self.n_integer - 16) & 0xF, self.gain)
+        self.accumulator = accum.new((self.n_integer - 16) & 0xF, code, self.gain)
         self.bb = core.start(self.state, self.integers, s.figures, s.dtc, s.offsets, s.charges, s.current, code,
                              offset, start * blocks.vdd)
 
