@@ -237,6 +237,9 @@ Two preset writes loaded nothing
 Setup of the DTC code at the slow corner
    The routed logic missed setup by 142 ps at the slow corner with the 5% derate (the flow by hand at commit 93a99c4). The path ran from ``acc``, registered on the rising edge of ``clk_div``, through 1 - acc, the 17 x 17 multiply by the gain, the rounding, the dither add and the clip, to the code register on the falling edge, so it had only the 1000 ps high time. Wrapped Booth and parallel-prefix operators with resizer swapping and three threshold flavours had brought it from -1295 ps to -142 ps. Fix: ``jt_accum`` registers the rounded product on the rising edge, from the accumulator's next value and the gain from before that edge, and the falling edge only adds the dither, truncates and clips. The code is the same function of the accumulator as before, but it takes the gain of one divider cycle earlier, and the twin and the model follow it. The routed logic then met setup by 42.19 ps and hold by 21.06 ps with no routing violation (the flow by hand at commit 4d5b38a). Its worst setup path is now jt_lms's gain update from the falling edge, and the model bench's fractional spur at tt moved from -37.11 to -37.01 dBc at the same word (``signoff sim`` at tt before and after).
 
+Code arrived after the reference edge entered the DTC
+   The flow's constraints let the code arrive 1000 ps after the falling edge of ``clk_div``, but that edge comes 8 oscillator periods before the next divider edge, and at ss the reference edge meant for it enters the DTC about 1.2 ns before it. With the code at that latest arrival the code_timing bench counts 21, 18 and 18 of 32 edges whose delay misses the static table by more than one LSB at tt, ss and ff (commit 8ad6f6a). The constraint had been set from the divider period, not from the DTC. Not fixed yet. Attempt 1 (commit a1aef62, reverted): the logic's code settled after the rising edge of ``clk_div``, constrained to 1000 ps after it, and a new register ``jt_codereg`` passed it to the DTC on the falling edge of ``ref_d``. The code_timing bench then counted no late edge at tt, ss and ff, and the routed logic met setup by 26.2 ps and hold by 20.8 ps. But the clean-clone CI run of commit 9a91dd3 failed the loop bench: at tt run 1 stopped on "time reversal in Icarus Shim VPI" in the joined stand-in, and run 2 started 28.5 ps from lock instead of about 10 ps, and at ss the model against run 1 read 80.3% against at most 20%. The register has no reset, so the DTC's code is unknown until the first falling edge of ``ref_d``, which is the likely cause of both, though neither was run down before the change was taken out.
+
 Sequencer bench ran out of memory
    The bench's divider clock waited for its half period, which was unknown at time zero, so Icarus scheduled the toggle with no delay and grew without end. Fix: the clock rests while its half period is zero or unknown.
 
