@@ -43,6 +43,11 @@ cw_bbpd_ref bbpd_ref vss {cwire}
 * Pulse rst_n low after time zero, because Verilator starts it at 0 and would see no falling edge.
 vreset rst_n vss pwl(0 {vdd} 50p {vdd} 70p 0 300p 0 320p {vdd})
 
+* Drive the code register's reset through 500 ohm, as the logic's code is driven below, because
+* the loop bench's run 2 stopped at ss with the register's reset straight on an ideal source.
+rreset rst_n rst_reg 500
+cw_rst_reg rst_reg vss {cwire}
+
 * Hold bb low. The LMS waits for lock, which takes far longer than the run.
 vbb bb vss 0
 
@@ -82,13 +87,23 @@ acode_delay1 dc1 ld1 code_delay
 acode_delay0 dc0 ld0 code_delay
 .model code_delay d_buffer rise_delay={code_delay} fall_delay={code_delay} input_load=0
 acode_out [ld6 ld5 ld4 ld3 ld2 ld1 ld0] [lc6 lc5 lc4 lc3 lc2 lc1 lc0] logic_out
-rlogic_c6 lc6 c6 500
-rlogic_c5 lc5 c5 500
-rlogic_c4 lc4 c4 500
-rlogic_c3 lc3 c3 500
-rlogic_c2 lc2 c2 500
-rlogic_c1 lc1 c1 500
-rlogic_c0 lc0 c0 500
+rlogic_c6 lc6 d6 500
+rlogic_c5 lc5 d5 500
+rlogic_c4 lc4 d4 500
+rlogic_c3 lc3 d3 500
+rlogic_c2 lc2 d2 500
+rlogic_c1 lc1 d1 500
+rlogic_c0 lc0 d0 500
+cw_d6 d6 vss {cwire}
+cw_d5 d5 vss {cwire}
+cw_d4 d4 vss {cwire}
+cw_d3 d3 vss {cwire}
+cw_d2 d2 vss {cwire}
+cw_d1 d1 vss {cwire}
+cw_d0 d0 vss {cwire}
+
+* pass the code to the DTC on the falling edge of ref_d and at the release of reset
+xcodereg d0 d1 d2 d3 d4 d5 d6 ref_d rst_reg c0 c1 c2 c3 c4 c5 c6 vdd vss jt_codereg
 cw_c6 c6 vss {cwire}
 cw_c5 c5 vss {cwire}
 cw_c4 c4 vss {cwire}

@@ -15,13 +15,19 @@ cw_ref ref vss {cwire}
 
 * place the loop
 xloop ref p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 band0 band1 band2 band3 band4 band5
-+ t1 t2 t3 t4 t5 t6 t7 en force0 force1 os0 os1 os2 os3 ref_d div_r bb clk_out vctrl vdd vss jt_loop
++ t1 t2 t3 t4 t5 t6 t7 en force0 force1 os0 os1 os2 os3 ref_d div_r bb rst_loop clk_out vctrl vdd vss jt_loop
 
 * load the output with the monitor clock tree
 cmonitor clk_out vss 50f
 
 * Pulse rst_n low after time zero, because Verilator starts it at 0 and would see no falling edge.
 vreset rst_n vss pwl(0 {vdd} 50p {vdd} 70p 0 300p 0 320p {vdd})
+
+* Drive the code register's reset through 500 ohm, as the logic's outputs are driven below. Straight
+* from the ideal source, run 2 at ss stopped with a time step too small on that source's branch at
+* 1 ps and 2 ps limits.
+rreset rst_n rst_loop 500
+cw_rst_loop rst_loop vss {cwire}
 
 * join the logic through 10 ps bridges
 alogic_in [ref div_r bb rst_n] [dclk_ref dclk_div dbb drst_n] logic_in

@@ -369,6 +369,10 @@ The bench steps the code once a reference period in eight transients of 16 codes
 
 The range spreads by 3.9 from ff to ss, where the plan assumed 2.2. The LSB at ss is therefore 7.9 ps rather than the planned 4.4 ps, which raises the DTC quantization noise that the jitter budget assumed, and the model must take the measured LSB. With the wire load doubled the INL at ss is 0.75 ps (dtc bench, ss, ``--at cwire=0.3e-15``).
 
+The code reaches the DTC through ``jt_codereg``, seven static master-slave flops that take the logic's code on the falling edge of ``ref_d``. The DTC's code may change only while the reference is low inside its chain, because a bit switched off while its node is high leaves the floating plate to be pushed below vss by the next falling edge. The logic's code settles within 1000 ps of the rising edge of ``clk_div``, and ``ref_d`` falls about 1.6 ns after that edge at ss, so the code reaches the DTC about 0.9 ns before the next reference edge enters it. Each output driver is scaled to its bit's switch load, and the only load on ``ref_d`` is a 2-fin inverter. The flops' clock is ``ref_d`` or not ``rst_n``: reset holds the masters open on the logic's reset code, and its release loads that code, so the first reference edge meets the code of acc = 0 at the reset gain, as every later edge meets its own. A release while ``ref_d`` is low can change the code once while a reference edge is inside the DTC. Runs of the register into the DTC, its clock from an ideal source with 20 ps edges (by hand, not a bench), gave a clock to q of at most 65, 84 and 53 ps at tt, ss and ff on bits 0 and 6, the code loaded at the release of reset, and 11.1, 11.4 and 13.4 uW for the register and the idle DTC together, clocked at 250 MHz.
+
+The code_timing bench (project row code_timing) runs the divider and retime flop from an ideal clock at N.f x 250 MHz, the DTC with ``jt_codereg`` on a 250 MHz reference, and the logic in preset mode through d_cosim, with every code bit delayed to the latest arrival that ``flow/jt_logic.sdc`` allows. It counts the reference edges whose DTC delay departs by more than one LSB from the static table for the code meant for them, at N.f = 22.5 and 23 + 1024/65536, 16 edges each. No edge departs at ss, where the worst departure is 0.73 ps against an LSB of 7.9 ps and the code reaches the DTC's pins 3.11 to 3.17 ns after a falling ``div_r`` edge, while the reference edge that it is meant for enters the DTC 53 to 169 ps after the next falling edge, about 0.9 ns later (``signoff sim`` of the code_timing bench at ss on the tree of commit REGCOMMIT, 485 s of CPU beside one other bench). tt and ff were not run outside CI with the register's reset.
+
 Divider and retime flop (jt_div23, jt_mmd, jt_retime)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -924,7 +928,7 @@ The band is chosen at the temperature of the search. A later change of temperatu
    * - code
      - out
      - 7
-     - DTC code, loaded on the falling edge of ``clk_div``
+     - DTC code, settles after the rising edge of ``clk_div``; ``jt_codereg`` passes it to the DTC on the falling edge of ``ref_d``
    * - band
      - out
      - 6
@@ -1027,29 +1031,29 @@ Logic flow and layout
 
 The logic goes through the kit's stock OpenROAD flow on ASAP7 with ``flow/config.mk`` and ``flow/jt_logic.sdc``. Yosys reads the SystemVerilog through its built-in slang frontend and synthesises at the slow corner with wrapped Booth multipliers and parallel-prefix adders, which the resizer may swap. The flow places, builds the clock trees, repairs and routes at the slow and fast corners together, with rvt, lvt and slvt cells, and the SDC derates every delay by 5% both ways. The flow bench (bench ``flow``, no corners) runs it with two threads and reads the flow's own final reports. You run it with ``make flow``.
 
-The constraints follow the clocks' worst cases. ``clk_ref`` runs at 250 MHz. ``clk_div`` is constrained at 2000 ps with a 1000 ps high time, the bound that the mmd bench's rows divider_high_time and divider_low_time hold, because the registers on its falling edge get only the high time. ``clk_smp`` is timed at 1230 ps, the top of its range. The three clocks have no fixed phase and meet only through synchronizers and handshakes, so they are asynchronous groups. The register bus and the analog controls leave 1000 ps of each reference period to the wiring outside the logic, as do the modulus and the offset trim of each divider period after its rising edge and the code after its falling edge.
+The constraints follow the clocks' worst cases. ``clk_ref`` runs at 250 MHz. ``clk_div`` is constrained at 2000 ps with a 1000 ps high time, the bound that the mmd bench's rows divider_high_time and divider_low_time hold, because the registers on its falling edge get only the high time. ``clk_smp`` is timed at 1230 ps, the top of its range. The three clocks have no fixed phase and meet only through synchronizers and handshakes, so they are asynchronous groups. The register bus and the analog controls leave 1000 ps of each reference period to the wiring outside the logic, as do the modulus, the offset trim and the DTC code of each divider period after its rising edge.
 
-.. list-table:: Routed logic (flow bench by signoff sim on the tree of commit cf40a21, 2186 s of CPU)
+.. list-table:: Routed logic (flow bench by signoff sim on a tree whose rtl and flow folders are those of commit a1aef62, 2179 s of CPU)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Worst setup slack of the slow and fast corners, 5% derate (setup_slack)
-     - +47.2 ps, at the slow corner
+     - +26.2 ps
    * - Worst hold slack (hold_slack)
-     - +19.9 ps, at the fast corner
+     - +20.8 ps
    * - Routing and rule violations (route_violations)
      - 0 DRC after 4 router iterations, 0 antenna, 0 placement, 0 slew, capacitance and fanout
    * - Standard cells
-     - 13,507
+     - 13,405
    * - Cell area
-     - 1511.1 um2 at 50.2% utilization
+     - 1505.5 um2 at 50.0% utilization
    * - Power, slow and fast corners
-     - 29.7 mW and 45.7 mW
+     - 30.3 mW and 47.2 mW
    * - Worst supply drop of the flow's own grid analysis, slow corner
-     - 48 mV on VDD, 56 mV on VSS
+     - 63 mV on VDD, 60 mV on VSS
 
-The worst setup path is jt_lms's gain update, from ``bb`` registered on the falling edge to the gain accumulator on the next rising edge. The bench reads the worst slack of each kind only, not each corner's own. The power is the flow's estimate at its default switching activity with ``clk_div`` at 500 MHz and ``clk_smp`` at 813 MHz at the slow and fast corners. The loop power row counts the analog blocks only, and the logic's power at typical is not measured, so whether the loop with its logic stays within the row's 32 mW is not known. The supply drop is not judged by any row and stands open in ``signoff/pending``. The flow's ``make lvs`` fails as installed and is not run, and the KLayout DRC of the GDS is not run either. The bench judges the router's own rule check.
+At global routing the worst setup path was jt_lms's gain update, from ``bb`` registered on the falling edge to the gain accumulator on the next rising edge. The bench reads the worst slack of each kind only, not each corner's own. The power is the flow's estimate at its default switching activity with ``clk_div`` at 500 MHz and ``clk_smp`` at 813 MHz at the slow and fast corners. The loop power row counts the analog blocks only, and the logic's power at typical is not measured, so whether the loop with its logic stays within the row's 32 mW is not known. The supply drop is not judged by any row and stands open in ``signoff/pending``. The flow's ``make lvs`` fails as installed and is not run, and the KLayout DRC of the GDS is not run either. The bench judges the router's own rule check.
 
 On ASAP7 no analog block is drawn. The analog blocks stay schematic, and the doubled wire load of `Doubled wire load`_ stands in for their layout. The specification's layout fault therefore has nothing to act on, which ``signoff/pending`` states.
 
@@ -1085,6 +1089,8 @@ Changes from the plan
      - The low-threshold switches leaked about 0.12 uA into C1 at ss and 125 C, a static phase offset of about 14 ps.
    * - The loop bench drives the blocks' logic inputs through 500 ohm and holds its step to 2 ps.
      - Ideal bridge outputs and a 3 ps step stopped trap at ff.
+   * - The logic's code settles after the rising edge of ``clk_div``, and ``jt_codereg`` passes it to the DTC on the falling edge of ``ref_d``.
+     - Loaded on the falling edge of ``clk_div``, the code reached the DTC after the reference edge had entered it, because that edge comes 8 oscillator periods before the next divider edge and the DTC's delay at ss is over 1.1 ns.
    * - The second and third stages of the sample clock divider hold their nodes with clock-gated keepers.
      - Without them the divider divided by 4 at ff and 125 C, because a stage output that floats near 0.8 vdd let the next stage's held nodes charge.
 

@@ -276,6 +276,11 @@ Changes from the logic bench and the model
      - Serious
      - jt_lms trains again on any change of N.f.
      - Rows ``retrain_gain``, ``retrain_spur`` and their model rows.
+   * - C6
+     - With the code at its latest constrained arrival, 1000 ps after falling clk_div, 18 of 32 edges at ss missed the table by over one LSB.
+     - Serious
+     - Code settles after rising clk_div; jt_codereg loads it on falling ref_d and at reset release.
+     - Row ``code_timing``.
 
 Findings of the review of the device noise, spur and wire load
 --------------------------------------------------------------

@@ -5,7 +5,7 @@ The loop model (``jabtick.model``) runs jabtick edge by edge, one reference cycl
 
 Each reference cycle goes through these steps:
 
-1. The accumulator twin (``jabtick.logic.accum``) steps on the divider edge, which sets the modulus of the next divider period and registers the rounded DTC target, gain x (1 - acc), from the new accumulator and the gain from before the edge. The dithered code takes effect on the falling edge of ``clk_div``, half a divider period later, so a reference edge that passes before then keeps the old code.
+1. The accumulator twin (``jabtick.logic.accum``) steps on the divider edge, which sets the modulus of the next divider period and registers the rounded DTC target, gain x (1 - acc), from the new accumulator and the gain from before the edge, and steps the dither, so the dithered code follows. The code register ``jt_codereg`` passes it to the DTC on the next falling edge of ``ref_d``, which the model places half a reference period after the last ``ref_d`` edge, so a reference edge that passes before then keeps the old code. The run starts with the code that the register loads at the release of reset, the logic's code of acc = 0 at the reset gain.
 2. The LMS twin (``jabtick.logic.lms``) takes the detector's decision on that edge and updates the gain and the detector trim, in the RTL's order.
 3. The reference edge is delayed by the DTC's measured 128-code table.
 4. The PFD pairs ``ref_d`` and ``div_r`` edges as a tristate detector does, and the pump delivers the measured charge per cycle for the pair's phase offset, at the chosen trim. Past the table the charge runs on at the trim's current.

@@ -39,10 +39,10 @@ set_input_delay 400 -clock clk_smp [get_ports {sample_x sample_y}]
 # of the high time to settle and the logic the other half.
 set_input_delay 500 -clock clk_div [get_ports bb]
 
-# The modulus and offset trim change on the rising edge and the code on the falling edge, and each
-# must settle within half a divider period of its own edge.
-set_output_delay 1000 -clock clk_div [get_ports {p[*] os[*]}]
-set_output_delay 1000 -clock clk_div -clock_fall [get_ports {code[*]}]
+# The modulus, offset trim and DTC code change on the rising edge and must settle within 1000 ps of
+# it. jt_codereg takes the code on the falling edge of ref_d, about 1.6 ns after the divider edge at ss,
+# and the DTC then holds its new code about 0.9 ns before the next reference edge enters it.
+set_output_delay 1000 -clock clk_div [get_ports {p[*] os[*] code[*]}]
 
 # The reset is asserted and released with no relation to any clock, so its recovery and removal
 # against the clocks are not timed. The flow still buffers the reset net for slew and fanout.

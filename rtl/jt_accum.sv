@@ -2,7 +2,6 @@
 
 module jt_accum #(
     parameter logic [3:0]  RESET_P    = 4'd9,
-    parameter logic [6:0]  RESET_CODE = 7'd0,
     parameter logic [16:0] RESET_GAIN = 17'd0
 ) (
     input  logic        clk_div,
@@ -62,7 +61,7 @@ module jt_accum #(
     assign remainder = 17'h10000 - {1'b0, acc_next};
     assign product   = gain * remainder;
 
-    // reset to the target of acc = 0 at the reset gain, for a falling edge that comes first
+    // reset to the target of acc = 0 at the reset gain
     localparam logic [11:0] RESET_TARGET = 12'((34'(RESET_GAIN) * 34'h10000 + 34'd2097152) >> 22);
 
     always_ff @(posedge clk_div or negedge rst_n) begin
@@ -79,19 +78,18 @@ module jt_accum #(
     assign lfsr_next = {lfsr[12:0], lfsr[16] ^ lfsr[13], lfsr[15] ^ lfsr[12],
                         lfsr[14] ^ lfsr[11], lfsr[13] ^ lfsr[10]};
 
-    // add the dither, truncate and clip
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n)
+            lfsr <= 17'h1ACE1;
+        else
+            lfsr <= lfsr_next;
+    end
+
+    // Add the dither, truncate and clip after the registers. The code settles within 1000 ps of the
+    // rising edge, and jt_codereg passes it to the DTC on the falling edge of ref_d, while the reference
+    // is low inside the DTC.
     logic [8:0] whole;
     assign whole = 9'(({1'b0, target} + {9'd0, lfsr[3:0]}) >> 4);
-
-    // load the code half a period after the accumulator, away from reference edges
-    always_ff @(negedge clk_div or negedge rst_n) begin
-        if (!rst_n) begin
-            code <= RESET_CODE;
-            lfsr <= 17'h1ACE1;
-        end else begin
-            code <= (whole > 9'd127) ? 7'd127 : whole[6:0];
-            lfsr <= lfsr_next;
-        end
-    end
+    assign code  = (whole > 9'd127) ? 7'd127 : whole[6:0];
 
 endmodule

@@ -35,8 +35,6 @@ module jt_logic #(
     output logic        swap
 );
 
-    localparam int RESET_CODE = ((GAIN + 512) >> 10) > 127 ? 127 : ((GAIN + 512) >> 10);
-
     // registers
     logic [4:0]  n_integer;
     logic [15:0] n_fraction;
@@ -235,7 +233,7 @@ module jt_logic #(
     logic        step;
     logic [1:0]  phase;
 
-    jt_accum #(.RESET_P(4'(N - 16)), .RESET_CODE(7'(RESET_CODE)), .RESET_GAIN(17'(GAIN))) accum (
+    jt_accum #(.RESET_P(4'(N - 16)), .RESET_GAIN(17'(GAIN))) accum (
         .clk_div    (clk_div),
         .rst_n      (rst_n),
         .n_integer  (n_integer_div),

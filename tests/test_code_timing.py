@@ -39,7 +39,7 @@ def test_rising_edge_line():
     print("reading a code constraint on the rising edge")
     constraint = read("set_output_delay 600 -clock clk_div [get_ports {code[*]}]")
     assert not constraint.clock_fall
-    assert code_timing.latest_arrival(constraint) == pytest.approx(400e-12)
+    assert code_timing.latest_arrival(constraint) == pytest.approx(1400e-12)
 
 
 def test_other_ports_and_hold_lines_are_skipped():
@@ -93,7 +93,7 @@ def test_two_lines_fail():
 def test_no_time_left_fails():
     print("an output delay that leaves no time")
     with pytest.raises(BenchError):
-        code_timing.latest_arrival(read("set_output_delay 1000 -clock clk_div [get_ports {code[*]}]"))
+        code_timing.latest_arrival(read("set_output_delay 2000 -clock clk_div [get_ports {code[*]}]"))
 
 
 # judge the edges

@@ -33,8 +33,8 @@ abridge_out [{digital}] [{analog}] bridge_out
 PRESETS = dict(band=5, trim=3, gain=40 * 1024, os=8, n=25, fraction=16384)
 
 # expect p and code after each edge of the clk_div pulse train
-EXPECTED = [(1.5e-9, 9, 40), (3e-9, 9, 40), (5e-9, 9, 30), (9e-9, 9, 20), (13e-9, 9, 10),
-            (15e-9, 10, 10), (17e-9, 10, 40), (19e-9, 9, 40)]
+EXPECTED = [(1.5e-9, 9, 40), (3e-9, 9, 30), (5e-9, 9, 30), (9e-9, 9, 20), (13e-9, 9, 10),
+            (15e-9, 10, 40), (17e-9, 10, 40), (19e-9, 9, 30)]
 
 
 def bits(value, width):

@@ -101,7 +101,8 @@ def test_pump_trim_holds_the_gain_product():
 
 def test_dtc_gain_word():
     assert loop.dtc_gain(6.45e9, 3e-12) == round(1 / 6.45e9 / 3e-12 * 1024)
-    assert loop.reset_code(loop.dtc_gain(6.45e9, 3e-12)) == 52
+    # gain 52921: target round(52921 / 64) = 827 sixteenths, plus the seed's dither 1, gives code 51
+    assert loop.reset_code(loop.dtc_gain(6.45e9, 3e-12)) == 51
     assert loop.reset_code(200 * 1024) == 127
     with pytest.raises(BenchError):
         loop.dtc_gain(6.45e9, 1e-14)
@@ -642,3 +643,49 @@ def test_settling_length_refuses_blocks_without_the_codes_of_the_step():
     holed.dtc_delays[loop.step_codes(settings["gain"], 150)[1]] = np.nan
     with pytest.raises(BenchError, match="not measured"):
         loop.settling_length(holed, settings, loop.STEP)
+
+
+def loop_runs(monkeypatch, logs):
+    """Stand in for ngspice: each run writes the next log text and fails when it holds an error line."""
+    forms = []
+
+    def run(text, folder, name):
+        forms.append(text)
+        log = logs[len(forms) - 1]
+        (Path(folder) / f"{name}.log").write_text(log)
+        if "error" in log.lower():
+            raise BenchError(f"ngspice on {name}.sp: '{log.strip()}'")
+        return log
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "deck", lambda corner, form, parameters: form)
+    monkeypatch.setattr(loop.cosim, "run_statistics", lambda log: (1.0, 10))
+    monkeypatch.setattr(loop.spice, "read_raw", lambda path: {"time": np.zeros(2)})
+    return forms
+
+
+REVERSAL = "Error: time reversal (1.00391e-07->1.003847644e-07) in Icarus Shim VPI!\n"
+
+
+def test_a_time_reversal_runs_again_with_half_the_coarse_step(monkeypatch, tmp_path):
+    forms = loop_runs(monkeypatch, [REVERSAL, "done\n"])
+    form = loop.Form("", "", (), loop.SETTLING_COARSE, None, joined=True, fine_step=2e-12, middle_step=5e-12)
+    loop.run_loop(None, tmp_path, form, {}, "loop")
+    assert [f.max_step for f in forms] == [20e-12, 10e-12]
+    assert [f.fine_step for f in forms] == [2e-12, 2e-12]
+    assert [f.middle_step for f in forms] == [5e-12, 5e-12]
+
+
+def test_a_second_time_reversal_stands(monkeypatch, tmp_path):
+    forms = loop_runs(monkeypatch, [REVERSAL, REVERSAL, "done\n"])
+    form = loop.Form("", "", (), loop.SETTLING_COARSE, None, joined=True, fine_step=2e-12, middle_step=5e-12)
+    with pytest.raises(BenchError, match="time reversal"):
+        loop.run_loop(None, tmp_path, form, {}, "loop")
+    assert len(forms) == 2
+
+
+def test_a_time_reversal_without_the_governor_stands(monkeypatch, tmp_path):
+    forms = loop_runs(monkeypatch, [REVERSAL, "done\n"])
+    with pytest.raises(BenchError, match="time reversal"):
+        loop.run_loop(None, tmp_path, loop.Form("", "", (), 2e-12, 1e12), {}, "loop")
+    assert len(forms) == 1

@@ -218,9 +218,9 @@ def test_kernel_pump_and_curve_follow_numpy_and_scipy(typical):
 def test_unsettled_gain_is_recorded_and_marked(typical):
     """A word whose gain still moves at the cycle cap gives its line where the gain stands, marked
     unsettled, instead of no line: the fault of a wrong DTC bit weight left the gain wandering at ss."""
-    capped = analysis.spurs(typical, 20, [32768], longest=0)[0]
-    free = analysis.spurs(typical, 20, [32768])[0]
-    report(f"word 32768 capped: {capped[0]:.2f} dBc after {capped[4]} cycles, gain {capped[2]:.3f}, "
+    capped = analysis.spurs(typical, 20, [40000], longest=0)[0]
+    free = analysis.spurs(typical, 20, [40000])[0]
+    report(f"word 40000 capped: {capped[0]:.2f} dBc after {capped[4]} cycles, gain {capped[2]:.3f}, "
            f"settled {capped[5]}; free: {free[0]:.2f} dBc after {free[4]} cycles, settled {free[5]}")
     assert capped[5] is False and free[5] is True
     assert capped[4] < free[4] or capped[4] == lms.SERVO_CYCLES + lms.TRAIN_CYCLES + analysis.CHUNK

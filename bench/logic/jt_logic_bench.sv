@@ -67,7 +67,7 @@ module jt_logic_bench (
     // One divider period for each write of step: {bb, high time in ps (31 bits), wait in ps to the
     // rising edge (31 bits), a bit that toggles}. One write a period costs the testbench less than four.
     // The detector's decision is applied with the rising edge, and done toggles 1 ps after the falling
-    // edge, when the code has loaded. done is a nonblocking assignment, so that this block waits on step
+    // edge, when bb has been registered. done is a nonblocking assignment, so that this block waits on step
     // again before the testbench sees done and writes the next step at once.
     initial done = 1'b0;
     always @(step) begin

@@ -20,8 +20,12 @@ rdeviation deviation vss 1t
 * by jabtick.cosim.build_vco_mmd. They are whole cycles and the bridges settle on 0 and 1, so
 * the sums below are exact and the edge times rest on the phase alone.
 * A target moves 100 ps after the edge that frees it, when the other comparison holds div_r at
-* exactly zero, and ramps over 200 ps. With 10 ps for both, div_r still moved by a fraction of a
+* exactly zero, and ramps over 300 ps. With 10 ps for both, div_r still moved by a fraction of a
 * millivolt while a target swept past the phase, and trap stopped with a time step too small.
+* Near N = 25 the rise target passes the phase about 0.58 of the way through its ramp, so the
+* counter's next input event comes 100 ps later: 6 ps after the end of a 200 ps ramp, where
+* ngspice rejected the step to that event at tt and ss after Icarus had taken it, a time reversal
+* that Icarus cannot undo, and about 20 ps before the end of a 300 ps ramp.
 abridge_target [passed fallen] [dpassed dfallen] vco_mmd_target
 .model vco_mmd_target adc_bridge in_low=0.5 in_high=0.5 rise_delay=100p fall_delay=100p
 abridge_p [p3 p2 p1 p0] [dp3 dp2 dp1 dp0] vco_mmd_p
@@ -34,7 +38,7 @@ abridge_out [drise15 drise14 drise13 drise12 drise11 drise10 drise9 drise8 drise
 + dfall15 dfall14 dfall13 dfall12 dfall11 dfall10 dfall9 dfall8 dfall7 dfall6 dfall5 dfall4 dfall3 dfall2 dfall1 dfall0]
 + [rise15 rise14 rise13 rise12 rise11 rise10 rise9 rise8 rise7 rise6 rise5 rise4 rise3 rise2 rise1 rise0
 + fall15 fall14 fall13 fall12 fall11 fall10 fall9 fall8 fall7 fall6 fall5 fall4 fall3 fall2 fall1 fall0] vco_mmd_out
-.model vco_mmd_out dac_bridge out_low=0 out_high=1 t_rise=200p t_fall=200p
+.model vco_mmd_out dac_bridge out_low=0 out_high=1 t_rise=300p t_fall=300p
 .func rise_at() {1*v(rise0)+2*v(rise1)+4*v(rise2)+8*v(rise3)+16*v(rise4)+32*v(rise5)+64*v(rise6)
 + +128*v(rise7)+256*v(rise8)+512*v(rise9)+1024*v(rise10)+2048*v(rise11)+4096*v(rise12)
 + +8192*v(rise13)+16384*v(rise14)+32768*v(rise15)}
@@ -44,8 +48,8 @@ abridge_out [drise15 drise14 drise13 drise12 drise11 drise10 drise9 drise8 drise
 
 * compare the phase with both targets
 * The edges take about 10 ps, as the retime flop's do. Both comparisons are held low for the
-* first 300 ps, because the bridges give the first targets only after their delays.
-.func started() {u(time-300p)}
+* first 400 ps, because the bridges give the first targets only after their delays and ramps.
+.func started() {u(time-400p)}
 bpassed passed vss v={started()*0.5*(1+tanh((phase()-rise_at())/0.03))}
 bfallen fallen vss v={started()*0.5*(1+tanh((phase()-fall_at())/0.03))}
 

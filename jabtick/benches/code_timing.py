@@ -251,17 +251,13 @@ def read_constraint(text, port=PORT):
 
 
 def latest_arrival(constraint):
-    """Latest time after the falling clock edge, on which jt_accum loads the code, at which the code may
-    leave the logic: the capture edge that the constraint names, less its output delay."""
-    if constraint.clock_fall:
-        allowed = constraint.period
-    else:
-        allowed = constraint.rise + constraint.period - constraint.fall
-    latest = allowed - constraint.output_delay
+    """Latest time after the clock edge that the constraint names, on which jt_accum changes the code, at
+    which the code may leave the logic: the next such edge, one period later, less the output delay."""
+    latest = constraint.period - constraint.output_delay
     if not latest > 0:
         edge = "falling" if constraint.clock_fall else "rising"
         raise BenchError(f"an output delay of {constraint.output_delay * 1e12:g} ps on the {edge} edge of "
-                         f"{constraint.clock} leaves the code no time after its falling edge")
+                         f"{constraint.clock} leaves the code no time after that edge")
     return latest
 
 
@@ -527,7 +523,7 @@ def run_case(corner, folder, name, frequency, delay, library, table_ends, lsb):
 
 def timing(waves, vdd, entries):
     """Time from the falling div_r edge before each entry to the entry, and to the last change of the
-    code at the DTC's pins after that edge and before the next entry (nan where no bit changed)."""
+    code at the DTC's pins before the next falling edge (nan where no bit changed)."""
     time = waves["time"]
     falling = measure.crossings(time, waves["v(div_r)"], vdd / 2, rising=False)
     pins = np.sort(np.concatenate([measure.crossings(time, waves[f"v(c{bit})"], vdd / 2, rising)
@@ -538,8 +534,8 @@ def timing(waves, vdd, entries):
         if before.size == 0:
             raise BenchError(f"no falling div_r edge before reference edge {index}")
         edge = before[-1]
-        following = entries[index + 1] if index + 1 < len(entries) else time[-1]
-        changed = pins[(pins > edge) & (pins < following)]
+        following = falling[falling > edge]
+        changed = pins[(pins > edge) & (pins < (following[0] if following.size else time[-1]))]
         to_entry.append(entry - edge)
         to_pins.append(changed[-1] - edge if changed.size else np.nan)
     return np.array(to_entry), np.array(to_pins)

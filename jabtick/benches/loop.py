@@ -252,7 +252,9 @@ def dtc_gain(frequency, lsb):
 
 
 def reset_code(gain):
-    return min(127, (gain + 512) >> 10)
+    """The code that jt_codereg loads at the release of reset: the logic's code of acc = 0 at the reset
+    gain, with the dither at its seed."""
+    return int(accum.new(0, gain)[accum.CODE])
 
 
 def phase_edges(time, deviation, f0):
@@ -331,12 +333,10 @@ def step_codes(gain, cycles):
     """The reset code and every code that the accumulator gives over the cycles with the LMS off, by the
     logic's own arithmetic, as the step model runs it."""
     n_integer, word = int(N_F), round((N_F - int(N_F)) * 65536)
-    first = reset_code(gain)
-    state = accum.new((n_integer - 16) & 0xF, first, gain)
-    codes = {first}
+    state = accum.new((n_integer - 16) & 0xF, gain)
+    codes = {int(state[accum.CODE])}
     for _ in range(cycles):
         accum.rise(state, n_integer, word, 0, 0, gain)
-        accum.fall(state)
         codes.add(int(state[accum.CODE]))
     return sorted(codes)
 
@@ -457,13 +457,29 @@ def run_loop(corner, folder, form, parameters, name):
 
     A run that stops with a time step too small runs once more at half the step limit, down to
     FINEST_STEP. At ss a transistor run from 10 ps late stopped so at 30 ns with a 2 ps limit.
+
+    The joined stand-in's counter runs in Icarus, which cannot go back in time. When ngspice rejects
+    a step after the counter has taken an input event in it and tries a shorter one, the shim reports
+    a time reversal, which the run's log holds as an error. A run under the governor that reports one
+    runs once more with half the coarse step and its fine and middle steps kept, and a reversal in
+    that run stands as the bench's error. With the stand-in's targets ramped over 200 ps, the settling
+    runs with the code register in the loop reported one at tt and ss, each where ngspice had tried a
+    step to the counter's input event 6 ps after the end of a target's ramp and then took a shorter one
+    (see bench/models/jt_vco_mmd.sp).
     """
     folder = Path(folder)
     try:
         log = spice.run(deck(corner, form, parameters), folder, name)
     except BenchError:
         path = folder / f"{name}.log"
-        stopped = path.is_file() and "timestep too small" in path.read_text(errors="replace").lower()
+        text = path.read_text(errors="replace").lower() if path.is_file() else ""
+        stopped = "timestep too small" in text
+        if not stopped and "time reversal" in text and form.fine_step is not None \
+                and form.max_step >= SETTLING_COARSE:
+            coarse = dataclasses.replace(form, max_step=form.max_step / 2)
+            spice.progress(f"{folder.name}: time reversal in the stand-in's counter with a "
+                           f"{form.max_step * 1e12:g} ps coarse step, running again with {coarse.max_step * 1e12:g} ps")
+            return run_loop(corner, folder, coarse, parameters, name)
         if not stopped or min(form.max_step, form.fine_step or form.max_step) / 2 < FINEST_STEP:
             raise
         finer = dataclasses.replace(form, max_step=form.max_step / 2,

@@ -18,26 +18,26 @@ def target_of(acc, gain):
 
 
 @numba.njit(cache=True)
-def reset(state, reset_p=9, reset_code=0, reset_gain=0):
+def reset(state, reset_p=9, reset_gain=0):
     state[ACC] = 0
     state[CARRY] = 0
     state[STEP] = 0
     state[P] = reset_p
-    state[CODE] = reset_code
     state[LFSR] = LFSR_SEED
     state[TARGET] = target_of(0, reset_gain)
+    state[CODE] = code_of(state[TARGET], state[LFSR])
 
 
-def new(reset_p=9, reset_code=0, reset_gain=0):
+def new(reset_p=9, reset_gain=0):
     state = np.zeros(SIZE, np.int64)
-    reset(state, reset_p, reset_code, reset_gain)
+    reset(state, reset_p, reset_gain)
     return state
 
 
 @numba.njit(cache=True)
 def rise(state, n_integer, n_fraction, hold, count_mode, gain):
-    """Rising edge of clk_div: the accumulator step, the modulus of the next period and the target of
-    the new accumulator, with gain as it stands before the edge."""
+    """Rising edge of clk_div: the accumulator step, the modulus of the next period, the target of the new
+    accumulator with gain as it stands before the edge, and the dithered code of the next divider edge."""
     total = state[ACC] + n_fraction
     carry = (total >> 16) & 1
 
@@ -56,13 +56,15 @@ def rise(state, n_integer, n_fraction, hold, count_mode, gain):
         state[CARRY] = carry
         state[STEP] = 1
 
-    # round the product for the next falling edge
+    # register the target and step the dither, and the code follows both
     state[TARGET] = target_of(state[ACC], gain)
+    state[LFSR] = next_lfsr(state[LFSR])
+    state[CODE] = code_of(state[TARGET], state[LFSR])
 
 
 @numba.njit(cache=True)
 def code_of(target, lfsr):
-    """Dithered DTC code of a target, before the register."""
+    """Dithered and clipped DTC code of a target."""
     whole = ((target + (lfsr & 0xF)) >> 4) & 0x1FF
     return 127 if whole > 127 else whole
 
@@ -72,10 +74,3 @@ def next_lfsr(lfsr):
     feedback = ((((lfsr >> 16) ^ (lfsr >> 13)) & 1) << 3) | ((((lfsr >> 15) ^ (lfsr >> 12)) & 1) << 2) \
         | ((((lfsr >> 14) ^ (lfsr >> 11)) & 1) << 1) | (((lfsr >> 13) ^ (lfsr >> 10)) & 1)
     return ((lfsr & 0x1FFF) << 4) | feedback
-
-
-@numba.njit(cache=True)
-def fall(state):
-    """Falling edge of clk_div: load the code of the registered target and step the dither."""
-    state[CODE] = code_of(state[TARGET], state[LFSR])
-    state[LFSR] = next_lfsr(state[LFSR])

@@ -224,9 +224,10 @@ class Run:
         self.integers = np.zeros(core.INTEGERS, np.int64)
         core.seed(seed)
         s = self.setup
-        code = min(127, (self.gain + 512) >> 10)
+        # jt_codereg loads the logic's reset code at the release of reset, and the first edge meets it
+        self.accumulator = accum.new((self.n_integer - 16) & 0xF, self.gain)
+        code = int(self.accumulator[accum.CODE])
         unmeasured(blocks, code)
-        self.accumulator = accum.new((self.n_integer - 16) & 0xF, code, self.gain)
         self.bb = core.start(self.state, self.integers, s.figures, s.dtc, s.offsets, s.charges, s.current, code,
                              offset, start * blocks.vdd)
 

@@ -182,8 +182,8 @@ def reference(index, jitter, code, dtc, figures):
 
 @numba.njit(cache=True, _nrt=False)
 def next_reference(state, integers, dtc, figures, code, change):
-    """The next ref_d edge: the code register takes the new code at the falling edge of clk_div (change),
-    so an edge that passes before then keeps the old one."""
+    """The next ref_d edge: the DTC takes the new code at the falling edge of ref_d after the divider edge
+    (change), so an edge that passes before then keeps the old one."""
     old = reference(integers[REF_INDEX], state[REF_JITTER], integers[CODE], dtc, figures)
     if old < change:
         return old
@@ -265,7 +265,11 @@ def advance(state, integers, figures, knots, coefficients, size, dtc, offsets, c
     vdd = figures[VDD]
     level, swing, tau = relaxation(state, figures, force)
     hz, _ = frequency((level + swing) / vdd, knots, coefficients, size)
-    change = time + 0.5 * modulus / hz
+
+    # jt_codereg passes the code to the DTC at the first falling edge of ref_d after the divider edge
+    change = state[LAST_REF] + 0.5 * figures[PERIOD]
+    while change < time:
+        change += figures[PERIOD]
 
     # oscillator noise of this period
     scale = 1.0 + flicker(state, figures, modulus / hz)
@@ -353,7 +357,6 @@ def run(state, integers, figures, knots, coefficients, size, dtc, offsets, charg
             lms.step(lms_state, bb, accumulator[accum.ACC], n_integer, word, mu_shift, 0, 0, 0, running, 0)
             gain = lms.gain(lms_state)
             os = lms.offset(lms_state)
-        accum.fall(accumulator)
         code = accumulator[accum.CODE]
         codes[k] = code
 

@@ -25,7 +25,7 @@ async def start(dut, n_integer, n_fraction, gain):
 
 
 async def collect(dut, steps):
-    """acc and p after each rising edge, and the code loaded on the falling edge after it."""
+    """acc, p and the code after each rising edge, the code read half a period later."""
     acc, modulus, code = np.zeros(steps), np.zeros(steps), np.zeros(steps)
     for step in range(steps):
         await RisingEdge(dut.clk_div)
@@ -121,7 +121,7 @@ async def record_edges(clock, rising, falling):
 
 
 @cocotb.test()
-async def code_on_falling_and_p_on_rising_edges(dut):
+async def code_and_p_on_rising_edges(dut):
     rising, falling, code_changes, p_changes = [], [], [], []
     await start(dut, 20, 16384 + 77, GAIN)
     cocotb.start_soon(record_edges(dut.clk_div, rising, falling))
@@ -131,5 +131,5 @@ async def code_on_falling_and_p_on_rising_edges(dut):
 
     dut._log.info(f"{len(code_changes)} code changes and {len(p_changes)} p changes over 400 steps")
     assert len(code_changes) > 100 and len(p_changes) > 100
-    assert set(code_changes) <= set(falling), "the code changed away from a falling edge"
+    assert set(code_changes) <= set(rising), "the code changed away from a rising edge"
     assert set(p_changes) <= set(rising), "p changed away from a rising edge"

@@ -16,7 +16,7 @@ def word(generator, choices, weights):
 
 
 def resets(dut):
-    return int(dut.RESET_P.value), int(dut.RESET_CODE.value), int(dut.RESET_GAIN.value)
+    return int(dut.RESET_P.value), int(dut.RESET_GAIN.value)
 
 
 @cocotb.test()
@@ -42,15 +42,14 @@ async def twin_follows_rtl(dut):
         accum.rise(twin, inputs["n_integer"], inputs["n_fraction"], inputs["hold"], inputs["count_mode"],
                    inputs["gain"])
         await Timer(PERIOD_PS // 4, unit="ps")
-        rtl = [int(dut.acc.value), int(dut.carry.value), int(dut.step.value), int(dut.p.value)]
-        assert rtl == [twin[accum.ACC], twin[accum.CARRY], twin[accum.STEP], twin[accum.P]], \
+        rtl = [int(dut.acc.value), int(dut.carry.value), int(dut.step.value), int(dut.p.value), int(dut.code.value)]
+        assert rtl == [twin[accum.ACC], twin[accum.CARRY], twin[accum.STEP], twin[accum.P], twin[accum.CODE]], \
             f"step {index}: rtl {rtl}, twin {twin}"
         if generator.random() < 0.1:
             inputs["gain"] = word(generator, [0, (1 << 17) - 1, int(generator.integers(1 << 17))], [1, 1, 8])
             dut.gain.value = inputs["gain"]
 
         await FallingEdge(dut.clk_div)
-        accum.fall(twin)
         await Timer(PERIOD_PS // 4, unit="ps")
         assert int(dut.code.value) == twin[accum.CODE], f"step {index}: code {int(dut.code.value)}, twin {twin}"
         if generator.random() < 0.05:
@@ -65,15 +64,15 @@ async def twin_follows_rtl(dut):
 
 
 @cocotb.test()
-async def falling_edge_first_after_reset(dut):
-    reset_p, reset_code, reset_gain = resets(dut)
+async def reset_code_before_the_first_edge(dut):
+    reset_p, reset_gain = resets(dut)
     dut.n_integer.value = 25
     dut.n_fraction.value = 52429
+    dut.gain.value = 77777
     dut.hold.value = 0
     dut.count_mode.value = 0
 
     # hold clk_div high through reset, so that a falling edge comes first
-    dut.gain.value = 77777
     dut.clk_div.value = 1
     dut.rst_n.value = 0
     await Timer(1000, unit="ps")
@@ -81,13 +80,14 @@ async def falling_edge_first_after_reset(dut):
     await Timer(1000, unit="ps")
     cocotb.start_soon(Clock(dut.clk_div, PERIOD_PS, unit="ps").start(start_high=True))
 
-    # The first code must be that of acc = 0 at the reset gain, whatever the gain input holds.
+    # The code must be that of acc = 0 at the reset gain until the first rising edge, whatever the gain
+    # input holds.
     await FallingEdge(dut.clk_div)
     await Timer(PERIOD_PS // 4, unit="ps")
     expected = min(127, (((reset_gain + 32) >> 6) + (accum.LFSR_SEED & 0xF)) >> 4)
-    twin = accum.new(reset_p, reset_code, reset_gain)
-    accum.fall(twin)
-    dut._log.info(f"first code {int(dut.code.value)} at reset gain {reset_gain}, expected {expected}")
+    twin = accum.new(reset_p, reset_gain)
+    dut._log.info(f"code {int(dut.code.value)} before the first rising edge at reset gain {reset_gain}, "
+                  f"expected {expected}")
     assert int(dut.code.value) == expected == twin[accum.CODE]
 
     # follow the twin from there
@@ -95,6 +95,5 @@ async def falling_edge_first_after_reset(dut):
         await RisingEdge(dut.clk_div)
         accum.rise(twin, 25, 52429, 0, 0, 77777)
         await FallingEdge(dut.clk_div)
-        accum.fall(twin)
         await Timer(PERIOD_PS // 4, unit="ps")
         assert int(dut.code.value) == twin[accum.CODE], f"step {index}: code {int(dut.code.value)}, twin {twin}"

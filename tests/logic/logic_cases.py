@@ -4,6 +4,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from jabtick.logic import accum
+
 from bus import read, write
 
 OUTPUTS = ("p", "code", "band", "t", "en", "force_level", "os", "lock", "cal_fail", "search_fail", "rdata",
@@ -48,7 +50,10 @@ async def outputs_after_first_divider_edge(dut):
     cocotb.start_soon(Clock(dut.clk_ref, 4000, unit="ps").start(start_high=False))
     cocotb.start_soon(Clock(dut.clk_div, 3876, unit="ps").start(start_high=False))
 
-    # read the outputs after the first rising edge
+    # read the reset code, then the outputs after the first rising edge
+    await Timer(100, unit="ps")
+    dut._log.info(f"before the first clk_div edge: code {int(dut.code.value)}")
+    assert int(dut.code.value) == accum.new(n - 16, gain)[accum.CODE]
     await RisingEdge(dut.clk_div)
     await Timer(500, unit="ps")
     legs = [(int(dut.t.value) >> (leg - 1)) & 1 for leg in range(1, 8)]
@@ -56,7 +61,6 @@ async def outputs_after_first_divider_edge(dut):
                 os=int(dut.os.value), p=int(dut.p.value), code=int(dut.code.value), legs=legs)
     dut._log.info(f"after the first clk_div edge, preset mode {preset}: {read}")
     assert read["os"] == offset
-    assert read["code"] == min(127, (gain + 512) >> 10)
     if not preset:
         assert read["en"] == 0 and read["force"] == 3 and read["band"] == 63
         return
@@ -64,12 +68,10 @@ async def outputs_after_first_divider_edge(dut):
     assert legs == [1 if leg <= trim else 0 for leg in range(1, 8)]
     assert read["p"] == n - 16
 
-    # read the first code after the falling edge
-    await FallingEdge(dut.clk_div)
-    await Timer(500, unit="ps")
+    # the first rising edge loads the code of the first step
     expected = gain / 1024 * (1 - fraction / 65536)
-    dut._log.info(f"after the first falling edge: code {int(dut.code.value)} against {expected:.3f}")
-    assert abs(int(dut.code.value) - expected) < 1
+    dut._log.info(f"after the first rising edge: code {read['code']} against {expected:.3f}")
+    assert abs(read["code"] - expected) < 1
 
 
 

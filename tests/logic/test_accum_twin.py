@@ -11,7 +11,7 @@ from jabtick.spice import ROOT
 HERE = Path(__file__).resolve().parent
 
 
-@pytest.mark.parametrize("parameters", [{}, dict(RESET_P=9, RESET_CODE=52, RESET_GAIN=53556)])
+@pytest.mark.parametrize("parameters", [{}, dict(RESET_P=9, RESET_GAIN=53556)])
 def test_accum_twin(tmp_path, parameters):
     print(f"# running accum_twin_cases on jt_accum in Icarus with {parameters or 'the default parameters'}",
           file=sys.stderr)

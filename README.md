@@ -55,13 +55,14 @@ Every figure whose source names no other run comes from `signoff run signoff/jab
 | monitor_accuracy | error of a 100 ps delay read from 1,000,000 samples (%) | 0.60 | 0.29 | 0.27 | at most 3 | model bench, model's noisy edges read by the estimator |
 | logic_bench | failed cases, listed misses apart | 0 |  |  | 0 | logic bench, RTL in Icarus around the model |
 | logic_reset | outputs unknown after reset | 0 |  |  | 0 | logic bench, RTL in Icarus |
-| setup_slack | worst setup slack, slow and fast corners with a 5% derate (ns) | +0.047 |  |  | at least 0 | flow bench, routed logic (signoff sim at commit cf40a21) |
-| hold_slack | worst hold slack, slow and fast corners with a 5% derate (ns) | +0.020 |  |  | at least 0 | flow bench, routed logic (signoff sim at commit cf40a21) |
+| setup_slack | worst setup slack, slow and fast corners with a 5% derate (ns) | +0.026 |  |  | at least 0 | flow bench, routed logic (signoff sim on the rtl and flow of commit a1aef62) |
+| hold_slack | worst hold slack, slow and fast corners with a 5% derate (ns) | +0.021 |  |  | at least 0 | flow bench, routed logic (signoff sim on the rtl and flow of commit a1aef62) |
 | route_violations | routing, rule, antenna, placement and electrical violations | 0 |  |  | 0 | flow bench, routed logic |
 | retrain_gain, retrain_spur (project) | gain error and worst line after a write of N.f in lock from 21 + 100/65536 to 20 + 100/65536 (LSB, dBc) | 0.42, -41.8 |  |  | at most 2, at most -35 | logic bench, RTL in Icarus around the model (signoff sim at commit cf40a21) |
 | retrain_gain_model, retrain_spur_model (project) | largest gain error and worst line over three writes that change only the integer (LSB, dBc) | 0.16, -48.2 | 0.19, -42.3 | 0.29, -52.4 | at most 2, at most -35 | model bench, model (signoff sim at commit cf40a21) |
 | lms_settles (project) | fraction words whose DTC gain still moves after 2,000,000 cycles | 0 | 0 | 0 | 0 | model bench, model |
 | trim_room (project) | least room of the chosen pump trim to code 0 or 7 | 2 | 1 | 3 | at least 1 | model bench, model |
+| code_timing (project) | reference edges whose DTC delay misses the static table by over one LSB, with the code at its latest constrained arrival |  | 0 |  | 0 | code_timing bench, transistors and RTL (signoff sim at ss on the tree of commit REGCOMMIT; tt and ff not run outside CI) |
 | force_settle (project) | force settling (ns) | 433 | 641 | 264 | at most 1000 | lf bench, transistors |
 | divider_high_time, divider_low_time (project) | least high and low time of div_r (ps) | 1064, 1069 | 1064, 1069 | 1065, 1068 | at least 1000 | mmd bench, transistors |
 | pump_compliance (project) | pump current change at 0.3 and 0.7 VDD (%) | 5.4 | 8.9 | 4.2 | at most 10 | cp bench, transistors |

@@ -4,7 +4,7 @@ The logic of the PLL sits under one top, `jt_logic`, in synthesisable SystemVeri
 
 ## jt_accum
 
-On each rising edge of `clk_div` (the retimed divider output `div_r`) the 16-bit fraction is added to the accumulator. The carry selects the modulus of the divider period that ends on the next divider edge, `p = N + carry - 16`. The DTC code of the same step is gain x (1 - acc), rounded to 4 fractional bits, plus a uniform 4-bit dither, truncated and clipped to 0..127. The rounded product is registered on the rising edge of `clk_div`, from the accumulator's new value and the gain as it stands before the edge, so the multiply has a whole divider period. The code register then adds the dither and clips on the falling edge, so a code is in place about 2 ns before the reference edge that meets the next divider edge. Because `jt_lms` updates the gain on the same rising edge, a code uses the gain of one divider cycle before. The modulus and the code of one step therefore act on the same divider edge. Divider edge k is early by acc(k) oscillator periods, so the reference is delayed by (1 - acc(k)) periods plus a constant.
+On each rising edge of `clk_div` (the retimed divider output `div_r`) the 16-bit fraction is added to the accumulator. The carry selects the modulus of the divider period that ends on the next divider edge, `p = N + carry - 16`. The DTC code of the same step is gain x (1 - acc), rounded to 4 fractional bits, plus a uniform 4-bit dither, truncated and clipped to 0..127. The rounded product is registered on the rising edge of `clk_div`, from the accumulator's new value and the gain as it stands before the edge, so the multiply has a whole divider period. The dither register steps on the same edge, and the code is their sum, truncated and clipped after the registers, so it settles after each rising edge and must reach the pins within 1000 ps of it. The analog register `jt_codereg` passes the code to the DTC on the falling edge of `ref_d`, while the reference is low inside the DTC. At ss in the code_timing bench that edge comes about 1.6 ns after the divider edge, and the DTC holds its new code about 0.9 ns before the reference edge that meets the next divider edge enters it. Because `jt_lms` updates the gain on the same rising edge, a code uses the gain of one divider cycle before. The modulus and the code of one step therefore act on the same divider edge. Divider edge k is early by acc(k) oscillator periods, so the reference is delayed by (1 - acc(k)) periods plus a constant.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
@@ -16,12 +16,12 @@ On each rising edge of `clk_div` (the retimed divider output `div_r`) the 16-bit
 | hold | in | 1 | holds the accumulator, with no carry |
 | count_mode | in | 1 | forces p to 0 (modulus 16) for the band search |
 | p | out | 4 | modulus less 16, changes on the rising edge |
-| code | out | 7 | DTC code, changes on the falling edge |
+| code | out | 7 | DTC code of the next divider edge, settles after the rising edge |
 | acc | out | 16 | accumulator after the last rising edge |
 | carry | out | 1 | carry of the last step |
 | step | out | 1 | high when the last rising edge advanced the accumulator |
 
-The parameters `RESET_P`, `RESET_CODE` and `RESET_GAIN` set the reset values of p, the code and the rounded product (that of acc = 0 at `RESET_GAIN`), because a reset value must be a constant. Give them N - 16, the code of acc = 0 (the rounded gain) and the reset gain of `jt_lms`, so that the first reference edge is delayed like every later one. A falling edge that comes before the first rising edge then loads the code of acc = 0 at the reset gain.
+The parameters `RESET_P` and `RESET_GAIN` set the reset values of p and the rounded product (that of acc = 0 at `RESET_GAIN`), because a reset value must be a constant. Give them N - 16 and the reset gain of `jt_lms`, so that the code until the first rising edge is that of acc = 0 and the first reference edge is delayed like every later one. `jt_codereg` holds its masters open on that code while `rst_n` is low and loads it at the release, so connect the same `rst_n` to both.
 
 ## Co-simulation
 

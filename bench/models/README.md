@@ -42,7 +42,7 @@ The block integrates the oscillator phase in cycles, f0 x time plus the integral
 |---|---|
 | div_r edge | 10 ps, from 1 ohm into 4.5 pF |
 | div_r high time | 13 cycles |
-| target move | 100 ps after the edge that frees it, over 200 ps |
+| target move | 100 ps after the edge that frees it, over 300 ps |
 | edge time error, 25 ps step limit, alone | under 0.05 ps (tests/test_cosim.py) |
 
 ## Closed loop
