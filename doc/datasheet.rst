@@ -371,7 +371,7 @@ The range spreads by 3.9 from ff to ss, where the plan assumed 2.2. The LSB at s
 
 The code reaches the DTC through ``jt_codereg``, seven static master-slave flops that take the logic's code on the falling edge of ``ref_d``. The DTC's code may change only while the reference is low inside its chain, because a bit switched off while its node is high leaves the floating plate to be pushed below vss by the next falling edge. The logic's code settles within 1000 ps of the rising edge of ``clk_div``, and ``ref_d`` falls about 1.6 ns after that edge at ss, so the code reaches the DTC about 0.9 ns before the next reference edge enters it. Each output driver is scaled to its bit's switch load, and the only load on ``ref_d`` is a 2-fin inverter. The flops' clock is ``ref_d`` or not ``rst_n``: reset holds the masters open on the logic's reset code, and its release loads that code, so the first reference edge meets the code of acc = 0 at the reset gain, as every later edge meets its own. A release while ``ref_d`` is low can change the code once while a reference edge is inside the DTC. Runs of the register into the DTC, its clock from an ideal source with 20 ps edges (by hand, not a bench), gave a clock to q of at most 65, 84 and 53 ps at tt, ss and ff on bits 0 and 6, the code loaded at the release of reset, and 11.1, 11.4 and 13.4 uW for the register and the idle DTC together, clocked at 250 MHz.
 
-The code_timing bench (project row code_timing) runs the divider and retime flop from an ideal clock at N.f x 250 MHz, the DTC with ``jt_codereg`` on a 250 MHz reference, and the logic in preset mode through d_cosim, with every code bit delayed to the latest arrival that ``flow/jt_logic.sdc`` allows. It counts the reference edges whose DTC delay departs by more than one LSB from the static table for the code meant for them, at N.f = 22.5 and 23 + 1024/65536, 16 edges each. No edge departs at ss, where the worst departure is 0.73 ps against an LSB of 7.9 ps and the code reaches the DTC's pins 3.11 to 3.17 ns after a falling ``div_r`` edge, while the reference edge that it is meant for enters the DTC 53 to 169 ps after the next falling edge, about 0.9 ns later (``signoff sim`` of the code_timing bench at ss on the tree of commit e1409b4, 485 s of CPU beside one other bench). tt and ff were not run outside CI with the register's reset.
+The code_timing bench (project row code_timing) runs the divider and retime flop from an ideal clock at N.f x 250 MHz, the DTC with ``jt_codereg`` on a 250 MHz reference, and the logic in preset mode through d_cosim, with every code bit delayed to the latest arrival that ``flow/jt_logic.sdc`` allows. It counts the reference edges whose DTC delay departs by more than one LSB from the static table for the code meant for them, at N.f = 22.5 and 23 + 1024/65536, 16 edges each. No edge departs at ss, where the worst departure is 0.73 ps against an LSB of 7.9 ps and the code reaches the DTC's pins 3.11 to 3.17 ns after a falling ``div_r`` edge, while the reference edge that it is meant for enters the DTC 53 to 169 ps after the next falling edge, about 0.9 ns later (``signoff sim`` of the code_timing bench at ss on the tree of commit e1409b4, 485 s of CPU beside one other bench). In the clean-clone CI run of commit f1c765f no edge departs at tt, ss or ff either, and the worst departures are 0.36, 0.73 and 0.24 ps against LSBs of 4.1, 7.9 and 2.0 ps.
 
 Divider and retime flop (jt_div23, jt_mmd, jt_retime)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

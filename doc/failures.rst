@@ -238,7 +238,7 @@ Setup of the DTC code at the slow corner
    The routed logic missed setup by 142 ps at the slow corner with the 5% derate (the flow by hand at commit 93a99c4). The path ran from ``acc``, registered on the rising edge of ``clk_div``, through 1 - acc, the 17 x 17 multiply by the gain, the rounding, the dither add and the clip, to the code register on the falling edge, so it had only the 1000 ps high time. Wrapped Booth and parallel-prefix operators with resizer swapping and three threshold flavours had brought it from -1295 ps to -142 ps. Fix: ``jt_accum`` registers the rounded product on the rising edge, from the accumulator's next value and the gain from before that edge, and the falling edge only adds the dither, truncates and clips. The code is the same function of the accumulator as before, but it takes the gain of one divider cycle earlier, and the twin and the model follow it. The routed logic then met setup by 42.19 ps and hold by 21.06 ps with no routing violation (the flow by hand at commit 4d5b38a). Its worst setup path is now jt_lms's gain update from the falling edge, and the model bench's fractional spur at tt moved from -37.11 to -37.01 dBc at the same word (``signoff sim`` at tt before and after).
 
 Code arrived after the reference edge entered the DTC
-   The flow's constraints let the code arrive 1000 ps after the falling edge of ``clk_div``, but that edge comes 8 oscillator periods before the next divider edge, and at ss the reference edge meant for it enters the DTC about 1.2 ns before it. With the code at that latest arrival the code_timing bench counted 21, 18 and 18 of 32 edges whose delay missed the static table by more than one LSB at tt, ss and ff (commit 8ad6f6a). The constraint had been set from the divider period, not from the DTC. Fix: the logic's code settles after the rising edge of ``clk_div``, constrained to 1000 ps after it, and ``jt_codereg`` passes it to the DTC on the falling edge of ``ref_d``, while the reference is low inside the DTC. A first form registered the whole code, multiply, dither and clip, on the rising edge. It met setup only to +1.5 ps after clock tree synthesis and -11.8 ps at global routing, and the detailed router stopped on an assertion in its pin access. With the product registered as before and the dither and clip after the registers, the routed logic met setup by 26.2 ps and hold by 20.8 ps. Attempt 1 (commit a1aef62, reverted) gave the register no reset, and the clean-clone CI run of commit 9a91dd3 failed the loop bench: at tt run 1 reported "time reversal in Icarus Shim VPI", and at ss the model against run 1 read 80.3% against at most 20%. Attempt 2: the register's clock is ``ref_d`` or not ``rst_n``, so reset holds its masters open on the logic's reset code and the release loads it, and the model starts from that code. The reversal was not the register's doing: with the reset, run 1 reported it again at tt at 100.39 ns and at ss at 380.84 ns (``signoff sim`` of the loop bench at each corner). In both, ngspice had tried a step to an input event of the stand-in's counter 6 ps after the end of a target's 200 ps ramp, and Icarus, which cannot go back, had taken the event before ngspice rejected the step and took a shorter one. Near N = 25 a target passes the phase about 0.58 of the way through its ramp and the counter's next input comes 100 ps after that, so with 200 ps ramps that event always fell just after a ramp's end. The targets now ramp over 300 ps, which puts the event about 20 ps before the end, and a settling run that still reports a reversal runs once more with a 10 ps coarse step. Before the ramp was changed, that rerun of the tt deck ran clean, with 74,599 steps and 2224 s of CPU against 61,484 and 1734 s, and its last ten phase errors within 0.42 ps of the first run's (by hand on the deck of that bench run). With the 300 ps ramps run 1 ran clean at tt (61,891 steps, 1479 s of CPU, 11.75 ps over the last ten cycles, model against it 3.34%) and at ss (148,890 steps, 2423 s, 3.81 ps) (``signoff sim`` of the loop bench at each corner). But run 2 at ss then stopped with a time step too small on the branch of the deck's reset source, at 3.88 ns with a 1 ps limit and at 19.9 ns with 2 ps, because the register's reset came straight from that ideal source. The loop and code_timing decks now drive it through 500 ohm, as they drive the logic's outputs, and the same run 2 deck then ran its 48.5 ns at 2 ps (by hand).
+   The flow's constraints let the code arrive 1000 ps after the falling edge of ``clk_div``, but that edge comes 8 oscillator periods before the next divider edge, and at ss the reference edge meant for it enters the DTC about 1.2 ns before it. With the code at that latest arrival the code_timing bench counted 21, 18 and 18 of 32 edges whose delay missed the static table by more than one LSB at tt, ss and ff (commit 8ad6f6a). The constraint had been set from the divider period, not from the DTC. Fix: the logic's code settles after the rising edge of ``clk_div``, constrained to 1000 ps after it, and ``jt_codereg`` passes it to the DTC on the falling edge of ``ref_d``, while the reference is low inside the DTC. A first form registered the whole code, multiply, dither and clip, on the rising edge. It met setup only to +1.5 ps after clock tree synthesis and -11.8 ps at global routing, and the detailed router stopped on an assertion in its pin access. With the product registered as before and the dither and clip after the registers, the routed logic met setup by 26.2 ps and hold by 20.8 ps. Attempt 1 (commit a1aef62, reverted) gave the register no reset, and the clean-clone CI run of commit 9a91dd3 failed the loop bench: at tt run 1 reported "time reversal in Icarus Shim VPI", and at ss the model against run 1 read 80.3% against at most 20%. Attempt 2: the register's clock is ``ref_d`` or not ``rst_n``, so reset holds its masters open on the logic's reset code and the release loads it, and the model starts from that code. The reversal was not the register's doing: with the reset, run 1 reported it again at tt at 100.39 ns and at ss at 380.84 ns (``signoff sim`` of the loop bench at each corner). In both, ngspice had tried a step to an input event of the stand-in's counter 6 ps after the end of a target's 200 ps ramp, and Icarus, which cannot go back, had taken the event before ngspice rejected the step and took a shorter one. Near N = 25 a target passes the phase about 0.58 of the way through its ramp and the counter's next input comes 100 ps after that, so with 200 ps ramps that event always fell just after a ramp's end. The targets now ramp over 300 ps, which puts the event about 20 ps before the end, and a settling run that still reports a reversal runs once more with a 10 ps coarse step. Before the ramp was changed, that rerun of the tt deck ran clean, with 74,599 steps and 2224 s of CPU against 61,484 and 1734 s, and its last ten phase errors within 0.42 ps of the first run's (by hand on the deck of that bench run). With the 300 ps ramps run 1 ran clean at tt (61,891 steps, 1479 s of CPU, 11.75 ps over the last ten cycles, model against it 3.34%) and at ss (148,890 steps, 2423 s, 3.81 ps) (``signoff sim`` of the loop bench at each corner). But run 2 at ss then stopped with a time step too small on the branch of the deck's reset source, at 3.88 ns with a 1 ps limit and at 19.9 ns with 2 ps, because the register's reset came straight from that ideal source. The loop and code_timing decks now drive it through 500 ohm, as they drive the logic's outputs, and the same run 2 deck then ran its 48.5 ns at 2 ps (by hand). In the clean-clone CI run of commit f1c765f, with the resistor, run 1 still reported reversals at tt (164.49 ns) and ff (272.40 ns), ran again with the 10 ps coarse step and met every row, while ss ran clean. The 300 ps ramp moved the coincidence but did not remove it, and which step rejection takes the counter's event is not run down; the reruns cost about 2600 s of CPU at each of tt and ff, which signoff/pending holds.
 
 Sequencer bench ran out of memory
    The bench's divider clock waited for its half period, which was unknown at time zero, so Icarus scheduled the toggle with no delay and grew without end. Fix: the clock rests while its half period is zero or unknown.

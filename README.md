@@ -62,7 +62,7 @@ Every figure whose source names no other run comes from `signoff run signoff/jab
 | retrain_gain_model, retrain_spur_model (project) | largest gain error and worst line over three writes that change only the integer (LSB, dBc) | 0.16, -48.2 | 0.19, -42.3 | 0.29, -52.4 | at most 2, at most -35 | model bench, model (signoff sim at commit cf40a21) |
 | lms_settles (project) | fraction words whose DTC gain still moves after 2,000,000 cycles | 0 | 0 | 0 | 0 | model bench, model |
 | trim_room (project) | least room of the chosen pump trim to code 0 or 7 | 2 | 1 | 3 | at least 1 | model bench, model |
-| code_timing (project) | reference edges whose DTC delay misses the static table by over one LSB, with the code at its latest constrained arrival |  | 0 |  | 0 | code_timing bench, transistors and RTL (signoff sim at ss on the tree of commit e1409b4; tt and ff not run outside CI) |
+| code_timing (project) | reference edges whose DTC delay misses the static table by over one LSB, with the code at its latest constrained arrival | 0 | 0 | 0 | 0 | code_timing bench, transistors and RTL (clean-clone CI run of commit f1c765f) |
 | force_settle (project) | force settling (ns) | 433 | 641 | 264 | at most 1000 | lf bench, transistors |
 | divider_high_time, divider_low_time (project) | least high and low time of div_r (ps) | 1064, 1069 | 1064, 1069 | 1065, 1068 | at least 1000 | mmd bench, transistors |
 | pump_compliance (project) | pump current change at 0.3 and 0.7 VDD (%) | 5.4 | 8.9 | 4.2 | at most 10 | cp bench, transistors |
